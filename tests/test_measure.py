@@ -203,6 +203,31 @@ def test_t90_rejects_bad_segments(start, stop, floor):
 
 # Supply change and spread
 
+
+# Peak deviation and settling
+
+def test_peak_deviation_takes_the_larger_side():
+    t = [0, 1, 2, 3, 4]
+    assert measure.peak_deviation_pct(t, [100, 104, 100, 91, 100], 100, 0, 4) == pytest.approx(9)
+    assert measure.peak_deviation_pct(t, [100, 91, 100, 104, 100], 100, 0, 4) == pytest.approx(9)
+    assert measure.peak_deviation_pct(t, [100, 91, 100, 104, 100], 100, 2, 4) == pytest.approx(4)
+
+
+@pytest.mark.parametrize("y, expected", [
+    ([100, 80, 90, 100, 100], 2.9),
+    ([100, 120, 110, 100, 100], 2.9),
+    ([100, 100.5, 99.5, 100, 100], 0.0),
+    ([100, 80, 90, 95, 97], 1000.0),
+])
+def test_settle_from_either_side(y, expected):
+    assert measure.settle_us([0, 1e-6, 2e-6, 3e-6, 4e-6], y, 100, 1.0, 0, 4e-6) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("reference, band", [(0, 1.0), (100, 0), (100, -1)])
+def test_settle_rejects_bad_bands(reference, band):
+    with pytest.raises(ValueError):
+        measure.settle_us([0, 1, 2], [1, 2, 3], reference, band, 0, 2)
+
 @pytest.mark.parametrize("values, expected", [
     ([100, 101, 102], 2.0),
     ([102, 101, 100], 2.0),

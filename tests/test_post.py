@@ -303,6 +303,51 @@ def test_loop_rejects_swapped_probe_columns(runs, tmp_path):
     assert result.returncode != 0 and "reversed" in result.stderr
 
 
+COLLAPSE_ARGUMENTS = ["--settled", "1e-6:2e-6", "--collapse", "2e-6", "--release", "3e-6"]
+
+
+def test_collapse(runs):
+    values = figures("collapse.py", runs("collapse.sp"), *COLLAPSE_ARGUMENTS)
+    assert values == {"victim_pct": approx([10, 7.5, 2.5]), "recover_us": approx([0.5])}
+
+
+def test_collapse_lanes_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("collapse.sp"), tmp_path)
+    reverse_lanes(folder / "collapse_tran.txt")
+    values = figures("collapse.py", folder, *COLLAPSE_ARGUMENTS, "--lane", "4")
+    assert values == {"victim_pct": approx([2.5, 7.5, 10]), "recover_us": approx([0.5])}
+
+
+def test_collapse_of_another_lane(runs):
+    # Lane 4 never leaves its band after the release, lane 1 is then a victim
+    values = figures("collapse.py", runs("collapse.sp"), *COLLAPSE_ARGUMENTS, "--lane", "4")
+    assert values == {"victim_pct": approx([100, 10, 7.5]), "recover_us": [0.0]}
+
+
+def test_collapse_recovery_counts_from_the_release(runs):
+    arguments = COLLAPSE_ARGUMENTS[:-1] + ["3.2e-6"]
+    assert figures("collapse.py", runs("collapse.sp"), *arguments)["recover_us"] == approx([0.3])
+    arguments = COLLAPSE_ARGUMENTS[:-1] + ["2.5e-6"]
+    assert figures("collapse.py", runs("collapse.sp"), *arguments)["recover_us"] == approx([1.0])
+
+
+def test_collapse_lane_that_never_recovers(runs):
+    # Settled while collapsing, so lane 1 ends far outside its band
+    arguments = ["--settled", "2e-6:2.1e-6", "--collapse", "2.1e-6", "--release", "3e-6"]
+    assert figures("collapse.py", runs("collapse.sp"), *arguments)["recover_us"] == [1000.0]
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--settled", "1e-6:2.5e-6", "--collapse", "2e-6", "--release", "3e-6"],
+    ["--settled", "1e-6:2e-6", "--collapse", "3e-6", "--release", "2e-6"],
+    ["--settled", "1e-6:2e-6", "--collapse", "2e-6", "--release", "6e-6"],
+    ["--settled", "1e-6:2e-6", "--collapse", "2e-6", "--release", "3e-6", "--lane", "5"],
+    ["--settled", "1e-6:2e-6", "--collapse", "2e-6"],
+])
+def test_collapse_rejects_bad_arguments(runs, arguments):
+    result = post("collapse.py", runs("collapse.sp"), *arguments)
+    assert result.returncode != 0 and result.stderr and result.stdout == ""
+
 # Missing and garbled input
 
 SCRIPTS = {
@@ -314,6 +359,8 @@ SCRIPTS = {
     "ramp.py": (["--ramp-end", "1e-9", "--floor", "5e-6"], {"ramp_tran.txt": ["time", "iref"]}),
     "supply.py": ([], {"supply_dc.txt": ["v-sweep", "i1", "i2", "i3", "i4"]}),
     "iq.py": (["--on", "0:1e-9", "--off", "1e-9:2e-9"], {"iq_tran.txt": ["time", "ivdd"]}),
+    "collapse.py": (["--settled", "0:0.5e-9", "--collapse", "0.5e-9", "--release", "1e-9"],
+                    {"collapse_tran.txt": ["time", "i1", "i2", "i3", "i4"]}),
     "gm.py": ([], {f"gm_{corner}.txt": ["frequency", "gm"] for corner in ("cold", "room", "hot")}),
     "loop.py": (["probe"], {"loop_probe.txt": ["frequency"] + [f"{signal}_{part}" for signal in
                             ("vx_v", "vy_v", "ip_v", "vx_i", "vy_i", "ip_i") for part in ("re", "im")]}),

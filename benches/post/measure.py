@@ -170,6 +170,38 @@ def t90_us(t, y, t_start, t_stop, floor):
     return (crossing - t_start) * 1e6
 
 
+def peak_deviation_pct(t, y, reference, t_start, t_stop):
+    t, y = _pair(t, y, "time", "signal", strict=False)
+    _check_window(t, t_start, t_stop, "window")
+    if reference == 0 or not math.isfinite(reference):
+        raise ValueError(f"reference {reference!r} gives no relative deviation")
+    _, values = _clip(t, y, t_start, t_stop)
+    return 100 * float(np.max(np.abs(values - reference))) / abs(reference)
+
+
+def settle_us(t, y, reference, band_pct, t_start, t_stop):
+    if not band_pct > 0:
+        raise ValueError(f"band {band_pct!r} % must be positive")
+    t, y = _pair(t, y, "time", "signal", strict=False)
+    _check_window(t, t_start, t_stop, "segment")
+    if reference == 0 or not math.isfinite(reference):
+        raise ValueError(f"reference {reference!r} gives no band")
+    times, values = _clip(t, y, t_start, t_stop)
+
+    # Find the last sample outside the band, 1000 us when the segment ends there
+    outside = np.nonzero(np.abs(values - reference) > band_pct / 100 * abs(reference))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == values.size - 1:
+        return 1000.0
+
+    # Interpolate the return into the band
+    edge = reference + np.sign(values[last] - reference) * band_pct / 100 * abs(reference)
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    return (float(times[last] + fraction * (times[last + 1] - times[last])) - t_start) * 1e6
+
+
 def change_pct(i):
     i = _vector(i, "current")
     low = float(np.min(i))
