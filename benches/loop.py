@@ -5,67 +5,122 @@ import subprocess
 import sys
 
 ROOT = os.getcwd()
-LOOPS = [
-    ("sink1", "xdut.xarray.xsink1", "x"),
-    ("sink2", "xdut.xarray.xsink2", "x"),
-    ("sink3", "xdut.xarray.xsink3", "x"),
-    ("sink4", "xdut.xarray.xsink4", "x"),
-    ("master", "xdut.xarray.xmaster", "xm"),
-]
-PROBED = {"jolmir_sink": "X", "jolmir_master": "XM"}
+SINKS = ["sink1", "sink2", "sink3", "sink4"]
+
+# Loops printed under pm_deg, and the reference's loop printed apart
+ARRAY_LOOPS = SINKS + ["master"]
+APART = ["ref"]
 
 
-def fail(message):
-    print(f"loop: {message}", file=sys.stderr)
-    sys.exit(1)
+class ProbeError(Exception):
+    pass
 
 
-def insert_probe(netlist, cell, node):
-    """Break the cell's loop at the gate of MLS with Tian's probe pair."""
-    pattern = re.compile(rf"(^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*)", re.I | re.M | re.S)
-    match = pattern.search(netlist)
-    if not match:
-        fail(f"no subcircuit {cell} in the netlist")
-    body = match.group(1)
-    lines = body.split("\n")
-    found = 0
-    for index, line in enumerate(lines):
+def subckt_span(netlist, cell):
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*", re.I | re.M | re.S)
+    matches = list(pattern.finditer(netlist))
+    if len(matches) != 1:
+        raise ProbeError(f"expected one subcircuit {cell} in the netlist, found {len(matches)}")
+    return matches[0].span()
+
+
+def is_flat_array(netlist):
+    """Tell a drawn, extracted array from its schematic, which instantiates the sinks."""
+    start, stop = subckt_span(netlist, "jolmir_array")
+    body = netlist[start:stop]
+    return not re.search(r"^x\S*\s.*\bjolmir_sink\b", body, re.I | re.M)
+
+
+def device_model(tokens):
+    for token in tokens[1:]:
+        if "=" not in token and token.lower().startswith("sg13_lv_"):
+            return token.lower()
+    return None
+
+
+def insert_probe(netlist, cell, net, kind, tag):
+    """Break a loop at the gates of the kind's devices on the net, inside the cell, with Tian's probe pair."""
+    start, stop = subckt_span(netlist, cell)
+    lines = netlist[start:stop].split("\n")
+    probe = f"xprobe_{tag}"
+    model = f"sg13_lv_{kind}"
+
+    # Join continuation lines before reading terminals
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+
+    # Move the gates on the net to the probe node
+    moved = 0
+    for index, line in enumerate(joined):
         tokens = line.split()
-        if tokens and tokens[0].lower() == "xmls":
-            if tokens[2].lower() != node.lower():
-                fail(f"MLS of {cell} has its gate on {tokens[2]}, not {node}")
-            tokens[2] = "XPROBE"
-            lines[index] = " ".join(tokens)
-            found += 1
-    if found != 1:
-        fail(f"expected one MLS in {cell}, found {found}")
-    lines.insert(len(lines) - 1, f"VPROBE {node} XPROBE DC 0 AC 0")
-    lines.insert(len(lines) - 1, f"IPROBE 0 {node} DC 0 AC 0")
-    return netlist.replace(body, "\n".join(lines))
+        if len(tokens) < 5 or tokens[0][0].lower() not in "xm" or device_model(tokens) != model:
+            continue
+        if tokens[2].lower() == net.lower():
+            tokens[2] = probe
+            joined[index] = " ".join(tokens)
+            moved += 1
+    if moved == 0:
+        raise ProbeError(f"no {kind} gate on net {net} in {cell}")
+
+    # Add the probe pair before .ends
+    joined.insert(len(joined) - 1, f"vprobe_{tag} {net} {probe} DC 0 AC 0")
+    joined.insert(len(joined) - 1, f"iprobe_{tag} 0 {net} DC 0 AC 0")
+    return netlist[:start] + "\n".join(joined) + netlist[stop:], moved
 
 
-def control_lines():
+def plan_probes(netlist):
+    """Place every probe and return the patched netlist and, for each loop, its node, probe node and source."""
+    loops = {}
+    if is_flat_array(netlist):
+        # Extracted array, whose nets keep the schematic's names with x1/n as x1_n
+        for name in SINKS:
+            netlist, _ = insert_probe(netlist, "jolmir_array", f"x{name}_x", "pmos", f"x{name}_x")
+            loops[name] = ("xdut.xarray", f"x{name}_x", f"x{name}_x")
+        netlist, _ = insert_probe(netlist, "jolmir_array", "xmaster_xm", "pmos", "xmaster_xm")
+        loops["master"] = ("xdut.xarray", "xmaster_xm", "xmaster_xm")
+    else:
+        # Schematic array, one probe in each cell, driven in one instance at a time
+        netlist, _ = insert_probe(netlist, "jolmir_sink", "X", "pmos", "x")
+        for name in SINKS:
+            loops[name] = (f"xdut.xarray.x{name}", "x", "x")
+        netlist, _ = insert_probe(netlist, "jolmir_master", "XM", "pmos", "xm")
+        loops["master"] = ("xdut.xarray.xmaster", "xm", "xm")
+
+    # Reference cascode amplifier, broken where NG drives MNC2 and MNBC
+    # A break at the gate of MNA instead leaves the core's own positive loop open and its T unstable.
+    netlist, _ = insert_probe(netlist, "jolmir_ref", "NG", "nmos", "ng")
+    loops["ref"] = ("xdut.xref", "ng", "ng")
+    return netlist, loops
+
+
+def control_lines(loops):
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "op"]
     plot = 0
-    for name, path, node in LOOPS:
+    for name in ARRAY_LOOPS + APART:
+        path, node, tag = loops[name]
         x = f"v({path}.{node})"
-        y = f"v({path}.xprobe)"
-        source = f"v.{path}.vprobe"
+        y = f"v({path}.xprobe_{tag})"
+        source = f"v.{path}.vprobe_{tag}"
+        current = f"i.{path}.iprobe_{tag}"
         lines += [
             f"alter @{source}[acmag]=1",
-            f"alter @i.{path}.iprobe[acmag]=0",
+            f"alter @{current}[acmag]=0",
             "ac dec 20 1k 10g",
             f"let vx = {x}", f"let vy = {y}", f"let ip = i({source})",
             f"alter @{source}[acmag]=0",
-            f"alter @i.{path}.iprobe[acmag]=1",
+            f"alter @{current}[acmag]=1",
             "ac dec 20 1k 10g",
             f"let vx = {x}", f"let vy = {y}", f"let ip = i({source})",
-            f"alter @i.{path}.iprobe[acmag]=0",
+            f"alter @{current}[acmag]=0",
         ]
-        voltage, current = f"ac{plot + 1}", f"ac{plot + 2}"
+        voltage, current_plot = f"ac{plot + 1}", f"ac{plot + 2}"
         plot += 2
         columns = []
-        for run, plot_name in (("v", voltage), ("i", current)):
+        for run, plot_name in (("v", voltage), ("i", current_plot)):
             for vector in ("vx", "vy", "ip"):
                 lines.append(f"let {vector}_{run}_re = real({plot_name}.{vector})")
                 lines.append(f"let {vector}_{run}_im = imag({plot_name}.{vector})")
@@ -75,6 +130,11 @@ def control_lines():
     return lines
 
 
+def fail(message):
+    print(f"loop: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -82,26 +142,33 @@ def main():
     if not (run_dir and header and netlist_path):
         fail("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
 
-    # patch a copy of the cells with the probes
+    # Patch a copy of the cells with the probes
     print("loop: inserting probes", file=sys.stderr)
     with open(netlist_path) as handle:
         netlist = handle.read()
-    for cell, node in PROBED.items():
-        netlist = insert_probe(netlist, cell, node)
+
+    # Add the array's level file where the array is not a listed cell
+    if not re.search(r"^\.subckt\s+jolmir_array\s", netlist, re.I | re.M):
+        with open(os.path.join(ROOT, "cells", "jolmir_array.spice")) as handle:
+            netlist += "\n" + handle.read()
+    try:
+        netlist, loops = plan_probes(netlist)
+    except ProbeError as error:
+        fail(str(error))
     with open(os.path.join(run_dir, "loop_cells.spice"), "w") as handle:
         handle.write(netlist)
 
-    # write the deck around the macro and its lanes
+    # Write the deck around the macro and its lanes
     with open(os.path.join(ROOT, "benches", "loop_circuit.inc")) as handle:
         circuit = handle.read()
     deck = ["Jolmir regulating loops", f".include {header}", ".include loop_cells.spice"]
-    deck += [f".include {os.path.join(ROOT, 'cells', name)}" for name in ("jolmir_array.spice", "jolmir.spice")]
+    deck += [f".include {os.path.join(ROOT, 'cells', 'jolmir.spice')}"]
     deck += [f".include {os.path.join(ROOT, 'benches', 'lane.inc')}", circuit]
-    deck += control_lines()
+    deck += control_lines(loops)
     with open(os.path.join(run_dir, "loop.sp"), "w") as handle:
         handle.write("\n".join(deck) + "\n")
 
-    # simulate
+    # Simulate
     print("loop: running ngspice", file=sys.stderr)
     with open(os.path.join(run_dir, "loop.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
@@ -110,9 +177,9 @@ def main():
     if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|no simulations run", text, re.I | re.M):
         fail("ngspice failed, see loop.log")
 
-    # compute the margins
-    names = [name for name, _, _ in LOOPS]
-    post = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "loop.py")] + names,
+    # Compute the margins
+    arguments = ARRAY_LOOPS + [option for name in APART for option in ("--apart", name)]
+    post = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "loop.py")] + arguments,
                           env=dict(os.environ, SIGNOFF_DIR=run_dir), capture_output=True, text=True)
     sys.stderr.write(post.stderr)
     sys.stdout.write(post.stdout)

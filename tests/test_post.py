@@ -270,6 +270,25 @@ def test_loop_several_names(runs, tmp_path):
     assert sorted(values) == ["pm_deg", "pm_one_deg", "pm_two_deg", "ugf_mhz"]
 
 
+
+def test_loop_apart_stays_out_of_pm_deg(runs, tmp_path):
+    folder = tmp_path / "apart"
+    folder.mkdir()
+    for name in ("one", "two"):
+        shutil.copy(runs(f"loop_{name}.sp") / f"loop_{name}.txt", folder)
+    values = figures("loop.py", folder, "one", "--apart", "two")
+    unity, margin = analytic_margin(two_poles)
+    assert sorted(values) == ["pm_deg", "pm_one_deg", "pm_two_deg", "ugf_mhz", "ugf_two_mhz"]
+    assert values["pm_deg"] == pytest.approx([analytic_margin(one_pole)[1]], abs=0.05)
+    assert values["pm_two_deg"] == pytest.approx([margin], abs=0.05)
+    assert values["ugf_two_mhz"] == pytest.approx([unity / 1e6], rel=1e-3)
+
+
+@pytest.mark.parametrize("arguments", [[], ["one", "--apart", "one"]])
+def test_loop_rejects_bad_names(runs, tmp_path, arguments):
+    result = post("loop.py", runs("loop_one.sp"), *arguments)
+    assert result.returncode != 0 and result.stderr and result.stdout == ""
+
 @pytest.mark.xfail(strict=True, reason="Tian's loop gain, (y12 + y21) / (y11 + y22) in admittance terms, is symmetric "
                    "in the two probe nodes, so a probe facing backwards measures the same margin")
 def test_loop_probed_backwards_differs(runs, tmp_path):
