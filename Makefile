@@ -4,7 +4,13 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: setup top test pytest signoff prbs ref-supply
+# Crossings of the specified ranges, outside CI
+CROSSING_CONFIG := signoff/crossings/jolmir_crossings.toml
+CROSSINGS := ff_hot_low ss_hot_low ff_cold_low sf_cold_low sf_hot_low fs_cold_low fs_hot_low
+CROSSING_BENCHES := sink loop startup ref_supply
+CROSSING_JOBS ?= 2
+
+.PHONY: setup top test pytest signoff prbs ref-supply crossings
 
 # Install the Python packages and check the tools of the image
 setup:
@@ -40,3 +46,16 @@ prbs:
 # Supply sensitivity of the reference alone, outside CI
 ref-supply: setup
 	for corner in $(CORNERS); do signoff sim signoff/jolmir.toml ref_supply --corner $$corner; done
+
+# Run the shortest benches once at every crossing, then write doc/crossings.rst
+# A bench that fails at a crossing is a result, so the loop never stops early.
+crossings: setup
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	  { echo "== crossing $$crossing, $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	    command="signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$crossing --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$crossing"; \
+	    echo "\$$ $$command"; \
+	    $$command; \
+	    echo "== exit status $$?"; } 2>&1 | tee build/crossings/$$crossing.log; \
+	done
+	$(PYTHON) doc/crossings.py $(CROSSING_CONFIG) build/crossings doc/crossings.rst

@@ -61,7 +61,7 @@ The architecture (Jolmir architecture) was reviewed before design work by review
      - The passive crossing of the architecture lands near nominal current, while the current extremes are at ss, 105 C, bcs and ff, -40 C, wcs.
      - minor
      - Those two crossings replace it, both at 1.08 V.
-     - not run yet, listed as crossings in signoff/pending
+     - sink.sink_ua and sink.flat_pct at ss_hot_low and ff_cold_low in the crossings report (make crossings)
    * - 11
      - MO sized with the gm/ID of tt gives 0.9 % lane sigma at slow_cold, and VGN carries about 18 pF.
      - minor
@@ -86,12 +86,12 @@ The architecture (Jolmir architecture) was reviewed before design work by review
      - X follows VTN - VTP. A scratch run at sf, 105 C, bcs, 1.08 V puts X at 0.357 V, above the bottom of the output range, so G reaches VDD - 0.133 V at 0.35 V out and the current drops 1.12 %. At fs, -40 C, 1.08 V X is 0.123 V, below MO's saturation voltage.
      - minor
      - None yet. The 2 % limit still holds at both crossings. The crossings are run and kept as rows before the corners count as closed.
-     - crossings, listed in signoff/pending
+     - sink bench at sf_hot_low and fs_cold_low in the crossings report (make crossings): X 357 and 117 mV, flatness 1.11 and 0.018 %
    * - 16
      - MO's knee is only 33 mV below X at slow_cold, and MO is in triode at fs at both temperature ends. Its gds/ID is 0.6 /V at slow_cold against the architecture's 0.05 /V, and the output resistance falls to 15 MOhm at two crossings, below the 20 MOhm stretch row.
      - minor
      - The 0.05 /V budget cannot be met in this kit, whose NMOS devices reach gds/ID of 0.5 /V at best. The binding 5 MOhm row holds with margin. The stretch misses are recorded when the crossings run.
-     - sink.rout_mohm at every corner (28 MOhm at fast_hot), crossings
+     - sink.rout_mohm at every corner (28 MOhm at fast_hot), and in the crossings report (make crossings), where the stretch row misses at ss_hot_low, sf_hot_low and fs_hot_low (14.1 MOhm at worst)
    * - 17
      - MO at 80 um2 gives 0.64 % of lane sigma alone at slow_cold, above its 0.5 % share, and a review Monte Carlo gave 0.69 % in all.
      - minor
