@@ -1,13 +1,13 @@
 Jolmir sink output bench
 .include ../cells/jolmir_array.spice
-.include ../cells/jolmir.spice
+.include macro.inc
 
 * convergence aid, 1 pA/V on every node
 .option rshunt=1e12
 
 * supply and enable
 VDD VDD 0 {vdd}
-XDUT VDD 0 VDD OUT1 OUT2 OUT3 OUT4 jolmir
+REN VDD EN 1k
 
 * outputs on their own sources
 VSWEEP SWEEP 0 0.6
@@ -23,12 +23,12 @@ option numdgt=7
 
 * operating point at 0.6 V
 op
-let x_master_mv = 1000*v(xdut.xarray.xmaster.xm)
-let x_sink_mv = 1000*v(xdut.xarray.xsink1.x)
-let vgn_mv = 1000*v(xdut.xarray.vgn)
-let x_sink2_mv = 1000*v(xdut.xarray.xsink2.x)
-let x_sink3_mv = 1000*v(xdut.xarray.xsink3.x)
-let x_sink4_mv = 1000*v(xdut.xarray.xsink4.x)
+let x_master_mv = 1000*v(xarray.xmaster.xm)
+let x_sink_mv = 1000*v(xarray.xsink1.x)
+let vgn_mv = 1000*v(xarray.vgn)
+let x_sink2_mv = 1000*v(xarray.xsink2.x)
+let x_sink3_mv = 1000*v(xarray.xsink3.x)
+let x_sink4_mv = 1000*v(xarray.xsink4.x)
 print x_master_mv x_sink_mv x_sink2_mv x_sink3_mv x_sink4_mv vgn_mv
 
 * output resistance at 1 Hz

@@ -1,13 +1,13 @@
 Jolmir supply sweep bench
 .include ../cells/jolmir_array.spice
-.include ../cells/jolmir.spice
+.include macro.inc
 
 * convergence aid, 1 pA/V on every node
 .option rshunt=1e12
 
 * swept supply with enable tied high
 VDD VDD 0 {vdd}
-XDUT VDD 0 VDD OUT1 OUT2 OUT3 OUT4 jolmir
+REN VDD EN 1k
 
 * outputs on their own sources at 0.6 V
 VO1 SWEEP OUT1 0
@@ -30,8 +30,8 @@ let i4 = i(VO4)
 wrdata supply_dc.txt i1 i2 i3 i4
 
 * report X at both supply ends
-let x_sink = 1000*v(xdut.xarray.xsink1.x)
-let x_master = 1000*v(xdut.xarray.xmaster.xm)
+let x_sink = 1000*v(xarray.xsink1.x)
+let x_master = 1000*v(xarray.xmaster.xm)
 let x_sink_low_mv = x_sink[0]
 let x_sink_high_mv = x_sink[length(x_sink)-1]
 let x_master_low_mv = x_master[0]
