@@ -50,6 +50,25 @@ Reference and start-up
   - With only an NB sense, the start-up injector stayed half on at ss, -40 C, 1.32 V and moved IM by 23 % over the supply, and at ss, 105 C the sense device's leakage slowed the enable start-up to 2.9 us. With only a PB sense, the start-up turned off too early and the loop crept up in weak inversion (1.86 us at ss, -40 C). Both senses now drive parallel injectors.
   - A bias-sink cascode gated from a node of the core created a second zero-current state. Its gate is now NG, which MPA raises as soon as the start-up pulls PB.
 
+One lane's collapse moving the others
+-------------------------------------
+
+When one lane's tail node falls from 0.6 V to 20 mV in 10 ns (a lane powered down with its inputs low) and comes back 2 us later, the other three lanes moved by 13.64 % at tt, 13.86 % at slow_cold and 13.48 % at fast_hot (signoff sim of the collapse bench on the first-cut array, schematic). The collapsing sink's MO leaves saturation, its gate-drain charge changes with X, and that charge lands on VGN, which every MO shares. The master restores VGN only through RF and its own diode, so the kick lasts about 100 ns. The largest deviation comes at the release, when MC turns fully on and lifts X in a few nanoseconds.
+
+The fix shares that charge with MIM capacitance between VGN and VSS inside the array. Each attempt was a signoff sim of the collapse bench with the lane stepped at 4 us (the deck's first timing):
+
+- 5 pF (five 26 um units) gave 4.95 % at tt, too close to the 5 % row.
+- 10 pF gave 3.06 % at tt.
+- 20 pF (eight 41 um units) gave 1.83 % at tt and 1.99 % at fast_hot. At slow_cold it read 2.30 %, but the lanes had not settled when the step came.
+- 30 pF gave 1.45 % at fast_hot, while at slow_cold the lanes were still 6 % below their final current at 4 us. The gate line then charges too slowly after the supply ramp.
+
+The array keeps 20 pF, and the bench now steps the lane at 6 us. The collapse bench then gives 1.76 % at tt, 1.64 % at slow_cold and 2.00 % at fast_hot (signoff sim, schematic), and the collapsed lane is back within 1 % 0.27 to 0.29 us after its release. The stretch limit of 2 % is met only by a few parts per million at fast_hot, so it can be lost once the array is extracted. The lanes' start-up after the supply ramp grew from 1.44 us to 2.86 us at slow_cold (signoff sim of the startup bench), still within 5 us. The review's 100 pF on PB changed nothing, so PB carries no decoupling.
+
+Stability of the reference's regulated cascode
+----------------------------------------------
+
+MNA with its load MPA holds MN2's drain N2 through MNC2, and NG also drives the bias cascode MNBC. The loop bench breaks this loop where NG drives the gates of MNC2 and MNBC and measures it by Tian's method. A first attempt broke it at the gate of MNA instead. There the return ratio came out at -113 with a phase of 180 degrees at 1 kHz, because that break leaves the core's own positive loop (PB, MP1, NB, MN2) closed through MPA's gate while MNA's gate is held, so the open loop is not stable and a phase margin does not apply. At NG the loop gain is 30 dB with its dominant pole from the gates of MNC2 and MNBC near 300 kHz, and the margin is 72.1 deg at tt, 74.5 deg at slow_cold and 78.0 deg at fast_hot (signoff sim of the loop bench, schematic). No compensation is added.
+
 Supply sensitivity of the reference alone
 -----------------------------------------
 
