@@ -1,0 +1,466 @@
+# Jolmir array layout
+
+import os
+import sys
+
+import klayout.db as db
+
+# Grid of the array (um)
+FINGER_PITCH = 3.6
+FINGER_W = 5.0
+FINGER_L = 2.0
+CORE_ORDER = ["D", "1", "2", "3", "4", "1", "2", "3", "4", "M", "4", "3", "2", "1", "4", "3", "2", "1", "D"]
+TRACK_W = 0.6
+TRACK_PITCH = 1.1
+RING_W = 1.0
+RING_GAP = 1.0
+SLICE_PITCH = 30.0
+SLICE_ORDER = ["1", "2", "M", "3", "4"]
+CASCODE_Y = -20.0
+STAGE_Y = 30.0
+DECAP_Y = 95.0
+DECAP_PITCH = 44.0
+DECAP_SIDE = 41.0
+CC_SIDE = 26.0
+EDGE_Y = CASCODE_Y - 3.0
+
+# Columns inside a slice
+COL_X = 27.0
+COL_OUT = 28.4
+COL_G = 24.0
+COL_Y = 17.5
+COL_VSS = 29.5
+
+# Layers (GDS layer, datatype)
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout", "jolmir_array.gds")
+
+
+def load_kit():
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    python_dir = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+    if not os.path.isdir(python_dir):
+        sys.exit(f"jolmir_array: no IHP SG13G2 PCells under PDK_ROOT ({python_dir})")
+    sys.path.insert(0, python_dir)
+    sys.path.insert(0, os.path.join(python_dir, "pycell4klayout-api", "source", "python"))
+    import pya  # noqa: F401
+    import sg13g2_pycell_lib  # noqa: F401
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        sys.exit("jolmir_array: the PCell library SG13_dev did not load")
+    for name in ("nmos", "pmos", "cmim", "rppd", "ptap1", "ntap1"):
+        if library.layout().pcell_declaration(name) is None:
+            sys.exit(f"jolmir_array: SG13_dev has no PCell {name}")
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def hline(self, layer, x1, x2, y, width):
+        self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vline(self, layer, x, y1, y2, width):
+        self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def device(self, name, params, x, y, mirror=False):
+        variant = self.layout.create_cell(name, "SG13_dev", params)
+        if variant is None:
+            sys.exit(f"jolmir_array: PCell {name} {params} was not created")
+        rotation = db.DTrans.M0 if mirror else db.DTrans.R0
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
+
+    def via(self, x, y, lower, upper, pad=0.5):
+        first = METALS.index(lower)
+        last = METALS.index(upper)
+        for level in range(first, last + 1):
+            self.box(METALS[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        for level in range(first, last):
+            self.box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def top_via(self, x, y):
+        self.box("Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        self.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        self.box("TopMetal1", x - 0.9, y - 0.9, x + 0.9, y + 0.9)
+
+    def poly_contacts(self, x1, x2, y, inset=0.07):
+        # Poly strap with one row of contacts and its Metal1
+        self.box("GatPoly", x1, y - 0.225, x2, y + 0.225)
+        count = int((x2 - x1 - 2 * inset - 0.16) / 0.34) + 1
+        start = (x1 + x2) / 2 - (count - 1) * 0.34 / 2
+        for index in range(count):
+            cx = start + index * 0.34
+            self.box("Cont", cx - 0.08, y - 0.08, cx + 0.08, y + 0.08)
+        self.box("Metal1", start - 0.14, y - 0.2, start + (count - 1) * 0.34 + 0.14, y + 0.2)
+
+    def label(self, layer, name, x, y):
+        number = LAYERS[layer][0]
+        pin = self.layout.layer(number, 2)
+        self.cell.shapes(pin).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+        self.cell.shapes(pin).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+        text = self.layout.layer(number, 25)
+        self.cell.shapes(text).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+
+def strip(l, k):
+    # Centre of source or drain strip k of a MOS PCell
+    return 0.15 + k * (l + 0.38)
+
+
+def gate_strap(canvas, x, y, l, fingers, side, y_strap):
+    # Extend every gate to a poly strap at y_strap and contact it
+    for k in range(fingers):
+        left = x + 0.34 + k * (l + 0.38)
+        canvas.box("GatPoly", left, y + side * 0.1, left + l, y_strap)
+    canvas.poly_contacts(x + 0.34, x + 0.34 + (fingers - 1) * (l + 0.38) + l, y_strap)
+
+
+def draw_core(canvas):
+    width = (len(CORE_ORDER) - 1) * FINGER_PITCH + 2.68
+    ring_bottom = 0.0
+    im_b = ring_bottom + RING_W + 0.9
+    vgn_b = im_b + TRACK_PITCH
+    row_b = vgn_b + 1.3
+    x_tracks = [row_b + FINGER_W + 0.9 + k * TRACK_PITCH for k in range(5)]
+    row_a = x_tracks[-1] + 0.9
+    vgn_a = row_a + FINGER_W + 1.3
+    im_a = vgn_a + TRACK_PITCH
+    ring_top = im_a + 0.9 + RING_W
+    track_of = {name: x_tracks[k] for k, name in enumerate(["1", "2", "M", "3", "4"])}
+
+    # Place the fingers, row A upright and row B mirrored
+    for column, name in enumerate(CORE_ORDER):
+        x = column * FINGER_PITCH
+        source = x + 0.15
+        drain = x + 2.53
+        gate = x + 1.34
+        canvas.device("nmos", {"w": "5u", "l": "2u", "ng": 1}, x, row_a)
+        canvas.device("nmos", {"w": "5u", "l": "2u", "ng": 1}, x, row_b + FINGER_W, mirror=True)
+
+        # Contact the gates outside the rows
+        for edge, side in ((row_a + FINGER_W, 1), (row_b, -1)):
+            y_contact = edge + side * 0.38
+            canvas.box("GatPoly", x + 0.34, edge, x + 2.34, y_contact + side * 0.225)
+            canvas.poly_contacts(x + 0.34, x + 2.34, y_contact, inset=0.2)
+
+        # Tie the sources to the ring
+        canvas.vline("Metal1", source, row_a + 1.0, ring_top - 0.5, 0.16)
+        canvas.vline("Metal1", source, ring_bottom + 0.5, row_b + 4.0, 0.16)
+
+        if name == "D":
+            # Tie gate and drain of a dummy to the ring as well
+            canvas.vline("Metal1", drain, row_a + 1.0, ring_top - 0.5, 0.16)
+            canvas.vline("Metal1", drain, ring_bottom + 0.5, row_b + 4.0, 0.16)
+            canvas.vline("Metal1", gate, row_a + FINGER_W, ring_top - 0.5, 1.68)
+            canvas.vline("Metal1", gate, ring_bottom + 0.5, row_b, 1.68)
+            continue
+
+        # Join the drains of both rows across the middle and pick the track
+        canvas.vline("Metal1", drain, row_b + FINGER_W - 0.5, row_a + 0.5, 0.16)
+        canvas.vline("Metal1", drain, row_b + FINGER_W, row_a, 0.4)
+        track = track_of[name]
+        canvas.box("Via1", drain - 0.095, track - 0.095, drain + 0.095, track + 0.095)
+
+        # Run the gate up or down to its strap
+        upper, lower = (im_a, im_b) if name == "M" else (vgn_a, vgn_b)
+        canvas.vline("Metal1", gate, row_a + FINGER_W, upper + TRACK_W / 2, 1.68)
+        canvas.vline("Metal1", gate, lower - TRACK_W / 2, row_b, 1.68)
+        for y in (upper, lower):
+            for dx in (-0.4, 0.4):
+                canvas.box("Via1", gate + dx - 0.095, y - 0.095, gate + dx + 0.095, y + 0.095)
+
+    # Substrate ring
+    left = -RING_GAP - RING_W
+    right = width + RING_GAP + RING_W
+    canvas.device("ptap1", {"w": f"{right - left:.2f}u", "l": "1u"}, left, ring_bottom)
+    canvas.device("ptap1", {"w": f"{right - left:.2f}u", "l": "1u"}, left, ring_top - RING_W)
+    side_length = ring_top - ring_bottom - 2 * RING_W - 0.6
+    for x in (left, width + RING_GAP):
+        canvas.device("ptap1", {"w": "1u", "l": f"{side_length:.2f}u"}, x, ring_bottom + RING_W + 0.3)
+        canvas.box("Metal1", x + 0.08, ring_bottom + 0.5, x + 0.92, ring_top - 0.5)
+        canvas.box("pSD", x - 0.03, ring_bottom, x + 1.03, ring_top)
+    canvas.box("Metal1", left + 0.08, ring_bottom + 0.1, right - 0.08, ring_bottom + 0.9)
+    canvas.box("Metal1", left + 0.08, ring_top - 0.9, right - 0.08, ring_top - 0.1)
+
+    return {"width": width, "ring_top": ring_top, "ring_bottom": ring_bottom, "left": left, "right": right,
+            "vgn": (vgn_a, vgn_b), "im": (im_a, im_b), "x_tracks": track_of}
+
+
+def draw_stage(layout):
+    # One regulating stage, placed once for the master and once for each sink
+    cell = layout.create_cell("jolmir_stage")
+    canvas = Canvas(layout, cell)
+
+    # Full-width straps
+    vss_strap, pb_strap, enb_strap, vdd_strap = 0.5, 19.6, 18.4, 34.5
+    canvas.hline("Metal2", 0, SLICE_PITCH, vss_strap, 1.0)
+    canvas.hline("Metal2", 0, SLICE_PITCH, enb_strap, 0.6)
+    canvas.hline("Metal2", 0, SLICE_PITCH, pb_strap, 0.6)
+    canvas.hline("Metal2", 0, SLICE_PITCH, vdd_strap, 1.0)
+
+    # Ground rail on Metal1 along the left side
+    canvas.vline("Metal1", 0.5, 0.2, 36.2, 0.4)
+    canvas.via(0.5, vss_strap, "Metal1", "Metal2")
+
+    # Level shifter MLS in its own well, gate X, source and well Y, drain VSS
+    mls_x, mls_y, mls_l = 1.5, 3.0, 1.0
+    canvas.device("pmos", {"w": "40u", "l": "1u", "ng": 8}, mls_x, mls_y)
+    canvas.device("ntap1", {"w": "1u", "l": "1u"}, 13.6, 5.0)
+    canvas.box("NWell", mls_x - 0.31, mls_y - 0.31, 14.84, mls_y + 5.31)
+    canvas.box("Metal1", mls_x + strip(mls_l, 8) - 0.08, 5.3, 13.7, 5.7)
+    y_stub = 1.8
+    canvas.hline("Metal2", mls_x, COL_Y + 0.3, y_stub, 0.6)
+    for k in range(9):
+        cx = mls_x + strip(mls_l, k)
+        target = y_stub if k % 2 == 0 else vss_strap
+        canvas.vline("Metal1", cx, target - 0.3, mls_y + 0.5, 0.16)
+        canvas.via(cx, target, "Metal1", "Metal2", pad=0.4)
+    gate_strap(canvas, mls_x, mls_y + 5.0, mls_l, 8, 1, 8.85)
+    canvas.hline("Metal1", mls_x + 0.4, COL_X + 0.25, 8.85, 0.4)
+    canvas.via(COL_X, 8.85, "Metal1", "Metal3")
+    canvas.vline("Metal3", COL_X, 0, 8.85, 0.5)
+    canvas.via(COL_Y, y_stub, "Metal2", "Metal3")
+
+    # Amplifier MA, sixteen gates in series on one diffusion
+    ma_x, ma_y, ma_l = 1.5, 10.8, 0.3
+    for k in range(16):
+        canvas.device("nmos", {"w": "3u", "l": "0.3u", "ng": 1}, ma_x + k * (ma_l + 0.38), ma_y)
+    gate_strap(canvas, ma_x, ma_y, ma_l, 16, -1, 10.15)
+    canvas.hline("Metal1", ma_x + 0.4, COL_Y + 0.25, 10.15, 0.4)
+    canvas.via(COL_Y, 10.15, "Metal1", "Metal3")
+    canvas.vline("Metal3", COL_Y, y_stub, 32.3, 0.5)
+    first = ma_x + strip(ma_l, 0)
+    last = ma_x + strip(ma_l, 16)
+    canvas.vline("Metal1", first, ma_y + 2.5, 14.8, 0.16)
+    canvas.box("Metal1", 0.3, 14.4, first + 0.08, 14.8)
+    g_stub = 15.8
+    canvas.vline("Metal1", last, ma_y + 2.5, g_stub, 0.16)
+    canvas.via(last, g_stub, "Metal1", "Metal2", pad=0.4)
+    canvas.hline("Metal2", 3.4, COL_G + 0.3, g_stub, 0.6)
+    canvas.via(COL_G, g_stub, "Metal2", "Metal4")
+
+    # Clamp on G and a substrate tie beside it
+    clamp_x, clamp_y = 3.0, 16.8
+    canvas.device("nmos", {"w": "1u", "l": "0.13u", "ng": 1}, clamp_x, clamp_y)
+    canvas.device("ptap1", {"w": "1u", "l": "1u"}, 1.2, clamp_y)
+    canvas.box("Metal1", 0.3, 16.9, clamp_x + 0.23, 17.3)
+    canvas.vline("Metal1", clamp_x + 0.66, g_stub, clamp_y + 0.5, 0.16)
+    canvas.via(clamp_x + 0.66, g_stub, "Metal1", "Metal2", pad=0.4)
+    canvas.box("GatPoly", clamp_x + 0.34, clamp_y + 1.0, clamp_x + 0.47, 18.25)
+    canvas.box("GatPoly", clamp_x + 0.255, 18.2, clamp_x + 0.555, 18.6)
+    canvas.box("Cont", clamp_x + 0.325, 18.32, clamp_x + 0.485, 18.48)
+    canvas.box("Metal1", clamp_x + 0.2, 18.15, clamp_x + 0.61, 18.65)
+    canvas.box("Via1", clamp_x + 0.31, enb_strap - 0.095, clamp_x + 0.5, enb_strap + 0.095)
+
+    # Current sources MPY and MPG, sharing their VDD strip
+    mp_x, mp_y = 1.5, 21.0
+    canvas.device("pmos", {"w": "10u", "l": "2u", "ng": 1}, mp_x, mp_y)
+    canvas.device("pmos", {"w": "10u", "l": "2u", "ng": 1}, mp_x + 2.38, mp_y)
+    canvas.device("ntap1", {"w": "1u", "l": "1u"}, 7.8, 25.5)
+    canvas.box("NWell", mp_x - 0.31, mp_y - 0.31, 9.04, mp_y + 10.31)
+    gate_strap(canvas, mp_x, mp_y, 2.0, 2, -1, 20.25)
+    canvas.vline("Metal1", mp_x + 2.53, pb_strap - 0.3, 20.25, 0.5)
+    canvas.via(mp_x + 2.53, pb_strap, "Metal1", "Metal2")
+    y_stub_top, g_stub_top = 32.3, 33.3
+    canvas.vline("Metal1", mp_x + 0.15, mp_y + 9.5, y_stub_top + 0.2, 0.16)
+    canvas.via(mp_x + 0.15, y_stub_top, "Metal1", "Metal2", pad=0.4)
+    canvas.hline("Metal2", mp_x, COL_Y + 0.3, y_stub_top, 0.6)
+    canvas.via(COL_Y, y_stub_top, "Metal2", "Metal3")
+    canvas.vline("Metal1", mp_x + 4.91, mp_y + 9.5, g_stub_top + 0.2, 0.16)
+    canvas.via(mp_x + 4.91, g_stub_top, "Metal1", "Metal2", pad=0.4)
+    canvas.hline("Metal2", mp_x + 4.7, COL_G + 0.3, g_stub_top, 0.6)
+    canvas.via(COL_G, g_stub_top, "Metal2", "Metal4")
+    canvas.vline("Metal1", mp_x + 2.53, mp_y + 9.5, vdd_strap + 0.2, 0.16)
+    canvas.via(mp_x + 2.53, vdd_strap, "Metal1", "Metal2", pad=0.4)
+    canvas.vline("Metal1", 8.3, 26.0, vdd_strap + 0.2, 0.6)
+    canvas.via(8.3, vdd_strap, "Metal1", "Metal2")
+
+    # Compensation capacitor, top plate G, bottom plate VSS
+    cc_x, cc_y = 2.0, 36.6
+    canvas.device("cmim", {"w": "26u", "l": "26u"}, cc_x, cc_y)
+    canvas.box("TopMetal1", COL_G - 1.6, 31.5, COL_G + 1.6, cc_y + 1.0)
+    canvas.top_via(COL_G, 32.5)
+    canvas.via(COL_G, 32.5, "Metal4", "Metal5")
+    canvas.vline("Metal4", COL_G, 0, 33.3, 0.5)
+    canvas.box("Metal5", 0.2, 35.5, cc_x, cc_y)
+    canvas.via(0.5, 35.9, "Metal1", "Metal5")
+    return cell
+
+
+def draw_cascode(canvas, x, y, master):
+    # Cascode MC (two rows of ten fingers) or MM2 (one row of five)
+    fingers = 5 if master else 10
+    width = f"{5 * fingers}u"
+    rows = 1 if master else 2
+    x_stub, out_stub = y + 7.4, y + 8.6
+    lower = y + 1.5
+    upper = y + 9.5
+    canvas.device("nmos", {"w": width, "l": "2u", "ng": fingers}, x + 2.0, lower)
+    gate_strap(canvas, x + 2.0, lower, 2.0, fingers, -1, y + 0.85)
+    canvas.hline("Metal1", x + 2.4, x + COL_G + 0.25, y + 0.85, 0.4)
+    canvas.via(x + COL_G, y + 0.85, "Metal1", "Metal4")
+    if rows == 2:
+        canvas.device("nmos", {"w": width, "l": "2u", "ng": fingers}, x + 2.0, upper + FINGER_W, mirror=True)
+        gate_strap(canvas, x + 2.0, upper + FINGER_W, 2.0, fingers, 1, y + 15.2)
+        canvas.hline("Metal1", x + 2.4, x + COL_G + 0.25, y + 15.2, 0.4)
+        canvas.via(x + COL_G, y + 15.2, "Metal1", "Metal4")
+    for k in range(fingers + 1):
+        cx = x + 2.0 + strip(2.0, k)
+        top = upper + 0.5 if rows == 2 else out_stub + 0.3
+        canvas.vline("Metal1", cx, lower + FINGER_W - 0.5, top, 0.16)
+        canvas.vline("Metal1", cx, lower + FINGER_W, min(top, upper), 0.4)
+        target = x_stub if k % 2 == 0 else out_stub
+        canvas.via(cx, target, "Metal1", "Metal2", pad=0.4)
+    canvas.hline("Metal2", x + 1.9, x + COL_X + 0.3, x_stub, 0.6)
+    canvas.hline("Metal2", x + 1.9, x + COL_OUT + 0.3, out_stub, 0.6)
+    canvas.via(x + COL_X, x_stub, "Metal2", "Metal3")
+    canvas.via(x + COL_OUT, out_stub, "Metal2", "Metal3")
+
+    # Substrate tie and ground strap under the block
+    canvas.device("ptap1", {"w": "24u", "l": "1u"}, x + 2.0, y - 0.8)
+    canvas.hline("Metal2", x, x + SLICE_PITCH, y - 0.3, 0.6)
+    for k in range(6):
+        canvas.via(x + 3.0 + 4.4 * k, y - 0.3, "Metal1", "Metal2", pad=0.4)
+    return x_stub, out_stub
+
+
+def main():
+    load_kit()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("jolmir_array")
+    canvas = Canvas(layout, top)
+
+    core = draw_core(canvas)
+    center = core["width"] / 2
+    slice_left = center - SLICE_PITCH * len(SLICE_ORDER) / 2
+    stage = draw_stage(layout)
+    vgn_a, vgn_b = core["vgn"]
+    im_a, im_b = core["im"]
+
+    # Regulating stages and cascodes, one slice each
+    for index, name in enumerate(SLICE_ORDER):
+        x = slice_left + index * SLICE_PITCH
+        top.insert(db.DCellInstArray(stage.cell_index(), db.DTrans(db.DVector(x, STAGE_Y))))
+        x_stub, out_stub = draw_cascode(canvas, x, CASCODE_Y, name == "M")
+
+        # X from the cascode through its core track to the level shifter
+        track = core["x_tracks"][name]
+        canvas.vline("Metal3", x + COL_X, x_stub, STAGE_Y, 0.5)
+        canvas.via(x + COL_X, track, "Metal2", "Metal3")
+        canvas.hline("Metal2", min(x + COL_X, 0.0), max(x + COL_X, core["width"]), track, TRACK_W)
+
+        # G from the stage down to the cascode gates
+        canvas.vline("Metal4", x + COL_G, CASCODE_Y + 0.85, STAGE_Y, 0.5)
+
+        # Output down to the edge, or the master's drain up to IM
+        if name == "M":
+            canvas.vline("Metal3", x + COL_OUT, out_stub, im_b, 0.5)
+            canvas.via(x + COL_OUT, im_b, "Metal2", "Metal3")
+            canvas.hline("Metal2", 0.0, x + COL_OUT + 0.25, im_b, TRACK_W)
+        else:
+            canvas.vline("Metal3", x + COL_OUT, EDGE_Y, out_stub, 0.5)
+            canvas.label("Metal3", f"OUT{name}", x + COL_OUT, EDGE_Y + 0.3)
+
+    # Gate straps of the core
+    left_column_vgn, left_column_im = core["left"] - 1.2, core["left"] - 2.4
+    vgn_reach = slice_left - 4.8
+    canvas.hline("Metal2", vgn_reach - 0.25, core["width"], vgn_a, TRACK_W)
+    canvas.hline("Metal2", left_column_vgn - 0.25, core["width"], vgn_b, TRACK_W)
+    canvas.hline("Metal2", left_column_im - 0.25, core["width"], im_a, TRACK_W)
+    canvas.hline("Metal2", left_column_im - 0.25, core["width"], im_b, TRACK_W)
+    canvas.vline("Metal3", left_column_vgn, vgn_b, vgn_a, 0.5)
+    canvas.vline("Metal3", left_column_im, im_b, im_a, 0.5)
+    for y in (vgn_a, vgn_b):
+        canvas.via(left_column_vgn, y, "Metal2", "Metal3")
+    for y in (im_a, im_b):
+        canvas.via(left_column_im, y, "Metal2", "Metal3")
+    canvas.label("Metal2", "IM", left_column_im - 0.1, im_a)
+
+    # Gate-line filter RF from IM to VGN at the core's left edge
+    rf_x = left_column_im - 2.5
+    rf_bottom = im_b - 0.45
+    canvas.device("rppd", {"w": "0.5u", "l": "20u"}, rf_x, rf_bottom + 0.28)
+    canvas.hline("Metal1", rf_x, left_column_im + 0.25, rf_bottom, 0.3)
+    canvas.via(left_column_im, rf_bottom, "Metal1", "Metal3")
+    rf_top = rf_bottom + 0.28 + 20.0 + 0.28
+    canvas.hline("Metal1", rf_x, left_column_vgn + 0.25, rf_top, 0.3)
+    canvas.via(left_column_vgn, rf_top, "Metal1", "Metal2")
+
+    # Clamp MCV on VGN above the ring
+    clamp_x, clamp_y = 3.0, core["ring_top"] + 1.2
+    canvas.device("nmos", {"w": "1u", "l": "0.13u", "ng": 1}, clamp_x, clamp_y)
+    canvas.vline("Metal1", clamp_x + 0.15, core["ring_top"] - 0.5, clamp_y + 0.5, 0.16)
+    canvas.box("Metal1", clamp_x + 0.58, clamp_y + 0.3, 5.25, clamp_y + 0.7)
+    canvas.via(5.0, clamp_y + 0.5, "Metal1", "Metal3")
+    canvas.vline("Metal3", 5.0, vgn_a, clamp_y + 0.5, 0.5)
+    canvas.via(5.0, vgn_a, "Metal2", "Metal3")
+    enb_y = clamp_y + 1.6
+    canvas.box("GatPoly", clamp_x + 0.34, clamp_y + 1.0, clamp_x + 0.47, enb_y - 0.15)
+    canvas.box("GatPoly", clamp_x + 0.255, enb_y - 0.2, clamp_x + 0.555, enb_y + 0.2)
+    canvas.box("Cont", clamp_x + 0.325, enb_y - 0.08, clamp_x + 0.485, enb_y + 0.08)
+    canvas.box("Metal1", clamp_x + 0.2, enb_y - 0.25, clamp_x + 0.61, enb_y + 0.25)
+    canvas.box("Via1", clamp_x + 0.31, enb_y - 0.095, clamp_x + 0.5, enb_y + 0.095)
+    enb_column = slice_left - 2.6
+    canvas.hline("Metal2", enb_column - 0.25, clamp_x + 0.61, enb_y, 0.6)
+    canvas.via(enb_column, enb_y, "Metal2", "Metal3")
+    canvas.vline("Metal3", enb_column, enb_y, STAGE_Y + 18.4, 0.5)
+    canvas.via(enb_column, STAGE_Y + 18.4, "Metal2", "Metal3")
+
+    # Stage straps reach the ports at the left end
+    for y, width, name in ((0.5, 1.0, "VSS"), (18.4, 0.6, "ENB"), (19.6, 0.6, "PB"), (34.5, 1.0, "VDD")):
+        canvas.hline("Metal2", enb_column - 0.6, slice_left, STAGE_Y + y, width)
+        canvas.label("Metal2", name, enb_column - 0.4, STAGE_Y + y)
+
+    # Ground from the ring to the cascode and stage straps between slices
+    for index in range(1, len(SLICE_ORDER)):
+        x = slice_left + index * SLICE_PITCH - 0.5
+        if core["left"] < x < core["right"]:
+            canvas.vline("Metal2", x, CASCODE_Y - 0.6, core["ring_bottom"] + 0.9, 0.6)
+            canvas.via(x, core["ring_bottom"] + 0.5, "Metal1", "Metal2")
+            canvas.vline("Metal2", x, core["ring_top"] - 0.9, STAGE_Y + 1.0, 0.6)
+            canvas.via(x, core["ring_top"] - 0.5, "Metal1", "Metal2")
+
+    # Gate-line decoupling, top plates VGN, bottom plates VSS
+    decap_left = center - 2 * DECAP_PITCH + 0.6
+    for row in range(2):
+        for column in range(4):
+            x = decap_left + column * DECAP_PITCH
+            y = DECAP_Y + row * DECAP_PITCH
+            canvas.device("cmim", {"w": "41u", "l": "41u"}, x, y)
+            if column < 3:
+                canvas.box("TopMetal1", x + 40.0, y + 18.5, x + DECAP_PITCH + 1.0, y + 22.5)
+                canvas.box("Metal5", x + 41.0, y + 10.0, x + DECAP_PITCH, y + 14.0)
+            if row == 0:
+                canvas.box("TopMetal1", x + 18.5, y + 40.0, x + 22.5, y + DECAP_PITCH + 1.0)
+                canvas.box("Metal5", x + 28.0, y + 41.0, x + 32.0, y + DECAP_PITCH)
+    for index in range(len(SLICE_ORDER)):
+        x = slice_left + index * SLICE_PITCH + 8.0
+        canvas.box("Metal5", x - 1.0, STAGE_Y + 62.0, x + 1.0, DECAP_Y)
+    canvas.box("TopMetal1", vgn_reach - 0.82, DECAP_Y - 3.0, vgn_reach + 0.82, DECAP_Y + 1.0)
+    canvas.top_via(vgn_reach, DECAP_Y - 2.2)
+    canvas.via(vgn_reach, DECAP_Y - 2.2, "Metal3", "Metal5")
+    canvas.vline("Metal3", vgn_reach, vgn_a, DECAP_Y - 2.2, 0.5)
+    canvas.via(vgn_reach, vgn_a, "Metal2", "Metal3")
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    box = top.dbbox()
+    print(f"jolmir_array: wrote {os.path.relpath(OUTPUT)}, {box.width():.1f} x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()
