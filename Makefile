@@ -1,10 +1,11 @@
 # Jolmir build and test
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: setup top test pytest signoff prbs ref-supply
+.PHONY: setup top test pytest signoff layout prbs ref-supply
 
 # Install the Python packages and check the tools of the image
 setup:
@@ -23,7 +24,11 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Draw the master and sink array
+layout:
+	$(PYTHON_EXE) layout/jolmir_array.py
+
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

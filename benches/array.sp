@@ -1,0 +1,58 @@
+Jolmir drawn array output bench
+.include ../cells/jolmir_ref.spice
+.include ../cells/jolmir_startup.spice
+
+* convergence aid, 1 pA/V on every node
+.option rshunt=1e12
+
+* supply and enable through a pull-up
+VDD VDD 0 {vdd}
+REN VDD EN 10k
+
+* reference, start-up and the drawn array at this level
+XREF VDD 0 EN ENB PB NB IM jolmir_ref
+XSTART VDD 0 ENB PB NB jolmir_startup
+XARRAY VDD 0 ENB PB IM OUT1 OUT2 OUT3 OUT4 jolmir_array
+
+* wire loads between the reference and the array
+XCWPB PB 0 cparasitic c=50f
+XCWIM IM 0 cparasitic c=50f
+XCWENB ENB 0 cparasitic c=30f
+
+* outputs on their own sources
+VSWEEP SWEEP 0 0.6
+VO1 SWEEP OUT1 0 ac 1
+VO2 SWEEP OUT2 0 ac 1
+VO3 SWEEP OUT3 0 ac 1
+VO4 SWEEP OUT4 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* operating point at 0.6 V
+op
+let x_master_mv = 1000*v(xarray.xmaster.xm)
+let x_sink1_mv = 1000*v(xarray.xsink1.x)
+let x_sink4_mv = 1000*v(xarray.xsink4.x)
+let vgn_mv = 1000*v(xarray.vgn)
+print x_master_mv x_sink1_mv x_sink4_mv vgn_mv
+
+* output resistance at 1 Hz
+ac lin 1 1 1
+let i1 = mag(i(VO1))
+let i2 = mag(i(VO2))
+let i3 = mag(i(VO3))
+let i4 = mag(i(VO4))
+wrdata sink_ac.txt i1 i2 i3 i4
+
+* flatness sweep
+dc VSWEEP 0.3 1.05 0.01
+let i1 = i(VO1)
+let i2 = i(VO2)
+let i3 = i(VO3)
+let i4 = i(VO4)
+wrdata sink_dc.txt i1 i2 i3 i4
+.endc
+.end
