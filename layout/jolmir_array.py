@@ -17,11 +17,12 @@ RING_GAP = 1.0
 SLICE_PITCH = 30.0
 SLICE_ORDER = ["1", "2", "M", "3", "4"]
 CASCODE_Y = -20.0
-STAGE_Y = 30.0
-DECAP_Y = 95.0
+STAGE_Y = 34.0
+DECAP_Y = 99.0
 DECAP_PITCH = 44.0
 DECAP_SIDE = 41.0
 CC_SIDE = 26.0
+RF_LENGTH = 20.0
 EDGE_Y = CASCODE_Y - 3.0
 
 # Columns inside a slice
@@ -76,11 +77,11 @@ class Canvas:
     def vline(self, layer, x, y1, y2, width):
         self.box(layer, x - width / 2, y1, x + width / 2, y2)
 
-    def device(self, name, params, x, y, mirror=False):
+    def device(self, name, params, x, y, mirror=False, rotate=False):
         variant = self.layout.create_cell(name, "SG13_dev", params)
         if variant is None:
             sys.exit(f"jolmir_array: PCell {name} {params} was not created")
-        rotation = db.DTrans.M0 if mirror else db.DTrans.R0
+        rotation = db.DTrans.M0 if mirror else db.DTrans.R90 if rotate else db.DTrans.R0
         self.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
 
     def via(self, x, y, lower, upper, pad=0.5):
@@ -130,57 +131,55 @@ def gate_strap(canvas, x, y, l, fingers, side, y_strap):
 
 def draw_core(canvas):
     width = (len(CORE_ORDER) - 1) * FINGER_PITCH + 2.68
+    sinks = ["1", "2", "M", "3", "4"]
     ring_bottom = 0.0
-    im_b = ring_bottom + RING_W + 0.9
-    vgn_b = im_b + TRACK_PITCH
-    row_b = vgn_b + 1.3
-    x_tracks = [row_b + FINGER_W + 0.9 + k * TRACK_PITCH for k in range(5)]
-    row_a = x_tracks[-1] + 0.9
-    vgn_a = row_a + FINGER_W + 1.3
-    im_a = vgn_a + TRACK_PITCH
-    ring_top = im_a + 0.9 + RING_W
-    track_of = {name: x_tracks[k] for k, name in enumerate(["1", "2", "M", "3", "4"])}
+    lower_tracks = [ring_bottom + RING_W + 0.9 + k * TRACK_PITCH for k in range(len(sinks))]
+    row_b = lower_tracks[-1] + 0.9
+    vgn = row_b + FINGER_W + 1.3
+    im = vgn + TRACK_PITCH
+    row_a = im + 1.3
+    upper_tracks = [row_a + FINGER_W + 0.9 + k * TRACK_PITCH for k in range(len(sinks))]
+    ring_top = upper_tracks[-1] + 0.9 + RING_W
 
-    # Place the fingers, row A upright and row B mirrored
+    # Mirror the track order so that both rows see the same distances
+    tracks = {name: (upper_tracks[k], lower_tracks[-1 - k]) for k, name in enumerate(sinks)}
+
     for column, name in enumerate(CORE_ORDER):
         x = column * FINGER_PITCH
         source = x + 0.15
         drain = x + 2.53
         gate = x + 1.34
-        canvas.device("nmos", {"w": "5u", "l": "2u", "ng": 1}, x, row_a)
-        canvas.device("nmos", {"w": "5u", "l": "2u", "ng": 1}, x, row_b + FINGER_W, mirror=True)
+        finger = {"w": f"{FINGER_W:g}u", "l": f"{FINGER_L:g}u", "ng": 1}
+        canvas.device("nmos", finger, x, row_a)
+        canvas.device("nmos", finger, x, row_b)
 
-        # Contact the gates outside the rows
-        for edge, side in ((row_a + FINGER_W, 1), (row_b, -1)):
+        # Contact both gates of the column in the middle and join them
+        for edge, side in ((row_a, -1), (row_b + FINGER_W, 1)):
             y_contact = edge + side * 0.38
             canvas.box("GatPoly", x + 0.34, edge, x + 2.34, y_contact + side * 0.225)
             canvas.poly_contacts(x + 0.34, x + 2.34, y_contact, inset=0.2)
+        canvas.vline("Metal1", gate, row_b + FINGER_W + 0.18, row_a - 0.18, 1.68)
 
         # Tie the sources to the ring
         canvas.vline("Metal1", source, row_a + 1.0, ring_top - 0.5, 0.16)
         canvas.vline("Metal1", source, ring_bottom + 0.5, row_b + 4.0, 0.16)
 
         if name == "D":
-            # Tie gate and drain of a dummy to the ring as well
-            canvas.vline("Metal1", drain, row_a + 1.0, ring_top - 0.5, 0.16)
-            canvas.vline("Metal1", drain, ring_bottom + 0.5, row_b + 4.0, 0.16)
-            canvas.vline("Metal1", gate, row_a + FINGER_W, ring_top - 0.5, 1.68)
-            canvas.vline("Metal1", gate, ring_bottom + 0.5, row_b, 1.68)
+            # Short gate, source and drain of a dummy in the middle
+            canvas.box("Metal1", x + 0.07, row_b + FINGER_W, x + 2.61, row_a)
             continue
 
-        # Join the drains of both rows across the middle and pick the track
-        canvas.vline("Metal1", drain, row_b + FINGER_W - 0.5, row_a + 0.5, 0.16)
-        canvas.vline("Metal1", drain, row_b + FINGER_W, row_a, 0.4)
-        track = track_of[name]
-        canvas.box("Via1", drain - 0.095, track - 0.095, drain + 0.095, track + 0.095)
-
-        # Run the gate up or down to its strap
-        upper, lower = (im_a, im_b) if name == "M" else (vgn_a, vgn_b)
-        canvas.vline("Metal1", gate, row_a + FINGER_W, upper + TRACK_W / 2, 1.68)
-        canvas.vline("Metal1", gate, lower - TRACK_W / 2, row_b, 1.68)
+        # Take the drains out to their own tracks
+        upper, lower = tracks[name]
+        canvas.vline("Metal1", drain, row_a + FINGER_W, upper + 0.3, 0.4)
+        canvas.vline("Metal1", drain, lower - 0.3, row_b, 0.4)
         for y in (upper, lower):
-            for dx in (-0.4, 0.4):
-                canvas.box("Via1", gate + dx - 0.095, y - 0.095, gate + dx + 0.095, y + 0.095)
+            canvas.box("Via1", drain - 0.095, y - 0.095, drain + 0.095, y + 0.095)
+
+        # Land the gate on the VGN strap, or the master's on the IM strap
+        strap = im if name == "M" else vgn
+        for dx in (-0.4, 0.4):
+            canvas.box("Via1", gate + dx - 0.095, strap - 0.095, gate + dx + 0.095, strap + 0.095)
 
     # Substrate ring
     left = -RING_GAP - RING_W
@@ -196,7 +195,7 @@ def draw_core(canvas):
     canvas.box("Metal1", left + 0.08, ring_top - 0.9, right - 0.08, ring_top - 0.1)
 
     return {"width": width, "ring_top": ring_top, "ring_bottom": ring_bottom, "left": left, "right": right,
-            "vgn": (vgn_a, vgn_b), "im": (im_a, im_b), "x_tracks": track_of}
+            "vgn": vgn, "im": im, "x_tracks": tracks}
 
 
 def draw_stage(layout):
@@ -290,7 +289,7 @@ def draw_stage(layout):
 
     # Compensation capacitor, top plate G, bottom plate VSS
     cc_x, cc_y = 2.0, 36.6
-    canvas.device("cmim", {"w": "26u", "l": "26u"}, cc_x, cc_y)
+    canvas.device("cmim", {"w": f"{CC_SIDE:g}u", "l": f"{CC_SIDE:g}u"}, cc_x, cc_y)
     canvas.box("TopMetal1", COL_G - 1.6, 31.5, COL_G + 1.6, cc_y + 1.0)
     canvas.top_via(COL_G, 32.5)
     canvas.via(COL_G, 32.5, "Metal4", "Metal5")
@@ -303,17 +302,17 @@ def draw_stage(layout):
 def draw_cascode(canvas, x, y, master):
     # Cascode MC (two rows of ten fingers) or MM2 (one row of five)
     fingers = 5 if master else 10
-    width = f"{5 * fingers}u"
+    unit = {"w": f"{FINGER_W * fingers:g}u", "l": f"{FINGER_L:g}u", "ng": fingers}
     rows = 1 if master else 2
     x_stub, out_stub = y + 7.4, y + 8.6
     lower = y + 1.5
     upper = y + 9.5
-    canvas.device("nmos", {"w": width, "l": "2u", "ng": fingers}, x + 2.0, lower)
+    canvas.device("nmos", unit, x + 2.0, lower)
     gate_strap(canvas, x + 2.0, lower, 2.0, fingers, -1, y + 0.85)
     canvas.hline("Metal1", x + 2.4, x + COL_G + 0.25, y + 0.85, 0.4)
     canvas.via(x + COL_G, y + 0.85, "Metal1", "Metal4")
     if rows == 2:
-        canvas.device("nmos", {"w": width, "l": "2u", "ng": fingers}, x + 2.0, upper + FINGER_W, mirror=True)
+        canvas.device("nmos", unit, x + 2.0, upper + FINGER_W, mirror=True)
         gate_strap(canvas, x + 2.0, upper + FINGER_W, 2.0, fingers, 1, y + 15.2)
         canvas.hline("Metal1", x + 2.4, x + COL_G + 0.25, y + 15.2, 0.4)
         canvas.via(x + COL_G, y + 15.2, "Metal1", "Metal4")
@@ -348,8 +347,7 @@ def main():
     center = core["width"] / 2
     slice_left = center - SLICE_PITCH * len(SLICE_ORDER) / 2
     stage = draw_stage(layout)
-    vgn_a, vgn_b = core["vgn"]
-    im_a, im_b = core["im"]
+    vgn, im = core["vgn"], core["im"]
 
     # Regulating stages and cascodes, one slice each
     for index, name in enumerate(SLICE_ORDER):
@@ -357,48 +355,37 @@ def main():
         top.insert(db.DCellInstArray(stage.cell_index(), db.DTrans(db.DVector(x, STAGE_Y))))
         x_stub, out_stub = draw_cascode(canvas, x, CASCODE_Y, name == "M")
 
-        # X from the cascode through its core track to the level shifter
-        track = core["x_tracks"][name]
+        # X from the cascode through both of its core tracks to the level shifter
         canvas.vline("Metal3", x + COL_X, x_stub, STAGE_Y, 0.5)
-        canvas.via(x + COL_X, track, "Metal2", "Metal3")
-        canvas.hline("Metal2", min(x + COL_X, 0.0), max(x + COL_X, core["width"]), track, TRACK_W)
+        for track in core["x_tracks"][name]:
+            canvas.via(x + COL_X, track, "Metal2", "Metal3")
+            canvas.hline("Metal2", min(x + COL_X, 0.0), max(x + COL_X, core["width"]), track, TRACK_W)
 
         # G from the stage down to the cascode gates
         canvas.vline("Metal4", x + COL_G, CASCODE_Y + 0.85, STAGE_Y, 0.5)
 
         # Output down to the edge, or the master's drain up to IM
         if name == "M":
-            canvas.vline("Metal3", x + COL_OUT, out_stub, im_b, 0.5)
-            canvas.via(x + COL_OUT, im_b, "Metal2", "Metal3")
-            canvas.hline("Metal2", 0.0, x + COL_OUT + 0.25, im_b, TRACK_W)
+            canvas.vline("Metal3", x + COL_OUT, out_stub, im, 0.5)
+            canvas.via(x + COL_OUT, im, "Metal2", "Metal3")
+            im_end = x + COL_OUT + 0.25
         else:
             canvas.vline("Metal3", x + COL_OUT, EDGE_Y, out_stub, 0.5)
             canvas.label("Metal3", f"OUT{name}", x + COL_OUT, EDGE_Y + 0.3)
 
-    # Gate straps of the core
-    left_column_vgn, left_column_im = core["left"] - 1.2, core["left"] - 2.4
-    vgn_reach = slice_left - 4.8
-    canvas.hline("Metal2", vgn_reach - 0.25, core["width"], vgn_a, TRACK_W)
-    canvas.hline("Metal2", left_column_vgn - 0.25, core["width"], vgn_b, TRACK_W)
-    canvas.hline("Metal2", left_column_im - 0.25, core["width"], im_a, TRACK_W)
-    canvas.hline("Metal2", left_column_im - 0.25, core["width"], im_b, TRACK_W)
-    canvas.vline("Metal3", left_column_vgn, vgn_b, vgn_a, 0.5)
-    canvas.vline("Metal3", left_column_im, im_b, im_a, 0.5)
-    for y in (vgn_a, vgn_b):
-        canvas.via(left_column_vgn, y, "Metal2", "Metal3")
-    for y in (im_a, im_b):
-        canvas.via(left_column_im, y, "Metal2", "Metal3")
-    canvas.label("Metal2", "IM", left_column_im - 0.1, im_a)
-
     # Gate-line filter RF from IM to VGN at the core's left edge
-    rf_x = left_column_im - 2.5
-    rf_bottom = im_b - 0.45
-    canvas.device("rppd", {"w": "0.5u", "l": "20u"}, rf_x, rf_bottom + 0.28)
-    canvas.hline("Metal1", rf_x, left_column_im + 0.25, rf_bottom, 0.3)
-    canvas.via(left_column_im, rf_bottom, "Metal1", "Metal3")
-    rf_top = rf_bottom + 0.28 + 20.0 + 0.28
-    canvas.hline("Metal1", rf_x, left_column_vgn + 0.25, rf_top, 0.3)
-    canvas.via(left_column_vgn, rf_top, "Metal1", "Metal2")
+    rf_right = core["left"] - 2.0
+    rf_left = rf_right - RF_LENGTH - 0.28
+    canvas.device("rppd", {"w": "0.5u", "l": f"{RF_LENGTH:g}u"}, rf_right, im - 0.25, rotate=True)
+    canvas.via(rf_right + 0.28, im, "Metal1", "Metal2", pad=0.4)
+    canvas.vline("Metal1", rf_left, vgn - 0.2, im + 0.2, 0.4)
+    canvas.via(rf_left, vgn, "Metal1", "Metal2", pad=0.4)
+
+    # Gate straps of the core, IM for the master and VGN for the sinks
+    vgn_reach = slice_left - 4.8
+    canvas.hline("Metal2", vgn_reach - 0.25, core["width"], vgn, TRACK_W)
+    canvas.hline("Metal2", rf_right + 0.08, max(im_end, core["width"]), im, TRACK_W)
+    canvas.label("Metal2", "IM", rf_right + 1.0, im)
 
     # Clamp MCV on VGN above the ring
     clamp_x, clamp_y = 3.0, core["ring_top"] + 1.2
@@ -406,8 +393,8 @@ def main():
     canvas.vline("Metal1", clamp_x + 0.15, core["ring_top"] - 0.5, clamp_y + 0.5, 0.16)
     canvas.box("Metal1", clamp_x + 0.58, clamp_y + 0.3, 5.25, clamp_y + 0.7)
     canvas.via(5.0, clamp_y + 0.5, "Metal1", "Metal3")
-    canvas.vline("Metal3", 5.0, vgn_a, clamp_y + 0.5, 0.5)
-    canvas.via(5.0, vgn_a, "Metal2", "Metal3")
+    canvas.vline("Metal3", 5.0, vgn, clamp_y + 0.5, 0.5)
+    canvas.via(5.0, vgn, "Metal2", "Metal3")
     enb_y = clamp_y + 1.6
     canvas.box("GatPoly", clamp_x + 0.34, clamp_y + 1.0, clamp_x + 0.47, enb_y - 0.15)
     canvas.box("GatPoly", clamp_x + 0.255, enb_y - 0.2, clamp_x + 0.555, enb_y + 0.2)
@@ -440,7 +427,7 @@ def main():
         for column in range(4):
             x = decap_left + column * DECAP_PITCH
             y = DECAP_Y + row * DECAP_PITCH
-            canvas.device("cmim", {"w": "41u", "l": "41u"}, x, y)
+            canvas.device("cmim", {"w": f"{DECAP_SIDE:g}u", "l": f"{DECAP_SIDE:g}u"}, x, y)
             if column < 3:
                 canvas.box("TopMetal1", x + 40.0, y + 18.5, x + DECAP_PITCH + 1.0, y + 22.5)
                 canvas.box("Metal5", x + 41.0, y + 10.0, x + DECAP_PITCH, y + 14.0)
@@ -453,8 +440,8 @@ def main():
     canvas.box("TopMetal1", vgn_reach - 0.82, DECAP_Y - 3.0, vgn_reach + 0.82, DECAP_Y + 1.0)
     canvas.top_via(vgn_reach, DECAP_Y - 2.2)
     canvas.via(vgn_reach, DECAP_Y - 2.2, "Metal3", "Metal5")
-    canvas.vline("Metal3", vgn_reach, vgn_a, DECAP_Y - 2.2, 0.5)
-    canvas.via(vgn_reach, vgn_a, "Metal2", "Metal3")
+    canvas.vline("Metal3", vgn_reach, vgn, DECAP_Y - 2.2, 0.5)
+    canvas.via(vgn_reach, vgn, "Metal2", "Metal3")
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
