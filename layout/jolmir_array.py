@@ -414,7 +414,7 @@ def main():
 
     # Ground from the ring to the cascode and stage straps between slices
     for index in range(1, len(SLICE_ORDER)):
-        x = slice_left + index * SLICE_PITCH - 0.5
+        x = slice_left + (index - 1) * SLICE_PITCH + COL_VSS
         if core["left"] < x < core["right"]:
             canvas.vline("Metal2", x, CASCODE_Y - 0.6, core["ring_bottom"] + 0.9, 0.6)
             canvas.via(x, core["ring_bottom"] + 0.5, "Metal1", "Metal2")
