@@ -9,6 +9,7 @@ TECH = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "
 
 gds = globals().get("gds") or os.path.join(ROOT, "build", "layout", "jolmir_array.gds")
 png = globals().get("png") or os.path.join(ROOT, "build", "layout", "jolmir_array.png")
+region = globals().get("region")
 if not os.path.isfile(gds):
     raise SystemExit(f"jolmir_array_png: {gds} is missing, run make layout first")
 
@@ -23,6 +24,11 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 
+# Zoom to a window given as x1,y1,x2,y2 in um
+if region:
+    x1, y1, x2, y2 = (float(part) for part in region.split(","))
+    view.zoom_box(pya.DBox(x1, y1, x2, y2))
+
 # Hide the implant and marker layers, which cover the devices
 hidden = {(14, 0), (40, 0), (51, 0), (52, 0), (63, 0), (111, 0), (28, 0), (32, 0)}
 layers = view.begin_layers()
@@ -32,5 +38,6 @@ while not layers.at_end():
         node.visible = False
     layers.next()
 
-view.save_image(png, 1600, 1870)
+width, height = (1600, 1870) if not region else (1600, int(1600 * (y2 - y1) / (x2 - x1)))
+view.save_image(png, width, height)
 print(f"jolmir_array_png: wrote {png}")
