@@ -1,6 +1,7 @@
 # Jolmir build and test
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold fast_hot
 
@@ -10,7 +11,7 @@ CROSSINGS := ff_hot_low ss_hot_low ff_cold_low sf_cold_low sf_hot_low fs_cold_lo
 CROSSING_BENCHES := sink loop startup ref_supply
 CROSSING_JOBS ?= 2
 
-.PHONY: setup top test pytest signoff prbs ref-supply crossings
+.PHONY: setup top test pytest signoff layout prbs ref-supply crossings
 
 # Install the Python packages and check the tools of the image
 setup:
@@ -29,7 +30,11 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Draw the master and sink array
+layout:
+	$(PYTHON_EXE) layout/jolmir_array.py
+
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
