@@ -5,13 +5,14 @@ Jolmir quiescent current bench
 
 * supply ramp, enabled, then disabled
 VDD VDD 0 PWL(0 0 1u {vdd})
-VEN EN 0 PWL(0 0 1u {vdd} 6u {vdd} 6.001u 0)
+VENABLE DRIVE 0 PWL(0 0 1u {vdd} 6u {vdd} 6.01u 0)
+RENABLE DRIVE EN 1k
 XDUT VDD 0 EN OUT1 OUT2 OUT3 OUT4 jolmir
 
 * lanes on their own supply, static inputs
 VLANE VLANE 0 {vdd}
-VINP INPS 0 {vdd-0.15+0.15}
-VINN INNS 0 {vdd-0.15-0.15}
+VINP INPS 0 {vdd}
+VINN INNS 0 {vdd-0.3}
 XLANES VLANE 0 INPS INNS OUT1 OUT2 OUT3 OUT4 jolmir_lanes
 
 .control

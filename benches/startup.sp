@@ -5,13 +5,14 @@ Jolmir start-up bench
 
 * supply ramp, then enable low and high again
 VDD VDD 0 PWL(0 0 1u {vdd})
-VEN EN 0 PWL(0 0 1u {vdd} 8u {vdd} 8.001u 0 10u 0 10.001u {vdd})
+VENABLE DRIVE 0 PWL(0 0 1u {vdd} 8u {vdd} 8.01u 0 10u 0 10.01u {vdd})
+RENABLE DRIVE EN 1k
 XDUT VDD 0 EN OUT1 OUT2 OUT3 OUT4 jolmir
 
 * lanes on their own supply, static inputs
 VLANE VLANE 0 {vdd}
-VINP INPS 0 {vdd-0.15+0.15}
-VINN INNS 0 {vdd-0.15-0.15}
+VINP INPS 0 {vdd}
+VINN INNS 0 {vdd-0.3}
 XLANES VLANE 0 INPS INNS TAIL1 TAIL2 TAIL3 TAIL4 jolmir_lanes
 VS1 TAIL1 OUT1 0
 VS2 TAIL2 OUT2 0

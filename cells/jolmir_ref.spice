@@ -1,9 +1,14 @@
 * Jolmir constant-gm reference
 .subckt jolmir_ref VDD VSS EN ENB PB NB IM
 
-* enable inverter
-XMPE ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; small logic size, drives a few clamp gates
-XMNE ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; small logic size, drives a few clamp gates
+* enable input
+XMPE ENB EN VDD VDD sg13_lv_pmos w=0.15u l=1u ; narrow and long, under 40 nA of crossbar with EN at 0.8 VDD, ff hot
+XMNE1 ENB EN ENS VSS sg13_lv_nmos w=0.15u l=0.13u ; shortest channel for the highest threshold, the stack leaks under 0.1 uA with EN at 0.2 VDD, ff hot
+XMNE2 ENS EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; stacked with MNE1, cuts its leakage threefold
+
+* regenerated enable
+XMPR ENR ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ; logic size, ENB is full rail, so no crossbar
+XMNR ENR ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; logic size, ENB is full rail, so no crossbar
 
 * core PMOS mirror
 XMP1 P1 PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 ; two PB units, 12.5 uA
@@ -15,7 +20,7 @@ XMN1 NB NB VSS VSS sg13_lv_nmos w=120u l=2u ng=8 ; 0.2 uA per square, inversion 
 XMN2 N2 NB NR VSS sg13_lv_nmos w=480u l=2u ng=32 ; K = 4, four times MN1 with the same fingers
 XMNC2 PB NG N2 VSS sg13_lv_nmos w=20u l=1u ng=2 ; small gate load keeps the regulation loop fast
 XR1 NR NS VSS rppd w=1u l=13.35u b=0 ; about 3.6 kOhm, sets IM to 25 uA at tt
-XMNSW NS EN VSS VSS sg13_lv_nmos w=160u l=0.13u ng=8 ; on-resistance under 0.5 % of R1, blocks K-side leakage when off
+XMNSW NS ENR VSS VSS sg13_lv_nmos w=160u l=0.13u ng=8 ; on-resistance under 0.5 % of R1, blocks K-side leakage when off
 
 * cascode regulation
 XMPA NG PB VDD VDD sg13_lv_pmos w=1u l=2u ; tenth of a PB unit, 0.6 uA for the amplifier
@@ -32,7 +37,7 @@ XMPO O1 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=4 ; four PB units, 25 uA
 XMPCO IM PC O1 VDD sg13_lv_pmos w=40u l=0.5u ng=4 ; twice MPC1 for the same density
 
 * enable clamps
-XMPCL PB EN VDD VDD sg13_lv_pmos w=1u l=0.5u ; small, only holds PB at VDD
+XMPCL PB ENR VDD VDD sg13_lv_pmos w=1u l=0.5u ; small, only holds PB at VDD, gated at full rail so that it is off with EN below VDD
 XMNCL NB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ; small, little leakage from NB when on
 XMNCG NG ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ; small, little leakage from NG when on
 .ends

@@ -102,3 +102,13 @@ The architecture (Jolmir architecture) was reviewed before design work by review
      - minor
      - Every DC and AC bench sets rshunt = 1e12.
      - sink, supply, loop, gm and ref_supply benches at every corner and sample
+   * - 19
+     - EN held 0.24 V below VDD, as 1.08 V logic gives at a VDD of 1.32 V, at fast_hot. The PMOS clamp on PB is gated by EN itself and conducts in weak inversion, and the R1 switch loses gate drive, so every lane reads 2.5 % low with EN at 0.8 VDD (0.14 % at tt).
+     - major
+     - EN enters a low-crossbar inverter, and a second inverter regenerates a full-rail EN for the PB clamp and the R1 switch. The README states VIH (0.8 VDD) and VIL (0.2 VDD).
+     - enable_high (enable.vih_shift_pct, every corner), enable_low_current (enable.vil_ua at tt)
+   * - 20
+     - After the 1 us supply ramp at slow_cold every lane overshoots to about twice its final current for about 100 ns, and to 2.4 times after EN rises, because IM charges VGN while the master's cascode gate is still rising.
+     - minor
+     - The master's capacitor on GM is halved to 0.5 pF. The worst lane now peaks 38 % above its final current (slow_cold), with the master's margin at 82.8 deg.
+     - startup_overshoot (startup.overshoot_pct, every corner)

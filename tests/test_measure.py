@@ -201,6 +201,51 @@ def test_t90_rejects_bad_segments(start, stop, floor):
         measure.t90_us(t, t, start, stop, floor)
 
 
+# Overshoot
+
+def test_overshoot_of_single_peak():
+    t = np.array([0, 1, 2, 3, 10]) * 1e-6
+    y = np.array([0, 0, 30, 20, 20]) * 1e-6
+    assert measure.overshoot_pct(t, y, 0.0, 10e-6, 5e-6) == pytest.approx(50.0)
+    # A peak of twice the final value reads 100 %
+    assert measure.overshoot_pct(t, 2 * y - np.array([0, 0, 20, 20, 20]) * 1e-6, 0.0, 10e-6, 5e-6) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("first, second, expected", [(30, 25, 50.0), (25, 30, 50.0)])
+def test_overshoot_takes_highest_peak(first, second, expected):
+    t = np.array([0, 1, 2, 3, 4, 10]) * 1e-6
+    y = np.array([0, first, 20, second, 20, 20]) * 1e-6
+    assert measure.overshoot_pct(t, y, 0.0, 10e-6, 5e-6) == pytest.approx(expected)
+
+
+def test_overshoot_ignores_undershoot_and_points_outside_segment():
+    t = np.array([0, 1, 2, 3, 4, 5, 10]) * 1e-6
+    y = np.array([90, 0, 20, 15, 20, 20, 60]) * 1e-6
+    # The dip does not count, and the peaks before 1 us and after 5 us lie outside the segment
+    assert measure.overshoot_pct(t, y, 1e-6, 5e-6, 5e-6) == pytest.approx(0.0, abs=1e-12)
+    assert measure.overshoot_pct(t, y, 1e-6, 4.5e-6, 5e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_overshoot_uses_final_value_at_segment_end():
+    t = np.array([0, 1, 2, 4]) * 1e-6
+    y = np.array([0, 30, 20, 10]) * 1e-6
+    # Final is 15 uA at 3 us, interpolated
+    assert measure.overshoot_pct(t, y, 0.0, 3e-6, 5e-6) == pytest.approx(100.0)
+
+
+def test_overshoot_of_stuck_and_reversed_signals():
+    t = np.array([0, 1, 2]) * 1e-6
+    assert measure.overshoot_pct(t, np.array([0, 4, 4.9]) * 1e-6, 0.0, 2e-6, 5e-6) == 1000.0
+    assert measure.overshoot_pct(t, np.array([0, -30, -20]) * 1e-6, 0.0, 2e-6, 5e-6) == 1000.0
+
+
+@pytest.mark.parametrize("start, stop, floor", [(2e-6, 1e-6, 5e-6), (0.0, 3e-6, 5e-6), (0.0, 2e-6, 0.0)])
+def test_overshoot_rejects_bad_segments(start, stop, floor):
+    t = np.array([0, 1, 2]) * 1e-6
+    with pytest.raises(ValueError):
+        measure.overshoot_pct(t, t, start, stop, floor)
+
+
 # Supply change and spread
 
 @pytest.mark.parametrize("values, expected", [

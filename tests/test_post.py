@@ -68,6 +68,16 @@ def reverse_lanes(path):
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
 
 
+def negate_columns(path, names):
+    # Flip the sign of the named columns, as a probe read the wrong way round would
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    columns = [rows[0].index(name) for name in names]
+    for row in rows[1:]:
+        for index in columns:
+            row[index] = f"{-float(row[index]):.7e}"
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     cache = {}
@@ -149,6 +159,7 @@ def test_startup(runs):
         "ramp_t90_us": approx([4.6]),
         "enable_t90_us": approx([2.8]),
         "lane_t90_us": approx([4.6, 3.5, 1000, 3.337647, 2.8, 0, 1000, 3.337647]),
+        "overshoot_pct": approx([50, 40, 1000, 0, 25, 20, 1000, 0]),
     }
 
 
@@ -157,6 +168,7 @@ def test_startup_lanes_in_reverse_order(runs, tmp_path):
     reverse_lanes(folder / "startup_tran.txt")
     values = figures("startup.py", folder, *STARTUP_ARGUMENTS)
     assert values["lane_t90_us"] == approx([3.337647, 1000, 3.5, 4.6, 3.337647, 1000, 0, 2.8])
+    assert values["overshoot_pct"] == approx([0, 1000, 40, 50, 0, 1000, 20, 25])
 
 
 def test_startup_floor_applies_to_lanes(runs):
@@ -164,7 +176,24 @@ def test_startup_floor_applies_to_lanes(runs):
     arguments = STARTUP_ARGUMENTS[:-1] + ["50e-6"]
     values = figures("startup.py", runs("startup.sp"), *arguments)
     assert values["lane_t90_us"] == [1000.0] * 8
+    assert values["overshoot_pct"] == [1000.0] * 8
     assert values["ramp_t90_us"] == [1000.0]
+
+
+def test_startup_segments_swapped(runs):
+    # Each segment takes its own peak and final value
+    arguments = ["--ramp", "10e-6:20e-6", "--enable", "0:10e-6", "--floor", "5e-6"]
+    values = figures("startup.py", runs("startup.sp"), *arguments)
+    assert values["overshoot_pct"] == approx([25, 20, 1000, 0, 50, 40, 1000, 0])
+
+
+def test_startup_lanes_with_swapped_sign(runs, tmp_path):
+    # A lane read with the wrong sign ends below the floor and fails its row
+    folder = copy_of(runs("startup.sp"), tmp_path)
+    negate_columns(folder / "startup_tran.txt", ["i1", "i2", "i3", "i4"])
+    values = figures("startup.py", folder, *STARTUP_ARGUMENTS)
+    assert values["overshoot_pct"] == [1000.0] * 8
+    assert values["ramp_t90_us"] == approx([4.6])
 
 
 def test_ramp(runs):
@@ -209,6 +238,48 @@ def test_supply_lanes_in_reverse_order(runs, tmp_path):
     folder = copy_of(runs("supply.sp"), tmp_path)
     reverse_lanes(folder / "supply_dc.txt")
     assert figures("supply.py", folder) == {"change_pct": approx(SUPPLY[::-1])}
+
+
+ENABLE_WINDOWS = ["--full", "1e-6:2e-6", "--high", "3e-6:4e-6", "--low", "5e-6:6e-6", "--floor", "5e-6"]
+ENABLE = {"vih_shift_pct": [0.5, 1, 0, 3], "vil_ua": [0.5]}
+
+
+def test_enable(runs):
+    values = figures("enable.py", runs("enable.sp"), *ENABLE_WINDOWS)
+    assert values == {name: approx(expected) for name, expected in ENABLE.items()}
+
+
+def test_enable_lanes_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("enable.sp"), tmp_path)
+    reverse_lanes(folder / "enable_tran.txt")
+    values = figures("enable.py", folder, *ENABLE_WINDOWS)
+    assert values == {"vih_shift_pct": approx(ENABLE["vih_shift_pct"][::-1]), "vil_ua": approx(ENABLE["vil_ua"])}
+
+
+def test_enable_levels_swapped(runs):
+    # Taking VIH as the reference gives each shift over the other level
+    windows = ["--full", "3e-6:4e-6", "--high", "1e-6:2e-6"] + ENABLE_WINDOWS[4:]
+    values = figures("enable.py", runs("enable.sp"), *windows)
+    assert values["vih_shift_pct"] == approx([100 * 0.5 / 100.5, 100 * 1.2 / 118.8, 0, 100 * 2.7 / 92.7])
+
+
+@pytest.mark.parametrize("windows, message", [
+    (["--full", "5e-6:6e-6", "--high", "3e-6:4e-6", "--low", "5e-6:6e-6"], "never started"),
+    (["--full", "1e-6:2e-6", "--high", "3e-6:4e-6", "--low", "1e-6:2e-6"], "did not turn off"),
+    (["--full", "1e-6:2e-6", "--high", "3e-6:4e-6", "--low", "5e-6:7e-6"], "outside"),
+    (["--full", "1e-6:2e-6", "--high", "4e-6:3e-6", "--low", "5e-6:6e-6"], "reversed"),
+    (["--full", "1e-6:2e-6", "--high", "3e-6:4e-6"], "--low"),
+])
+def test_enable_rejects_states_not_reached(runs, windows, message):
+    result = post("enable.py", runs("enable.sp"), *windows, "--floor", "5e-6")
+    assert result.returncode != 0 and message in result.stderr
+
+
+def test_enable_lanes_with_swapped_sign(runs, tmp_path):
+    folder = copy_of(runs("enable.sp"), tmp_path)
+    negate_columns(folder / "enable_tran.txt", ["i2"])
+    result = post("enable.py", folder, *ENABLE_WINDOWS)
+    assert result.returncode != 0 and "lane i2" in result.stderr and "never started" in result.stderr
 
 
 def test_iq(runs):
@@ -312,6 +383,8 @@ SCRIPTS = {
     "startup.py": (["--ramp", "0:1e-9", "--enable", "1e-9:2e-9", "--floor", "5e-6"],
                    {"startup_tran.txt": ["time", "iref", "i1", "i2", "i3", "i4"]}),
     "ramp.py": (["--ramp-end", "1e-9", "--floor", "5e-6"], {"ramp_tran.txt": ["time", "iref"]}),
+    "enable.py": (["--full", "0:1e-9", "--high", "1e-9:2e-9", "--low", "1e-9:2e-9", "--floor", "5e-6"],
+                  {"enable_tran.txt": ["time", "i1", "i2", "i3", "i4", "ivdd"]}),
     "supply.py": ([], {"supply_dc.txt": ["v-sweep", "i1", "i2", "i3", "i4"]}),
     "iq.py": (["--on", "0:1e-9", "--off", "1e-9:2e-9"], {"iq_tran.txt": ["time", "ivdd"]}),
     "gm.py": ([], {f"gm_{corner}.txt": ["frequency", "gm"] for corner in ("cold", "room", "hot")}),

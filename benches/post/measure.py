@@ -170,6 +170,20 @@ def t90_us(t, y, t_start, t_stop, floor):
     return (crossing - t_start) * 1e6
 
 
+def overshoot_pct(t, y, t_start, t_stop, floor):
+    if not floor > 0:
+        raise ValueError(f"floor {floor!r} must be positive")
+    t, y = _pair(t, y, "time", "signal", strict=False)
+    _check_window(t, t_start, t_stop, "segment")
+    _, values = _clip(t, y, t_start, t_stop)
+
+    # Print 1000 for a signal that ends below the floor, as t90_us does, because its peak has no reference
+    final = values[-1]
+    if final < floor:
+        return 1000.0
+    return 100 * (float(np.max(values)) / final - 1)
+
+
 def change_pct(i):
     i = _vector(i, "current")
     low = float(np.min(i))

@@ -22,6 +22,11 @@ def main():
         for lane in measure.LANES:
             measure.emit("lane_t90_us", measure.t90_us(time, table[lane], *segment, options.floor))
 
+    # Take every lane's peak over its final value in both segments
+    for segment in (options.ramp, options.enable):
+        for lane in measure.LANES:
+            measure.emit("overshoot_pct", measure.overshoot_pct(time, table[lane], *segment, options.floor))
+
 
 if __name__ == "__main__":
     measure.run(main)

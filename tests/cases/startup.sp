@@ -1,8 +1,9 @@
 Reference and lane start-up from ideal PWL sources
 * Known answer: iref t90 4.6 us after the ramp and 2.8 us after enable, lanes 4.6, 3.5, 1000, 3.33765 and 2.8, 0, 1000, 3.33765 us
+* Lane overshoot 50, 40, 1000, 0 percent after the ramp and 25, 20, 1000, 0 percent after enable
 IREF 0 nr PWL(0 0 1u 0 5u 10u 10u 10u 10.1u 0 11u 0 13u 10u 20u 10u)
-I1 0 n1 PWL(0 0 1u 0 5u 20u 10u 20u 10.1u 0 11u 0 13u 20u 20u 20u)
-I2 0 n2 PWL(0 0 1u 0 2u 10u 3u 8u 4u 10u 20u 10u)
+I1 0 n1 PWL(0 0 1u 0 5u 20u 6u 30u 7u 20u 10u 20u 10.1u 0 11u 0 13u 20u 14u 25u 15u 20u 20u 20u)
+I2 0 n2 PWL(0 0 1u 0 2u 10u 3u 8u 4u 10u 6u 14u 8u 10u 12u 10u 12.5u 12u 13u 10u 20u 10u)
 I3 0 n3 DC 0
 I4 0 n4 PWL(0 0 1u 0 2u 6.32u 3u 8.65u 4u 9.5u 5u 9.82u 6u 9.93u 10u 9.93u 10.1u 0 11u 0
 + 12u 6.32u 13u 8.65u 14u 9.5u 15u 9.82u 16u 9.93u 20u 9.93u)

@@ -1,0 +1,37 @@
+Jolmir enable level bench
+.include ../cells/jolmir_array.spice
+.include ../cells/jolmir.spice
+
+* supply ramp
+VDD VDD 0 PWL(0 0 1u {vdd})
+
+* enable driver, full rail, then VIH, then VIL
+VENABLE DRIVE 0 PWL(0 0 1u {vdd} 4u {vdd} 4.01u {0.8*vdd} 7u {0.8*vdd} 7.01u {0.2*vdd})
+RENABLE DRIVE EN 1k
+XDUT VDD 0 EN OUT1 OUT2 OUT3 OUT4 jolmir
+
+* outputs on their own sources
+VO1 SWEEP OUT1 0
+VO2 SWEEP OUT2 0
+VO3 SWEEP OUT3 0
+VO4 SWEEP OUT4 0
+VSWEEP SWEEP 0 0.6
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+option method=gear reltol=1e-4
+
+* lane currents and the macro's own VDD pin
+save i(VO1) i(VO2) i(VO3) i(VO4) i(VDD) v(EN)
+tran 10n 10u
+let i1 = i(VO1)
+let i2 = i(VO2)
+let i3 = i(VO3)
+let i4 = i(VO4)
+let ivdd = -i(VDD)
+let ven = v(EN)
+wrdata enable_tran.txt i1 i2 i3 i4 ivdd ven
+.endc
+.end

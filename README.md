@@ -26,6 +26,13 @@ Jolmir is a bias-distribution macro for the SerDes lanes of a network switch chi
 | EN | input | CMOS level, high enables the macro, low holds it in its zero-current state |
 | OUT1 to OUT4 | output | sink of 100 uA at tt into the tail node of one lane, 0.35 to 1.0 V |
 
+EN can be driven from a logic supply below VDD, for example 1.08 V logic at a VDD of 1.32 V. The macro regenerates it to full rail before it reaches the clamps and the reference's resistor switch, so a high level below VDD does not move the lane currents. EN must meet these levels:
+
+| Level | Value | What the macro guarantees |
+|---|---|---|
+| VIH | 0.8 VDD at most | every lane within 0.1 % of its current with EN at VDD |
+| VIL | 0.2 VDD at least | at most 1 uA from VDD at tt, outputs excluded |
+
 ## The regulated-cascode sink
 
 Each sink is an output device MO, a cascode MC and an amplifier that holds the drain of MO (node X) constant by driving the gate of MC. The output resistance is that of the plain cascode multiplied by the amplifier's gain. A plain NMOS common-source amplifier would set X at its own gate-source voltage, which puts the sink's compliance well above 0.35 V at the slow and cold corner. Jolmir shifts X down with a PMOS source follower MLS (gate at X, in its own n-well tied to its source Y) ahead of the NMOS common-source device MA, so X equals VGS(MA) minus VSG(MLS). MA is a stack of sixteen short gates in series. It keeps the high threshold of a 0.3 um channel, so its gate-source voltage falls with temperature much as VSG(MLS) does, and it has the gate area and the output resistance of a long device. X then sits at 0.17 V slow and cold, 0.22 V typical and 0.31 V fast and hot (sink bench, schematic, in the run of the results below). The master mirror drives its own cascode with an exact replica of this stage, so the master and every sink set X by the same mechanism.
