@@ -24,14 +24,13 @@ option numdgt=7
 option method=gear reltol=1e-4
 
 * lane currents and the macro's own VDD pin
-save i(VO1) i(VO2) i(VO3) i(VO4) i(VDD) v(EN)
+save i(VO1) i(VO2) i(VO3) i(VO4) i(VDD)
 tran 10n 10u
 let i1 = i(VO1)
 let i2 = i(VO2)
 let i3 = i(VO3)
 let i4 = i(VO4)
 let ivdd = -i(VDD)
-let ven = v(EN)
-wrdata enable_tran.txt i1 i2 i3 i4 ivdd ven
+wrdata enable_tran.txt i1 i2 i3 i4 ivdd
 .endc
 .end

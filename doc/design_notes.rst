@@ -51,7 +51,7 @@ Reference and start-up
   - A bias-sink cascode gated from a node of the core created a second zero-current state. Its gate is now NG, which MPA raises as soon as the start-up pulls PB.
 
 EN below VDD
-  With EN at 0.8 VDD, every lane read 2.48 % below its current with EN at VDD at fast_hot and 0.136 % below at tt (enable bench on the earlier reference, signoff sim at tt, slow_cold and fast_hot). The PMOS clamp MPCL on PB was gated by EN itself, so it conducted in weak inversion with its gate 0.26 V below VDD, and the R1 switch MNSW lost the same 0.26 V of gate drive. EN now enters an inverter whose output ENB is full rail, and a second inverter regenerates the full-rail ENR, which gates MPCL and MNSW. The input inverter is a 0.15/1 um PMOS over a stack of two 0.15/0.13 um NMOS devices, because the shortest NMOS channel has the highest threshold in this kit. Its crossbar current at fast_hot is 38 nA with EN at VIH and 95 nA at VIL, where the logic-size inverter that it replaces drew 1.3 uA and 0.5 uA (scratch DC sweep of the inverter alone). The enable bench now gives a shift of 0.0006 % at fast_hot and none that the simulator resolves at tt and slow_cold, and 0.028 uA from VDD with EN at VIL at tt (signoff sim of the enable bench, schematic).
+  With EN at 0.8 VDD, every lane read 2.48 % below its current with EN at VDD at fast_hot and 0.136 % below at tt (enable bench on the earlier reference, signoff sim at tt, slow_cold and fast_hot). The PMOS clamp MPCL on PB was gated by EN itself, so it conducted in weak inversion with its gate 0.26 V below VDD, and the R1 switch MNSW lost the same 0.26 V of gate drive. EN now enters an inverter whose output ENB is full rail, and a second inverter regenerates the full-rail ENR, which gates MPCL and MNSW. The input inverter is a 0.15/1 um PMOS over a stack of two 0.15/0.13 um NMOS devices, because the shortest NMOS channel has the highest threshold in this kit. Its crossbar current at fast_hot is 38 nA with EN at VIH and 95 nA at VIL, where the logic-size inverter that it replaces drew 1.3 uA and 0.5 uA (scratch DC sweep of the inverter alone). The enable bench now gives a shift of 0.0006 % at fast_hot and none that the simulator resolves at tt and slow_cold, and 0.028 uA from VDD with EN at VIL at tt (signoff sim of the enable bench, schematic). The new devices raise the disabled current with EN at 0 V from 0.023 uA to 0.025 uA at tt and from 0.523 uA to 0.530 uA at fast_hot (signoff sim of the iq bench before and after).
 
 Start-up overshoot
 ------------------
@@ -60,7 +60,7 @@ The reference's own current rises without overshoot, but every lane used to over
 
 The cause is the master's cascode. Probes of PB, NB, IM, VGN, XM, GM and one sink's X and G in a scratch copy of the startup bench show the sequence at slow_cold. While the macro is disabled, the clamp holds GM, the gate of MM2, at VSS. Once the reference starts, IM reaches its final 16.9 uA within about 150 ns, while GM rises only as fast as one PB unit (MPG, a quarter of IM) charges the capacitor on GM. MM2 stays off until GM is a threshold above XM, so the master takes no current and IM charges the gate line through RF. IM reached 0.79 V and VGN 0.69 V, against 0.42 V when settled. The sinks' G rise at the same rate, and once MC turns on, every MO conducts while VGN is still about 0.14 V too high. Lane 1 reached 148 uA against its final 67.5 uA, and VGN came back only as fast as RF let it discharge into the master, in about 150 ns. PB and NB settle without overshoot.
 
-The master's capacitor on GM is now halved to 0.5 pF, so GM slews twice as fast and MM2 takes IM before VGN runs far above its level. The worst peak is now 38.3 % at slow_cold, 26.4 % at tt and 2.6 % at fast_hot (signoff sim of the startup bench, schematic). The master's phase margin falls from 86.3 deg to 82.8 deg at tt (signoff sim of the loop bench), and the capacitor no longer copies the sinks' one, which matters only for the dynamics because the replica's DC levels do not depend on it. The attempts, all scratch runs of the startup bench with probes at tt, slow_cold and fast_hot, gave these worst lanes, always at slow_cold.
+The master's capacitor on GM is now halved to 0.5 pF, so GM slews twice as fast and MM2 takes IM before VGN runs far above its level. The worst peak is now 38.3 % at slow_cold, 26.4 % at tt and 2.6 % at fast_hot (signoff sim of the startup bench, schematic). At ss and -40 C with a 1.32 V supply it is 55.7 %, the highest found (signoff sim of the startup bench at slow_cold with vdd set to 1.32 V, schematic). The master's phase margin falls from 86.3 deg to 82.8 deg at tt (signoff sim of the loop bench), and the capacitor no longer copies the sinks' one, which matters only for the dynamics because the replica's DC levels do not depend on it. The attempts, all scratch runs of the startup bench with probes at tt, slow_cold and fast_hot, gave these worst lanes, always at slow_cold.
 
 .. list-table::
    :header-rows: 1

@@ -75,8 +75,8 @@ The architecture (Jolmir architecture) was reviewed before design work by review
    * - 13
      - The loop bench measured only the four sinks, while the master's replica amplifier closes a fifth loop whose margin can be lower and whose ringing reaches all lanes through VGN.
      - major
-     - The loop bench probes the master's loop too and prints its margin under pm_deg with the sinks'. The master's loop sees a 10 kOhm filter instead of the gate line, so its own 1 pF sets its pole.
-     - loop_phase_margin, master_phase_margin (86.3 deg at tt)
+     - The loop bench probes the master's loop too and prints its margin under pm_deg with the sinks'. The master's loop sees a 10 kOhm filter instead of the gate line, so its own capacitor on GM sets its pole.
+     - loop_phase_margin, master_phase_margin (82.8 deg at tt)
    * - 14
      - One lane can sit well off 100 uA while a mean of four lanes passes every row.
      - major
