@@ -25,7 +25,7 @@ XMA15 AM15 YM AM14 VSS sg13_lv_nmos w=3u l=0.3u ; stack
 XMA16 GM YM AM15 VSS sg13_lv_nmos w=3u l=0.3u ; stack
 XMPY YM PB VDD VDD sg13_lv_pmos w=10u l=2u ; one 6.25 uA unit
 XMPG GM PB VDD VDD sg13_lv_pmos w=10u l=2u ; one 6.25 uA unit
-XCC GM VSS cap_cmim w=18.4u l=18.4u ; half the sinks' 1 pF, so that GM slews up before IM can charge VGN far past its level at start-up
+XCC GM VSS cap_cmim w=26u l=26u ; same pole as the sinks
 
 * gate line filter
 XRF IM VGN VSS rppd w=0.5u l=20u ; about 10 kOhm, filters the master's noise with the gate line capacitance

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep every design failure met while the first cut was built, with its cause and its fix. Figures come from schematic simulations. Where a figure comes from a sign-off run, the run is named. Scratch runs of single blocks are named as such.
+These notes keep every design failure met while the macro was built, with its cause and its fix. Figures come from schematic simulations. Where a figure comes from a sign-off run, the run is named. Scratch runs of single blocks are named as such.
 
 Kit behaviour behind the sizes
 ------------------------------
@@ -37,6 +37,9 @@ Operating point lost at slow_cold
 Top bench too slow
   The top bench did not finish in 10 minutes, because a 10 ps print step capped the time step for the whole 4 us run. The print step is now 0.5 ns. The PWL source still places a time point on each 30 ps edge, and the signoff sim of the top bench at tt takes 23 s.
 
+EN below VDD
+  With EN at 0.8 VDD, every lane read 2.48 % below its current with EN at VDD at fast_hot and 0.136 % below at tt (enable bench on the earlier reference, signoff sim at tt, slow_cold and fast_hot). The PMOS clamp MPCL on PB was gated by EN itself, so it conducted in weak inversion with its gate 0.26 V below VDD, and the R1 switch MNSW lost the same 0.26 V of gate drive. EN now enters an inverter whose output ENB is full rail, and a second inverter regenerates the full-rail ENR, which gates MPCL and MNSW. The input inverter is a 0.15/1 um PMOS over a stack of two 0.15/0.13 um NMOS devices, because the shortest NMOS channel has the highest threshold in this kit. Its crossbar current at fast_hot is 38 nA with EN at VIH and 95 nA at VIL, where the logic-size inverter that it replaces drew 1.3 uA and 0.5 uA (scratch DC sweep of the inverter alone). The enable bench now gives a shift of 0.0006 % at fast_hot and none that the simulator resolves at tt and slow_cold, and 0.028 uA from VDD with EN at VIL at tt (signoff sim of the enable bench, schematic). The new devices raise the disabled current with EN at 0 V from 0.023 uA to 0.025 uA at tt and from 0.523 uA to 0.530 uA at fast_hot (signoff sim of the iq bench before and after).
+
 Reference and start-up
   The following failures were met while the reference and its start-up were designed in scratch runs of the two blocks alone, with 5 pF on IM.
 
@@ -69,9 +72,6 @@ Stability of the reference's regulated cascode
 
 MNA with its load MPA holds MN2's drain N2 through MNC2, and NG also drives the bias cascode MNBC. The loop bench breaks this loop where NG drives the gates of MNC2 and MNBC and measures it by Tian's method. A first attempt broke it at the gate of MNA instead. There the return ratio came out at -113 with a phase of 180 degrees at 1 kHz, because that break leaves the core's own positive loop (PB, MP1, NB, MN2) closed through MPA's gate while MNA's gate is held, so the open loop is not stable and a phase margin does not apply. At NG the loop gain is 30 dB with its dominant pole from the gates of MNC2 and MNBC near 300 kHz, and the margin is 72.1 deg at tt, 74.5 deg at slow_cold and 78.0 deg at fast_hot (signoff sim of the loop bench, schematic). No compensation is added.
 
-EN below VDD
-  With EN at 0.8 VDD, every lane read 2.48 % below its current with EN at VDD at fast_hot and 0.136 % below at tt (enable bench on the earlier reference, signoff sim at tt, slow_cold and fast_hot). The PMOS clamp MPCL on PB was gated by EN itself, so it conducted in weak inversion with its gate 0.26 V below VDD, and the R1 switch MNSW lost the same 0.26 V of gate drive. EN now enters an inverter whose output ENB is full rail, and a second inverter regenerates the full-rail ENR, which gates MPCL and MNSW. The input inverter is a 0.15/1 um PMOS over a stack of two 0.15/0.13 um NMOS devices, because the shortest NMOS channel has the highest threshold in this kit. Its crossbar current at fast_hot is 38 nA with EN at VIH and 95 nA at VIL, where the logic-size inverter that it replaces drew 1.3 uA and 0.5 uA (scratch DC sweep of the inverter alone). The enable bench now gives a shift of 0.0006 % at fast_hot and none that the simulator resolves at tt and slow_cold, and 0.028 uA from VDD with EN at VIL at tt (signoff sim of the enable bench, schematic). The new devices raise the disabled current with EN at 0 V from 0.023 uA to 0.025 uA at tt and from 0.523 uA to 0.530 uA at fast_hot (signoff sim of the iq bench before and after).
-
 Start-up overshoot
 ------------------
 
@@ -79,7 +79,7 @@ The reference's own current rises without overshoot, but every lane used to over
 
 The cause is the master's cascode. Probes of PB, NB, IM, VGN, XM, GM and one sink's X and G in a scratch copy of the startup bench show the sequence at slow_cold. While the macro is disabled, the clamp holds GM, the gate of MM2, at VSS. Once the reference starts, IM reaches its final 16.9 uA within about 150 ns, while GM rises only as fast as one PB unit (MPG, a quarter of IM) charges the capacitor on GM. MM2 stays off until GM is a threshold above XM, so the master takes no current and IM charges the gate line through RF. IM reached 0.79 V and VGN 0.69 V, against 0.42 V when settled. The sinks' G rise at the same rate, and once MC turns on, every MO conducts while VGN is still about 0.14 V too high. Lane 1 reached 148 uA against its final 67.5 uA, and VGN came back only as fast as RF let it discharge into the master, in about 150 ns. PB and NB settle without overshoot.
 
-The master's capacitor on GM is now halved to 0.5 pF, so GM slews twice as fast and MM2 takes IM before VGN runs far above its level. The worst peak is now 38.3 % at slow_cold, 26.4 % at tt and 2.6 % at fast_hot (signoff sim of the startup bench, schematic). At ss and -40 C with a 1.32 V supply it is 55.7 %, the highest found (signoff sim of the startup bench at slow_cold with vdd set to 1.32 V, schematic). The master's phase margin falls from 86.3 deg to 82.8 deg at tt (signoff sim of the loop bench), and the capacitor no longer copies the sinks' one, which matters only for the dynamics because the replica's DC levels do not depend on it. The attempts, all scratch runs of the startup bench with probes at tt, slow_cold and fast_hot, gave these worst lanes, always at slow_cold.
+These attempts on the first-cut array, all scratch runs of the startup bench with probes at tt, slow_cold and fast_hot, gave these worst lanes, always at slow_cold. Halving the master's capacitor on GM to 0.5 pF was kept for a while. It brought the worst peak to 38.3 % at slow_cold and cost 3.5 deg of the master's margin at tt.
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +106,14 @@ The master's capacitor on GM is now halved to 0.5 pF, so GM slews twice as fast 
    * - capacitor halved and GM pre-charged
      - 20 % and 7 %
      - 57 nA more from VDD while disabled at fast_hot
-   * - capacitor halved, kept
+   * - capacitor halved
      - 22 % and 39 %
      - master margin 82.8 deg at tt
+   * - capacitor back at 1 pF, 20 pF of decoupling on VGN (see "One lane's collapse moving the others")
+     - 0 % and 0 %
+     - lanes at 90 % after 2.8 us instead of 1.4 us at slow_cold
+
+The 20 pF of MIM that the array now carries on VGN, against one lane's collapse, also ends the overshoot, because IM can only lift the gate line at about 0.85 V/us at slow_cold while GM comes up in a few hundred nanoseconds. The startup bench gives no overshoot at tt, slow_cold and fast_hot, nor at ss, -40 C and 1.32 V, on the schematic and on the extracted array alike (signoff sim of the startup bench). The master's capacitor is therefore back at 1 pF, an exact copy of the sinks' one, and the master's margin back at 86.6 deg at tt (signoff sim of the loop bench, extracted array).
 
 Supply sensitivity of the reference alone
 -----------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Jolmir architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it now. The first twelve cases come from that review. The next two come from a second reading of the architecture and of the Jolmir specification. The rest come from the review of the design changes that the first cut made (see the design notes).
+The architecture (Jolmir architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it now. The first twelve cases come from that review. The next two come from a second reading of the architecture and of the Jolmir specification. Cases 15 to 18 come from the review of the design changes that the first cut made (see the design notes). Cases 19 to 25 come from the review of the landed first cut, run at the corners and at seven crossings through the macro's ports, and from a reading of the drawn array's plan against the cells.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The architecture (Jolmir architecture) was reviewed before design work by review
    * - 13
      - The loop bench measured only the four sinks, while the master's replica amplifier closes a fifth loop whose margin can be lower and whose ringing reaches all lanes through VGN.
      - major
-     - The loop bench probes the master's loop too and prints its margin under pm_deg with the sinks'. The master's loop sees a 10 kOhm filter instead of the gate line, so its own capacitor on GM sets its pole.
-     - loop_phase_margin, master_phase_margin (82.8 deg at tt)
+     - The loop bench probes the master's loop too and prints its margin under pm_deg with the sinks'. The master's loop sees a 10 kOhm filter instead of the gate line, so its own 1 pF sets its pole.
+     - loop_phase_margin, master_phase_margin (86.6 deg at tt, extracted array)
    * - 14
      - One lane can sit well off 100 uA while a mean of four lanes passes every row.
      - major
@@ -106,9 +106,34 @@ The architecture (Jolmir architecture) was reviewed before design work by review
      - EN held 0.24 V below VDD, as 1.08 V logic gives at a VDD of 1.32 V, at fast_hot. The PMOS clamp on PB is gated by EN itself and conducts in weak inversion, and the R1 switch loses gate drive, so every lane reads 2.5 % low with EN at 0.8 VDD (0.14 % at tt).
      - major
      - EN enters a low-crossbar inverter, and a second inverter regenerates a full-rail EN for the PB clamp and the R1 switch. The README states VIH (0.8 VDD) and VIL (0.2 VDD).
-     - enable_high (enable.vih_shift_pct, every corner), enable_low_current (enable.vil_ua at tt)
+     - enable_high (enable.vih_shift_pct, every corner), enable_low_current (enable.vil_ua at tt, printed at every corner)
    * - 20
+     - One output stepped from 0.6 V to 20 mV in 10 ns and back moves the other three lanes by 13.5 to 13.9 % for about 100 ns, because the collapsing MO's gate charge lands on the shared VGN.
+     - major
+     - 20 pF of kit MIM from VGN to VSS inside the array. The other lanes now move by at most 2.06 % (fast_hot, extracted array). The 2 % stretch row misses by 0.06 %, and more capacitance slows the lanes' start-up at slow_cold.
+     - collapse_victim (collapse.victim_pct, every corner), collapse_victim_stretch
+   * - 21
      - After the 1 us supply ramp at slow_cold every lane overshoots to about twice its final current for about 100 ns, and to 2.4 times after EN rises, because IM charges VGN while the master's cascode gate is still rising.
      - minor
-     - The master's capacitor on GM is halved to 0.5 pF. The worst lane now peaks 38 % above its final current (slow_cold), with the master's margin at 82.8 deg.
+     - The 20 pF on VGN of case 20 keeps IM from lifting the gate line ahead of the master's cascode, and no lane overshoots at any corner. The design notes keep the attempts made before it.
      - startup_overshoot (startup.overshoot_pct, every corner)
+   * - 22
+     - The regulated cascode inside the reference (MNA and MPA driving MNC2, with NG also driving MNBC) is a feedback amplifier whose stability is not shown.
+     - major
+     - The loop bench breaks it where NG drives MNC2 and MNBC and measures it by Tian's method. Its margin is 72 deg at tt, with no change to the circuit.
+     - reference_phase_margin (loop.pm_ref_deg, every corner)
+   * - 23
+     - Once jolmir_array carries a layout, probes such as v(xdut.xarray.xsink1.x) are not renamed to the flat netlist's names, and the loop bench cannot find jolmir_sink or XMLS in the renumbered extraction.
+     - blocker
+     - The sink and supply benches open the macro at their own top level (benches/macro.inc). The loop bench moves the gates on a named net behind its probe, in the schematic cells or in the flat array, whichever the netlist holds.
+     - tests/test_loop_probe.py on a renumbered netlist, the sink and loop benches on the extracted array at every corner
+   * - 24
+     - An array bench with a fixed 25 uA into IM and a fixed PB runs every corner near 100 uA, 34 % below fast_hot's own current.
+     - major
+     - The array bench feeds the drawn array from the schematics of the reference and the start-up, which its deck includes.
+     - array_rout in the analog configuration, with sink_ua printed beside it (151.8 uA at fast_hot)
+   * - 25
+     - MM1's gate is IM, with RF between IM and VGN, so the planned single VGN strap for every output gate fails LVS, and moving MM1 to VGN puts RF and the gate line inside the master's diode loop.
+     - major
+     - MM1's two fingers have their own IM strap, and RF lies at the core's edge between the IM and VGN straps.
+     - lvs of the array, master_phase_margin
