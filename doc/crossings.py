@@ -278,7 +278,7 @@ def tables(crossings, runs, rows):
         table = runs[corner["name"]]["table"]
         lines.append([corner["name"]] + [verdict(table[row["name"]], netlists) if row["name"] in table
                                          else "not judged" for row in judged])
-    text += list_table(f"Verdicts ({', '.join(netlists) or 'no'} netlists)", header, lines)
+    text += list_table(f"Verdicts (netlist as signoff labels it: {', '.join(netlists) or 'none'})", header, lines)
 
     # Give the limit of every judged row
     lines = []

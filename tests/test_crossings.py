@@ -75,7 +75,7 @@ def test_good_case(runs, tmp_path):
         ["hot", "88.587 to 100.89", "0.7582 to 4.9546"],
         ["cold", "42.5 to 87.172", "4.1101 to 5.1012"],
     ]
-    assert tables["Verdicts (schematic netlists)"] == [
+    assert tables["Verdicts (netlist as signoff labels it: schematic)"] == [
         ["Crossing", "rout", "rout_stretch (stretch)", "flatness", "loop_phase_margin"],
         ["hot", "18.699, met", "18.699, missed (stretch)", "0.25311, met", "88.587, met"],
         ["cold", "not measured", "not measured (stretch)", "not measured", "42.5, missed"],
