@@ -26,14 +26,14 @@ option method=gear reltol=1e-4
 
 * start-up, static data and two PRBS7 periods
 save i(VS1) i(VS2) i(VS3) i(VS4) v(TAIL1)
-tran 0.5n 4.06u
+tran 0.5n 6.06u
 let i1 = i(VS1)
 let i2 = i(VS2)
 let i3 = i(VS3)
 let i4 = i(VS4)
 
 wrdata top_tran.txt i1 i2 i3 i4
-meas tran tail_min_v min v(TAIL1) from=4.0u to=4.05u
-meas tran tail_max_v max v(TAIL1) from=4.0u to=4.05u
+meas tran tail_min_v min v(TAIL1) from=6.0u to=6.05u
+meas tran tail_max_v max v(TAIL1) from=6.0u to=6.05u
 .endc
 .end

@@ -9,14 +9,14 @@ XSINK3 VDD VSS ENB PB VGN OUT3 jolmir_sink
 XSINK4 VDD VSS ENB PB VGN OUT4 jolmir_sink
 
 * gate line decoupling
-* The gate charge that a collapsing sink's MO dumps on VGN is shared with 20 pF here, so the
-* other lanes move by about 2 % instead of 14 %. More than 20 pF slows the lanes' start-up at slow_cold.
-XCD1 VGN VSS cap_cmim w=41u l=41u ; 2.5 pF unit
-XCD2 VGN VSS cap_cmim w=41u l=41u ; 2.5 pF unit
-XCD3 VGN VSS cap_cmim w=41u l=41u ; 2.5 pF unit
-XCD4 VGN VSS cap_cmim w=41u l=41u ; 2.5 pF unit
-XCD5 VGN VSS cap_cmim w=41u l=41u ; 2.5 pF unit
-XCD6 VGN VSS cap_cmim w=41u l=41u ; 2.5 pF unit
-XCD7 VGN VSS cap_cmim w=41u l=41u ; 2.5 pF unit
-XCD8 VGN VSS cap_cmim w=41u l=41u ; 2.5 pF unit
+* The gate charge that a collapsing sink's MO dumps on VGN is shared with 24 pF here, so the
+* other lanes move by under 2 % instead of 14 %. Much more slows the lanes' start-up at slow_cold.
+XCD1 VGN VSS cap_cmim w=45u l=45u ; 3 pF unit
+XCD2 VGN VSS cap_cmim w=45u l=45u ; 3 pF unit
+XCD3 VGN VSS cap_cmim w=45u l=45u ; 3 pF unit
+XCD4 VGN VSS cap_cmim w=45u l=45u ; 3 pF unit
+XCD5 VGN VSS cap_cmim w=45u l=45u ; 3 pF unit
+XCD6 VGN VSS cap_cmim w=45u l=45u ; 3 pF unit
+XCD7 VGN VSS cap_cmim w=45u l=45u ; 3 pF unit
+XCD8 VGN VSS cap_cmim w=45u l=45u ; 3 pF unit
 .ends jolmir_array

@@ -65,7 +65,7 @@ The fix shares that charge with MIM capacitance between VGN and VSS inside the a
 - 20 pF (eight 41 um units) gave 1.83 % at tt and 1.99 % at fast_hot. At slow_cold it read 2.30 %, but the lanes had not settled when the step came.
 - 30 pF gave 1.45 % at fast_hot, while at slow_cold the lanes were still 6 % below their final current at 4 us. The gate line then charges too slowly after the supply ramp.
 
-The array keeps 20 pF, and the bench now steps the lane at 6 us. The collapse bench then gives 1.76 % at tt, 1.64 % at slow_cold and 2.00 % at fast_hot (signoff sim, schematic), and the collapsed lane is back within 1 % 0.27 to 0.29 us after its release. The stretch limit of 2 % is met only by a few parts per million at fast_hot, so it can be lost once the array is extracted. The lanes' start-up after the supply ramp grew from 1.44 us to 2.86 us at slow_cold (signoff sim of the startup bench), still within 5 us. The review's 100 pF on PB changed nothing, so PB carries no decoupling.
+With the bench stepping the lane at 6 us, 20 pF gave 1.76 % at tt, 1.64 % at slow_cold and 2.00 % at fast_hot on the schematic and 2.06 % at fast_hot on the extracted array (signoff run of the models configuration), so the 2 % stretch row missed. The array now carries 24 pF (eight 45 um units). The collapse bench gives at most 1.58 % at tt, 1.54 % at slow_cold and 1.75 % at fast_hot, and the collapsed lane is back within 1 % 0.24 to 0.28 us after its release (signoff sim of the collapse bench, extracted array). The lanes' start-up after the supply ramp grew from 1.44 us to 3.09 us at slow_cold (signoff sim of the startup bench, extracted array), still within 5 us. The top bench had measured the lanes at 3.8 to 4.05 us, before they settled at slow_cold, so its static and PRBS7 windows now start 2 us later. The review's 100 pF on PB changed nothing, so PB carries no decoupling.
 
 Stability of the reference's regulated cascode
 ----------------------------------------------
@@ -109,11 +109,21 @@ These attempts on the first-cut array, all scratch runs of the startup bench wit
    * - capacitor halved
      - 22 % and 39 %
      - master margin 82.8 deg at tt
-   * - capacitor back at 1 pF, 20 pF of decoupling on VGN (see "One lane's collapse moving the others")
+   * - capacitor back at 1 pF, 24 pF of decoupling on VGN (see "One lane's collapse moving the others")
      - 0 % and 0 %
-     - lanes at 90 % after 2.8 us instead of 1.4 us at slow_cold
+     - lanes at 90 % after 3.1 us instead of 1.4 us at slow_cold
 
-The 20 pF of MIM that the array now carries on VGN, against one lane's collapse, also ends the overshoot, because IM can only lift the gate line at about 0.85 V/us at slow_cold while GM comes up in a few hundred nanoseconds. The startup bench gives no overshoot at tt, slow_cold and fast_hot, nor at ss, -40 C and 1.32 V, on the schematic and on the extracted array alike (signoff sim of the startup bench). The master's capacitor is therefore back at 1 pF, an exact copy of the sinks' one, and the master's margin back at 86.6 deg at tt (signoff sim of the loop bench, extracted array).
+The MIM that the array now carries on VGN, against one lane's collapse, also ends the overshoot, because IM can only lift the gate line at about 0.7 V/us at slow_cold while GM comes up in a few hundred nanoseconds. The startup bench gives no overshoot at tt, slow_cold and fast_hot, nor at ss, -40 C and 1.32 V, on the schematic and on the extracted array alike (signoff sim of the startup bench). The master's capacitor is therefore back at 1 pF, an exact copy of the sinks' one, and the master's margin back at 86.6 deg at tt (signoff sim of the loop bench, extracted array).
+
+The drawn array
+---------------
+
+The first drawings of layout/jolmir_array.py failed the kit's DRC in two places, both found by signoff run of the analog configuration.
+
+- pSD.b at the corners of the substrate ring (4 errors). The ring's ptap strips were 0.3 um apart at each corner, so their pSD layers came within 0.24 um of each other against 0.31 um. Each side strip now has pSD over its full height, so the corners merge.
+- M2.c1 on the drain tracks (34 errors). Two Via1 placed side by side across a 0.6 um Metal2 track left less than the 0.05 um end cap. Each drain now lands on its track with one via.
+
+The extraction puts the 2.9 fF of RF's body, mostly to VSS, on a floating net of its own instead of on IM and VGN. That is small beside the 24 pF on VGN, and no check fails on it.
 
 Supply sensitivity of the reference alone
 -----------------------------------------

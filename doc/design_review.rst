@@ -110,12 +110,12 @@ The architecture (Jolmir architecture) was reviewed before design work by review
    * - 20
      - One output stepped from 0.6 V to 20 mV in 10 ns and back moves the other three lanes by 13.5 to 13.9 % for about 100 ns, because the collapsing MO's gate charge lands on the shared VGN.
      - major
-     - 20 pF of kit MIM from VGN to VSS inside the array. The other lanes now move by at most 2.06 % (fast_hot, extracted array). The 2 % stretch row misses by 0.06 %, and more capacitance slows the lanes' start-up at slow_cold.
+     - 24 pF of kit MIM from VGN to VSS inside the array. The other lanes now move by at most 1.75 % (fast_hot, extracted array), and the lanes reach 90 % within 3.1 us of the supply ramp at slow_cold.
      - collapse_victim (collapse.victim_pct, every corner), collapse_victim_stretch
    * - 21
      - After the 1 us supply ramp at slow_cold every lane overshoots to about twice its final current for about 100 ns, and to 2.4 times after EN rises, because IM charges VGN while the master's cascode gate is still rising.
      - minor
-     - The 20 pF on VGN of case 20 keeps IM from lifting the gate line ahead of the master's cascode, and no lane overshoots at any corner. The design notes keep the attempts made before it.
+     - The 24 pF on VGN of case 20 keeps IM from lifting the gate line ahead of the master's cascode, and no lane overshoots at any corner. The design notes keep the attempts made before it.
      - startup_overshoot (startup.overshoot_pct, every corner)
    * - 22
      - The regulated cascode inside the reference (MNA and MPA driving MNC2, with NG also driving MNBC) is a feedback amplifier whose stability is not shown.

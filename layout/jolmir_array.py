@@ -19,8 +19,8 @@ SLICE_ORDER = ["1", "2", "M", "3", "4"]
 CASCODE_Y = -20.0
 STAGE_Y = 34.0
 DECAP_Y = 99.0
-DECAP_PITCH = 44.0
-DECAP_SIDE = 41.0
+DECAP_PITCH = 48.0
+DECAP_SIDE = 45.0
 CC_SIDE = 26.0
 RF_LENGTH = 20.0
 EDGE_Y = CASCODE_Y - 3.0
@@ -428,12 +428,13 @@ def main():
             x = decap_left + column * DECAP_PITCH
             y = DECAP_Y + row * DECAP_PITCH
             canvas.device("cmim", {"w": f"{DECAP_SIDE:g}u", "l": f"{DECAP_SIDE:g}u"}, x, y)
+            middle = DECAP_SIDE / 2
             if column < 3:
-                canvas.box("TopMetal1", x + 40.0, y + 18.5, x + DECAP_PITCH + 1.0, y + 22.5)
-                canvas.box("Metal5", x + 41.0, y + 10.0, x + DECAP_PITCH, y + 14.0)
+                canvas.box("TopMetal1", x + DECAP_SIDE - 1.0, y + middle - 2.0, x + DECAP_PITCH + 1.0, y + middle + 2.0)
+                canvas.box("Metal5", x + DECAP_SIDE, y + middle - 10.5, x + DECAP_PITCH, y + middle - 6.5)
             if row == 0:
-                canvas.box("TopMetal1", x + 18.5, y + 40.0, x + 22.5, y + DECAP_PITCH + 1.0)
-                canvas.box("Metal5", x + 28.0, y + 41.0, x + 32.0, y + DECAP_PITCH)
+                canvas.box("TopMetal1", x + middle - 2.0, y + DECAP_SIDE - 1.0, x + middle + 2.0, y + DECAP_PITCH + 1.0)
+                canvas.box("Metal5", x + middle + 7.5, y + DECAP_SIDE, x + middle + 11.5, y + DECAP_PITCH)
     for index in range(len(SLICE_ORDER)):
         x = slice_left + index * SLICE_PITCH + 8.0
         canvas.box("Metal5", x - 1.0, STAGE_Y + 62.0, x + 1.0, DECAP_Y)

@@ -10,7 +10,7 @@ STATIC_PS = 200_000
 BIT_PS = 200
 EDGE_PS = 30
 POINTS_PER_LINE = 6
-DELAY_NS = 3800
+DELAY_NS = 5800
 
 
 def prbs7(count, seed=SEED):
