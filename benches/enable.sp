@@ -6,7 +6,7 @@ Jolmir enable level bench
 VDD VDD 0 PWL(0 0 1u {vdd})
 
 * enable driver, full rail, then VIH, then VIL
-VENABLE DRIVE 0 PWL(0 0 1u {vdd} 4u {vdd} 4.01u {0.8*vdd} 7u {0.8*vdd} 7.01u {0.2*vdd})
+VENABLE DRIVE 0 PWL(0 0 1u {vdd} 8u {vdd} 8.01u {0.8*vdd} 12u {0.8*vdd} 12.01u {0.2*vdd})
 RENABLE DRIVE EN 1k
 XDUT VDD 0 EN OUT1 OUT2 OUT3 OUT4 jolmir
 
@@ -25,7 +25,7 @@ option method=gear reltol=1e-4
 
 * lane currents and the macro's own VDD pin
 save i(VO1) i(VO2) i(VO3) i(VO4) i(VDD)
-tran 10n 10u
+tran 10n 16u
 let i1 = i(VO1)
 let i2 = i(VO2)
 let i3 = i(VO3)
