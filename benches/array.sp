@@ -10,14 +10,7 @@ VDD VDD 0 {vdd}
 REN VDD EN 10k
 
 * reference, start-up and the drawn array at this level
-XREF VDD 0 EN ENB PB NB IM jolmir_ref
-XSTART VDD 0 ENB PB NB jolmir_startup
-XARRAY VDD 0 ENB PB IM OUT1 OUT2 OUT3 OUT4 jolmir_array
-
-* wire loads between the reference and the array
-XCWPB PB 0 cparasitic c=50f
-XCWIM IM 0 cparasitic c=50f
-XCWENB ENB 0 cparasitic c=30f
+.include macro.inc
 
 * outputs on their own sources
 VSWEEP SWEEP 0 0.6
