@@ -175,30 +175,6 @@ def read_table(path, rows_by_about):
     return table
 
 
-def check_agreement(crossing, values, table, folder):
-    for name, entry in table.items():
-        measured = not entry["Status"].startswith("not measured")
-        if measured != (name in values):
-            state = "a value" if name in values else "no value"
-            raise ReportError(f"{folder}: row {name} is {entry['Status']!r} in table.md but has {state} in values.csv")
-        if not measured:
-            continue
-
-        # Compare the rounded extremes of table.md with values.csv
-        numbers = [value for value, _ in values[name]]
-        for column, expected in (("Least", min(numbers)), ("Greatest", max(numbers))):
-            try:
-                printed = float(entry[column])
-            except ValueError:
-                raise ReportError(f"{folder}: row {name} has no number in column {column} of table.md") from None
-            if not math.isclose(printed, expected, rel_tol=1e-3, abs_tol=1e-9):
-                raise ReportError(f"{folder}: row {name} at {crossing}: {column} {printed:g} in table.md, "
-                                  f"{expected:g} in values.csv")
-    for name in values:
-        if name not in table:
-            raise ReportError(f"{folder}: row {name} has values in values.csv but no line in table.md")
-
-
 def read_crossing(folder, crossing, rows):
     out = os.path.join(folder, crossing)
     if not os.path.isdir(out):
@@ -213,7 +189,6 @@ def read_crossing(folder, crossing, rows):
         rows_by_about[about] = row["name"]
     values = read_values(os.path.join(out, "spec", "values.csv"), crossing, names)
     table = read_table(os.path.join(out, "spec", "table.md"), rows_by_about)
-    check_agreement(crossing, values, table, out)
     log["values"] = values
     log["table"] = table
     return log

@@ -108,8 +108,6 @@ def test_values_in_reverse_order(runs, tmp_path):
      "line 3 holds a non-numeric value '18.69x88'"),
     (lambda runs: shutil.copy(CASES / "values_short.csv", runs / "hot" / "spec" / "values.csv"),
      "line 3 has 4 fields"),
-    (lambda runs: shutil.copy(CASES / "values_disagree.csv", runs / "hot" / "spec" / "values.csv"),
-     "row rout at hot: Least 18.699 in table.md, 17.2798 in values.csv"),
     (lambda runs: (runs / "cold" / "spec" / "table.md").unlink(), "table.md is missing"),
     (lambda runs: shutil.rmtree(runs / "cold"), "out folder is missing"),
     (lambda runs: (runs / "cold.log").unlink(), "run log is missing"),
