@@ -65,7 +65,7 @@ The fix shares that charge with MIM capacitance between VGN and VSS inside the a
 - 20 pF (eight 41 um units) gave 1.83 % at tt and 1.99 % at fast_hot. At slow_cold it read 2.30 %, but the lanes had not settled when the step came.
 - 30 pF gave 1.45 % at fast_hot, while at slow_cold the lanes were still 6 % below their final current at 4 us. The gate line then charges too slowly after the supply ramp.
 
-With the bench stepping the lane at 6 us, 20 pF gave 1.76 % at tt, 1.64 % at slow_cold and 2.00 % at fast_hot on the schematic and 2.06 % at fast_hot on the extracted array (signoff run of the models configuration), so the 2 % stretch row missed. The array now carries 24 pF (eight 45 um units). The collapse bench gives at most 1.58 % at tt, 1.54 % at slow_cold and 1.75 % at fast_hot, and the collapsed lane is back within 1 % 0.24 to 0.28 us after its release (signoff sim of the collapse bench, extracted array). The lanes' start-up after the supply ramp grew from 1.44 us to 3.09 us at slow_cold (signoff sim of the startup bench, extracted array), still within 5 us. The top bench had measured the lanes at 3.8 to 4.05 us, before they settled at slow_cold, so its static and PRBS7 windows now start 2 us later. The review's 100 pF on PB changed nothing, so PB carries no decoupling.
+With the bench stepping the lane at 6 us, 20 pF gave 1.76 % at tt, 1.64 % at slow_cold and 2.00 % at fast_hot on the schematic and 2.06 % at fast_hot on the extracted array (signoff run of the models configuration), so the 2 % stretch row missed. The array now carries 24 pF (eight 45 um units). The collapse bench gives at most 1.58 % at tt, 1.54 % at slow_cold and 1.75 % at fast_hot, and the collapsed lane is back within 1 % 0.24 to 0.28 us after its release (signoff sim of the collapse bench, extracted array). The lanes' start-up after the supply ramp grew from 1.44 us to 3.09 us at slow_cold (signoff sim of the startup bench, extracted array), still within 5 us. The slower start-up broke two benches whose windows assumed settled lanes. The top bench had measured the lanes at 3.8 to 4.05 us and read 66.3 uA at slow_cold against 67.1 uA settled (signoff sim of the top bench, extracted array), so its static and PRBS7 windows now start 2 us later. The enable bench took its EN-at-VDD reference at 3 to 4 us, and enable_high failed with 5.13 % at slow_cold (signoff run of the models configuration), so its three EN levels now start at 1, 8 and 12 us and it reads 0.0006 % at worst. The review's 100 pF on PB changed nothing, so PB carries no decoupling.
 
 Stability of the reference's regulated cascode
 ----------------------------------------------
