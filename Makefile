@@ -11,13 +11,14 @@ CROSSINGS := ff_hot_low ss_hot_low ff_cold_low sf_cold_low sf_hot_low fs_cold_lo
 CROSSING_BENCHES := sink loop startup ref_supply
 CROSSING_JOBS ?= 2
 
-.PHONY: setup top test pytest signoff layout prbs ref-supply crossings
+.PHONY: setup top test pytest signoff layout model model-check prbs ref-supply crossings
 
 # Install the Python packages and check the tools of the image
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH" >&2; exit 1; }
+	@command -v verilator >/dev/null || { echo "setup: verilator is not on PATH" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || { echo "setup: the IHP SG13G2 kit is not under PDK_ROOT" >&2; exit 1; }
 
 # Run the four lanes with data at the typical corner
@@ -25,10 +26,24 @@ top: setup
 	signoff sim signoff/jolmir.toml top --corner tt
 
 # Run the measurement tests, then sign-off on every configuration
-test: setup pytest signoff
+test: setup pytest model-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Build the real-number model and its testbench with Verilator, then run the testbench
+MODEL_SOURCES := model/jolmir_model.sv model/jolmir_model_tb.sv
+
+model: build/model/jolmir_model_tb
+
+build/model/jolmir_model_tb: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	OBJCACHE= verilator --binary --timing -Wall -j 1 --build-jobs 1 --Mdir build/model \
+	  --top-module jolmir_model_tb -o jolmir_model_tb $(MODEL_SOURCES) > build/model/build.log 2>&1 \
+	  || { cat build/model/build.log; exit 1; }
+
+model-check: model
+	build/model/jolmir_model_tb
 
 # Draw the master and sink array
 layout:
