@@ -11,7 +11,7 @@ CROSSINGS := ff_hot_low ss_hot_low ff_cold_low sf_cold_low sf_hot_low fs_cold_lo
 CROSSING_BENCHES := sink loop startup ref_supply
 CROSSING_JOBS ?= 2
 
-.PHONY: setup top test pytest signoff layout prbs ref-supply crossings
+.PHONY: setup top test pytest kit-rules signoff layout prbs ref-supply crossings
 
 # Install the Python packages and check the tools of the image
 setup:
@@ -24,8 +24,8 @@ setup:
 top: setup
 	signoff sim signoff/jolmir.toml top --corner tt
 
-# Run the measurement tests, then sign-off on every configuration
-test: setup pytest signoff
+# Run the measurement tests and the kit rules, then sign-off on every configuration
+test: setup pytest kit-rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +33,11 @@ pytest:
 # Draw the master and sink array
 layout:
 	$(PYTHON_EXE) layout/jolmir_array.py
+
+# Measure the latch-up distance and the spaces beside wide lines on the array
+# Run the pipe under pipefail, so that a violated rule fails the target and not only tee.
+kit-rules: layout
+	bash -o pipefail -c '$(PYTHON_EXE) layout/kit_rules.py build/layout/jolmir_array.gds jolmir_array | tee build/kit_rules.txt'
 
 signoff: layout
 	@status=0; \
