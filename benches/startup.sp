@@ -26,7 +26,7 @@ option numdgt=7
 option method=gear reltol=1e-4
 
 * reference output current and lanes
-save i(VS1) i(VS2) i(VS3) i(VS4) @n.xdut.xref.xmpco.nsg13_lv_pmos[ids]
+save i(VS1) i(VS2) i(VS3) i(VS4) @n.xdut.xref.xmpco.nsg13_lv_pmos[ids] v(VDD)
 tran 10n 16u
 let iref = @n.xdut.xref.xmpco.nsg13_lv_pmos[ids]
 let i1 = i(VS1)
@@ -34,5 +34,9 @@ let i2 = i(VS2)
 let i3 = i(VS3)
 let i4 = i(VS4)
 wrdata startup_tran.txt iref i1 i2 i3 i4
+
+* supply for the datasheet's plot
+let vdd = v(VDD)
+wrdata startup_vdd.txt vdd
 .endc
 .end
