@@ -8,11 +8,16 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 POST = ROOT / "benches" / "post"
+
+sys.path.insert(0, str(POST))
+
+import measure  # noqa: E402
 
 
 def simulate(deck, folder, replace=None):
@@ -121,6 +126,25 @@ def test_sink_lanes_in_reverse_order(runs, tmp_path):
     for name in ("rout_mohm", "flat_pct", "sink_ua"):
         assert values[name] == approx(SINK[name][::-1]), name
     assert values["contrast_pct"] == approx([-SINK["contrast_pct"][0]])
+
+
+def rout_loop():
+    # Take the bench's own loop, from its label to the end of the control section
+    text = (ROOT / "benches" / "sink.sp").read_text()
+    start = text.index("* output resistance across the swing")
+    return text[start:text.index(".endc", start)]
+
+
+SINK_ROUT_MOHM_AT_HALF_VOLT = [1, 2, 4, 0.5]
+
+
+def test_sink_rout_loop(runs):
+    folder = runs("sink_rout.sp", {"* rout loop\n": rout_loop()})
+    table = measure.read_table(str(folder / "sink_rout.txt"), ["r1", "r2", "r3", "r4"])
+    voltages = 0.3 + 0.05 * np.arange(16)
+    assert table["vout"] == pytest.approx(voltages, abs=1e-9)
+    for name, rout in zip(["r1", "r2", "r3", "r4"], SINK_ROUT_MOHM_AT_HALF_VOLT):
+        assert table[name] == pytest.approx(rout * 1e6 * 0.5 / voltages, rel=1e-5), name
 
 
 TOP = {"lane_ua": [108.75, 196, 56.1, 80], "data_shift_pct": [8.75, 2, 10, 0]}
