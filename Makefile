@@ -11,7 +11,7 @@ CROSSINGS := ff_hot_low ss_hot_low ff_cold_low sf_cold_low sf_hot_low fs_cold_lo
 CROSSING_BENCHES := sink loop startup ref_supply
 CROSSING_JOBS ?= 2
 
-.PHONY: setup top test pytest model model-check kit-rules signoff layout prbs ref-supply crossings
+.PHONY: setup top test pytest model model-check kit-rules signoff layout plots prbs ref-supply crossings
 
 # Install the Python packages and check the tools of the image
 setup:
@@ -53,6 +53,13 @@ layout:
 # Run the pipe under pipefail, so that a violated rule fails the target and not only tee.
 kit-rules: layout
 	bash -o pipefail -c '$(PYTHON_EXE) layout/kit_rules.py build/layout/jolmir_array.gds jolmir_array | tee build/kit_rules.txt'
+
+# Draw the datasheet's plots from a finished sign-off run of jolmir (make signoff first)
+PLOT_RUN ?= build/signoff/jolmir
+
+plots: layout
+	$(PYTHON_EXE) layout/jolmir_array_png.py
+	$(PYTHON) doc/plots.py $(PLOT_RUN) --layout build/layout/jolmir_array.png --output doc/plots
 
 signoff: layout
 	@status=0; \

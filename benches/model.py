@@ -80,6 +80,33 @@ def sweep_deck(header, netlist):
     return lines + [".endc", ".end"]
 
 
+def rout_loop():
+    """Control lines that write sink_rout.txt: each lane's 1 Hz output resistance from 0.3 to 1.05 V in 50 mV
+    steps, for the datasheet's plot. The model's parameters do not use it."""
+    return [
+        "* output resistance across the swing",
+        "* The vectors live in the const plot, because every ac run opens a new plot that hides the last one's.",
+        "setplot const",
+        "let points = 16",
+        "let vout = 0.3 + 0.05*vector(points)",
+        *[f"let r{lane} = vector(points)" for lane in LANES],
+        "let point = 0",
+        "while point < points",
+        "  alter VSWEEP dc = vout[point]",
+        "  ac lin 1 1 1",
+        *[f"  let r{lane}[point] = 1/mag(i(VO{lane}))" for lane in LANES],
+        "  let point = point + 1",
+        "end",
+        "setplot const",
+        "setscale vout",
+        "wrdata sink_rout.txt r1 r2 r3 r4",
+    ]
+
+
+def rout_deck(header, netlist):
+    return deck("output resistance across the swing", header, netlist, ac=True) + rout_loop() + [".endc", ".end"]
+
+
 def simulate(run_dir, name, lines):
     path = os.path.join(run_dir, f"model_{name}.sp")
     with open(path, "w") as handle:
@@ -158,6 +185,9 @@ def main():
     run_model(run_dir, read_parameters(run_dir), vdd)
     simulate(run_dir, "iv", sweep_deck(header, netlist))
     post(run_dir, "compare")
+
+    # Output resistance across the swing, for the datasheet
+    simulate(run_dir, "rout", rout_deck(header, netlist))
 
 
 if __name__ == "__main__":

@@ -46,28 +46,5 @@ let i2 = i(VO2)
 let i3 = i(VO3)
 let i4 = i(VO4)
 wrdata sink_dc.txt i1 i2 i3 i4
-
-* output resistance across the swing
-* The vectors live in the const plot, because every ac run opens a new plot that hides the last one's.
-setplot const
-let points = 16
-let vout = 0.3 + 0.05*vector(points)
-let r1 = vector(points)
-let r2 = vector(points)
-let r3 = vector(points)
-let r4 = vector(points)
-let point = 0
-while point < points
-  alter VSWEEP dc = vout[point]
-  ac lin 1 1 1
-  let r1[point] = 1/mag(i(VO1))
-  let r2[point] = 1/mag(i(VO2))
-  let r3[point] = 1/mag(i(VO3))
-  let r4[point] = 1/mag(i(VO4))
-  let point = point + 1
-end
-setplot const
-setscale vout
-wrdata sink_rout.txt r1 r2 r3 r4
 .endc
 .end

@@ -98,10 +98,10 @@ def load_iv(model):
     return curves
 
 
-def load_rout(run):
+def load_rout(model):
     curves = {}
     for corner in CORNERS:
-        path = os.path.join(run, "spec", "sink", corner, "sink_rout.txt")
+        path = os.path.join(model, corner, "sink_rout.txt")
         table = read(path, ROUTS)
         check_grid(path, table["scale"], 0.3, 1.05, 0.05)
         for name in ROUTS:
@@ -290,7 +290,7 @@ def footers(run, model, time, samples):
         model_source = f"the model bench in {relative(model)}"
     return {
         "iv": f"{made}\nLanes from the {EXTRACTED}. Dashed curves from the real-number model, {model_source}.",
-        "rout": f"{made}\nFrom the {EXTRACTED}.",
+        "rout": f"{made}\nFrom the {EXTRACTED}, 1 Hz AC runs of {model_source}.",
         "startup": f"{made}\nFrom the {EXTRACTED}.",
         "spread": f"{made}\nFrom the {EXTRACTED}, {samples} fixed-seed mismatch samples.",
         "layout": "doc/plots.py, from the picture of layout/jolmir_array_png.py\nDrawn jolmir_array, master and four sinks.",
@@ -319,7 +319,7 @@ def main():
     # Read every data file before drawing, so a bad file leaves no plot half made
     loaders = {
         "iv": lambda: load_iv(model),
-        "rout": lambda: load_rout(options.run),
+        "rout": lambda: load_rout(model),
         "startup": lambda: load_startup(options.run),
         "spread": lambda: load_spread(options.run, options.samples),
         "layout": lambda: load_layout(options.layout),

@@ -151,6 +151,17 @@ def test_curves_written(known):
     assert at_06[5] == pytest.approx(MEAN_I0, rel=1e-5)
 
 
+def test_rout_across_swing_written(known):
+    # Above 0.5 V the knee term adds under 1 % to the macro's conductance 1/R
+    folder, _ = known
+    rows = [line.split() for line in (folder / "sink_rout.txt").read_text().splitlines()]
+    assert rows[0] == ["vout", "r1", "r2", "r3", "r4"]
+    assert len(rows) == 1 + 16
+    assert [float(row[0]) for row in rows[1:]] == pytest.approx([0.3 + 0.05 * k for k in range(16)])
+    at_06 = [float(value) for value in rows[1 + 6]]
+    assert at_06[1:] == pytest.approx([R_LANE] * 4, rel=1e-3)
+
+
 # The fit and the comparison on changed copies of the known runs
 
 def test_lanes_in_reverse_order(known, tmp_path):

@@ -1,6 +1,7 @@
 # Post scripts on ngspice data with known answers
 
 import cmath
+import importlib.util
 import math
 import os
 import pathlib
@@ -129,10 +130,11 @@ def test_sink_lanes_in_reverse_order(runs, tmp_path):
 
 
 def rout_loop():
-    # Take the bench's own loop, from its label to the end of the control section
-    text = (ROOT / "benches" / "sink.sp").read_text()
-    start = text.index("* output resistance across the swing")
-    return text[start:text.index(".endc", start)]
+    # Take the model bench's own loop, as it writes it into its deck
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return "\n".join(bench.rout_loop()) + "\n"
 
 
 SINK_ROUT_MOHM_AT_HALF_VOLT = [1, 2, 4, 0.5]

@@ -1,6 +1,6 @@
 Sink output resistance across the swing from four square-law conductances
 * Known answer: lane k draws a_k v^2, so its rout is 1/(2 a_k v), 1, 2, 4 and 0.5 MOhm at 0.5 V
-* The test puts the rout loop of benches/sink.sp in place of the marker line below.
+* The test puts the output-resistance loop of benches/model.py in place of the marker line below.
 VSWEEP SWEEP 0 0.6
 VO1 SWEEP OUT1 0 ac 1
 VO2 SWEEP OUT2 0 ac 1
