@@ -125,6 +125,11 @@ The first drawings of layout/jolmir_array.py failed the kit's DRC in two places,
 
 The extraction puts the 2.9 fF of RF's body, mostly to VSS, on a floating net of its own instead of on IM and VGN. That is small beside the 24 pF on VGN, and no check fails on it.
 
+The kit's rules measured by the project
+---------------------------------------
+
+layout/kit_rules.py measures LU.b and the spaces beside wide lines on the array's GDS by its own geometry. The kit's KLayout deck checks the wide-line spaces (M1.e, for example) as a separation between a metal layer and its own wide part with KLayout's default shielding. The wide part of a line lies exactly on the line, so where two wide lines face each other each one shields the other and no space between them is measured. A scratch KLayout run of that operation on the script's test case of two Metal1 lines 0.31 um wide and 5 um long, 0.21 um apart, found no error with shielding and two without. The script therefore measures with shielding off. A pair seen past other metal then counts as well, which can only make its figure smaller. The array's wide lines all keep their spaces either way (see the datasheet).
+
 Supply sensitivity of the reference alone
 -----------------------------------------
 

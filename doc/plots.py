@@ -2,7 +2,7 @@
 # Datasheet plots
 
 import argparse
-import json
+import datetime
 import os
 import sys
 
@@ -18,6 +18,7 @@ matplotlib.use("Agg")
 
 import matplotlib.image  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
+import PIL.Image  # noqa: E402
 
 PLOTS = ["iv", "rout", "startup", "spread", "layout"]
 CORNERS = ["tt", "slow_cold", "fast_hot"]
@@ -70,21 +71,12 @@ def check_positive_at(path, table, names, point):
 
 
 def run_time(run):
+    # Date the run by its report, which signoff writes when the run ends
     path = os.path.join(run, "report.json")
     if not os.path.isfile(path):
         return None
-    print(f"reading {relative(path)}")
-    try:
-        with open(path) as handle:
-            report = json.load(handle)
-    except (OSError, json.JSONDecodeError) as error:
-        raise PlotError(f"{path}: {error}") from None
-    if not isinstance(report, dict):
-        raise PlotError(f"{path}: holds no report object")
-    for key in ("finished", "started", "time", "date"):
-        if isinstance(report.get(key), str) and report[key]:
-            return report[key]
-    return None
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
+    return stamp.strftime("%Y-%m-%d %H:%M UTC")
 
 
 def load_iv(model):
@@ -184,17 +176,23 @@ def load_layout(path):
 
 # Figures
 
-def figure(rows=1, sharex=False):
-    fig, axes = plt.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=sharex, squeeze=False)
+def figure(rows=1, sharex=False, size=SIZE):
+    fig, axes = plt.subplots(rows, 1, figsize=size, dpi=DPI, sharex=sharex, squeeze=False)
     return fig, [row[0] for row in axes]
 
 
-def save(fig, footer, output, name):
+def save(fig, footer, output, name, colours=None, margin=0.09):
     fig.text(0.01, 0.015, footer, fontsize=6, color="0.35", va="bottom")
-    fig.tight_layout(rect=(0, 0.07, 1, 1))
+    fig.tight_layout(rect=(0, margin, 1, 1))
     path = os.path.join(output, f"{name}.png")
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
+
+    # Reduce a detailed picture to a palette, which keeps the file small
+    if colours:
+        with PIL.Image.open(path) as picture:
+            reduced = picture.convert("RGB").quantize(colors=colours)
+        reduced.save(path, optimize=True)
     print(f"wrote {relative(path)} ({os.path.getsize(path) / 1024:.0f} kB)")
 
 
@@ -268,32 +266,34 @@ def draw_spread(spread, footer, output):
     axis.set_ylim(-limit, 1.25 * limit)
     axis.set_xticks(range(1, deviations.shape[1] + 1), [f"Lane {lane}" for lane in range(1, deviations.shape[1] + 1)])
     axis.set_ylabel("Deviation from the sample's mean (%)")
-    axis.set_title(f"{deviations.shape[0]} samples at slow_cold, 0.6 V, sigma {spread['sigma']:.3g} % over all lanes",
+    axis.set_title(f"{deviations.shape[0]} samples at slow_cold, 0.6 V, sigma of the deviations {spread['sigma']:.3g} % over all lanes",
                    fontsize=9)
     axis.grid(alpha=0.3, axis="y")
     save(fig, footer, output, "spread")
 
 
 def draw_layout(picture, footer, output):
-    fig, (axis,) = figure()
+    # Size the figure to the picture, with room for the footer
+    height = SIZE[0] * picture.shape[0] / picture.shape[1]
+    fig, (axis,) = figure(size=(SIZE[0], height + 0.6))
     axis.imshow(picture, interpolation="antialiased")
     axis.set_axis_off()
-    save(fig, footer, output, "layout")
+    save(fig, footer, output, "layout", colours=64, margin=0.6 / (height + 0.6))
 
 
 # Footers
 
 def footers(run, model, time, samples):
-    made = f"doc/plots.py, from the signoff run {'of ' + time if time else 'in ' + relative(run)}"
+    made = f"Made by doc/plots.py from the signoff run in {relative(run)}" + (f", finished {time}" if time else "")
     model_source = "the model bench of the same run"
     if os.path.normpath(model) != os.path.normpath(os.path.join(run, "spec", "model")):
         model_source = f"the model bench in {relative(model)}"
     return {
-        "iv": f"{made}\nLanes from the {EXTRACTED}. Dashed curves from the real-number model, {model_source}.",
-        "rout": f"{made}\nFrom the {EXTRACTED}, 1 Hz AC runs of {model_source}.",
+        "iv": f"{made}\nLanes from the {EXTRACTED}.\nDashed curves from the real-number model, {model_source}.",
+        "rout": f"{made}\nFrom the {EXTRACTED},\n1 Hz AC runs of {model_source}.",
         "startup": f"{made}\nFrom the {EXTRACTED}.",
         "spread": f"{made}\nFrom the {EXTRACTED}, {samples} fixed-seed mismatch samples.",
-        "layout": "doc/plots.py, from the picture of layout/jolmir_array_png.py\nDrawn jolmir_array, master and four sinks.",
+        "layout": "Made by doc/plots.py from the picture of layout/jolmir_array_png.py\nDrawn jolmir_array, master and four sinks.",
     }
 
 
