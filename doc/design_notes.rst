@@ -128,7 +128,7 @@ The extraction puts the 2.9 fF of RF's body, mostly to VSS, on a floating net of
 Output resistance across the swing
 ----------------------------------
 
-The datasheet's plot of output resistance against output voltage first came from a loop of 16 AC runs (0.3 to 1.05 V) added to the sink bench. Every AC run solves the operating point from scratch, and at slow_cold that needs gmin and source stepping, about 8 s a point, so each of the 40 mismatch samples took over 2 minutes and the sink bench's share of CI grew about tenfold (signoff run of the models configuration, stopped). The loop now runs in the model bench, which runs once at each corner without mismatch, and adds about 100 s at slow_cold (signoff sim of the model bench). The sink bench is as before.
+The datasheet's plot of output resistance against output voltage first came from a loop of 16 AC runs (0.3 to 1.05 V) added to the sink bench. Every AC run solves the operating point from scratch, and at slow_cold that needs gmin and source stepping, about 8 s a point, so each of the 40 mismatch samples took over 2 minutes instead of about 25 s (signoff run of the models configuration, stopped). The loop now runs in the model bench, which runs once at each corner without mismatch, and adds about 100 s at slow_cold (signoff sim of the model bench). The sink bench is as before.
 
 The kit's rules measured by the project
 ---------------------------------------
