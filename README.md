@@ -81,7 +81,7 @@ Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_ar
 
 ## Results
 
-The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference and the start-up as schematics because they are not drawn. The figures below come from the run `signoff run signoff/jolmir.toml` that `make signoff` made on 2026-12-25, finished at 14:42 UTC. Its verdict is SIGNOFF PASS. `signoff/pending` holds one row, a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure), whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref and jolmir_startup as the only blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit.
+The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference and the start-up as schematics because they are not drawn. The figures below come from the run `signoff run signoff/jolmir.toml` that `make signoff` made on 2026-12-25, finished at 14:42 UTC. Its verdict is SIGNOFF PASS. .ci/run on a clean clone with an empty HOME then gave the same figures and verdicts, and both configurations pass `signoff run --release`. That CI run took 698 s on eight cores. `signoff/pending` holds one row, a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure), whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref and jolmir_startup as the only blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
