@@ -8,7 +8,7 @@ module jolmir_model_tb;
     real  iout [4];
     int   failures = 0;
 
-    // Known parameter set, with its currents worked out from the model's equations by hand
+    // Known parameter set, with its currents worked out from the model's equations
     jolmir_model #(.I0(100.0e-6), .VDD0(1.2), .ROUT(10.0e6), .VK(0.1), .KV(0.05)) dut (
         .vdd(vdd), .en(en), .vout(vout), .iout(iout)
     );
