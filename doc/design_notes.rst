@@ -139,3 +139,8 @@ Supply sensitivity of the reference alone
 -----------------------------------------
 
 The ref_supply bench sweeps jolmir_ref with its start-up alone from 1.08 to 1.32 V, with IM into one MM1 unit. ``make ref-supply`` runs it at tt, slow_cold and fast_hot. Its run of 2026-12-25 gives 0.141 %, 0.187 % and 0.159 % for IM, against the threshold of 0.8 % above which the core's non-diode devices were to be cascoded (Jolmir architecture, Budgets).
+
+Common-mode load of the source benches
+--------------------------------------
+
+The source benches load each output with the tail of a lane's common-mode error amplifier (benches/cmload.inc), a PMOS pair with its gates at 0.1 V and its drains on an NMOS mirror. In the first cut the pair was w=10u l=0.5u and the mirror w=4u l=2u. The mirror's diode then sat at 0.49 V at tt, which left the pair 0.16 V of source-drain voltage, and at the same gate and source voltages the pair device carried 15 % more with its drain at 0.1 V, so it was out of saturation. SRC also sat at only 0.56 V of headroom. The mirror is now w=20u l=1u, whose diode sits at 0.24 to 0.35 V, and the pair keeps 0.24 to 0.33 V of source-drain voltage at the three corners and the seven crossings. The pair is now w=80u in 10 um fingers, in weak inversion, with its n-well at VDD. SRC sits at 0.61 V of headroom at tt with 50 uA and moves by 60 mV between 25 and 100 uA. These figures come from scratch runs of the load alone on the models, with an ideal current source from VDD in place of the bank.
