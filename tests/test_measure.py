@@ -116,6 +116,70 @@ def test_flatness_rejects_bad_sweeps(v, i):
         measure.flatness_pct(v, i)
 
 
+# Knee
+
+def saturation_knee(h, vt, drop_pct=1.0):
+    # 1 % point of i = i0 (1 - exp(-v / vt)) below h, in closed form
+    keep = 1 - drop_pct / 100
+    return -vt * math.log(1 - keep + keep * math.exp(-h / vt))
+
+
+def knee_sweep():
+    return np.round(np.arange(0, 0.6005, 0.001), 10)
+
+
+@pytest.mark.parametrize("h", [0.15, 0.2, 0.3, 0.6])
+def test_knee_of_exponential_saturation(h):
+    v = knee_sweep()
+    i = 20e-6 * (1 - np.exp(-v / 0.03))
+    assert measure.knee_v(v, i, h) == pytest.approx(saturation_knee(h, 0.03), abs=1e-5)
+
+
+def test_knee_at_another_drop():
+    v = knee_sweep()
+    i = 20e-6 * (1 - np.exp(-v / 0.03))
+    assert measure.knee_v(v, i, 0.3, drop_pct=10) == pytest.approx(saturation_knee(0.3, 0.03, 10), abs=1e-5)
+    assert saturation_knee(0.3, 0.03, 10) < saturation_knee(0.3, 0.03) - 0.05
+
+
+@pytest.mark.parametrize("h, slope, expected", [
+    # The 1 % point lands on the slope above the saturation voltage
+    (0.5, 0.1, 0.1 + (0.99 * 1.04 - 1) / 0.1),
+    (0.3, 0.1, 0.1 + (0.99 * 1.02 - 1) / 0.1),
+    # Or below it, on the linear rise
+    (0.5, 0.02, 0.1 * 0.99 * 1.008),
+])
+def test_knee_of_law_with_slope(h, slope, expected):
+    v = knee_sweep()
+    # Linear up to 0.1 V, then rising with the slope, both exact under interpolation
+    i = 10e-6 * np.where(v < 0.1, v / 0.1, 1 + slope * (v - 0.1))
+    assert measure.knee_v(v, i, h) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("h, expected", [(0.5, 0.30 + 0.01 * 0.49 / 0.5), (0.2, 0.099)])
+def test_knee_takes_crossing_nearest_below_operating_point(h, expected):
+    v = knee_sweep()
+    # Rise to 1 at 0.1 V, then a dip to 0.5 at 0.3 V
+    i = np.minimum(v / 0.1, 1) - 0.5 * np.maximum(0, 1 - np.abs(v - 0.3) / 0.01)
+    assert measure.knee_v(v, i, h) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("v, i, h, drop", [
+    (knee_sweep(), np.ones(601), 0.3, 1.0),
+    (knee_sweep(), np.minimum(knee_sweep() / 0.1, 1), 0.61, 1.0),
+    (knee_sweep(), np.minimum(knee_sweep() / 0.1, 1), -0.01, 1.0),
+    (knee_sweep(), np.minimum(knee_sweep() / 0.1, 1), 0.0, 1.0),
+    (knee_sweep(), -np.minimum(knee_sweep() / 0.1, 1), 0.3, 1.0),
+    (knee_sweep(), np.minimum(knee_sweep() / 0.1, 1), 0.3, 0.0),
+    (knee_sweep(), np.minimum(knee_sweep() / 0.1, 1), 0.3, 100.0),
+    (knee_sweep()[::-1], np.minimum(knee_sweep() / 0.1, 1), 0.3, 1.0),
+    (knee_sweep(), np.ones(600), 0.3, 1.0),
+])
+def test_knee_rejects_bad_sweeps(v, i, h, drop):
+    with pytest.raises(ValueError):
+        measure.knee_v(v, i, h, drop_pct=drop)
+
+
 # Output resistance, contrast, shift
 
 def test_rout():

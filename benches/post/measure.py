@@ -109,6 +109,31 @@ def flatness_pct(v, i, v_ref=0.6, v_low=0.35, v_high=1.0):
     return 100 * float(np.max(np.abs(values - reference))) / abs(reference)
 
 
+def knee_v(v, i, v_op, drop_pct=1.0):
+    v, i = _pair(v, i, "voltage", "current", strict=True)
+    if not 0 < drop_pct < 100:
+        raise ValueError(f"drop {drop_pct!r} % must lie between 0 and 100")
+    if not v[0] <= v_op <= v[-1]:
+        raise ValueError(f"operating point {v_op:g} V lies outside the sweep [{v[0]:g}, {v[-1]:g}] V")
+    operating = float(np.interp(v_op, v, i))
+    if not operating > 0:
+        raise ValueError(f"current {operating:g} A at the operating point {v_op:g} V is not positive")
+    level = (1 - drop_pct / 100) * operating
+
+    # Walk down from the operating point to the nearest sample at or below the level
+    below = v < v_op
+    voltages = np.append(v[below], v_op)
+    currents = np.append(i[below], operating)
+    under = np.nonzero(currents <= level)[0]
+    if under.size == 0:
+        raise ValueError(f"current stays above {100 - drop_pct:g} % of its value at {v_op:g} V down to {v[0]:g} V")
+    last = under[-1]
+
+    # Interpolate between it and the next sample up
+    fraction = (level - currents[last]) / (currents[last + 1] - currents[last])
+    return float(voltages[last] + fraction * (voltages[last + 1] - voltages[last]))
+
+
 def rout_mohm(i_ac_magnitude, v_ac=1.0):
     current = abs(float(i_ac_magnitude))
     if not math.isfinite(current) or current == 0:
