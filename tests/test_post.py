@@ -63,10 +63,10 @@ def approx(values):
     return pytest.approx(values, rel=1e-4, abs=1e-9)
 
 
-def reverse_lanes(path):
+def reverse_lanes(path, names=("i1", "i2", "i3", "i4")):
     # Swap the lane columns end for end and keep the header as it is
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    lanes = [rows[0].index(name) for name in ("i1", "i2", "i3", "i4")]
+    lanes = [rows[0].index(name) for name in names]
     for row in rows[1:]:
         values = [row[index] for index in lanes]
         for index, value in zip(lanes, reversed(values)):
@@ -127,6 +127,95 @@ def test_sink_lanes_in_reverse_order(runs, tmp_path):
     for name in ("rout_mohm", "flat_pct", "sink_ua"):
         assert values[name] == approx(SINK[name][::-1]), name
     assert values["contrast_pct"] == approx([-SINK["contrast_pct"][0]])
+
+
+def saturation_knee_mv(h):
+    # 1 % point below h of the replica law ik = 20u (1 - exp(-v / 30m)) in the case deck
+    return -30 * math.log(0.01 + 0.99 * math.exp(-h / 0.03))
+
+
+SOURCE_UA = [50.6, 40.3, 60.15, 31.2]
+SOURCE_XP_MV = [250, 200, 300, 150]
+SOURCE = {
+    "rout_mohm": [1, 2, 4, 0.5],
+    "flat_pct": [100 * 0.4 / (rout * current) for rout, current in zip([1, 2, 4, 0.5], SOURCE_UA)],
+    "contrast_pct": [100 * (50.6 - 40.3 + 60.15 - 31.2) / (2 * sum(SOURCE_UA) / 4)],
+    "source_ua": SOURCE_UA,
+    "xp_headroom_mv": SOURCE_XP_MV,
+}
+SOURCE_KNEE = {
+    "knee_mv": [saturation_knee_mv(h / 1000) for h in SOURCE_XP_MV],
+    "xp_margin_mv": [h - saturation_knee_mv(h / 1000) for h in SOURCE_XP_MV],
+}
+
+
+def check_source(values, order=slice(None), contrast_sign=1):
+    assert sorted(values) == sorted([*SOURCE, *SOURCE_KNEE])
+    for name, expected in SOURCE.items():
+        if name == "contrast_pct":
+            expected = [contrast_sign * expected[0]]
+        else:
+            expected = expected[order]
+        assert values[name] == approx(expected), name
+
+    # Allow 0.05 mV for the interpolation of the exponential on the 1 mV grid
+    for name, expected in SOURCE_KNEE.items():
+        assert values[name] == pytest.approx(expected[order], abs=0.05), name
+
+
+def rewrite_column(path, name, value_of_row):
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    column = rows[0].index(name)
+    for number, row in enumerate(rows[1:]):
+        row[column] = f"{value_of_row(number, float(row[column])):.7e}"
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+
+
+def test_source(runs):
+    check_source(figures("source.py", runs("source.sp")))
+
+
+def test_source_lanes_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("source.sp"), tmp_path)
+    reverse_lanes(folder / "source_ac.txt")
+    reverse_lanes(folder / "source_dc.txt")
+    reverse_lanes(folder / "source_knee.txt", ("h1", "h2", "h3", "h4"))
+    check_source(figures("source.py", folder), order=slice(None, None, -1), contrast_sign=-1)
+
+
+def test_source_currents_with_swapped_sign_fail(runs, tmp_path):
+    folder = copy_of(runs("source.sp"), tmp_path)
+    negate_columns(folder / "source_dc.txt", ["i3"])
+    result = post("source.py", folder)
+    assert result.returncode != 0 and "i3" in result.stderr and result.stdout == ""
+
+
+@pytest.mark.parametrize("name, value_of_row, message", [
+    ("h2", lambda number, value: value + 1e-3 * (number == 300), "h2 changes"),
+    ("h1", lambda number, value: 0.65, "outside the sweep"),
+    ("h4", lambda number, value: 0.0, "not positive"),
+    ("ik", lambda number, value: -value, "not positive"),
+    ("ik", lambda number, value: 20e-6, "stays above"),
+])
+def test_source_rejects_bad_knee_data(runs, tmp_path, name, value_of_row, message):
+    folder = copy_of(runs("source.sp"), tmp_path)
+    rewrite_column(folder / "source_knee.txt", name, value_of_row)
+    result = post("source.py", folder)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "source_knee.txt" in result.stderr and message in result.stderr
+
+
+@pytest.mark.parametrize("tag, old, new, message", [
+    ("_ac10", "ac dec 1 1 10", "ac dec 1 10 100", "not 1 Hz"),
+    ("_dc04", "dc VH 0.3 1.05 0.01", "dc VH 0.4 1.05 0.01", "does not cover"),
+    ("_dcdown", "dc VH 0.3 1.05 0.01", "dc VH 1.05 0.3 -0.01", "not strictly increasing"),
+    ("_knee02", "dc VSD 0 0.6 1m", "dc VSD 0.2 0.6 1m", "h1: current stays above 99 %"),
+    ("_knee025", "dc VSD 0 0.6 1m", "dc VSD 0 0.25 1m", "h3: operating point"),
+])
+def test_source_rejects_short_sweeps(runs, tag, old, new, message):
+    result = post("source.py", runs("source.sp", {old: new}, tag=tag))
+    assert result.returncode != 0 and result.stdout == ""
+    assert message in result.stderr, result.stderr
 
 
 def rout_loop():
@@ -475,6 +564,9 @@ SCRIPTS = {
     "ramp.py": (["--ramp-end", "1e-9", "--floor", "5e-6"], {"ramp_tran.txt": ["time", "iref"]}),
     "enable.py": (["--full", "0:1e-9", "--high", "1e-9:2e-9", "--low", "1e-9:2e-9", "--floor", "5e-6"],
                   {"enable_tran.txt": ["time", "i1", "i2", "i3", "i4", "ivdd"]}),
+    "source.py": ([], {"source_ac.txt": ["frequency", "i1", "i2", "i3", "i4"],
+                       "source_dc.txt": ["v-sweep", "i1", "i2", "i3", "i4"],
+                       "source_knee.txt": ["v-sweep", "ik", "h1", "h2", "h3", "h4"]}),
     "supply.py": ([], {"supply_dc.txt": ["v-sweep", "i1", "i2", "i3", "i4"]}),
     "iq.py": (["--on", "0:1e-9", "--off", "1e-9:2e-9"], {"iq_tran.txt": ["time", "ivdd"]}),
     "collapse.py": (["--settled", "0:0.5e-9", "--collapse", "0.5e-9", "--release", "1e-9"],
