@@ -1,6 +1,9 @@
 Jolmir drawn array output bench
 .include ../cells/jolmir_ref.spice
 .include ../cells/jolmir_startup.spice
+.include ../cells/jolmir_pmaster.spice
+.include ../cells/jolmir_source.spice
+.include ../cells/jolmir_bank.spice
 
 * convergence aid, 1 pA/V on every node
 .option rshunt=1e12
@@ -18,6 +21,13 @@ VO1 SWEEP OUT1 0 ac 1
 VO2 SWEEP OUT2 0 ac 1
 VO3 SWEEP OUT3 0 ac 1
 VO4 SWEEP OUT4 0 ac 1
+
+* sources on their own ammeters at 0.6 V of headroom
+VHEAD VDD HEAD 0.6
+VS1 SRC1 HEAD 0
+VS2 SRC2 HEAD 0
+VS3 SRC3 HEAD 0
+VS4 SRC4 HEAD 0
 
 .control
 set wr_singlescale

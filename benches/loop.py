@@ -7,9 +7,11 @@ import sys
 ROOT = os.getcwd()
 SINKS = ["sink1", "sink2", "sink3", "sink4"]
 
-# Loops printed under pm_deg, and the reference's loop printed apart
+SOURCES = ["source1", "source2", "source3", "source4"]
+
+# Loops printed under pm_deg, the sources' loops under pm_source_deg, and the rest apart
 ARRAY_LOOPS = SINKS + ["master"]
-APART = ["ref"]
+APART = ["ref", "pmaster"]
 
 
 class ProbeError(Exception):
@@ -94,13 +96,20 @@ def plan_probes(netlist):
     # A break at the gate of MNA instead leaves the core's own positive loop open and its T unstable.
     netlist, _ = insert_probe(netlist, "jolmir_ref", "NG", "nmos", "ng")
     loops["ref"] = ("xdut.xref", "ng", "ng")
+
+    # Schematic bank, broken where XP drives MLSN, one probe in each cell
+    netlist, _ = insert_probe(netlist, "jolmir_source", "XP", "nmos", "xp")
+    for name in SOURCES:
+        loops[name] = (f"xdut.xbank.x{name}", "xp", "xp")
+    netlist, _ = insert_probe(netlist, "jolmir_pmaster", "XPM", "nmos", "xpm")
+    loops["pmaster"] = ("xdut.xbank.xpmaster", "xpm", "xpm")
     return netlist, loops
 
 
 def control_lines(loops):
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "op"]
     plot = 0
-    for name in ARRAY_LOOPS + APART:
+    for name in ARRAY_LOOPS + SOURCES + APART:
         path, node, tag = loops[name]
         x = f"v({path}.{node})"
         y = f"v({path}.xprobe_{tag})"
@@ -147,10 +156,11 @@ def main():
     with open(netlist_path) as handle:
         netlist = handle.read()
 
-    # Add the array's level file where the array is not a listed cell
-    if not re.search(r"^\.subckt\s+jolmir_array\s", netlist, re.I | re.M):
-        with open(os.path.join(ROOT, "cells", "jolmir_array.spice")) as handle:
-            netlist += "\n" + handle.read()
+    # Add the level files of the array, where it is not a listed cell, and of the bank
+    for level in ("jolmir_array", "jolmir_bank"):
+        if not re.search(rf"^\.subckt\s+{level}\s", netlist, re.I | re.M):
+            with open(os.path.join(ROOT, "cells", f"{level}.spice")) as handle:
+                netlist += "\n" + handle.read()
     try:
         netlist, loops = plan_probes(netlist)
     except ProbeError as error:
@@ -163,7 +173,7 @@ def main():
         circuit = handle.read()
     deck = ["Jolmir regulating loops", f".include {header}", ".include loop_cells.spice"]
     deck += [f".include {os.path.join(ROOT, 'cells', 'jolmir.spice')}"]
-    deck += [f".include {os.path.join(ROOT, 'benches', 'lane.inc')}", circuit]
+    deck += [f".include {os.path.join(ROOT, 'benches', name)}" for name in ("lane.inc", "cmload.inc")] + [circuit]
     deck += control_lines(loops)
     with open(os.path.join(run_dir, "loop.sp"), "w") as handle:
         handle.write("\n".join(deck) + "\n")
@@ -179,6 +189,7 @@ def main():
 
     # Compute the margins
     arguments = ARRAY_LOOPS + [option for name in APART for option in ("--apart", name)]
+    arguments += ["--group", "source=" + ",".join(SOURCES)]
     post = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "loop.py")] + arguments,
                           env=dict(os.environ, SIGNOFF_DIR=run_dir), capture_output=True, text=True)
     sys.stderr.write(post.stderr)

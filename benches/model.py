@@ -21,11 +21,21 @@ def fail(message):
     sys.exit(1)
 
 
+def bank_level(netlist):
+    """Name the bank's level file where the netlist does not hold the bank itself."""
+    with open(netlist) as handle:
+        if re.search(r"^\.subckt\s+jolmir_bank\s", handle.read(), re.I | re.M):
+            return []
+    return [f".include {os.path.join(ROOT, 'cells', 'jolmir_bank.spice')}"]
+
+
 def deck(title, header, netlist, enable_high=True, own_sources=False, ac=False):
     lines = [f"Jolmir model block run: {title}", f".include {header}", f".include {netlist}",
-             f".include {os.path.join(ROOT, 'benches', 'macro.inc')}", "",
+             *bank_level(netlist), f".include {os.path.join(ROOT, 'benches', 'macro.inc')}", "",
              "* convergence aid, 1 pA/V on every node", ".option rshunt=1e12", "",
-             "VDD VDD 0 {vdd}", "REN VDD EN 1k" if enable_high else "REN EN 0 1k", ""]
+             "VDD VDD 0 {vdd}", "REN VDD EN 1k" if enable_high else "REN EN 0 1k", "",
+             "* sources at 0.6 V of headroom", "VHEAD VDD HEAD 0.6",
+             *[f"VH{lane} SRC{lane} HEAD 0" for lane in LANES], ""]
 
     # Outputs at 0.6 V, on one source or on a source each
     if own_sources:

@@ -1,10 +1,11 @@
 Jolmir slow supply ramp bench
 .include ../cells/jolmir_array.spice
+.include ../cells/jolmir_bank.spice
 .include ../cells/jolmir.spice
 
 * 1 ms supply ramp with enable tied high
 VDD VDD 0 PWL(0 0 1m {vdd})
-XDUT VDD 0 VDD OUT1 OUT2 OUT3 OUT4 jolmir
+XDUT VDD 0 VDD OUT1 OUT2 OUT3 OUT4 SRC1 SRC2 SRC3 SRC4 jolmir
 
 * outputs on their own sources
 VO1 SWEEP OUT1 0
@@ -12,6 +13,13 @@ VO2 SWEEP OUT2 0
 VO3 SWEEP OUT3 0
 VO4 SWEEP OUT4 0
 VSWEEP SWEEP 0 0.6
+
+* sources on their own ammeters at 0.6 V of headroom
+VHEAD VDD HEAD 0.6
+VS1 SRC1 HEAD 0
+VS2 SRC2 HEAD 0
+VS3 SRC3 HEAD 0
+VS4 SRC4 HEAD 0
 
 .control
 set wr_singlescale

@@ -1,5 +1,6 @@
 Jolmir sink output bench
 .include ../cells/jolmir_array.spice
+.include ../cells/jolmir_bank.spice
 .include macro.inc
 
 * convergence aid, 1 pA/V on every node
@@ -15,6 +16,13 @@ VO1 SWEEP OUT1 0 ac 1
 VO2 SWEEP OUT2 0 ac 1
 VO3 SWEEP OUT3 0 ac 1
 VO4 SWEEP OUT4 0 ac 1
+
+* sources on their own ammeters at 0.6 V of headroom
+VHEAD VDD HEAD 0.6
+VS1 SRC1 HEAD 0
+VS2 SRC2 HEAD 0
+VS3 SRC3 HEAD 0
+VS4 SRC4 HEAD 0
 
 .control
 set wr_singlescale

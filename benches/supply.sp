@@ -1,5 +1,6 @@
 Jolmir supply sweep bench
 .include ../cells/jolmir_array.spice
+.include ../cells/jolmir_bank.spice
 .include macro.inc
 
 * convergence aid, 1 pA/V on every node
@@ -16,6 +17,13 @@ VO3 SWEEP OUT3 0
 VO4 SWEEP OUT4 0
 VSWEEP SWEEP 0 0.6
 
+* sources on their own ammeters at 0.6 V of headroom
+VHEAD VDD HEAD 0.6
+VS1 SRC1 HEAD 0
+VS2 SRC2 HEAD 0
+VS3 SRC3 HEAD 0
+VS4 SRC4 HEAD 0
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -27,7 +35,11 @@ let i1 = i(VO1)
 let i2 = i(VO2)
 let i3 = i(VO3)
 let i4 = i(VO4)
-wrdata supply_dc.txt i1 i2 i3 i4
+let s1 = i(VS1)
+let s2 = i(VS2)
+let s3 = i(VS3)
+let s4 = i(VS4)
+wrdata supply_dc.txt i1 i2 i3 i4 s1 s2 s3 s4
 
 * report X at both supply ends
 let x_sink = 1000*v(xarray.xsink1.x)

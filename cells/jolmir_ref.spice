@@ -1,5 +1,5 @@
 * Jolmir constant-gm reference
-.subckt jolmir_ref VDD VSS EN ENB PB NB IM
+.subckt jolmir_ref VDD VSS EN ENB ENR PB NB IM IP
 
 * enable input
 XMPE ENB EN VDD VDD sg13_lv_pmos w=0.15u l=1u ; narrow and long, under 40 nA of crossbar with EN at 0.8 VDD, ff hot
@@ -35,6 +35,17 @@ XMNB NBD NB VSS VSS sg13_lv_nmos w=96u l=2u ng=8 ; 0.8 of MN1, about 9 uA bias
 * output branch
 XMPO O1 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=4 ; four PB units, 25 uA
 XMPCO IM PC O1 VDD sg13_lv_pmos w=40u l=0.5u ng=4 ; twice MPC1 for the same density
+
+* IP branch for the PMOS bank
+XMNP DP NB VSS VSS sg13_lv_nmos w=120u l=2u ng=8 ; copy of MN1, 12.5 uA
+XMNPC IP VC DP VSS sg13_lv_nmos w=20u l=1u ng=2 ; cascode at MNQ's density, so DP sits at SQ
+
+* IP cascode bias
+* MNQB copies MN1 as a diode, so SQ equals NB, and MNQ lifts VC one VGS above it. The NMOS
+* output conductance is poor, so DP must sit at MN1's drain voltage for IP to copy MN1.
+XMPQ VC PB VDD VDD sg13_lv_pmos w=10u l=2u ; one PB unit, 6.25 uA
+XMNQ VC VC SQ VSS sg13_lv_nmos w=10u l=1u ; half of MNPC
+XMNQB SQ SQ VSS VSS sg13_lv_nmos w=60u l=2u ng=4 ; half of MN1 with its fingers
 
 * enable clamps
 XMPCL PB ENR VDD VDD sg13_lv_pmos w=1u l=0.5u ; small, only holds PB at VDD, gated at full rail so that it is off with EN below VDD

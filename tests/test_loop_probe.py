@@ -11,8 +11,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 
-CELLS = ["jolmir_ref", "jolmir_startup", "jolmir_master", "jolmir_sink", "jolmir_array"]
+CELLS = ["jolmir_ref", "jolmir_startup", "jolmir_master", "jolmir_sink", "jolmir_array",
+         "jolmir_pmaster", "jolmir_source", "jolmir_bank"]
 REFERENCE = (ROOT / "cells" / "jolmir_ref.spice").read_text()
+BANK = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text()
+                 for cell in ("jolmir_pmaster", "jolmir_source", "jolmir_bank"))
 
 
 def schematic():
@@ -20,7 +23,7 @@ def schematic():
 
 
 def flat():
-    return (ROOT / "tests" / "cases" / "loop_flat_array.spice").read_text() + "\n" + REFERENCE
+    return (ROOT / "tests" / "cases" / "loop_flat_array.spice").read_text() + "\n" + REFERENCE + "\n" + BANK
 
 
 def gates(netlist, cell, model):
@@ -39,6 +42,13 @@ def test_schematic_probes_one_cell_each():
     assert loops["ref"] == ("xdut.xref", "ng", "ng")
     assert "xprobe_x" in gates(netlist, "jolmir_sink", "sg13_lv_pmos")
     assert "xprobe_xm" in gates(netlist, "jolmir_master", "sg13_lv_pmos")
+
+    # XP drives only MLSN in each source, XPM only the master's replica MLSN
+    assert loops["source2"] == ("xdut.xbank.xsource2", "xp", "xp")
+    assert loops["pmaster"] == ("xdut.xbank.xpmaster", "xpm", "xpm")
+    assert gates(netlist, "jolmir_source", "sg13_lv_nmos").count("xprobe_xp") == 1
+    assert gates(netlist, "jolmir_pmaster", "sg13_lv_nmos").count("xprobe_xpm") == 1
+    assert "xp" not in gates(netlist, "jolmir_source", "sg13_lv_nmos")
 
     # NG drives both MNC2 and MNBC, and both move behind the probe
     assert gates(netlist, "jolmir_ref", "sg13_lv_nmos").count("xprobe_ng") == 2
@@ -72,6 +82,11 @@ def test_probe_lines_stay_inside_their_cell():
     start, stop = loop.subckt_span(netlist, "jolmir_array")
     assert netlist[start:stop].count("vprobe_") == 5
     assert netlist[start:stop].rstrip().lower().endswith(".ends")
+
+
+def test_missing_source_net_fails():
+    with pytest.raises(loop.ProbeError, match="no nmos gate on net XP in jolmir_source"):
+        loop.plan_probes(flat().replace("XMLSN VDD XP YP", "XMLSN VDD XQ YP"))
 
 
 def test_missing_net_fails():

@@ -11,10 +11,12 @@ def main():
     parser.add_argument("--high", required=True, type=measure.window, help="window with EN at VIH, START:STOP in s")
     parser.add_argument("--low", required=True, type=measure.window, help="window with EN at VIL, START:STOP in s")
     parser.add_argument("--floor", required=True, type=float, help="smallest lane current of an enabled lane in A")
+    parser.add_argument("--sources", action="store_true", help="also compare the sources at VIH")
     options = parser.parse_args()
     if not options.floor > 0:
         raise ValueError(f"floor {options.floor!r} must be positive")
-    table = measure.load("enable_tran.txt", measure.LANES + ["ivdd"])
+    sources = measure.SOURCES if options.sources else []
+    table = measure.load("enable_tran.txt", measure.LANES + ["ivdd"] + sources)
     time = table["scale"]
 
     # Average every lane in the three states
@@ -31,6 +33,13 @@ def main():
     # Compare every lane at VIH with its own full-rail current
     for on, value in zip(full, high):
         measure.emit("vih_shift_pct", measure.shift_pct(on, value))
+
+    # Compare every source at VIH with its own full-rail current
+    for source in sources:
+        on = measure.window_mean(time, table[source], *options.full)
+        if on < options.floor:
+            raise ValueError(f"source {source} carries {on * 1e6:.4g} uA with EN at VDD, below the floor, so it never started")
+        measure.emit("source_vih_shift_pct", measure.shift_pct(on, measure.window_mean(time, table[source], *options.high)))
 
     measure.emit("vil_ua", measure.window_mean(time, table["ivdd"], *options.low) * 1e6)
 

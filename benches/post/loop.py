@@ -13,13 +13,29 @@ def main():
     parser.add_argument("names", nargs="*", metavar="NAME", help="loop name, read from loop_NAME.txt")
     parser.add_argument("--apart", action="append", default=[], metavar="NAME",
                         help="loop printed only under its own name, not under pm_deg")
+    parser.add_argument("--group", action="append", default=[], metavar="FIGURE=NAME,NAME",
+                        help="loops printed together under pm_FIGURE_deg")
     options = parser.parse_args()
-    if not options.names + options.apart:
-        raise ValueError("no loop named")
-    if set(options.names) & set(options.apart):
-        raise ValueError("a loop is named both in the list and apart")
 
-    for name in options.names + options.apart:
+    # Read the groups
+    groups = {}
+    for group in options.group:
+        figure, equals, names = group.partition("=")
+        members = [name for name in names.split(",") if name]
+        if not equals or not re.fullmatch(r"\w+", figure) or not members:
+            raise ValueError(f"group {group!r} must read FIGURE=NAME,NAME")
+        for name in members:
+            if name in groups:
+                raise ValueError(f"loop {name} is in two groups")
+            groups[name] = figure
+
+    named = options.names + options.apart + list(groups)
+    if not named:
+        raise ValueError("no loop named")
+    if len(set(named)) != len(named):
+        raise ValueError("a loop is named twice")
+
+    for name in named:
         if not re.fullmatch(r"\w+", name):
             raise ValueError(f"loop name {name!r} must be letters, digits and underscores")
         columns = [f"{signal}_{part}" for signal in SIGNALS for part in ("re", "im")]
@@ -30,7 +46,10 @@ def main():
         loop_gain = measure.tian_loop_gain(*responses)
         unity, margin = measure.crossover(table["scale"], loop_gain)
 
-        if name in options.apart:
+        if name in groups:
+            measure.emit(f"pm_{groups[name]}_deg", margin)
+            measure.emit(f"ugf_{groups[name]}_mhz", unity / 1e6)
+        elif name in options.apart:
             measure.emit(f"pm_{name}_deg", margin)
             measure.emit(f"ugf_{name}_mhz", unity / 1e6)
         else:

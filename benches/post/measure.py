@@ -6,8 +6,10 @@ import sys
 
 import numpy as np
 
-# Current columns of the four lanes, in lane order
+# Current columns of the four lanes and of the four sources, in output order
 LANES = ["i1", "i2", "i3", "i4"]
+SOURCES = ["s1", "s2", "s3", "s4"]
+HEADROOMS = ["h1", "h2", "h3", "h4"]
 
 
 def read_table(path, columns, min_rows=2):

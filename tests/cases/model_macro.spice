@@ -5,17 +5,26 @@
 
 .param rlane=20e6 vknee=0.06 kvdd=0.05
 
-.subckt jolmir_ref VDD VSS EN ENB PB NB IM
+.subckt jolmir_ref VDD VSS EN ENB ENR PB NB IM IP
 BENB ENB VSS V = V(EN,VSS) < V(VDD,VSS) / 2 ? V(VDD,VSS) : 0
 RENB ENB VSS 1meg
 RPB PB VSS 1meg
 RNB NB VSS 1meg
 RIM IM VSS 1meg
+RENR ENR VSS 1meg
+RIP IP VSS 1meg
 .ends jolmir_ref
 
 .subckt jolmir_startup VDD VSS ENB PB NB
 RS VDD VSS 1meg
 .ends jolmir_startup
+
+.subckt jolmir_bank VDD VSS ENR NB IP SRC1 SRC2 SRC3 SRC4
+RS1 SRC1 VSS 1meg
+RS2 SRC2 VSS 1meg
+RS3 SRC3 VSS 1meg
+RS4 SRC4 VSS 1meg
+.ends jolmir_bank
 
 .subckt jolmir_array VDD VSS ENB PB IM OUT1 OUT2 OUT3 OUT4
 B1 OUT1 VSS I = V(ENB,VSS) < V(VDD,VSS) / 2 ? (90u * (1 + kvdd * (V(VDD,VSS) - 1.2)) + (V(OUT1,VSS) - 0.6) / rlane) * tanh(V(OUT1,VSS) / vknee) / tanh(0.6 / vknee) : 10n
