@@ -7,22 +7,22 @@ XMPM2 IP GPM XPM XPM sg13_lv_pmos w=20u l=1u ng=2 ; quarter of MCP in its own n-
 
 * replica of the sources' regulating stage
 XMLSN VDD XPM YPM VSS sg13_lv_nmos w=10u l=2u ; exact copy of the sources' MLSN
-XMAN1 DAM VDD AM1 VSS sg13_lv_nmos w=8u l=0.13u ; exact copy of the sources' MAN stack
-XMAN2 AM1 VDD AM2 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN3 AM2 VDD AM3 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN4 AM3 VDD AM4 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN5 AM4 VDD AM5 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN6 AM5 VDD AM6 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN7 AM6 VDD AM7 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN8 AM7 VDD AM8 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN9 AM8 VDD AM9 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN10 AM9 VDD AM10 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN11 AM10 VDD AM11 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN12 AM11 VDD AM12 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN13 AM12 VDD AM13 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN14 AM13 VDD AM14 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN15 AM14 VDD AM15 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN16 AM15 VDD YPM VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN1 DAM ENR AM1 VSS sg13_lv_nmos w=8u l=0.13u ; exact copy of the sources' MAN stack
+XMAN2 AM1 ENR AM2 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN3 AM2 ENR AM3 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN4 AM3 ENR AM4 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN5 AM4 ENR AM5 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN6 AM5 ENR AM6 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN7 AM6 ENR AM7 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN8 AM7 ENR AM8 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN9 AM8 ENR AM9 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN10 AM9 ENR AM10 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN11 AM10 ENR AM11 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN12 AM11 ENR AM12 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN13 AM12 ENR AM13 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN14 AM13 ENR AM14 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN15 AM14 ENR AM15 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN16 AM15 ENR YPM VSS sg13_lv_nmos w=8u l=0.13u ; stack
 XMPD DAM DAM VDD VDD sg13_lv_pmos w=20u l=1u ng=2 ; exact copy
 XMPO GPM DAM VDD VDD sg13_lv_pmos w=20u l=1u ng=2 ; exact copy
 XMT YPM NB VSS VSS sg13_lv_nmos w=60u l=2u ng=4 ; exact copy

@@ -7,25 +7,26 @@ XMCP SRC GP XP XP sg13_lv_pmos w=80u l=1u ng=8 ; own n-well at XP, wide, so that
 
 * regulating stage
 * MLSN and the MAN stack form a pair whose offset is the threshold step between a long and the
-* shortest NMOS channel. MAN's gates sit at VDD, so the loop holds VDD - XP at that step, which
-* tracks over process and temperature because both sides are NMOS at one source voltage.
+* shortest NMOS channel. MAN's gates sit at ENR, which is VDD while enabled, so the loop holds
+* VDD - XP at that step. It tracks over process and temperature because both sides are NMOS at one
+* source voltage. ENR low cuts the path through MPD and MAN while disabled.
 XMLSN VDD XP YP VSS sg13_lv_nmos w=10u l=2u ; long channel, low threshold, senses XP
-XMAN1 DA VDD AN1 VSS sg13_lv_nmos w=8u l=0.13u ; sixteen shortest gates in series keep the high threshold with 17 um2 of gate for about 1 mV of offset
-XMAN2 AN1 VDD AN2 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN3 AN2 VDD AN3 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN4 AN3 VDD AN4 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN5 AN4 VDD AN5 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN6 AN5 VDD AN6 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN7 AN6 VDD AN7 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN8 AN7 VDD AN8 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN9 AN8 VDD AN9 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN10 AN9 VDD AN10 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN11 AN10 VDD AN11 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN12 AN11 VDD AN12 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN13 AN12 VDD AN13 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN14 AN13 VDD AN14 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN15 AN14 VDD AN15 VSS sg13_lv_nmos w=8u l=0.13u ; stack
-XMAN16 AN15 VDD YP VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN1 DA ENR AN1 VSS sg13_lv_nmos w=8u l=0.13u ; sixteen shortest gates in series keep the high threshold with 17 um2 of gate for about 1 mV of offset
+XMAN2 AN1 ENR AN2 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN3 AN2 ENR AN3 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN4 AN3 ENR AN4 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN5 AN4 ENR AN5 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN6 AN5 ENR AN6 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN7 AN6 ENR AN7 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN8 AN7 ENR AN8 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN9 AN8 ENR AN9 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN10 AN9 ENR AN10 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN11 AN10 ENR AN11 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN12 AN11 ENR AN12 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN13 AN12 ENR AN13 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN14 AN13 ENR AN14 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN15 AN14 ENR AN15 VSS sg13_lv_nmos w=8u l=0.13u ; stack
+XMAN16 AN15 ENR YP VSS sg13_lv_nmos w=8u l=0.13u ; stack
 XMPD DA DA VDD VDD sg13_lv_pmos w=20u l=1u ng=2 ; low VSG keeps MAN out of triode
 XMPO GP DA VDD VDD sg13_lv_pmos w=20u l=1u ng=2 ; copies MAN's current to GP
 XMT YP NB VSS VSS sg13_lv_nmos w=60u l=2u ng=4 ; tail, two NB units, 6.25 uA
