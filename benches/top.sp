@@ -22,7 +22,9 @@ VS4 TAIL4 OUT4 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-option method=gear reltol=1e-4
+* Tighten reltol and trtol ten times over the other benches, because at reltol=1e-4 the charge
+* error moved the mean lane current under data by 0.55 %.
+option method=gear reltol=1e-5 trtol=0.7
 
 * start-up, static data and two PRBS7 periods
 save i(VS1) i(VS2) i(VS3) i(VS4) v(TAIL1)
