@@ -135,6 +135,100 @@ The kit's rules measured by the project
 
 layout/kit_rules.py measures LU.b and the spaces beside wide lines on the array's GDS by its own geometry. The kit's KLayout deck checks the wide-line spaces (M1.e, for example) as a separation between a metal layer and its own wide part with KLayout's default shielding. The wide part of a line lies exactly on the line, so where two wide lines face each other each one shields the other and no space between them is measured. A scratch KLayout run of that operation on the script's test case of two Metal1 lines 0.31 um wide and 5 um long, 0.21 um apart, found no error with shielding and two without. The script therefore measures with shielding off. A pair seen past other metal then counts as well, which can only make its figure smaller. The array's wide lines all keep their spaces either way (see the datasheet).
 
+Transient tolerances
+--------------------
+
+Every transient bench ran with ``option method=gear reltol=1e-4`` and ngspice's default trtol of 7. That is loose for a figure of a fraction of a percent. On the top bench it put a charge error of about 0.55 % into the lane current under data, so data_shift_pct read 0.59 % at tt and lane_ua 99.44 uA against 99.99 uA at the tighter setting below. The top bench now runs at reltol = 1e-5 and trtol = 0.7, and the other transient benches keep their settings, which already converge.
+
+A setting is kept when every figure that a row names moves by less than a tenth of its margin to the nearest limit of those rows once reltol and trtol are both made ten times tighter. The margin is taken from the looser value. collapse.victim_pct is held to its 2 % stretch row, and iq_ua, off_ua and vil_ua, whose rows apply at tt only, are held to the same limits at slow_cold. Where a figure has a value for each lane, the table gives the lane that moved most against its margin. Tenth is a tenth of the margin, in the figure's unit.
+
+Every run was ``signoff sim signoff/jolmir.toml BENCH --corner CORNER -j 1 --out FOLDER`` on 2026-12-25 with the deck edited to the setting (reltol, trtol), one folder for each bench, setting and corner. Each run simulates the extracted jolmir_array with the schematics of jolmir_ref and jolmir_startup, which signoff labels as schematic. The top bench at slow_cold and fast_hot exits with status 1 only because ``--corner`` also holds the tt row function_typical to those corners.
+
+========  ==============  =========  =========  ==========  ==========  =========  ==================
+Bench     Figure          Corner     Setting    Value       Tighter     Tenth      Runs (UTC)
+========  ==============  =========  =========  ==========  ==========  =========  ==================
+top       lane_ua         tt         1e-4, 7    99.441      99.993      0.44412    17:07:07, 17:09:18
+top       data_shift_pct  tt         1e-4, 7    0.59134     0.039279    0.040866   17:07:07, 17:09:18
+top       lane_ua         slow_cold  1e-4, 7    67.079      67.425      1.7079     17:07:07, 17:09:18
+top       data_shift_pct  slow_cold  1e-4, 7    0.57638     0.063944    0.042362   17:07:07, 17:09:18
+top       lane_ua         tt         1e-5, 0.7  99.993      100.07      0.49935    17:09:18, 17:12:08
+top       data_shift_pct  tt         1e-5, 0.7  0.039279    0.03532     0.096072   17:09:18, 17:12:08
+top       lane_ua         slow_cold  1e-5, 0.7  67.425      67.479      1.7425     17:09:18, 17:12:08
+top       data_shift_pct  slow_cold  1e-5, 0.7  0.063949    0.015791    0.093605   17:09:18, 17:12:08
+startup   ramp_t90_us     tt         1e-4, 7    1.2685      1.2715      0.37315    17:08:09, 17:10:33
+startup   enable_t90_us   tt         1e-4, 7    0.072346    0.072008    0.49277    17:08:09, 17:10:33
+startup   lane_t90_us     tt         1e-4, 7    2.5547      2.5558      0.24453    17:08:09, 17:10:33
+startup   overshoot_pct   tt         1e-4, 7    0           0           10         17:08:09, 17:10:33
+startup   ramp_t90_us     slow_cold  1e-4, 7    1.3177      1.3087      0.36822    17:08:09, 17:10:33
+startup   enable_t90_us   slow_cold  1e-4, 7    0.13412     0.13076     0.48659    17:08:09, 17:10:33
+startup   lane_t90_us     slow_cold  1e-4, 7    3.0863      3.0781      0.19137    17:08:09, 17:10:33
+startup   overshoot_pct   slow_cold  1e-4, 7    0           0           10         17:08:09, 17:10:33
+ramp      slow_t90_us     tt         1e-4, 7    0           0           0.5        17:08:17, 17:10:54
+ramp      slow_t90_us     slow_cold  1e-4, 7    0           0           0.5        17:08:17, 17:10:54
+iq        iq_ua           tt         1e-4, 7    124.24      124.24      12.576     17:08:23, 17:11:06
+iq        off_ua          tt         1e-4, 7    0.024637    0.024639    0.097536   17:08:23, 17:11:06
+iq        iq_ua           slow_cold  1e-4, 7    84.387      84.388      16.561     17:08:23, 17:11:06
+iq        off_ua          slow_cold  1e-4, 7    0.0038395   0.0038519   0.099616   17:08:23, 17:11:06
+enable    vih_shift_pct   tt         1e-4, 7    2.933e-05   2.9354e-05  0.0099971  17:08:30, 17:11:21
+enable    vil_ua          tt         1e-4, 7    0.025645    0.025648    0.097435   17:08:30, 17:11:21
+enable    vih_shift_pct   slow_cold  1e-4, 7    0.00062024  0.00060892  0.009938   17:08:30, 17:11:21
+enable    vil_ua          slow_cold  1e-4, 7    0.0054995   0.005521    0.09945    17:08:30, 17:11:21
+collapse  victim_pct      tt         1e-4, 7    1.5818      1.5862      0.041815   17:08:38, 17:11:33
+collapse  victim_pct      slow_cold  1e-4, 7    1.4135      1.3849      0.058647   17:08:38, 17:11:33
+========  ==============  =========  =========  ==========  ==========  =========  ==================
+
+The top bench fails at reltol = 1e-4 and holds at reltol = 1e-5 with trtol = 0.7. At that setting its slow_cold shift still falls from 0.064 % to 0.016 % at reltol = 1e-6, which is within a tenth of its margin.
+
+.. list-table:: Top bench before and after
+   :header-rows: 1
+
+   * - Corner
+     - data_shift_pct at 1e-4, 7
+     - data_shift_pct at 1e-5, 0.7
+     - lane_ua at 1e-4, 7
+     - lane_ua at 1e-5, 0.7
+   * - tt
+     - 0.591 %
+     - 0.039 %
+     - 99.44 uA
+     - 99.99 uA
+   * - slow_cold
+     - 0.576 %
+     - 0.064 %
+     - 67.08 uA
+     - 67.43 uA
+   * - fast_hot
+     - 0.501 %
+     - 0.054 %
+     - 151.0 uA
+     - 151.9 uA
+
+Each shift is the largest of the four lanes, and the four lane currents agree to the digits given. The fast_hot runs started at 17:21:56 (1e-4, 7) and 17:20:50 (1e-5, 0.7). No run at reltol = 1e-6 was made at fast_hot.
+
+The post scripts take a window mean as the trapezoidal integral of the written samples (window_mean in benches/post/measure.py). ngspice writes every time point that it computes, so this is the integral over the actual time points. For a check, the top, iq, enable and collapse decks were run once more at their chosen settings with a ``meas tran ... integ`` line for every averaged current and window. Divided by the window's length, it agrees with window_mean within 4e-6 of the value at both corners, which is the rounding of the six digits that integ prints. ``meas tran ... avg`` differs by up to 1.1e-5 of the value on the lane currents and by up to 1.2e-3 on the disabled currents of a few nanoamperes (off_ua, vil_ua), both well under a thousandth of their margins. The check runs started at 17:18:07 (top, 1e-5, 0.7) and 17:19:28, 17:19:35 and 17:19:43 (iq, enable and collapse, 1e-4, 7).
+
+The time of one signoff sim run, two runs at a time on the shared eight cores, is below. Only the top bench changed, so the other benches give the same run in both columns. The top bench takes 20 to 30 s longer at each corner, and its three corners run in parallel in ``signoff run``, so the change should add about half a minute of wall time. No whole ``signoff run`` was made.
+
+========  =========  ==============  =============
+Bench     Corner     Before (s)      After (s)
+========  =========  ==============  =============
+top       tt         42.9            64.8
+top       slow_cold  44.2            74.2
+top       fast_hot   45.8            66.2
+startup   tt         7.5             7.5
+startup   slow_cold  7.6             7.6
+ramp      tt         4.5             4.5
+ramp      slow_cold  6.6             6.6
+iq        tt         6.3             6.3
+iq        slow_cold  7.3             7.3
+enable    tt         7.1             7.1
+enable    slow_cold  7.3             7.3
+collapse  tt         27.4            27.4
+collapse  slow_cold  28.4            28.4
+========  =========  ==============  =============
+
+A figure added to one of these decks must be checked in the same way before it relies on the deck's setting.
+
 Supply sensitivity of the reference alone
 -----------------------------------------
 
