@@ -33,7 +33,9 @@ VC4 SRC4 CTAIL4 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-option method=gear reltol=1e-4
+* Tighten reltol and trtol ten times over the other benches, because at reltol=1e-4 the charge
+* error moved the mean lane current under data by 0.55 %.
+option method=gear reltol=1e-5 trtol=0.7
 
 * start-up, static data and two PRBS7 periods
 save i(VS1) i(VS2) i(VS3) i(VS4) v(TAIL1) i(VC1) i(VC2) i(VC3) i(VC4) v(SRC1) v(SRC2) v(SRC3) v(SRC4) v(VDD)
