@@ -25,12 +25,22 @@ XMAN15 AM14 ENR AM15 VSS sg13_lv_nmos w=8u l=0.13u ; stack
 XMAN16 AM15 ENR YPM VSS sg13_lv_nmos w=8u l=0.13u ; stack
 XMPD DAM DAM VDD VDD sg13_lv_pmos w=20u l=1u ng=2 ; exact copy
 XMPO GPM DAM VDD VDD sg13_lv_pmos w=20u l=1u ng=2 ; exact copy
-XMT YPM NB VSS VSS sg13_lv_nmos w=60u l=2u ng=4 ; exact copy
-XML GPM NB VSS VSS sg13_lv_nmos w=30u l=2u ng=2 ; exact copy
+XMT YPM NB NS VSS sg13_lv_nmos w=60u l=2u ng=4 ; exact copy
+XML GPM NB NS VSS sg13_lv_nmos w=30u l=2u ng=2 ; exact copy
+XMSW NS ENR VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 ; exact copy
 XCC GPM VDD cap_cmim w=26u l=26u ; same pole as the sources
 
 * gate line filter
-XRF IP VGP VSS rppd w=0.5u l=20u ; about 10 kOhm, keeps VGP's decoupling out of the master's loop
+XRF IP VGP VSS rppd w=0.5u l=5u ; about 2.5 kOhm, keeps VGP's decoupling out of the master's loop, small for a short settling of VGP
+
+* start-up boost of VGP
+* VGP starts at VDD, and IP alone would slew its 48 pF in about 3 us at slow_cold. MPB pulls it
+* down until MPS, a copy of MOP at its gate, outruns one NB unit near 75 % of the final current.
+XMPS BS VGP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 ; twelfth of MOP, 4.2 uA when settled at tt
+XMNS BS NB NSB VSS sg13_lv_nmos w=30u l=2u ng=2 ; one NB unit, 3.125 uA
+XMSWB NSB ENR VSS VSS sg13_lv_nmos w=10u l=0.13u ; own switch, so that the replica's switch carries what each source's does
+XMPB VSS BS VGP VDD sg13_lv_pmos w=2u l=1u ; tens of uA while BS is low, off once BS rises
+XMCB BS ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds the boost off while disabled
 
 * disable clamps
 XMCG GPM ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds MPM2 off while disabled

@@ -38,7 +38,8 @@ XMPCO IM PC O1 VDD sg13_lv_pmos w=40u l=0.5u ng=4 ; twice MPC1 for the same dens
 
 * IP branch for the PMOS bank
 XMNP DP NB VSS VSS sg13_lv_nmos w=120u l=2u ng=8 ; copy of MN1, 12.5 uA
-XMNPC IP VC DP VSS sg13_lv_nmos w=20u l=1u ng=2 ; cascode at MNQ's density, so DP sits at SQ
+XMNPC IPS VC DP VSS sg13_lv_nmos w=20u l=1u ng=2 ; cascode at MNQ's density, so DP sits at SQ
+XMNPS IP ENR IPS VSS sg13_lv_nmos w=2u l=0.13u ; drain switch, shortest channel, cuts the leakage of the long devices while disabled without moving IP
 
 * IP cascode bias
 * MNQB copies MN1 as a diode, so SQ equals NB, and MNQ lifts VC one VGS above it. The NMOS

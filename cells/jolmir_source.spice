@@ -29,8 +29,9 @@ XMAN15 AN14 ENR AN15 VSS sg13_lv_nmos w=8u l=0.13u ; stack
 XMAN16 AN15 ENR YP VSS sg13_lv_nmos w=8u l=0.13u ; stack
 XMPD DA DA VDD VDD sg13_lv_pmos w=20u l=1u ng=2 ; low VSG keeps MAN out of triode
 XMPO GP DA VDD VDD sg13_lv_pmos w=20u l=1u ng=2 ; copies MAN's current to GP
-XMT YP NB VSS VSS sg13_lv_nmos w=60u l=2u ng=4 ; tail, two NB units, 6.25 uA
-XML GP NB VSS VSS sg13_lv_nmos w=30u l=2u ng=2 ; load, one NB unit, 3.125 uA
+XMT YP NB NS VSS sg13_lv_nmos w=60u l=2u ng=4 ; tail, two NB units, 6.25 uA
+XML GP NB NS VSS sg13_lv_nmos w=30u l=2u ng=2 ; load, one NB unit, 3.125 uA
+XMSW NS ENR VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 ; under 2 mV at 10 uA, shortest channel, because the long NB units leak at VGS = 0 when fast and hot
 
 * compensation
 XCC GP VDD cap_cmim w=26u l=26u ; 1 pF dominant pole, referred to VDD so that a supply ramp carries GP
