@@ -238,3 +238,29 @@ Common-mode load of the source benches
 --------------------------------------
 
 The source benches load each output with the tail of a lane's common-mode error amplifier (benches/cmload.inc), a PMOS pair with its gates at 0.1 V and its drains on an NMOS mirror. In the first cut the pair was w=10u l=0.5u and the mirror w=4u l=2u. The mirror's diode then sat at 0.49 V at tt, which left the pair 0.16 V of source-drain voltage, and at the same gate and source voltages the pair device carried 15 % more with its drain at 0.1 V, so it was out of saturation. SRC also sat at only 0.56 V of headroom. The mirror is now w=20u l=1u, whose diode sits at 0.24 to 0.35 V, and the pair keeps 0.24 to 0.33 V of source-drain voltage at the three corners and the seven crossings. The pair is now w=80u in 10 um fingers, in weak inversion, with its n-well at VDD. SRC sits at 0.61 V of headroom at tt with 50 uA and moves by 60 mV between 25 and 100 uA. These figures come from scratch runs of the load alone on the models, with an ideal current source from VDD in place of the bank.
+
+The PMOS sourcing bank
+----------------------
+
+The bank was designed in scratch runs of single devices and of the source's regulating stage with ideal bias currents, then in the whole macro with ``signoff sim``. The failures below came up on the way, in that order.
+
+MOP's knee follows VDD - XP
+  The source_headroom row asks VDD - XP to clear the source-drain voltage at which MOP carries 1 % less than at its operating point by 50 mV. The sg13_lv_pmos current keeps rising with its drain voltage well past saturation, so that knee follows the operating point. With MOP at w=160u l=2u and VDD - XP = 0.2 V, the knee sat at 161 to 186 mV over the corners and the crossings, a margin of 14 to 40 mV (scratch DC sweeps of MOP alone at the corner's own current). The margin reaches 50 mV only from about 0.28 V of VDD - XP at hot, with MOP at w=240u l=2u, so the stage holds VDD - XP near 0.27 V instead of the 0.15 V first planned. MCP then has 60 to 80 mV at 0.35 V of headroom and runs in triode there, and the loop still holds XP, so the current stays within 0.05 % down to 0.35 V of headroom (source bench at every corner).
+
+NMOS follower ahead of a PMOS amplifier
+  The planned stage, an NMOS follower MLSN from XP into a PMOS common-source MAP, sets VDD - XP = VSG(MAP) - VGS(MLSN). That difference does not track between NMOS and PMOS. With MAP at w=2u l=0.5u and MLSN at w=10u l=1u, it read 126 mV at sf, -40 C and 280 mV at fs, 105 C, 1.08 V (scratch runs of the stage alone at each crossing with its own bias current), far wider than the window that the knee above and MCP at 0.35 V of headroom leave.
+
+PMOS level shift
+  A PMOS diode from XP ahead of MAP makes both terms PMOS, and the sf and fs crossings then agree within 5 mV. The two devices run at different inversion levels, though, so VDD - XP rose from 130 to 150 mV at -40 C to 240 to 280 mV at 105 C (same scratch runs). A PMOS threshold step from channel length is only about 60 mV in this kit, which is too small to set the level at equal inversion.
+
+NMOS pair with a threshold step
+  The stage that was kept compares XP with VDD in an NMOS pair. MLSN is a long device (l=2u, low threshold) with its gate at XP, the MAN stack is sixteen of the shortest gates (l=0.13u, high threshold) in series with its gates at ENR, which is VDD while enabled, and both share the tail node YP. The loop holds VDD - XP at the threshold step between the two channel lengths, about 0.28 V, and both sides carry the same body effect at one source voltage. MAN's current is folded through a PMOS mirror onto GP, so that GP can fall to 0.3 V at slow_cold. VDD - XP reads 250 mV at ff, -40 C to 310 mV at ss, 105 C, and 271 to 276 mV at the three sign-off corners (scratch runs of the stage, and the source bench at tt, slow_cold and fast_hot).
+
+Disabled current through the bank
+  With MAN's gates at VDD, the first cut drew 0.41 uA from VDD with EN low at tt, through MPD and the MAN stack into the tails, and 16 uA at fast_hot (iq bench, signoff sim). The long NB units have a threshold near zero when fast and hot and conduct at VGS = 0. MAN's gates now sit at ENR, and every stage and the IP branch have a switch with the shortest channel, gated by ENR. An attempt to hold XP at VSS while disabled drew 24 uA at tt instead, because MPM2's n-well is tied to XPM and its drain junction from IP, near VDD, then conducts forward. The disabled current is 0.045 uA at tt with the switches (iq bench, signoff sim).
+
+One source pulled to VDD moving the others
+  A source pulled to 20 mV under VDD lifts XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. With 12 pF on VGP the other sources moved by 9.0 % at tt (collapse bench, signoff sim). 24 pF gave 6.0 % at tt, 5.7 % at slow_cold and 6.4 % at fast_hot, and 36 pF 4.4 % at tt (scratch copies of the project, collapse bench). A smaller RF does not help, because the peak comes from charge sharing within the 10 ns edge. VGP now carries 48 pF, which gives 3.2 % at slow_cold and 4.0 % at fast_hot in the scratch copies.
+
+VGP's start-up with 48 pF
+  IP alone slews VGP from VDD, and with 48 pF the sources reached 90 % only 6.0 us after the supply ramp at slow_cold, and 4.8 us with 24 pF (scratch copies, startup bench). The settling tail came from RF and the master's diode, about 17 kOhm against 65 pF at slow_cold. RF is now about 2.5 kOhm, and a boost in the master (MPB, driven from BS) pulls VGP down until MPS, a copy of MOP at VGP, outruns one NB unit near 75 % of the final current. The sources then reach 90 % within 3.7 us at slow_cold, and the master's loop keeps 84 deg of margin (scratch copy, startup and loop benches).
