@@ -84,6 +84,11 @@ def negate_columns(path, names):
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
 
 
+def reverse_segments(values):
+    # Reverse the four outputs within each of two segments
+    return values[3::-1] + values[:3:-1]
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     cache = {}
@@ -265,6 +270,23 @@ def test_top_rejects_bad_windows(runs, windows):
     assert result.returncode != 0 and result.stderr
 
 
+TOP_SOURCES = {"source_ua": [50, 43, 61.5, 28], "src_headroom_mv": [250, 180, 320, 150]}
+
+
+def test_top_sources(runs):
+    values = figures("top.py", runs("top.sp"), "--sources", *TOP_WINDOWS)
+    assert values == {name: approx(expected) for name, expected in {**TOP, **TOP_SOURCES}.items()}
+
+
+def test_top_sources_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("top.sp"), tmp_path)
+    reverse_lanes(folder / "top_tran.txt", measure.SOURCES)
+    reverse_lanes(folder / "top_tran.txt", measure.HEADROOMS)
+    values = figures("top.py", folder, "--sources", *TOP_WINDOWS)
+    reversed_sources = {name: expected[::-1] for name, expected in TOP_SOURCES.items()}
+    assert values == {name: approx(expected) for name, expected in {**TOP, **reversed_sources}.items()}
+
+
 STARTUP_ARGUMENTS = ["--ramp", "0:10e-6", "--enable", "10e-6:20e-6", "--floor", "5e-6"]
 
 
@@ -309,6 +331,63 @@ def test_startup_lanes_with_swapped_sign(runs, tmp_path):
     values = figures("startup.py", folder, *STARTUP_ARGUMENTS)
     assert values["overshoot_pct"] == [1000.0] * 8
     assert values["ramp_t90_us"] == approx([4.6])
+
+
+LANE_T90_US = [4.6, 3.5, 1000, 3.337647, 2.8, 0, 1000, 3.337647]
+LANE_OVERSHOOT_PCT = [50, 40, 1000, 0, 25, 20, 1000, 0]
+SOURCE_T90_US = [2.8, 3.44, 1000, 1.09, 20 / 11, 1.7, 6.4, 0.29]
+SOURCE_OVERSHOOT_PCT = [0, 25, 1000, 20, 10, 50, 0, 0]
+
+
+def by_segment(lanes, sources):
+    # List the lanes and then the sources of the ramp segment, then those of the enable segment
+    return lanes[:4] + sources[:4] + lanes[4:] + sources[4:]
+
+
+def test_startup_sources(runs):
+    values = figures("startup.py", runs("startup.sp"), "--sources", *STARTUP_ARGUMENTS)
+    assert values == {
+        "ramp_t90_us": approx([4.6]),
+        "enable_t90_us": approx([2.8]),
+        "lane_t90_us": approx(LANE_T90_US),
+        "source_t90_us": approx(SOURCE_T90_US),
+        "overshoot_pct": approx(by_segment(LANE_OVERSHOOT_PCT, SOURCE_OVERSHOOT_PCT)),
+    }
+
+
+def test_startup_sources_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("startup.sp"), tmp_path)
+    reverse_lanes(folder / "startup_tran.txt")
+    reverse_lanes(folder / "startup_tran.txt", measure.SOURCES)
+    values = figures("startup.py", folder, "--sources", *STARTUP_ARGUMENTS)
+    assert values["lane_t90_us"] == approx(reverse_segments(LANE_T90_US))
+    assert values["source_t90_us"] == approx(reverse_segments(SOURCE_T90_US))
+    assert values["overshoot_pct"] == approx(by_segment(reverse_segments(LANE_OVERSHOOT_PCT),
+                                                        reverse_segments(SOURCE_OVERSHOOT_PCT)))
+
+
+def test_startup_floor_applies_to_sources(runs):
+    # Only source 3 ends above 50 uA, and only after enable
+    arguments = STARTUP_ARGUMENTS[:-1] + ["50e-6"]
+    values = figures("startup.py", runs("startup.sp"), "--sources", *arguments)
+    assert values["source_t90_us"] == approx([1000] * 6 + [6.4, 1000])
+    assert values["overshoot_pct"] == [1000.0] * 14 + [0.0, 1000.0]
+
+
+def test_startup_sources_segments_swapped(runs):
+    arguments = ["--ramp", "10e-6:20e-6", "--enable", "0:10e-6", "--floor", "5e-6"]
+    values = figures("startup.py", runs("startup.sp"), "--sources", *arguments)
+    assert values["source_t90_us"] == approx(SOURCE_T90_US[4:] + SOURCE_T90_US[:4])
+    assert values["overshoot_pct"] == approx(by_segment(LANE_OVERSHOOT_PCT[4:] + LANE_OVERSHOOT_PCT[:4],
+                                                        SOURCE_OVERSHOOT_PCT[4:] + SOURCE_OVERSHOOT_PCT[:4]))
+
+
+def test_startup_source_with_swapped_sign(runs, tmp_path):
+    folder = copy_of(runs("startup.sp"), tmp_path)
+    negate_columns(folder / "startup_tran.txt", ["s2"])
+    values = figures("startup.py", folder, "--sources", *STARTUP_ARGUMENTS)
+    assert values["source_t90_us"] == approx([2.8, 1000, 1000, 1.09, 20 / 11, 1000, 6.4, 0.29])
+    assert values["overshoot_pct"] == approx(by_segment(LANE_OVERSHOOT_PCT, [0, 1000, 1000, 20, 10, 1000, 0, 0]))
 
 
 def test_ramp(runs):
