@@ -434,6 +434,29 @@ def test_supply_lanes_in_reverse_order(runs, tmp_path):
     assert figures("supply.py", folder) == {"change_pct": approx(SUPPLY[::-1])}
 
 
+SOURCE_SUPPLY = [100 * 0.48 / 52.16, 0, 100 * 4.8 / 81.6, 100 * 4.8 / 18.6]
+SOURCE_SUPPLY_ARGUMENTS = ["--columns", "s1,s2,s3,s4", "--figure", "source_change_pct"]
+
+
+def test_supply_sources(runs):
+    values = figures("supply.py", runs("supply.sp"), *SOURCE_SUPPLY_ARGUMENTS)
+    assert values == {"source_change_pct": approx(SOURCE_SUPPLY)}
+
+
+def test_supply_sources_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("supply.sp"), tmp_path)
+    reverse_lanes(folder / "supply_dc.txt", measure.SOURCES)
+    values = figures("supply.py", folder, *SOURCE_SUPPLY_ARGUMENTS)
+    assert values == {"source_change_pct": approx(SOURCE_SUPPLY[::-1])}
+
+
+def test_supply_source_with_swapped_sign_fails(runs, tmp_path):
+    folder = copy_of(runs("supply.sp"), tmp_path)
+    negate_columns(folder / "supply_dc.txt", ["s3"])
+    result = post("supply.py", folder, *SOURCE_SUPPLY_ARGUMENTS)
+    assert result.returncode != 0 and "not positive" in result.stderr
+
+
 ENABLE_WINDOWS = ["--full", "1e-6:2e-6", "--high", "3e-6:4e-6", "--low", "5e-6:6e-6", "--floor", "5e-6"]
 ENABLE = {"vih_shift_pct": [0.5, 1, 0, 3], "vil_ua": [0.5]}
 
@@ -476,9 +499,71 @@ def test_enable_lanes_with_swapped_sign(runs, tmp_path):
     assert result.returncode != 0 and "lane i2" in result.stderr and "never started" in result.stderr
 
 
+SOURCE_VIH_SHIFT_PCT = [2, 0.5, 0, 4]
+
+
+def test_enable_sources(runs):
+    values = figures("enable.py", runs("enable.sp"), "--sources", *ENABLE_WINDOWS)
+    known = {**ENABLE, "source_vih_shift_pct": SOURCE_VIH_SHIFT_PCT}
+    assert values == {name: approx(expected) for name, expected in known.items()}
+
+
+def test_enable_sources_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("enable.sp"), tmp_path)
+    reverse_lanes(folder / "enable_tran.txt", measure.SOURCES)
+    values = figures("enable.py", folder, "--sources", *ENABLE_WINDOWS)
+    assert values["source_vih_shift_pct"] == approx(SOURCE_VIH_SHIFT_PCT[::-1])
+    assert values["vih_shift_pct"] == approx(ENABLE["vih_shift_pct"])
+
+
+def test_enable_sources_levels_swapped(runs):
+    windows = ["--full", "3e-6:4e-6", "--high", "1e-6:2e-6"] + ENABLE_WINDOWS[4:]
+    values = figures("enable.py", runs("enable.sp"), "--sources", *windows)
+    assert values["source_vih_shift_pct"] == approx([100 * 1 / 51, 100 * 0.2 / 39.8, 0, 100 * 1.2 / 28.8])
+
+
+@pytest.mark.parametrize("name, value_of_row", [
+    ("s2", lambda number, value: -value),
+    ("s3", lambda number, value: 4.9e-6),
+])
+def test_enable_source_below_floor_fails(runs, tmp_path, name, value_of_row):
+    folder = copy_of(runs("enable.sp"), tmp_path)
+    rewrite_column(folder / "enable_tran.txt", name, value_of_row)
+    result = post("enable.py", folder, "--sources", *ENABLE_WINDOWS)
+    assert result.returncode != 0
+    assert f"source {name}" in result.stderr and "never started" in result.stderr
+
+
+IQ_WINDOWS = ["--on", "1e-6:2e-6", "--off", "3e-6:4e-6"]
+
+
 def test_iq(runs):
-    values = figures("iq.py", runs("iq.sp"), "--on", "1e-6:2e-6", "--off", "3e-6:4e-6")
+    values = figures("iq.py", runs("iq.sp"), *IQ_WINDOWS)
     assert values == {"iq_ua": approx([55]), "off_ua": approx([0.4])}
+
+
+@pytest.mark.parametrize("subtract, expected", [
+    ("s1,s2,s3,s4", [15, 0.22]),
+    ("s4,s3,s2,s1", [15, 0.22]),
+    ("s3,s1", [27, 0.34]),
+    ("s4", [53, 0.38]),
+    ("", [55, 0.4]),
+])
+def test_iq_subtracts_sources(runs, subtract, expected):
+    values = figures("iq.py", runs("iq.sp"), "--subtract", subtract, *IQ_WINDOWS)
+    assert values == {"iq_ua": approx(expected[:1]), "off_ua": approx(expected[1:])}
+
+
+@pytest.mark.parametrize("subtract, message", [
+    ("s1,s1", "repeat"),
+    ("s1,s2,s3,s1", "repeat"),
+    ("ivdd", "ivdd"),
+    ("s2,ivdd", "ivdd"),
+    ("s5", "lacks column s5"),
+])
+def test_iq_rejects_bad_subtract(runs, subtract, message):
+    result = post("iq.py", runs("iq.sp"), "--subtract", subtract, *IQ_WINDOWS)
+    assert result.returncode != 0 and message in result.stderr and result.stdout == ""
 
 
 @pytest.mark.parametrize("parameters, expected", [
