@@ -672,6 +672,73 @@ def test_loop_rejects_swapped_probe_columns(runs, tmp_path):
     assert result.returncode != 0 and "reversed" in result.stderr
 
 
+LOOP_GAINS = {"one": one_pole, "two": two_poles, "back": two_poles}
+
+
+def loop_folder(runs, tmp_path, names=("one", "two", "back")):
+    folder = tmp_path / "loops"
+    folder.mkdir()
+    for name in names:
+        shutil.copy(runs(f"loop_{name}.sp") / f"loop_{name}.txt", folder)
+    return folder
+
+
+def check_loops(values, figure, names):
+    margins = [analytic_margin(LOOP_GAINS[name]) for name in names]
+    assert values[f"pm_{figure}deg"] == pytest.approx([margin for _, margin in margins], abs=0.05)
+    assert values[f"ugf_{figure}mhz"] == pytest.approx([unity / 1e6 for unity, _ in margins], rel=1e-3)
+
+
+@pytest.mark.parametrize("names", [("one", "two"), ("two", "one")])
+def test_loop_group(runs, tmp_path, names):
+    values = figures("loop.py", loop_folder(runs, tmp_path), "--group", "source=" + ",".join(names))
+    assert sorted(values) == ["pm_source_deg", "ugf_source_mhz"]
+    check_loops(values, "source_", names)
+
+
+def test_loop_group_beside_list_and_apart(runs, tmp_path):
+    folder = loop_folder(runs, tmp_path)
+    values = figures("loop.py", folder, "two", "--apart", "back", "--group", "source=one")
+    assert sorted(values) == ["pm_back_deg", "pm_deg", "pm_source_deg", "pm_two_deg",
+                              "ugf_back_mhz", "ugf_mhz", "ugf_source_mhz"]
+    check_loops(values, "", ["two"])
+    check_loops(values, "source_", ["one"])
+    check_loops(values, "back_", ["back"])
+
+
+def test_loop_two_groups(runs, tmp_path):
+    folder = loop_folder(runs, tmp_path)
+    values = figures("loop.py", folder, "--group", "fast=two,back", "--group", "slow=one")
+    assert sorted(values) == ["pm_fast_deg", "pm_slow_deg", "ugf_fast_mhz", "ugf_slow_mhz"]
+    check_loops(values, "fast_", ["two", "back"])
+    check_loops(values, "slow_", ["one"])
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["one", "--group", "source=two,one"], "named twice"),
+    (["--apart", "one", "--group", "source=one"], "named twice"),
+    (["--group", "fast=two", "--group", "slow=one,two"], "two groups"),
+    (["--group", "source=one,one"], "two groups"),
+    (["--group", "source"], "FIGURE=NAME"),
+    (["--group", "=one,two"], "FIGURE=NAME"),
+    (["--group", "source="], "FIGURE=NAME"),
+    (["--group", "source=,"], "FIGURE=NAME"),
+    (["--group", "source-bank=one"], "FIGURE=NAME"),
+    (["--group", "source=one;two"], "letters, digits and underscores"),
+    (["--group", "source=three,one"], "loop_three.txt"),
+])
+def test_loop_rejects_bad_groups(runs, tmp_path, arguments, message):
+    result = post("loop.py", loop_folder(runs, tmp_path), *arguments)
+    assert result.returncode != 0 and message in result.stderr and result.stdout == ""
+
+
+@pytest.mark.xfail(strict=True, reason="loop.py accepts a group whose figure is also the name of a listed loop, "
+                   "so pm_one_deg then carries the margins of two different loops")
+def test_loop_group_figure_clashing_with_a_loop_fails(runs, tmp_path):
+    result = post("loop.py", loop_folder(runs, tmp_path), "one", "--group", "one=two")
+    assert result.returncode != 0 and result.stdout == ""
+
+
 COLLAPSE_ARGUMENTS = ["--settled", "1e-6:2e-6", "--collapse", "2e-6", "--release", "3e-6"]
 
 
@@ -716,6 +783,57 @@ def test_collapse_lane_that_never_recovers(runs):
 def test_collapse_rejects_bad_arguments(runs, arguments):
     result = post("collapse.py", runs("collapse.sp"), *arguments)
     assert result.returncode != 0 and result.stderr and result.stdout == ""
+
+
+@pytest.mark.parametrize("end, victims, recover", [
+    ("5e-6", [10, 7.5, 2.5], 0.5),
+    ("3.6e-6", [10, 7.5, 2.5], 0.5),
+    ("3.2e-6", [10, 7.5, 2.5], 1000),
+    ("3.02e-6", [10, 5, 2.5], 1000),
+])
+def test_collapse_judged_to_an_end(runs, end, victims, recover):
+    values = figures("collapse.py", runs("collapse.sp"), *COLLAPSE_ARGUMENTS, "--end", end)
+    assert values == {"victim_pct": approx(victims), "recover_us": approx([recover])}
+
+
+COLLAPSE_SOURCE_ARGUMENTS = ["--table", "collapse_source.txt", "--prefix", "source_",
+                             "--settled", "3.5e-6:4e-6", "--collapse", "4e-6", "--release", "4.3e-6"]
+
+
+def test_collapse_sources(runs):
+    values = figures("collapse.py", runs("collapse.sp"), *COLLAPSE_SOURCE_ARGUMENTS)
+    assert values == {"source_victim_pct": approx([5, 6, 3]), "source_recover_us": approx([0.4])}
+
+
+def test_collapse_sources_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("collapse.sp"), tmp_path)
+    reverse_lanes(folder / "collapse_source.txt")
+    values = figures("collapse.py", folder, *COLLAPSE_SOURCE_ARGUMENTS, "--lane", "4")
+    assert values == {"source_victim_pct": approx([3, 6, 5]), "source_recover_us": approx([0.4])}
+
+
+@pytest.mark.parametrize("end, victims, recover", [
+    ("4.6e-6", [5, 6, 3], 1000),
+    ("4.32e-6", [5, 2.4, 3], 1000),
+])
+def test_collapse_sources_judged_to_an_end(runs, end, victims, recover):
+    values = figures("collapse.py", runs("collapse.sp"), *COLLAPSE_SOURCE_ARGUMENTS, "--end", end)
+    assert values == {"source_victim_pct": approx(victims), "source_recover_us": approx([recover])}
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--prefix", "source-"], "letters and underscores"),
+    (["--prefix", "source_1_"], "letters and underscores"),
+    (["--prefix", "source._"], "letters and underscores"),
+    (["--prefix", "source _"], "letters and underscores"),
+    (["--end", "4.2e-6"], "out of order"),
+    (["--end", "4.3e-6"], "out of order"),
+    (["--end", "5.1e-6"], "out of order"),
+    (["--table", "collapse_sources.txt"], "collapse_sources.txt"),
+])
+def test_collapse_sources_reject_bad_options(runs, options, message):
+    result = post("collapse.py", runs("collapse.sp"), *COLLAPSE_SOURCE_ARGUMENTS, *options)
+    assert result.returncode != 0 and message in result.stderr and result.stdout == ""
 
 # Missing and garbled input
 
