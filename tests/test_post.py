@@ -84,6 +84,21 @@ def negate_columns(path, names):
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
 
 
+def drop_column(path, name):
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    column = rows[0].index(name)
+    for row in rows:
+        del row[column]
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+
+
+def garble_value(path, name, number=3):
+    # Misread an exponent in one data row, as a damaged write would
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    rows[number][rows[0].index(name)] = "1.0e-O5"
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+
+
 def reverse_segments(values):
     # Reverse the four outputs within each of two segments
     return values[3::-1] + values[:3:-1]
@@ -858,6 +873,23 @@ SCRIPTS = {
                             ("vx_v", "vy_v", "ip_v", "vx_i", "vy_i", "ip_i") for part in ("re", "im")]}),
 }
 
+# Run the same scripts with the options that read the sources, whose columns end each header
+SOURCE_OPTIONS = {
+    "top.py": (["--sources", "--static", "0:1e-9", "--data", "1e-9:2e-9"],
+               {"top_tran.txt": ["time", *measure.LANES, *measure.SOURCES, *measure.HEADROOMS]}),
+    "startup.py": (["--sources", "--ramp", "0:1e-9", "--enable", "1e-9:2e-9", "--floor", "5e-6"],
+                   {"startup_tran.txt": ["time", "iref", *measure.LANES, *measure.SOURCES]}),
+    "enable.py": (["--sources", "--full", "0:1e-9", "--high", "1e-9:2e-9", "--low", "1e-9:2e-9", "--floor", "5e-6"],
+                  {"enable_tran.txt": ["time", *measure.LANES, "ivdd", *measure.SOURCES]}),
+    "supply.py": (SOURCE_SUPPLY_ARGUMENTS, {"supply_dc.txt": ["v-sweep", *measure.LANES, *measure.SOURCES]}),
+    "iq.py": (["--subtract", "s1,s2,s3,s4", "--on", "0:1e-9", "--off", "1e-9:2e-9"],
+              {"iq_tran.txt": ["time", "ivdd", *measure.SOURCES]}),
+    "collapse.py": (["--table", "collapse_source.txt", "--prefix", "source_", "--settled", "0:0.5e-9",
+                     "--collapse", "0.5e-9", "--release", "1e-9", "--end", "1.5e-9"],
+                    {"collapse_source.txt": ["time", *measure.LANES]}),
+    "loop.py": (["--group", "source=probe"], SCRIPTS["loop.py"][1]),
+}
+
 DAMAGE = ["missing file", "missing column", "non-numeric", "truncated", "non-finite", "header only"]
 
 
@@ -877,10 +909,7 @@ def write_table(path, header, damage):
     path.write_text("\n".join(" ".join(fields) for fields in [header] + rows) + "\n")
 
 
-@pytest.mark.parametrize("damage", DAMAGE)
-@pytest.mark.parametrize("script", sorted(SCRIPTS))
-def test_damaged_input_fails(tmp_path, script, damage):
-    arguments, files = SCRIPTS[script]
+def check_damage(tmp_path, script, arguments, files, damage):
     for broken in files:
         folder = tmp_path / broken
         folder.mkdir()
@@ -895,7 +924,52 @@ def test_damaged_input_fails(tmp_path, script, damage):
         assert result.stdout == ""
 
 
+@pytest.mark.parametrize("damage", DAMAGE)
+@pytest.mark.parametrize("script", sorted(SCRIPTS))
+def test_damaged_input_fails(tmp_path, script, damage):
+    check_damage(tmp_path, script, *SCRIPTS[script], damage)
+
+
+@pytest.mark.parametrize("damage", DAMAGE)
+@pytest.mark.parametrize("script", sorted(SOURCE_OPTIONS))
+def test_damaged_input_with_source_options_fails(tmp_path, script, damage):
+    check_damage(tmp_path, script, *SOURCE_OPTIONS[script], damage)
+
+
 @pytest.mark.parametrize("script", sorted(SCRIPTS))
 def test_unset_folder_fails(script):
     result = post(script, None, *SCRIPTS[script][0])
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+# Drop or garble one source column of each known-answer case
+SOURCE_CASES = {
+    "top.py": ("top.sp", "top_tran.txt", ["--sources", *TOP_WINDOWS], ["s3", "h2"]),
+    "startup.py": ("startup.sp", "startup_tran.txt", ["--sources", *STARTUP_ARGUMENTS], ["s1", "s4"]),
+    "enable.py": ("enable.sp", "enable_tran.txt", ["--sources", *ENABLE_WINDOWS], ["s2"]),
+    "supply.py": ("supply.sp", "supply_dc.txt", SOURCE_SUPPLY_ARGUMENTS, ["s4"]),
+    "iq.py": ("iq.sp", "iq_tran.txt", ["--subtract", "s1,s2,s3,s4", *IQ_WINDOWS], ["s3"]),
+    "collapse.py": ("collapse.sp", "collapse_source.txt", COLLAPSE_SOURCE_ARGUMENTS, ["i2"]),
+    "loop.py": ("loop_two.sp", "loop_two.txt", ["--group", "source=two"], ["ip_v_im"]),
+}
+BROKEN_SOURCE_COLUMNS = [(script, column) for script, case in sorted(SOURCE_CASES.items()) for column in case[3]]
+
+
+@pytest.mark.parametrize("script, column", BROKEN_SOURCE_COLUMNS)
+def test_source_options_reject_missing_column(runs, tmp_path, script, column):
+    deck, table, arguments, _ = SOURCE_CASES[script]
+    folder = copy_of(runs(deck), tmp_path)
+    drop_column(folder / table, column)
+    result = post(script, folder, *arguments)
+    assert result.returncode != 0 and result.stdout == ""
+    assert table in result.stderr and f"lacks column {column}" in result.stderr
+
+
+@pytest.mark.parametrize("script, column", BROKEN_SOURCE_COLUMNS)
+def test_source_options_reject_garbled_value(runs, tmp_path, script, column):
+    deck, table, arguments, _ = SOURCE_CASES[script]
+    folder = copy_of(runs(deck), tmp_path)
+    garble_value(folder / table, column)
+    result = post(script, folder, *arguments)
+    assert result.returncode != 0 and result.stdout == ""
+    assert table in result.stderr and "non-numeric" in result.stderr
