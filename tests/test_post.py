@@ -84,6 +84,26 @@ def negate_columns(path, names):
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
 
 
+def drop_column(path, name):
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    column = rows[0].index(name)
+    for row in rows:
+        del row[column]
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+
+
+def garble_value(path, name, number=3):
+    # Misread an exponent in one data row, as a damaged write would
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    rows[number][rows[0].index(name)] = "1.0e-O5"
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+
+
+def reverse_segments(values):
+    # Reverse the four outputs within each of two segments
+    return values[3::-1] + values[:3:-1]
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     cache = {}
@@ -265,6 +285,23 @@ def test_top_rejects_bad_windows(runs, windows):
     assert result.returncode != 0 and result.stderr
 
 
+TOP_SOURCES = {"source_ua": [50, 43, 61.5, 28], "src_headroom_mv": [250, 180, 320, 150]}
+
+
+def test_top_sources(runs):
+    values = figures("top.py", runs("top.sp"), "--sources", *TOP_WINDOWS)
+    assert values == {name: approx(expected) for name, expected in {**TOP, **TOP_SOURCES}.items()}
+
+
+def test_top_sources_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("top.sp"), tmp_path)
+    reverse_lanes(folder / "top_tran.txt", measure.SOURCES)
+    reverse_lanes(folder / "top_tran.txt", measure.HEADROOMS)
+    values = figures("top.py", folder, "--sources", *TOP_WINDOWS)
+    reversed_sources = {name: expected[::-1] for name, expected in TOP_SOURCES.items()}
+    assert values == {name: approx(expected) for name, expected in {**TOP, **reversed_sources}.items()}
+
+
 STARTUP_ARGUMENTS = ["--ramp", "0:10e-6", "--enable", "10e-6:20e-6", "--floor", "5e-6"]
 
 
@@ -311,6 +348,63 @@ def test_startup_lanes_with_swapped_sign(runs, tmp_path):
     assert values["ramp_t90_us"] == approx([4.6])
 
 
+LANE_T90_US = [4.6, 3.5, 1000, 3.337647, 2.8, 0, 1000, 3.337647]
+LANE_OVERSHOOT_PCT = [50, 40, 1000, 0, 25, 20, 1000, 0]
+SOURCE_T90_US = [2.8, 3.44, 1000, 1.09, 20 / 11, 1.7, 6.4, 0.29]
+SOURCE_OVERSHOOT_PCT = [0, 25, 1000, 20, 10, 50, 0, 0]
+
+
+def by_segment(lanes, sources):
+    # List the lanes and then the sources of the ramp segment, then those of the enable segment
+    return lanes[:4] + sources[:4] + lanes[4:] + sources[4:]
+
+
+def test_startup_sources(runs):
+    values = figures("startup.py", runs("startup.sp"), "--sources", *STARTUP_ARGUMENTS)
+    assert values == {
+        "ramp_t90_us": approx([4.6]),
+        "enable_t90_us": approx([2.8]),
+        "lane_t90_us": approx(LANE_T90_US),
+        "source_t90_us": approx(SOURCE_T90_US),
+        "overshoot_pct": approx(by_segment(LANE_OVERSHOOT_PCT, SOURCE_OVERSHOOT_PCT)),
+    }
+
+
+def test_startup_sources_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("startup.sp"), tmp_path)
+    reverse_lanes(folder / "startup_tran.txt")
+    reverse_lanes(folder / "startup_tran.txt", measure.SOURCES)
+    values = figures("startup.py", folder, "--sources", *STARTUP_ARGUMENTS)
+    assert values["lane_t90_us"] == approx(reverse_segments(LANE_T90_US))
+    assert values["source_t90_us"] == approx(reverse_segments(SOURCE_T90_US))
+    assert values["overshoot_pct"] == approx(by_segment(reverse_segments(LANE_OVERSHOOT_PCT),
+                                                        reverse_segments(SOURCE_OVERSHOOT_PCT)))
+
+
+def test_startup_floor_applies_to_sources(runs):
+    # Only source 3 ends above 50 uA, and only after enable
+    arguments = STARTUP_ARGUMENTS[:-1] + ["50e-6"]
+    values = figures("startup.py", runs("startup.sp"), "--sources", *arguments)
+    assert values["source_t90_us"] == approx([1000] * 6 + [6.4, 1000])
+    assert values["overshoot_pct"] == [1000.0] * 14 + [0.0, 1000.0]
+
+
+def test_startup_sources_segments_swapped(runs):
+    arguments = ["--ramp", "10e-6:20e-6", "--enable", "0:10e-6", "--floor", "5e-6"]
+    values = figures("startup.py", runs("startup.sp"), "--sources", *arguments)
+    assert values["source_t90_us"] == approx(SOURCE_T90_US[4:] + SOURCE_T90_US[:4])
+    assert values["overshoot_pct"] == approx(by_segment(LANE_OVERSHOOT_PCT[4:] + LANE_OVERSHOOT_PCT[:4],
+                                                        SOURCE_OVERSHOOT_PCT[4:] + SOURCE_OVERSHOOT_PCT[:4]))
+
+
+def test_startup_source_with_swapped_sign(runs, tmp_path):
+    folder = copy_of(runs("startup.sp"), tmp_path)
+    negate_columns(folder / "startup_tran.txt", ["s2"])
+    values = figures("startup.py", folder, "--sources", *STARTUP_ARGUMENTS)
+    assert values["source_t90_us"] == approx([2.8, 1000, 1000, 1.09, 20 / 11, 1000, 6.4, 0.29])
+    assert values["overshoot_pct"] == approx(by_segment(LANE_OVERSHOOT_PCT, [0, 1000, 1000, 20, 10, 1000, 0, 0]))
+
+
 def test_ramp(runs):
     values = figures("ramp.py", runs("ramp.sp"), "--ramp-end", "10e-6", "--floor", "5e-6")
     assert values == {"slow_t90_us": approx([5.6])}
@@ -355,6 +449,29 @@ def test_supply_lanes_in_reverse_order(runs, tmp_path):
     assert figures("supply.py", folder) == {"change_pct": approx(SUPPLY[::-1])}
 
 
+SOURCE_SUPPLY = [100 * 0.48 / 52.16, 0, 100 * 4.8 / 81.6, 100 * 4.8 / 18.6]
+SOURCE_SUPPLY_ARGUMENTS = ["--columns", "s1,s2,s3,s4", "--figure", "source_change_pct"]
+
+
+def test_supply_sources(runs):
+    values = figures("supply.py", runs("supply.sp"), *SOURCE_SUPPLY_ARGUMENTS)
+    assert values == {"source_change_pct": approx(SOURCE_SUPPLY)}
+
+
+def test_supply_sources_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("supply.sp"), tmp_path)
+    reverse_lanes(folder / "supply_dc.txt", measure.SOURCES)
+    values = figures("supply.py", folder, *SOURCE_SUPPLY_ARGUMENTS)
+    assert values == {"source_change_pct": approx(SOURCE_SUPPLY[::-1])}
+
+
+def test_supply_source_with_swapped_sign_fails(runs, tmp_path):
+    folder = copy_of(runs("supply.sp"), tmp_path)
+    negate_columns(folder / "supply_dc.txt", ["s3"])
+    result = post("supply.py", folder, *SOURCE_SUPPLY_ARGUMENTS)
+    assert result.returncode != 0 and "not positive" in result.stderr
+
+
 ENABLE_WINDOWS = ["--full", "1e-6:2e-6", "--high", "3e-6:4e-6", "--low", "5e-6:6e-6", "--floor", "5e-6"]
 ENABLE = {"vih_shift_pct": [0.5, 1, 0, 3], "vil_ua": [0.5]}
 
@@ -397,9 +514,71 @@ def test_enable_lanes_with_swapped_sign(runs, tmp_path):
     assert result.returncode != 0 and "lane i2" in result.stderr and "never started" in result.stderr
 
 
+SOURCE_VIH_SHIFT_PCT = [2, 0.5, 0, 4]
+
+
+def test_enable_sources(runs):
+    values = figures("enable.py", runs("enable.sp"), "--sources", *ENABLE_WINDOWS)
+    known = {**ENABLE, "source_vih_shift_pct": SOURCE_VIH_SHIFT_PCT}
+    assert values == {name: approx(expected) for name, expected in known.items()}
+
+
+def test_enable_sources_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("enable.sp"), tmp_path)
+    reverse_lanes(folder / "enable_tran.txt", measure.SOURCES)
+    values = figures("enable.py", folder, "--sources", *ENABLE_WINDOWS)
+    assert values["source_vih_shift_pct"] == approx(SOURCE_VIH_SHIFT_PCT[::-1])
+    assert values["vih_shift_pct"] == approx(ENABLE["vih_shift_pct"])
+
+
+def test_enable_sources_levels_swapped(runs):
+    windows = ["--full", "3e-6:4e-6", "--high", "1e-6:2e-6"] + ENABLE_WINDOWS[4:]
+    values = figures("enable.py", runs("enable.sp"), "--sources", *windows)
+    assert values["source_vih_shift_pct"] == approx([100 * 1 / 51, 100 * 0.2 / 39.8, 0, 100 * 1.2 / 28.8])
+
+
+@pytest.mark.parametrize("name, value_of_row", [
+    ("s2", lambda number, value: -value),
+    ("s3", lambda number, value: 4.9e-6),
+])
+def test_enable_source_below_floor_fails(runs, tmp_path, name, value_of_row):
+    folder = copy_of(runs("enable.sp"), tmp_path)
+    rewrite_column(folder / "enable_tran.txt", name, value_of_row)
+    result = post("enable.py", folder, "--sources", *ENABLE_WINDOWS)
+    assert result.returncode != 0
+    assert f"source {name}" in result.stderr and "never started" in result.stderr
+
+
+IQ_WINDOWS = ["--on", "1e-6:2e-6", "--off", "3e-6:4e-6"]
+
+
 def test_iq(runs):
-    values = figures("iq.py", runs("iq.sp"), "--on", "1e-6:2e-6", "--off", "3e-6:4e-6")
+    values = figures("iq.py", runs("iq.sp"), *IQ_WINDOWS)
     assert values == {"iq_ua": approx([55]), "off_ua": approx([0.4])}
+
+
+@pytest.mark.parametrize("subtract, expected", [
+    ("s1,s2,s3,s4", [15, 0.22]),
+    ("s4,s3,s2,s1", [15, 0.22]),
+    ("s3,s1", [27, 0.34]),
+    ("s4", [53, 0.38]),
+    ("", [55, 0.4]),
+])
+def test_iq_subtracts_sources(runs, subtract, expected):
+    values = figures("iq.py", runs("iq.sp"), "--subtract", subtract, *IQ_WINDOWS)
+    assert values == {"iq_ua": approx(expected[:1]), "off_ua": approx(expected[1:])}
+
+
+@pytest.mark.parametrize("subtract, message", [
+    ("s1,s1", "repeat"),
+    ("s1,s2,s3,s1", "repeat"),
+    ("ivdd", "ivdd"),
+    ("s2,ivdd", "ivdd"),
+    ("s5", "lacks column s5"),
+])
+def test_iq_rejects_bad_subtract(runs, subtract, message):
+    result = post("iq.py", runs("iq.sp"), "--subtract", subtract, *IQ_WINDOWS)
+    assert result.returncode != 0 and message in result.stderr and result.stdout == ""
 
 
 @pytest.mark.parametrize("parameters, expected", [
@@ -508,6 +687,73 @@ def test_loop_rejects_swapped_probe_columns(runs, tmp_path):
     assert result.returncode != 0 and "reversed" in result.stderr
 
 
+LOOP_GAINS = {"one": one_pole, "two": two_poles, "back": two_poles}
+
+
+def loop_folder(runs, tmp_path, names=("one", "two", "back")):
+    folder = tmp_path / "loops"
+    folder.mkdir()
+    for name in names:
+        shutil.copy(runs(f"loop_{name}.sp") / f"loop_{name}.txt", folder)
+    return folder
+
+
+def check_loops(values, figure, names):
+    margins = [analytic_margin(LOOP_GAINS[name]) for name in names]
+    assert values[f"pm_{figure}deg"] == pytest.approx([margin for _, margin in margins], abs=0.05)
+    assert values[f"ugf_{figure}mhz"] == pytest.approx([unity / 1e6 for unity, _ in margins], rel=1e-3)
+
+
+@pytest.mark.parametrize("names", [("one", "two"), ("two", "one")])
+def test_loop_group(runs, tmp_path, names):
+    values = figures("loop.py", loop_folder(runs, tmp_path), "--group", "source=" + ",".join(names))
+    assert sorted(values) == ["pm_source_deg", "ugf_source_mhz"]
+    check_loops(values, "source_", names)
+
+
+def test_loop_group_beside_list_and_apart(runs, tmp_path):
+    folder = loop_folder(runs, tmp_path)
+    values = figures("loop.py", folder, "two", "--apart", "back", "--group", "source=one")
+    assert sorted(values) == ["pm_back_deg", "pm_deg", "pm_source_deg", "pm_two_deg",
+                              "ugf_back_mhz", "ugf_mhz", "ugf_source_mhz"]
+    check_loops(values, "", ["two"])
+    check_loops(values, "source_", ["one"])
+    check_loops(values, "back_", ["back"])
+
+
+def test_loop_two_groups(runs, tmp_path):
+    folder = loop_folder(runs, tmp_path)
+    values = figures("loop.py", folder, "--group", "fast=two,back", "--group", "slow=one")
+    assert sorted(values) == ["pm_fast_deg", "pm_slow_deg", "ugf_fast_mhz", "ugf_slow_mhz"]
+    check_loops(values, "fast_", ["two", "back"])
+    check_loops(values, "slow_", ["one"])
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["one", "--group", "source=two,one"], "named twice"),
+    (["--apart", "one", "--group", "source=one"], "named twice"),
+    (["--group", "fast=two", "--group", "slow=one,two"], "two groups"),
+    (["--group", "source=one,one"], "two groups"),
+    (["--group", "source"], "FIGURE=NAME"),
+    (["--group", "=one,two"], "FIGURE=NAME"),
+    (["--group", "source="], "FIGURE=NAME"),
+    (["--group", "source=,"], "FIGURE=NAME"),
+    (["--group", "source-bank=one"], "FIGURE=NAME"),
+    (["--group", "source=one;two"], "letters, digits and underscores"),
+    (["--group", "source=three,one"], "loop_three.txt"),
+])
+def test_loop_rejects_bad_groups(runs, tmp_path, arguments, message):
+    result = post("loop.py", loop_folder(runs, tmp_path), *arguments)
+    assert result.returncode != 0 and message in result.stderr and result.stdout == ""
+
+
+@pytest.mark.xfail(strict=True, reason="loop.py accepts a group whose figure is also the name of a listed loop, "
+                   "so pm_one_deg then carries the margins of two different loops")
+def test_loop_group_figure_clashing_with_a_loop_fails(runs, tmp_path):
+    result = post("loop.py", loop_folder(runs, tmp_path), "one", "--group", "one=two")
+    assert result.returncode != 0 and result.stdout == ""
+
+
 COLLAPSE_ARGUMENTS = ["--settled", "1e-6:2e-6", "--collapse", "2e-6", "--release", "3e-6"]
 
 
@@ -553,6 +799,57 @@ def test_collapse_rejects_bad_arguments(runs, arguments):
     result = post("collapse.py", runs("collapse.sp"), *arguments)
     assert result.returncode != 0 and result.stderr and result.stdout == ""
 
+
+@pytest.mark.parametrize("end, victims, recover", [
+    ("5e-6", [10, 7.5, 2.5], 0.5),
+    ("3.6e-6", [10, 7.5, 2.5], 0.5),
+    ("3.2e-6", [10, 7.5, 2.5], 1000),
+    ("3.02e-6", [10, 5, 2.5], 1000),
+])
+def test_collapse_judged_to_an_end(runs, end, victims, recover):
+    values = figures("collapse.py", runs("collapse.sp"), *COLLAPSE_ARGUMENTS, "--end", end)
+    assert values == {"victim_pct": approx(victims), "recover_us": approx([recover])}
+
+
+COLLAPSE_SOURCE_ARGUMENTS = ["--table", "collapse_source.txt", "--prefix", "source_",
+                             "--settled", "3.5e-6:4e-6", "--collapse", "4e-6", "--release", "4.3e-6"]
+
+
+def test_collapse_sources(runs):
+    values = figures("collapse.py", runs("collapse.sp"), *COLLAPSE_SOURCE_ARGUMENTS)
+    assert values == {"source_victim_pct": approx([5, 6, 3]), "source_recover_us": approx([0.4])}
+
+
+def test_collapse_sources_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("collapse.sp"), tmp_path)
+    reverse_lanes(folder / "collapse_source.txt")
+    values = figures("collapse.py", folder, *COLLAPSE_SOURCE_ARGUMENTS, "--lane", "4")
+    assert values == {"source_victim_pct": approx([3, 6, 5]), "source_recover_us": approx([0.4])}
+
+
+@pytest.mark.parametrize("end, victims, recover", [
+    ("4.6e-6", [5, 6, 3], 1000),
+    ("4.32e-6", [5, 2.4, 3], 1000),
+])
+def test_collapse_sources_judged_to_an_end(runs, end, victims, recover):
+    values = figures("collapse.py", runs("collapse.sp"), *COLLAPSE_SOURCE_ARGUMENTS, "--end", end)
+    assert values == {"source_victim_pct": approx(victims), "source_recover_us": approx([recover])}
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--prefix", "source-"], "letters and underscores"),
+    (["--prefix", "source_1_"], "letters and underscores"),
+    (["--prefix", "source._"], "letters and underscores"),
+    (["--prefix", "source _"], "letters and underscores"),
+    (["--end", "4.2e-6"], "out of order"),
+    (["--end", "4.3e-6"], "out of order"),
+    (["--end", "5.1e-6"], "out of order"),
+    (["--table", "collapse_sources.txt"], "collapse_sources.txt"),
+])
+def test_collapse_sources_reject_bad_options(runs, options, message):
+    result = post("collapse.py", runs("collapse.sp"), *COLLAPSE_SOURCE_ARGUMENTS, *options)
+    assert result.returncode != 0 and message in result.stderr and result.stdout == ""
+
 # Missing and garbled input
 
 SCRIPTS = {
@@ -576,6 +873,23 @@ SCRIPTS = {
                             ("vx_v", "vy_v", "ip_v", "vx_i", "vy_i", "ip_i") for part in ("re", "im")]}),
 }
 
+# Run the same scripts with the options that read the sources, whose columns end each header
+SOURCE_OPTIONS = {
+    "top.py": (["--sources", "--static", "0:1e-9", "--data", "1e-9:2e-9"],
+               {"top_tran.txt": ["time", *measure.LANES, *measure.SOURCES, *measure.HEADROOMS]}),
+    "startup.py": (["--sources", "--ramp", "0:1e-9", "--enable", "1e-9:2e-9", "--floor", "5e-6"],
+                   {"startup_tran.txt": ["time", "iref", *measure.LANES, *measure.SOURCES]}),
+    "enable.py": (["--sources", "--full", "0:1e-9", "--high", "1e-9:2e-9", "--low", "1e-9:2e-9", "--floor", "5e-6"],
+                  {"enable_tran.txt": ["time", *measure.LANES, "ivdd", *measure.SOURCES]}),
+    "supply.py": (SOURCE_SUPPLY_ARGUMENTS, {"supply_dc.txt": ["v-sweep", *measure.LANES, *measure.SOURCES]}),
+    "iq.py": (["--subtract", "s1,s2,s3,s4", "--on", "0:1e-9", "--off", "1e-9:2e-9"],
+              {"iq_tran.txt": ["time", "ivdd", *measure.SOURCES]}),
+    "collapse.py": (["--table", "collapse_source.txt", "--prefix", "source_", "--settled", "0:0.5e-9",
+                     "--collapse", "0.5e-9", "--release", "1e-9", "--end", "1.5e-9"],
+                    {"collapse_source.txt": ["time", *measure.LANES]}),
+    "loop.py": (["--group", "source=probe"], SCRIPTS["loop.py"][1]),
+}
+
 DAMAGE = ["missing file", "missing column", "non-numeric", "truncated", "non-finite", "header only"]
 
 
@@ -595,10 +909,7 @@ def write_table(path, header, damage):
     path.write_text("\n".join(" ".join(fields) for fields in [header] + rows) + "\n")
 
 
-@pytest.mark.parametrize("damage", DAMAGE)
-@pytest.mark.parametrize("script", sorted(SCRIPTS))
-def test_damaged_input_fails(tmp_path, script, damage):
-    arguments, files = SCRIPTS[script]
+def check_damage(tmp_path, script, arguments, files, damage):
     for broken in files:
         folder = tmp_path / broken
         folder.mkdir()
@@ -613,7 +924,52 @@ def test_damaged_input_fails(tmp_path, script, damage):
         assert result.stdout == ""
 
 
+@pytest.mark.parametrize("damage", DAMAGE)
+@pytest.mark.parametrize("script", sorted(SCRIPTS))
+def test_damaged_input_fails(tmp_path, script, damage):
+    check_damage(tmp_path, script, *SCRIPTS[script], damage)
+
+
+@pytest.mark.parametrize("damage", DAMAGE)
+@pytest.mark.parametrize("script", sorted(SOURCE_OPTIONS))
+def test_damaged_input_with_source_options_fails(tmp_path, script, damage):
+    check_damage(tmp_path, script, *SOURCE_OPTIONS[script], damage)
+
+
 @pytest.mark.parametrize("script", sorted(SCRIPTS))
 def test_unset_folder_fails(script):
     result = post(script, None, *SCRIPTS[script][0])
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+# Drop or garble one source column of each known-answer case
+SOURCE_CASES = {
+    "top.py": ("top.sp", "top_tran.txt", ["--sources", *TOP_WINDOWS], ["s3", "h2"]),
+    "startup.py": ("startup.sp", "startup_tran.txt", ["--sources", *STARTUP_ARGUMENTS], ["s1", "s4"]),
+    "enable.py": ("enable.sp", "enable_tran.txt", ["--sources", *ENABLE_WINDOWS], ["s2"]),
+    "supply.py": ("supply.sp", "supply_dc.txt", SOURCE_SUPPLY_ARGUMENTS, ["s4"]),
+    "iq.py": ("iq.sp", "iq_tran.txt", ["--subtract", "s1,s2,s3,s4", *IQ_WINDOWS], ["s3"]),
+    "collapse.py": ("collapse.sp", "collapse_source.txt", COLLAPSE_SOURCE_ARGUMENTS, ["i2"]),
+    "loop.py": ("loop_two.sp", "loop_two.txt", ["--group", "source=two"], ["ip_v_im"]),
+}
+BROKEN_SOURCE_COLUMNS = [(script, column) for script, case in sorted(SOURCE_CASES.items()) for column in case[3]]
+
+
+@pytest.mark.parametrize("script, column", BROKEN_SOURCE_COLUMNS)
+def test_source_options_reject_missing_column(runs, tmp_path, script, column):
+    deck, table, arguments, _ = SOURCE_CASES[script]
+    folder = copy_of(runs(deck), tmp_path)
+    drop_column(folder / table, column)
+    result = post(script, folder, *arguments)
+    assert result.returncode != 0 and result.stdout == ""
+    assert table in result.stderr and f"lacks column {column}" in result.stderr
+
+
+@pytest.mark.parametrize("script, column", BROKEN_SOURCE_COLUMNS)
+def test_source_options_reject_garbled_value(runs, tmp_path, script, column):
+    deck, table, arguments, _ = SOURCE_CASES[script]
+    folder = copy_of(runs(deck), tmp_path)
+    garble_value(folder / table, column)
+    result = post(script, folder, *arguments)
+    assert result.returncode != 0 and result.stdout == ""
+    assert table in result.stderr and "non-numeric" in result.stderr
