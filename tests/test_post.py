@@ -549,6 +549,14 @@ def test_enable_source_below_floor_fails(runs, tmp_path, name, value_of_row):
     assert f"source {name}" in result.stderr and "never started" in result.stderr
 
 
+def test_enable_source_on_at_vil_fails(runs, tmp_path):
+    folder = copy_of(runs("enable.sp"), tmp_path)
+    rewrite_column(folder / "enable_tran.txt", "s2", lambda number, value: 6e-6)
+    result = post("enable.py", folder, "--sources", *ENABLE_WINDOWS)
+    assert result.returncode != 0
+    assert "source s2" in result.stderr and "did not turn off" in result.stderr
+
+
 IQ_WINDOWS = ["--on", "1e-6:2e-6", "--off", "3e-6:4e-6"]
 
 
@@ -747,11 +755,9 @@ def test_loop_rejects_bad_groups(runs, tmp_path, arguments, message):
     assert result.returncode != 0 and message in result.stderr and result.stdout == ""
 
 
-@pytest.mark.xfail(strict=True, reason="loop.py accepts a group whose figure is also the name of a listed loop, "
-                   "so pm_one_deg then carries the margins of two different loops")
 def test_loop_group_figure_clashing_with_a_loop_fails(runs, tmp_path):
     result = post("loop.py", loop_folder(runs, tmp_path), "one", "--group", "one=two")
-    assert result.returncode != 0 and result.stdout == ""
+    assert result.returncode != 0 and result.stdout == "" and "also a loop's own figure" in result.stderr
 
 
 COLLAPSE_ARGUMENTS = ["--settled", "1e-6:2e-6", "--collapse", "2e-6", "--release", "3e-6"]

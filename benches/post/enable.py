@@ -39,6 +39,9 @@ def main():
         on = measure.window_mean(time, table[source], *options.full)
         if on < options.floor:
             raise ValueError(f"source {source} carries {on * 1e6:.4g} uA with EN at VDD, below the floor, so it never started")
+        off = measure.window_mean(time, table[source], *options.low)
+        if abs(off) > options.floor:
+            raise ValueError(f"source {source} carries {off * 1e6:.4g} uA with EN at VIL, so the bank did not turn off")
         measure.emit("source_vih_shift_pct", measure.shift_pct(on, measure.window_mean(time, table[source], *options.high)))
 
     measure.emit("vil_ua", measure.window_mean(time, table["ivdd"], *options.low) * 1e6)

@@ -34,6 +34,9 @@ def main():
         raise ValueError("no loop named")
     if len(set(named)) != len(named):
         raise ValueError("a loop is named twice")
+    clashes = set(groups.values()) & set(options.names + options.apart)
+    if clashes:
+        raise ValueError(f"group figure {', '.join(sorted(clashes))} is also a loop's own figure")
 
     for name in named:
         if not re.fullmatch(r"\w+", name):
