@@ -1,7 +1,14 @@
 # Jolmir build and test
 
-PYTHON ?= python3
 PYTHON_EXE ?= python3
+
+# Python environment of the project
+# PATH is exported with the environment first, so every recipe and every post command that signoff
+# starts from one runs its python3. A distribution Python refuses pip (externally managed).
+VENV := build/venv
+VENV_READY := $(VENV)/ready
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold fast_hot
 
@@ -13,13 +20,28 @@ CROSSING_JOBS ?= 2
 
 .PHONY: setup top test pytest model model-check kit-rules signoff layout plots prbs ref-supply crossings
 
-# Install the Python packages and check the tools of the image
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
-	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH" >&2; exit 1; }
-	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH" >&2; exit 1; }
-	@command -v verilator >/dev/null || { echo "setup: verilator is not on PATH" >&2; exit 1; }
+# Make the Python environment and check the tools of the image
+setup: $(VENV_READY)
+	@for tool in ngspice verilator signoff; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH ($$PATH)" >&2; exit 1; }; \
+	done
+	@version=$$(ngspice --version 2>&1 | grep -o 'ngspice-[0-9]*' | head -n 1); \
+	echo "setup: $$(command -v ngspice), $$version"; \
+	test "$$version" = ngspice-45 || { echo "setup: ngspice 45 is needed" >&2; exit 1; }
+	@version=$$(verilator --version 2>&1 | head -n 1); \
+	echo "setup: $$(command -v verilator), $$version"; \
+	case "$$version" in "Verilator 5."*) ;; *) echo "setup: Verilator 5 is needed" >&2; exit 1 ;; esac
+	@echo "setup: $$(command -v signoff)"
+	@echo "setup: $$(command -v python3), $$(python3 --version)"
+	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "setup: $(PYTHON_EXE) has no klayout module" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || { echo "setup: the IHP SG13G2 kit is not under PDK_ROOT" >&2; exit 1; }
+
+# Create the environment with the python3 of the original PATH and install the packages into it
+$(VENV_READY): requirements.txt
+	@test -x $(VENV)/bin/python3 || python3 -m venv $(VENV) || { rm -rf $(VENV); \
+	  echo "setup: python3 -m venv failed, a Debian Python needs the python3-venv package" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	@touch $@
 
 # Run the four lanes with data at the typical corner
 top: setup
@@ -28,7 +50,7 @@ top: setup
 # Run the measurement tests, the model's testbench and the kit rules, then sign-off on every configuration
 test: setup pytest model-check kit-rules signoff
 
-pytest:
+pytest: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 # Build the real-number model and its testbench with Verilator, then run the testbench
@@ -57,11 +79,11 @@ kit-rules: layout
 # Draw the datasheet's plots from a finished sign-off run of jolmir (make signoff first)
 PLOT_RUN ?= build/signoff/jolmir
 
-plots: layout
+plots: layout $(VENV_READY)
 	$(PYTHON_EXE) layout/jolmir_array_png.py
 	$(PYTHON) doc/plots.py $(PLOT_RUN) --layout build/layout/jolmir_array.png --output doc/plots
 
-signoff: layout
+signoff: layout $(VENV_READY)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -72,7 +94,7 @@ signoff: layout
 	exit $$status
 
 # Regenerate the PRBS7 source of the top bench
-prbs:
+prbs: $(VENV_READY)
 	$(PYTHON) benches/data/prbs7.py
 
 # Supply sensitivity of the reference alone, outside CI
@@ -91,3 +113,4 @@ crossings: setup
 	    echo "== exit status $$?"; } 2>&1 | tee build/crossings/$$crossing.log; \
 	done
 	$(PYTHON) doc/crossings.py $(CROSSING_CONFIG) build/crossings doc/crossings.rst
+

@@ -48,7 +48,7 @@ make top     # four lanes with PRBS7 data at the typical corner, prints the lane
 make test    # the measurement tests, the model's testbench, the kit rules on the drawn array, then signoff run on every configuration in signoff/
 ```
 
-`make setup`, which both call, installs the Python packages of requirements.txt (NumPy, pytest, klayout, Matplotlib and Pillow) from PyPI.
+`make setup`, which both call, creates a virtual environment in build/venv with the first python3 on `PATH` and installs the Python packages of requirements.txt (NumPy, pytest, klayout, Matplotlib and Pillow) into it from PyPI. A distribution's own Python, which refuses pip as externally managed, is fine for this, and on Debian it needs the python3-venv package. The Makefile puts build/venv/bin first on `PATH` for every target, so the benches' post scripts that signoff starts run in the environment too, while the layout scripts run under `$PYTHON_EXE`. `make setup` then prints where it found ngspice, Verilator, signoff and python3, and stops unless ngspice is version 45, Verilator is version 5, `$PYTHON_EXE` imports klayout and the kit is under `PDK_ROOT`.
 
 `make layout` draws the master and sink array alone. It runs layout/jolmir_array.py under `$PYTHON_EXE`, which must have the klayout module, places the kit's PCells from `$PDK_ROOT` and writes build/layout/jolmir_array.gds. The GDS is built, never committed.
 
