@@ -18,7 +18,13 @@ CROSSINGS := ff_hot_low ss_hot_low ff_cold_low sf_cold_low sf_hot_low fs_cold_lo
 CROSSING_BENCHES := sink loop startup ref_supply
 CROSSING_JOBS ?= 2
 
-.PHONY: setup top test pytest model model-check kit-rules signoff layout plots prbs ref-supply crossings
+# Lane sigma from more mismatch samples, outside CI
+MISMATCH_BENCHES := sink
+MISMATCH_SAMPLES := 200
+MISMATCH_CORNER := slow_cold
+MISMATCH_JOBS ?= 3
+
+.PHONY: setup top test pytest model model-check kit-rules signoff layout plots prbs ref-supply crossings mismatch
 
 # Make the Python environment and check the tools of the image
 setup: $(VENV_READY)
@@ -114,3 +120,18 @@ crossings: setup
 	done
 	$(PYTHON) doc/crossings.py $(CROSSING_CONFIG) build/crossings doc/crossings.rst
 
+# Run each mismatch bench with many samples, then report the sigma with its confidence bounds
+mismatch: setup layout
+	@mkdir -p build/mismatch
+	@status=0; \
+	for bench in $(MISMATCH_BENCHES); do \
+	  { echo "== mismatch $$bench, $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; \
+	    command="signoff sim signoff/jolmir.toml $$bench --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/$$bench"; \
+	    echo "\$$ $$command"; \
+	    $$command; \
+	    echo "== exit status $$?, $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; } 2>&1 | tee build/mismatch/$$bench.log; \
+	  grep -q '^== exit status 0,' build/mismatch/$$bench.log || status=1; \
+	done; \
+	$(PYTHON) doc/mismatch.py build/mismatch $(MISMATCH_BENCHES) --corner $(MISMATCH_CORNER) \
+	  --samples $(MISMATCH_SAMPLES) --report build/mismatch/report.md || status=1; \
+	exit $$status

@@ -139,3 +139,31 @@ Supply sensitivity of the reference alone
 -----------------------------------------
 
 The ref_supply bench sweeps jolmir_ref with its start-up alone from 1.08 to 1.32 V, with IM into one MM1 unit. ``make ref-supply`` runs it at tt, slow_cold and fast_hot. Its run of 2026-12-25 gives 0.141 %, 0.187 % and 0.159 % for IM, against the threshold of 0.8 % above which the core's non-diode devices were to be cascoded (Jolmir architecture, Budgets).
+
+Confidence in the lane sigma
+----------------------------
+
+The lane-sigma row rests on 40 fixed-seed samples at slow_cold, which give 0.753 % in the run ``signoff run signoff/jolmir.toml`` that finished on 2026-12-25 at 14:42 UTC. From 40 samples the one-sided 95 % upper bound of that sigma is 0.93 %, close to the 1 % limit. ``make mismatch`` runs the sink bench with 200 samples instead, on the extracted array with the reference and the start-up as schematics::
+
+   signoff sim signoff/jolmir.toml sink --corner slow_cold --samples 200 -j 3 --out build/mismatch/sink
+
+Its run started on 2026-12-25 at 17:11:46 UTC and ended at 17:22:37 UTC, about 33 CPU minutes. doc/mismatch.py then read the contrast of each sample. The first 40 samples have the seeds of the sign-off run and give the same 0.753 %. The bounds take their chi-square quantiles from the Wilson-Hilferty approximation, which moves them by less than 0.1 % from 20 samples on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 26 24
+
+   * - Samples
+     - Sigma
+     - Two-sided 95 % interval
+     - One-sided 95 % upper bound
+   * - 40, sign-off run
+     - 0.753 %
+     - 0.617 to 0.967 %
+     - 0.928 %
+   * - 200, ``make mismatch``
+     - 0.672 %
+     - 0.612 to 0.745 %
+     - 0.733 %
+
+The interval from 200 samples ends below 0.8 %, so MO keeps its 80 um2 of gate.
