@@ -313,6 +313,8 @@ layout/jolmir_array.py draws the master and the four sinks as one array of 190.2
 
 ``signoff run signoff/jolmir_array.toml`` in the same run finds no violation in the kit's DRC deck, an LVS match of 125 devices and 9 ports, and 799 fF of extracted wiring capacitance. The extracted array gives 27.97 MOhm at fast_hot, 46.20 MOhm at tt and 73.78 MOhm at slow_cold.
 
+After that run the stages' VSS strap was widened from 1 to 3 um and the IM pin moved onto the IM strap over the master's drain column, because the sinks' return current and IM itself, flowing along straps that the master and the stages tap, moved the lanes by up to 0.135 % when wire resistance is extracted. With both changes no lane moves by more than 0.04 % (see the design notes). The level above must feed IM at its pin. ``signoff run signoff/jolmir_array.toml`` on the changed array, started on 2026-12-25 at 17:27 UTC, passes with 801.9 fF of wiring capacitance, and the output resistances and sink currents of the capacitance-only extraction are unchanged.
+
 The project also measures two of the kit's rules with its own script, layout/kit_rules.py (``make kit-rules``), because the kit's deck leaves two wide lines facing each other unmeasured (see the design notes). These figures come from the GDS that ``make layout`` wrote in the same run.
 
 .. list-table::

@@ -125,6 +125,83 @@ The first drawings of layout/jolmir_array.py failed the kit's DRC in two places,
 
 The extraction puts the 2.9 fF of RF's body, mostly to VSS, on a floating net of its own instead of on IM and VGN. That is small beside the 24 pF on VGN, and no check fails on it.
 
+Wire resistance of the array
+----------------------------
+
+The sign-off extracts the array's wiring as capacitance only, while the sinks return 400 to 600 uA through the core's VSS straps. The array bench was therefore also run on an extraction with wire resistance, from a copy of signoff/jolmir_array.toml with this entry added::
+
+   [[cell]]
+   name = "jolmir_array"
+   parasitics = "rc"
+
+Its paths resolve from the project's root, so you can keep the copy under build/ and run it beside the normal configuration::
+
+   signoff sim build/jolmir_array_rc.toml array --corner tt,slow_cold,fast_hot -j 3
+   signoff sim signoff/jolmir_array.toml array --corner tt,slow_cold,fast_hot -j 3
+
+Magic then extracts 1520 wire resistors, 978 of them on VSS, before and after the change below. On the array of the sign-off run, every lane read more with resistance than without, lanes 3 and 4 by up to 0.135 % (runs started on 2026-12-25 at 17:07:26 UTC for the capacitance only and 17:07:38 UTC with resistance). An operating point of the resistive netlist at tt (scratch ngspice run of the array bench's deck) showed two causes. The sources of the whole core, the master's included, sit 4.85 mV above the VSS pin and within 0.07 mV of each other, so that shift is common and cancels.
+
+- IM entered its strap at the left end beside RF and flowed 50 um along the 0.6 um strap to the master's drain column, past the master's gate contacts. The master's gate therefore sat 0.13 mV below VGN, whose DC level RF takes from the pin, and every sink ran about 0.1 % above the master.
+- The stages' 1 um VSS strap carried the whole core's current to the VSS pin at the left end. The ground of each stage, and with it the X that the stage sets, rose from about 0.5 mV in slice 1 to 2.9 mV in slices 3 and 4. MO turns that X difference into a current difference through its gds/ID, which put lanes 3 and 4 about 0.09 % above lane 1.
+
+The IM pin now sits on the strap over the master's drain column, so IM flows straight down to MM2 and no DC current runs along the part of the strap that the master's gate and RF tap. A parent cell must connect IM there. The stages' VSS strap and its run to the pin are 3 um wide instead of 1 um, widened downwards into the free space above the core's ring. Each change alone, in a scratch copy of the project, gave lane changes at tt of -0.096 to -0.007 % for the pin move and +0.101 to +0.120 % for the wider strap (signoff sim of the array bench in both extractions, 2026-12-25, 17:09 to 17:11 UTC). With both, no lane moves by more than 0.04 % at any corner (runs started on 2026-12-25 at 17:27:23 UTC for the capacitance only and 17:27:34 UTC with resistance). The capacitance-only figures are the same as before to the printed digits. ``signoff run signoff/jolmir_array.toml`` on the changed array, started on 2026-12-25 at 17:27:01 UTC, gives SIGNOFF PASS, with 125 devices and 9 ports matched and 801.9 fF of wiring capacitance against 799 fF before. The kit-rule script gives the same figures as before.
+
+.. list-table:: Lane currents of the extracted array at 0.6 V, from the array bench
+   :header-rows: 1
+   :widths: 10 8 12 24 22 10 14
+
+   * - Corner
+     - Array
+     - Capacitance only (uA, every lane)
+     - With resistance, lanes 1 to 4 (uA)
+     - Change, lanes 1 to 4 (%)
+     - contrast_pct with resistance
+     - rout_mohm, capacitance only and with resistance
+   * - tt
+     - before
+     - 100.035
+     - 100.076, 100.120, 100.166, 100.155
+     - +0.041, +0.085, +0.131, +0.120
+     - -0.0166
+     - 46.20, 43.93 to 44.51
+   * - tt
+     - after
+     - 100.035
+     - 99.998, 100.011, 100.017, 100.007
+     - -0.037, -0.024, -0.018, -0.028
+     - -0.0013
+     - 46.20, 44.57 to 44.76
+   * - slow_cold
+     - before
+     - 67.483
+     - 67.521, 67.544, 67.569, 67.563
+     - +0.056, +0.090, +0.127, +0.119
+     - -0.0130
+     - 73.78, 72.14 to 72.41
+   * - slow_cold
+     - after
+     - 67.483
+     - 67.464, 67.470, 67.473, 67.468
+     - -0.028, -0.019, -0.014, -0.022
+     - -0.0007
+     - 73.78, 72.59 to 72.72
+   * - fast_hot
+     - before
+     - 151.767
+     - 151.831, 151.900, 151.972, 151.954
+     - +0.042, +0.088, +0.135, +0.123
+     - -0.0171
+     - 27.97, 26.16 to 26.50
+   * - fast_hot
+     - after
+     - 151.767
+     - 151.710, 151.729, 151.738, 151.722
+     - -0.038, -0.025, -0.019, -0.030
+     - -0.0010
+     - 27.97, 26.64 to 26.76
+
+Every figure in the table comes from the extracted array with the reference and the start-up as schematics. The output resistance drops by 2 to 7 % with resistance and stays far above its 5 MOhm row.
+
 Output resistance across the swing
 ----------------------------------
 

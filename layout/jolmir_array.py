@@ -25,6 +25,10 @@ CC_SIDE = 26.0
 RF_LENGTH = 20.0
 EDGE_Y = CASCODE_Y - 3.0
 
+# Ground strap of the stages, which returns the whole core's current to the VSS pin
+VSS_STRAP_Y = -0.5
+VSS_STRAP_W = 3.0
+
 # Columns inside a slice
 COL_X = 27.0
 COL_OUT = 28.4
@@ -205,7 +209,7 @@ def draw_stage(layout):
 
     # Full-width straps
     vss_strap, pb_strap, enb_strap, vdd_strap = 0.5, 19.6, 18.4, 34.5
-    canvas.hline("Metal2", 0, SLICE_PITCH, vss_strap, 1.0)
+    canvas.hline("Metal2", 0, SLICE_PITCH, VSS_STRAP_Y, VSS_STRAP_W)
     canvas.hline("Metal2", 0, SLICE_PITCH, enb_strap, 0.6)
     canvas.hline("Metal2", 0, SLICE_PITCH, pb_strap, 0.6)
     canvas.hline("Metal2", 0, SLICE_PITCH, vdd_strap, 1.0)
@@ -385,7 +389,11 @@ def main():
     vgn_reach = slice_left - 4.8
     canvas.hline("Metal2", vgn_reach - 0.25, core["width"], vgn, TRACK_W)
     canvas.hline("Metal2", rf_right + 0.08, max(im_end, core["width"]), im, TRACK_W)
-    canvas.label("Metal2", "IM", rf_right + 1.0, im)
+
+    # Put the IM pin over the master's drain column
+    # IM then flows straight down to MM2 and not along the strap that the master's gate and RF tap,
+    # whose drop put every lane 0.1 % above the master with wire resistance extracted.
+    canvas.label("Metal2", "IM", im_end - 0.25, im)
 
     # Clamp MCV on VGN above the ring
     clamp_x, clamp_y = 3.0, core["ring_top"] + 1.2
@@ -408,7 +416,7 @@ def main():
     canvas.via(enb_column, STAGE_Y + 18.4, "Metal2", "Metal3")
 
     # Stage straps reach the ports at the left end
-    for y, width, name in ((0.5, 1.0, "VSS"), (18.4, 0.6, "ENB"), (19.6, 0.6, "PB"), (34.5, 1.0, "VDD")):
+    for y, width, name in ((VSS_STRAP_Y, VSS_STRAP_W, "VSS"), (18.4, 0.6, "ENB"), (19.6, 0.6, "PB"), (34.5, 1.0, "VDD")):
         canvas.hline("Metal2", enb_column - 0.6, slice_left, STAGE_Y + y, width)
         canvas.label("Metal2", name, enb_column - 0.4, STAGE_Y + y)
 

@@ -117,7 +117,7 @@ The project adds rows of its own for the design review's findings, all met in th
 | Reference's regulated-cascode margin | at least 50 deg | 72.1 deg | tt |
 | Other lanes while one tail collapses to 20 mV and returns | at most 5 % (2 stretch) | 1.75 % | fast_hot |
 
-The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same `make signoff` gives SIGNOFF PASS: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 799 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.8 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current (100.0, 67.5 and 151.8 uA) from the schematics of the reference and the start-up. The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst, where no binding row misses and the 20 MOhm stretch row misses at three hot crossings (14.1 MOhm at worst).
+The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same `make signoff` gives SIGNOFF PASS: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 799 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.8 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current (100.0, 67.5 and 151.8 uA) from the schematics of the reference and the start-up. After that run the stages' VSS strap was widened to 3 um and the IM pin moved over the master's drain column, so that no lane moves by more than 0.04 % when wire resistance is extracted (see the design notes). `signoff run signoff/jolmir_array.toml` on the changed array, started on 2026-12-25 at 17:27 UTC, gives SIGNOFF PASS with 801.9 fF of wiring capacitance and the same output resistances and sink currents. The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst, where no binding row misses and the 20 MOhm stretch row misses at three hot crossings (14.1 MOhm at worst).
 
 Three planted faults, each a patch that signoff applies to a copy of the project, must each fail their named check, and in the run above each did.
 
