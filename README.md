@@ -48,7 +48,7 @@ make top     # four lanes with PRBS7 data at the typical corner, prints the lane
 make test    # the measurement tests, the model's testbench, the kit rules on the drawn array, then signoff run on every configuration in signoff/
 ```
 
-`make setup`, which both call, installs the Python packages of requirements.txt (NumPy, pytest, klayout, Matplotlib and Pillow) from PyPI.
+`make setup`, which both call, creates a virtual environment in build/venv with the first python3 on `PATH` and installs the Python packages of requirements.txt (NumPy, pytest, klayout, Matplotlib and Pillow) into it from PyPI. A distribution's own Python, which refuses pip as externally managed, is fine for this, and on Debian it needs the python3-venv package. The Makefile puts build/venv/bin first on `PATH` for every target, so the benches' post scripts that signoff starts run in the environment too, while the layout scripts run under `$PYTHON_EXE`. `make setup` then prints where it found ngspice, Verilator, signoff and python3, and stops unless ngspice is version 45, Verilator is version 5, `$PYTHON_EXE` imports klayout and the kit is under `PDK_ROOT`.
 
 `make layout` draws the master and sink array alone. It runs layout/jolmir_array.py under `$PYTHON_EXE`, which must have the klayout module, places the kit's PCells from `$PDK_ROOT` and writes build/layout/jolmir_array.gds. The GDS is built, never committed.
 
@@ -59,6 +59,7 @@ make test    # the measurement tests, the model's testbench, the kit rules on th
 | `make kit-rules` | measures LU.b and the spaces beside wide lines on the array's GDS (layout/kit_rules.py) and writes build/kit_rules.txt |
 | `make plots` | draws the datasheet's plots in doc/plots from a finished sign-off run (`PLOT_RUN`, by default build/signoff/jolmir) |
 | `make crossings` | runs the shortest benches at the crossings of the specified ranges, see below |
+| `make mismatch` | runs the sink bench with 200 fixed-seed mismatch samples at slow_cold and reports the lane sigma with its 95 % confidence bounds, see below |
 
 ## The real-number model
 
@@ -78,6 +79,8 @@ The macro's operating point at slow_cold converges only with help. Every DC and 
 Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_array at their own top level, as benches/macro.inc does, because the sign-off maps such a probe to the extracted netlist's name only under an instance that the deck itself makes.
 
 `make crossings` runs the sink, loop, startup and ref_supply benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, takes under two minutes on two cores, and `make crossings CROSSING_JOBS=4` gives it more.
+
+`make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink bench) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, and takes about 40 CPU minutes, on three cores unless you set `MISMATCH_JOBS`.
 
 ## Results
 
@@ -114,7 +117,7 @@ The project adds rows of its own for the design review's findings, all met in th
 | Reference's regulated-cascode margin | at least 50 deg | 72.1 deg | tt |
 | Other lanes while one tail collapses to 20 mV and returns | at most 5 % (2 stretch) | 1.75 % | fast_hot |
 
-The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same `make signoff` gives SIGNOFF PASS: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 799 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.8 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current (100.0, 67.5 and 151.8 uA) from the schematics of the reference and the start-up. The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst, where no binding row misses and the 20 MOhm stretch row misses at three hot crossings (14.1 MOhm at worst).
+The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same `make signoff` gives SIGNOFF PASS: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 799 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.8 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current (100.0, 67.5 and 151.8 uA) from the schematics of the reference and the start-up. After that run the stages' VSS strap was widened to 3 um and the IM pin moved over the master's drain column, so that no lane moves by more than 0.04 % when wire resistance is extracted (see the design notes). `signoff run signoff/jolmir_array.toml` on the changed array, started on 2026-12-25 at 17:27 UTC, gives SIGNOFF PASS with 801.9 fF of wiring capacitance and the same output resistances and sink currents. The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst, where no binding row misses and the 20 MOhm stretch row misses at three hot crossings (14.1 MOhm at worst).
 
 Three planted faults, each a patch that signoff applies to a copy of the project, must each fail their named check, and in the run above each did.
 
@@ -137,7 +140,7 @@ The datasheet, doc/datasheet.rst, gives the electrical characteristics, the desi
 | layout/ | the KLayout Python script that draws jolmir_array from the kit's PCells, one that renders it to a PNG, and kit_rules.py, which measures two of the kit's rules on the GDS |
 | model/ | the real-number SystemVerilog model (jolmir_model.sv), its self-checking testbench and the sweep harness of the model bench |
 | signoff/crossings/ | jolmir_crossings.toml, the sign-off configuration with the crossings added as corners, read only by `make crossings` |
-| tests/ | tests of the measurement scripts on circuits with known answers, of the loop bench's probe placement on a renumbered flat netlist, of the crossings report on typed runs, of the model fit on a known macro, of the kit-rule script on small typed GDS cases and of the plot script on a typed run (cases/), and the planted faults (faults/) |
-| doc/ | the datasheet, the review table and the design notes |
+| tests/ | tests of the measurement scripts on circuits with known answers, of the loop bench's probe placement on a renumbered flat netlist, of the crossings report on typed runs, of the model fit on a known macro, of the kit-rule script on small typed GDS cases, of the plot script on a typed run and of the mismatch report on typed runs of known sigma (cases/), and the planted faults (faults/) |
+| doc/ | the datasheet, the review table, the design notes and the mismatch report script (mismatch.py) |
 | doc/plots/ | the datasheet's plots, generated by doc/plots.py (`make plots`) from the sign-off run named in each plot |
 | doc/crossings.* | the crossings report (crossings.rst), generated by crossings.py from the runs and from the hand-written crossings.rst.in |
