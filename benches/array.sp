@@ -5,8 +5,8 @@ Jolmir drawn array output bench
 .include ../cells/jolmir_source.spice
 .include ../cells/jolmir_bank.spice
 
-* convergence aid, 1 pA/V on every node
-.option rshunt=1e12
+* convergence aid, 10 pA/V on every node
+.option rshunt=1e11
 
 * supply and enable through a pull-up
 VDD VDD 0 {vdd}

@@ -4,8 +4,8 @@ Jolmir lane transconductance over temperature
 .include ../cells/jolmir.spice
 .include lane.inc
 
-* convergence aid, 1 pA/V on every node
-.option rshunt=1e12
+* convergence aid, 10 pA/V on every node
+.option rshunt=1e11
 
 * supply and enable
 VDD VDD 0 {vdd}

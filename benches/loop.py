@@ -11,7 +11,7 @@ SOURCES = ["source1", "source2", "source3", "source4"]
 
 # Loops printed under pm_deg, the sources' loops under pm_source_deg, and the rest apart
 ARRAY_LOOPS = SINKS + ["master"]
-APART = ["ref", "pmaster"]
+APART = ["ref", "ip", "pmaster"]
 
 
 class ProbeError(Exception):
@@ -96,6 +96,10 @@ def plan_probes(netlist):
     # A break at the gate of MNA instead leaves the core's own positive loop open and its T unstable.
     netlist, _ = insert_probe(netlist, "jolmir_ref", "NG", "nmos", "ng")
     loops["ref"] = ("xdut.xref", "ng", "ng")
+
+    # IP cascode regulation, broken where DP drives MNAP
+    netlist, _ = insert_probe(netlist, "jolmir_ref", "DP", "nmos", "dp")
+    loops["ip"] = ("xdut.xref", "dp", "dp")
 
     # Schematic bank, broken where XP drives MLSN, one probe in each cell
     netlist, _ = insert_probe(netlist, "jolmir_source", "XP", "nmos", "xp")

@@ -1,5 +1,5 @@
 * convergence aid
-.option rshunt=1e12
+.option rshunt=1e11
 
 * supply and enable
 VDD VDD 0 {vdd}

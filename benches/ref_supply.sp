@@ -1,6 +1,6 @@
 Jolmir reference alone over supply
-* convergence aid, 1 pA/V on every node
-.option rshunt=1e12
+* convergence aid, 10 pA/V on every node
+.option rshunt=1e11
 
 * reference and start-up, enable tied high
 VDD VDD 0 {vdd}

@@ -3,8 +3,8 @@ Jolmir sink output bench
 .include ../cells/jolmir_bank.spice
 .include macro.inc
 
-* convergence aid, 1 pA/V on every node
-.option rshunt=1e12
+* convergence aid, 10 pA/V on every node
+.option rshunt=1e11
 
 * supply and enable
 VDD VDD 0 {vdd}

@@ -3,8 +3,8 @@ Jolmir supply sweep bench
 .include ../cells/jolmir_bank.spice
 .include macro.inc
 
-* convergence aid, 1 pA/V on every node
-.option rshunt=1e12
+* convergence aid, 10 pA/V on every node
+.option rshunt=1e11
 
 * swept supply with enable tied high
 VDD VDD 0 {vdd}

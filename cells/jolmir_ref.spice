@@ -38,15 +38,14 @@ XMPCO IM PC O1 VDD sg13_lv_pmos w=40u l=0.5u ng=4 ; twice MPC1 for the same dens
 
 * IP branch for the PMOS bank
 XMNP DP NB VSS VSS sg13_lv_nmos w=120u l=2u ng=8 ; copy of MN1, 12.5 uA
-XMNPC IPS VC DP VSS sg13_lv_nmos w=20u l=1u ng=2 ; cascode at MNQ's density, so DP sits at SQ
+XMNPC IPS VC DP VSS sg13_lv_nmos w=20u l=1u ng=2 ; cascode, its gate driven by MNAP
 XMNPS IP ENR IPS VSS sg13_lv_nmos w=2u l=0.13u ; drain switch, shortest channel, cuts the leakage of the long devices while disabled without moving IP
 
-* IP cascode bias
-* MNQB copies MN1 as a diode, so SQ equals NB, and MNQ lifts VC one VGS above it. The NMOS
-* output conductance is poor, so DP must sit at MN1's drain voltage for IP to copy MN1.
-XMPQ VC PB VDD VDD sg13_lv_pmos w=10u l=2u ; one PB unit, 6.25 uA
-XMNQ VC VC SQ VSS sg13_lv_nmos w=10u l=1u ; half of MNPC
-XMNQB SQ SQ VSS VSS sg13_lv_nmos w=60u l=2u ng=4 ; half of MN1 with its fingers
+* IP cascode regulation
+* The NMOS output conductance is poor, so DP must sit at MN1's drain voltage for IP to copy MN1.
+* MNAP runs at MN1's current density, so the loop holds DP at VGS(MN1), which is NB.
+XMPAP VC PB VDD VDD sg13_lv_pmos w=1u l=2u ; tenth of a PB unit, 0.6 uA, as MPA
+XMNAP VC DP VSS VSS sg13_lv_nmos w=8u l=2u ; MN1's density at 0.6 uA with MPAP's own, which holds DP within 5 mV of NB, small gate load keeps the loop fast
 
 * enable clamps
 XMPCL PB ENR VDD VDD sg13_lv_pmos w=1u l=0.5u ; small, only holds PB at VDD, gated at full rail so that it is off with EN below VDD

@@ -43,6 +43,10 @@ def test_schematic_probes_one_cell_each():
     assert "xprobe_x" in gates(netlist, "jolmir_sink", "sg13_lv_pmos")
     assert "xprobe_xm" in gates(netlist, "jolmir_master", "sg13_lv_pmos")
 
+    # DP drives only MNAP, the IP cascode's amplifier
+    assert loops["ip"] == ("xdut.xref", "dp", "dp")
+    assert gates(netlist, "jolmir_ref", "sg13_lv_nmos").count("xprobe_dp") == 1
+
     # XP drives only MLSN in each source, XPM only the master's replica MLSN
     assert loops["source2"] == ("xdut.xbank.xsource2", "xp", "xp")
     assert loops["pmaster"] == ("xdut.xbank.xpmaster", "xpm", "xpm")
