@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Jolmir architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it now. The first twelve cases come from that review. The next two come from a second reading of the architecture and of the Jolmir specification. Cases 15 to 18 come from the review of the design changes that the first cut made (see the design notes). Cases 19 to 25 come from the review of the landed first cut, run at the corners and at seven crossings through the macro's ports, and from a reading of the drawn array's plan against the cells.
+The architecture (Jolmir architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it now. The first twelve cases come from that review. The next two come from a second reading of the architecture and of the Jolmir specification. Cases 15 to 18 come from the review of the design changes that the first cut made (see the design notes). Cases 19 to 25 come from the review of the landed first cut, run at the corners and at seven crossings through the macro's ports, and from a reading of the drawn array's plan against the cells. Cases 26 to 29 come from the review of the drawn array and the model, which reran the top bench with tighter tolerances. Cases 30 to 34 come from a reading of the PMOS sourcing bank's plan against the landed cells, and case 35 from the bank's design, which replaced the planned regulating stage (see the design notes).
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,53 @@ The architecture (Jolmir architecture) was reviewed before design work by review
      - major
      - MM1's two fingers have their own IM strap, and RF lies at the core's edge between the IM and VGN straps.
      - lvs of the array, master_phase_margin
+   * - 26
+     - The shift of the lane current from static to PRBS7 data read 0.59 % at tt with reltol = 1e-4 and 0.039 % at 1e-6, while X, Y, G and VGN moved by under 1 mV. The figure was the integrator's charge error, and top.lane_ua carried the same error (99.44 uA against about 99.99 uA).
+     - major
+     - Every transient bench was run at tt and slow_cold with its tolerances and ten times tighter. The top bench now runs at reltol = 1e-5 and trtol = 0.7, where each figure moves by less than a tenth of its margin. The other benches kept their settings, which already met that test. The window means agree with ngspice's own integral of the current within 4e-6 of the value.
+     - the table in the design notes (Transient tolerances), data_hold and function_typical
+   * - 27
+     - ``make setup`` called pip on the first python3 on PATH, which a distribution marks as externally managed, so the README's two commands failed on a fresh machine with only the system Python.
+     - major
+     - Setup makes a virtual environment in build/venv and every target runs with it first on PATH, the post commands that signoff starts included.
+     - .ci/run runs ``make setup`` once more with PATH set to /usr/local/bin:/usr/bin:/bin
+   * - 28
+     - The lane sigma of 0.753 % rests on 40 samples, and its one-sided 95 % upper bound is about 0.93 %.
+     - minor
+     - ``make mismatch`` runs 200 fixed-seed samples at slow_cold outside CI. The sinks give 0.672 % with a two-sided 95 % interval of 0.612 to 0.745 %, so MO needs no more area.
+     - make mismatch, recorded in the design notes (Confidence in the lane sigma)
+   * - 29
+     - The extraction was capacitance only, and the sinks return 400 to 600 uA through the core's VSS straps.
+     - minor
+     - A run with wire resistance extracted moved lanes 3 and 4 by up to 0.135 %. The stages' VSS strap is now 3 um wide and the IM pin sits over the master's drain column, and no lane moves by more than 0.04 % at any corner.
+     - the recorded comparison in the design notes
+   * - 30
+     - The plan's common-mode load put the PMOS pair's drains on the lane's common-mode sense, 0.4 V above the pair's tail, so the pair conducts backwards and SRC rises out of its range.
+     - blocker
+     - The pair's drains go into an NMOS mirror to VSS and its gates sit at 0.1 V behind 1 kOhm (benches/cmload.inc). SRC then sits at 0.45 to 0.78 V of headroom over the corners. The datasheet gives the pair's input range.
+     - top.source_ua and top.src_headroom_mv, every corner
+   * - 31
+     - The sources draw 4 x 50 uA through the macro's VDD pin, so the quiescent row read about 400 uA against 250 uA, and leaving SRC open would hide it because the sources are then off.
+     - blocker
+     - The iq bench reads each SRC on its own ammeter and subtracts them from the VDD pin's current.
+     - quiescent (iq.iq_ua at tt, with the sources loaded)
+   * - 32
+     - The bank's cells had no NB port although its NMOS bias units take their gate from the reference, and the IP branch, with NMOS gds/ID of 0.5 to 2 /V, moves by 2.5 % or more for every 50 mV between its drain and MN1's.
+     - major
+     - NB is a port of jolmir_pmaster, jolmir_source and jolmir_bank. The IP branch is a copy of MN1 under a cascode that a small amplifier at MN1's current density (MNAP) regulates, so its drain sits within 5 mV of NB at every corner and IP moves by 0.3 % over the supply at fast_hot.
+     - source_function_typical, source_supply, ip_phase_margin
+   * - 33
+     - The follower MLSN carries the body effect of YP, which moves VDD - XP by 30 to 60 mV from cold to hot, down onto MOP's knee.
+     - major
+     - The stage of case 35 has no follower. MLSN and the MAN stack share one source node, so the body effect is common to both sides, and VDD - XP clears MOP's 1 % knee by at least 50 mV at every corner.
+     - source_headroom (source.xp_margin_mv, every corner), the source bench at the crossings
+   * - 34
+     - VGP's decoupling copied from VGN and tied to VSS lags the master's diode on a 1 us ramp, so every MOP overshoots, and IP of 8.5 uA at slow_cold needs about 2.5 us more to slew it.
+     - major
+     - VGP's 48 pF and every GP capacitor go to VDD. The capacitance is set by the collapse of one source, and a boost in the master (MPB, MPS) slews VGP until the sources reach about 40 % of their current.
+     - source_startup, startup_overshoot, source_collapse
+   * - 35
+     - The planned stage, an NMOS follower ahead of a PMOS common-source amplifier, sets VDD - XP as a PMOS threshold minus an NMOS one. Scratch runs of the stage gave 126 mV at sf, -40 C and 280 mV at fs, 105 C, wider than the window between MOP's knee and the cascode's room at 0.35 V of headroom.
+     - major
+     - An NMOS pair of a long MLSN and a stack of the shortest MAN gates compares XP with VDD, so the threshold step between the two channel lengths sets VDD - XP. It reads 0.25 to 0.31 V over the corners and crossings.
+     - source_headroom, source_flatness, the source bench at the crossings

@@ -1,6 +1,6 @@
 # Jolmir
 
-Jolmir is a bias-distribution macro for the SerDes lanes of a network switch chip, built in IHP SG13G2 with sg13_lv devices only. A constant-gm beta-multiplier reference sets one current, a cascode master mirror turns it into a gate line, and four regulated-cascode sinks draw 100 uA each from the tail nodes of four CML lanes. The sinks hold their current while each tail node swings with data between 0.35 and 1.0 V at a supply of 1.08 to 1.32 V.
+Jolmir is a bias-distribution macro for the SerDes lanes of a network switch chip, built in IHP SG13G2 with sg13_lv devices only. A constant-gm beta-multiplier reference sets one current, a cascode master mirror turns it into a gate line, and four regulated-cascode sinks draw 100 uA each from the tail nodes of four CML lanes. The sinks hold their current while each tail node swings with data between 0.35 and 1.0 V at a supply of 1.08 to 1.32 V. A PMOS sourcing bank on the same reference sources 50 uA into each lane's common-mode loop, from VDD, with the sinks' design turned upside down.
 
 ```
  VDD ─┬──────────────┬──────────────────────────────────────────┐
@@ -9,11 +9,18 @@ Jolmir is a bias-distribution macro for the SerDes lanes of a network switch chi
       │ beta mult.   ├─ NB ─┐           │ jolmir_array       │  │
       │ EN inverter  ├─ ENB ┼───────────┤                    │  │
       │              ├─ IM (25 uA) ─────┤ jolmir_master      │  │
-      └──────────────┘      │           │   │ VGN            │  │
-      ┌──────────────┐      │           │   ├─ jolmir_sink 1 ├──── OUT1 ─► lane 1 tail
-      │jolmir_startup├──────┘ PB, NB    │   ├─ jolmir_sink 2 ├──── OUT2 ─► lane 2 tail
-      └──────────────┘                  │   ├─ jolmir_sink 3 ├──── OUT3 ─► lane 3 tail
-                                        │   └─ jolmir_sink 4 ├──── OUT4 ─► lane 4 tail
+      │              │      │           │   │ VGN            │  │
+      │              │      │           │   ├─ sink 1        ├──── OUT1 ─► lane 1 tail
+      │              │      │           │   ├─ ...           │  │
+      │              │      │           │   └─ sink 4        ├──── OUT4 ─► lane 4 tail
+      │              │      │           └────────────────────┘  │
+      │              ├─ ENR ┼───────────┬────────────────────┐  │
+      │              ├─ IP (12.5 uA) ───┤ jolmir_bank        │  │
+      └──────────────┘      │  NB ──────┤ jolmir_pmaster     │  │
+      ┌──────────────┐      │           │   │ VGP            │  │
+      │jolmir_startup├──────┘ PB, NB    │   ├─ source 1      ├──── SRC1 ─► lane 1 common-mode loop
+      └──────────────┘                  │   ├─ ...           │  │
+                                        │   └─ source 4      ├──── SRC4 ─► lane 4 common-mode loop
  VSS ───────────────────────────────────┴────────────────────┘
 ```
 
@@ -25,6 +32,7 @@ Jolmir is a bias-distribution macro for the SerDes lanes of a network switch chi
 | VSS | supply | ground |
 | EN | input | CMOS level, high enables the macro, low holds it in its zero-current state |
 | OUT1 to OUT4 | output | sink of 100 uA at tt into the tail node of one lane, 0.35 to 1.0 V |
+| SRC1 to SRC4 | output | source of 50 uA at tt from VDD into one lane's common-mode loop, 0.35 to 1.0 V below VDD |
 
 EN can be driven from a logic supply below VDD, for example 1.08 V logic at a VDD of 1.32 V. The macro regenerates it to full rail before it reaches the clamps and the reference's resistor switch, so a high level below VDD does not move the lane currents. EN must meet these levels:
 
@@ -36,6 +44,10 @@ EN can be driven from a logic supply below VDD, for example 1.08 V logic at a VD
 ## The regulated-cascode sink
 
 Each sink is an output device MO, a cascode MC and an amplifier that holds the drain of MO (node X) constant by driving the gate of MC. The output resistance is that of the plain cascode multiplied by the amplifier's gain. A plain NMOS common-source amplifier would set X at its own gate-source voltage, which puts the sink's compliance well above 0.35 V at the slow and cold corner. Jolmir shifts X down with a PMOS source follower MLS (gate at X, in its own n-well tied to its source Y) ahead of the NMOS common-source device MA, so X equals VGS(MA) minus VSG(MLS). MA is a stack of sixteen short gates in series. It keeps the high threshold of a 0.3 um channel, so its gate-source voltage falls with temperature much as VSG(MLS) does, and it has the gate area and the output resistance of a long device. X then sits at 0.17 V slow and cold, 0.22 V typical and 0.31 V fast and hot (sink bench on the extracted array, in the run of the results below). The master mirror drives its own cascode with an exact replica of this stage, so the master and every sink set X by the same mechanism.
+
+## The regulated-cascode source
+
+Each source is an output device MOP of four master units from VDD, a cascode MCP and a regulating stage that holds MOP's drain XP at a fixed distance below VDD. The PMOS output conductance keeps rising well past saturation, so XP must sit about 0.27 V below VDD for MOP to carry within 1 % of its current 50 mV before its drain reaches XP. An NMOS follower ahead of a PMOS amplifier would set that distance as a PMOS threshold minus an NMOS one, which does not track at the skewed process corners. Each source therefore compares XP with VDD in an NMOS pair. MLSN has a long channel and a low threshold and senses XP, the MAN stack of sixteen of the shortest gates has a high threshold and its gates at ENR (VDD while enabled), and both share one tail node, so the loop holds VDD - XP at the threshold step between the two channel lengths. MAN's current is folded through a PMOS mirror onto GP, which drives MCP. VDD - XP then reads 0.27 V at every sign-off corner and 0.25 to 0.31 V at the crossings. The PMOS master drives its cascode with an exact replica of this stage, VGP carries 48 pF to VDD, and a boost in the master slews VGP at start-up.
 
 ## Using the macro
 
@@ -59,7 +71,7 @@ make test    # the measurement tests, the model's testbench, the kit rules on th
 | `make kit-rules` | measures LU.b and the spaces beside wide lines on the array's GDS (layout/kit_rules.py) and writes build/kit_rules.txt |
 | `make plots` | draws the datasheet's plots in doc/plots from a finished sign-off run (`PLOT_RUN`, by default build/signoff/jolmir) |
 | `make crossings` | runs the shortest benches at the crossings of the specified ranges, see below |
-| `make mismatch` | runs the sink bench with 200 fixed-seed mismatch samples at slow_cold and reports the lane sigma with its 95 % confidence bounds, see below |
+| `make mismatch` | runs the sink and source benches with 200 fixed-seed mismatch samples at slow_cold and reports each sigma with its 95 % confidence bounds, see below |
 
 ## The real-number model
 
@@ -74,13 +86,13 @@ jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.20e6), .VK(78.07e-3), .KV(0.
 
 ## Simulating the macro
 
-The macro's operating point at slow_cold converges only with help. Every DC and AC bench sets `.option rshunt=1e12`, and every transient uses `option method=gear reltol=1e-4`. A top-level simulation that includes the macro needs the same options. After a supply ramp the lanes reach 90 % of their current within 3.1 us at slow_cold, because VGN carries 24 pF of decoupling, so measure the lanes from about 6 us on.
+The macro's operating point at slow_cold converges only with help. Every DC and AC bench sets `.option rshunt=1e11`, and every transient uses `option method=gear`, with `reltol=1e-4` or, for a current averaged under data, `reltol=1e-5 trtol=0.7` (see the design notes for the convergence runs). A top-level simulation that includes the macro needs the same options. With the bank in the macro, 1e12 left 5 of 40 mismatch samples at slow_cold without an operating point. After a supply ramp the lanes reach 90 % of their current within 3.1 us at slow_cold, because VGN carries 24 pF of decoupling, so measure the lanes from about 6 us on.
 
 Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_array at their own top level, as benches/macro.inc does, because the sign-off maps such a probe to the extracted netlist's name only under an instance that the deck itself makes.
 
-`make crossings` runs the sink, loop, startup and ref_supply benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, takes under two minutes on two cores, and `make crossings CROSSING_JOBS=4` gives it more.
+`make crossings` runs the sink, source, loop, startup and ref_supply benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, takes under two minutes on two cores, and `make crossings CROSSING_JOBS=4` gives it more.
 
-`make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink bench) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, and takes about 40 CPU minutes, on three cores unless you set `MISMATCH_JOBS`.
+`make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink and source benches) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, and takes about 40 CPU minutes, on three cores unless you set `MISMATCH_JOBS`.
 
 ## Results
 
@@ -133,8 +145,8 @@ The datasheet, doc/datasheet.rst, gives the electrical characteristics, the desi
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written subcircuit a file: jolmir_ref, jolmir_startup, jolmir_master, jolmir_sink, and the levels jolmir_array and jolmir |
-| benches/ | one ngspice deck per bench, the lane load, the macro opened at a deck's top level (macro.inc), the loop bench by Tian's method, the model bench (model.py), the PRBS7 source and its generator |
+| cells/ | one hand-written subcircuit a file: jolmir_ref, jolmir_startup, jolmir_master, jolmir_sink, jolmir_pmaster, jolmir_source, and the levels jolmir_array, jolmir_bank and jolmir |
+| benches/ | one ngspice deck per bench, the lane load, the common-mode amplifier tail on the sources (cmload.inc), the macro opened at a deck's top level (macro.inc), the loop bench by Tian's method, the model bench (model.py), the PRBS7 source and its generator |
 | benches/post/ | the scripts that turn each bench's raw data into figures |
 | signoff/ | jolmir.toml and jolmir_array.toml with their locked limits, and the pending list |
 | layout/ | the KLayout Python script that draws jolmir_array from the kit's PCells, one that renders it to a PNG, and kit_rules.py, which measures two of the kit's rules on the GDS |
