@@ -4,12 +4,15 @@ Jolmir reference alone over supply
 
 * reference and start-up, enable tied high
 VDD VDD 0 {vdd}
-XREF VDD 0 VDD ENB PB NB IM jolmir_ref
+XREF VDD 0 VDD ENB ENR PB NB IM IP jolmir_ref
 XSTART VDD 0 ENB PB NB jolmir_startup
 
 * master input load, one MM1 unit
 VIM IM IMD 0
 XLOAD IMD IMD 0 0 sg13_lv_nmos w=10u l=2u ng=2
+
+* PMOS master input load, one MPM1 unit
+XLOADP IP IP VDD VDD sg13_lv_pmos w=60u l=2u ng=6
 
 .control
 set wr_singlescale
