@@ -306,6 +306,24 @@ collapse  slow_cold  28.4            28.4
 
 A figure added to one of these decks must be checked in the same way before it relies on the deck's setting.
 
+The bank's figures in the transient benches
+  Once the bank was in the macro, the benches that print its figures were checked the same way, at the settings above. The looser runs are those of the sign-off run that ``make signoff`` finished at 18:47 UTC. The tighter runs (top at reltol = 1e-6 and trtol = 0.07, the others at 1e-5 and 0.7) were ``signoff sim signoff/jolmir.toml top startup collapse enable iq --corner CORNER --samples 0 -j 2`` on a scratch copy of the project with the decks edited, started at 18:55 UTC, on the extracted array with the reference, the start-up and the bank as schematics. Every bank figure moves by less than a tenth of its margin, so no setting changed.
+
+  ========  ====================  =========  ==========  ==========  =========
+  Bench     Figure                Corner     Value       Tighter     Tenth
+  ========  ====================  =========  ==========  ==========  =========
+  top       source_ua             tt         50.175      50.175      0.2325
+  top       source_ua             slow_cold  33.799      33.799      0.8799
+  startup   source_t90_us         tt         2.7831      2.7847      0.2217
+  startup   source_t90_us         slow_cold  3.9991      3.9922      0.1001
+  collapse  source_victim_pct     tt         3.6525      3.6418      0.1348
+  collapse  source_victim_pct     slow_cold  3.3717      3.3678      0.1628
+  enable    source_vih_shift_pct  tt         0.00079308  0.00079558  0.0099921
+  enable    source_vih_shift_pct  slow_cold  0.025496    0.025546    0.0074504
+  iq        iq_ua                 tt         199.47      199.47      5.053
+  iq        off_ua                tt         0.034249    0.034232    0.096575
+  ========  ====================  =========  ==========  ==========  =========
+
 Supply sensitivity of the reference alone
 -----------------------------------------
 

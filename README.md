@@ -96,21 +96,21 @@ Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_ar
 
 ## Results
 
-The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference and the start-up as schematics because they are not drawn. The figures below come from the run `signoff run signoff/jolmir.toml` that `make signoff` made on 2026-12-25, finished at 14:42 UTC. Its verdict is SIGNOFF PASS. .ci/run on a clean clone with an empty HOME then gave the same figures and verdicts, and both configurations pass `signoff run --release`. That CI run took 698 s on eight cores. `signoff/pending` holds one row, a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure), whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref and jolmir_startup as the only blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit.
+The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the run `signoff run signoff/jolmir.toml` that `make signoff` made on 2026-12-25, finished at 18:47 UTC. Its verdict is SIGNOFF PASS. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit. `signoff/pending` lists what is still open: a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method), the bank's unmet stretch row on the collapse of one source, the blocks that are not drawn yet and the sources' part of the real-number model.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Lane current at typical | 95 to 105 uA | 99.44 uA | tt |
-| Lane current, every corner | 50 to 200 uA | 67.08 to 151.0 uA | slow_cold, fast_hot |
-| Sink output resistance at 0.6 V | at least 5 MOhm (20 stretch) | 27.97 MOhm | fast_hot |
+| Lane current at typical | 95 to 105 uA | 99.99 uA | tt |
+| Lane current, every corner | 50 to 200 uA | 67.42 to 151.9 uA | slow_cold, fast_hot |
+| Sink output resistance at 0.6 V | at least 5 MOhm (20 stretch) | 27.96 MOhm | fast_hot |
 | Current within its 0.6 V value, 0.35 to 1.0 V | at most 2 % | 0.088 % | fast_hot |
-| Lane-to-lane sigma, 40 samples | at most 1 % | 0.753 % | slow_cold |
+| Lane-to-lane sigma, 40 samples | at most 1 % | 0.619 % | slow_cold |
 | Every sample within 2 %, 0.35 to 1.0 V | at most 2 % | 0.0073 % | slow_cold |
-| Reference start-up after a 1 us ramp | at most 5 us | 1.32 us | slow_cold |
-| Reference start-up after EN rises | at most 5 us | 0.134 us | slow_cold |
+| Reference start-up after a 1 us ramp | at most 5 us | 1.49 us | slow_cold |
+| Reference start-up after EN rises | at most 5 us | 0.431 us | slow_cold |
 | Regulating-loop phase margin (four sinks and master) | at least 50 deg | 86.6 deg | tt |
 | Current change, 1.08 to 1.32 V | at most 2 % | 0.187 % | slow_cold |
-| Quiescent current | at most 250 uA | 124.2 uA | tt |
+| Quiescent current, the bank included | at most 250 uA | 199.5 uA | tt |
 | Pair transconductance spread, -40 to 105 C (stretch) | at most 10 % | 5.70 % | fast_hot |
 | Model against transistors, each lane | at most 2 % | 0.316 % (0.024 % tt, 0.0017 % slow_cold) | fast_hot |
 
@@ -118,25 +118,45 @@ The project adds rows of its own for the design review's findings, all met in th
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Supply current with EN low | at most 1 uA | 0.025 uA | tt |
-| Supply current with EN at VIL (printed at every corner) | at most 1 uA | 0.026 uA (0.63 uA at fast_hot) | tt |
-| Lane current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0006 % | fast_hot |
-| Every lane at 90 %, from the supply ramp and from EN | at most 5 us | 3.09 us | slow_cold |
-| Lane overshoot after the supply ramp and after EN | at most 100 % | 0 % | every corner |
+| Supply current with EN low | at most 1 uA | 0.034 uA | tt |
+| Supply current with EN at VIL (printed at every corner) | at most 1 uA | 0.034 uA (0.88 uA at fast_hot) | tt |
+| Lane current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0009 % | slow_cold |
+| Every lane at 90 %, from the supply ramp and from EN | at most 5 us | 3.18 us | slow_cold |
+| Lane and source overshoot after the supply ramp and after EN | at most 100 % | 0 % | every corner |
 | Reference at 90 % after the end of a 1 ms ramp | at most 5 us | 0 us | every corner |
-| Lane current shift, static to PRBS7 data | at most 1 % | 0.59 % | tt |
+| Lane current shift, static to PRBS7 data | at most 1 % | 0.063 % | slow_cold |
 | Master's own loop margin | at least 50 deg | 86.6 deg | tt |
-| Reference's regulated-cascode margin | at least 50 deg | 72.1 deg | tt |
+| Reference's regulated-cascode margin | at least 50 deg | 69.6 deg | tt |
 | Other lanes while one tail collapses to 20 mV and returns | at most 5 % (2 stretch) | 1.75 % | fast_hot |
 
-The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same `make signoff` gives SIGNOFF PASS: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 799 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.8 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current (100.0, 67.5 and 151.8 uA) from the schematics of the reference and the start-up. After that run the stages' VSS strap was widened to 3 um and the IM pin moved over the master's drain column, so that no lane moves by more than 0.04 % when wire resistance is extracted (see the design notes). `signoff run signoff/jolmir_array.toml` on the changed array, started on 2026-12-25 at 17:27 UTC, gives SIGNOFF PASS with 801.9 fF of wiring capacitance and the same output resistances and sink currents. The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst, where no binding row misses and the 20 MOhm stretch row misses at three hot crossings (14.1 MOhm at worst).
+The PMOS sourcing bank has rows of its own in the same run. Headroom is VDD minus the output's voltage.
 
-Three planted faults, each a patch that signoff applies to a copy of the project, must each fail their named check, and in the run above each did.
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Source current into the common-mode load with data, typical | 47.5 to 52.5 uA | 50.17 uA | tt |
+| Source current, every corner | 25 to 100 uA | 33.80 to 76.12 uA | slow_cold, fast_hot |
+| Source output resistance at 0.6 V of headroom | at least 5 MOhm (20 stretch) | 103.8 MOhm | fast_hot |
+| Current within its 0.6 V-headroom value, 0.35 to 1.0 V of headroom | at most 2 % | 0.043 % | fast_hot |
+| Source-to-source sigma, 40 samples | at most 1 % | 0.266 % | slow_cold |
+| Every sample within 2 %, 0.35 to 1.0 V of headroom | at most 2 % | 0.012 % | slow_cold |
+| VDD - XP above MOP's 1 % knee | at least 50 mV | 58.7 mV | fast_hot |
+| Source loop margin with the common-mode load | at least 50 deg | 82.1 deg | fast_hot |
+| PMOS master's loop margin | at least 50 deg | 83.7 deg | tt |
+| Margin of the IP branch's regulated cascode | at least 50 deg | 60.4 deg | tt |
+| Current change, 1.08 to 1.32 V | at most 2 % | 0.288 % | fast_hot |
+| Every source at 90 %, from the supply ramp and from EN | at most 5 us | 4.00 us | slow_cold |
+| Other sources while one is pulled to 20 mV under VDD and released | at most 5 % (2 stretch) | 3.98 %, the stretch row unmet | fast_hot |
+| Source current with EN at VIH, against EN at VDD | at most 0.1 % | 0.025 % | slow_cold |
+
+The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same `make signoff` gives SIGNOFF PASS: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 801.9 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.7 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current from the schematics of the reference and the start-up. The stages' VSS strap is 3 um wide and the IM pin sits over the master's drain column, so that no lane moves by more than 0.04 % when wire resistance is extracted (see the design notes). The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst.
+
+Four planted faults, each a patch that signoff applies to a copy of the project, must each fail their named check, and in the run above each did.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/no_startup_injector.patch | the start-up's injectors left out | spec:startup_ramp, the reference never starts at slow_cold (1000 us) |
 | tests/faults/amplifier_gate_on_x.patch | every MA gate wired to X instead of Y, as in the plain regulated cascode, in the sinks, the master's replica and the drawn stage | spec:model, 6.83 % at slow_cold and 6.22 % at fast_hot against 2 % |
+| tests/faults/stage_reference_on_xp.patch | every MAN gate of the sources and the PMOS master's replica wired to XP instead of ENR, so the pair compares XP with itself | spec:source_rout, 0.32 MOhm at fast_hot against 5 MOhm |
 | tests/faults/core_finger_to_wrong_sink.patch | one core finger strapped to sink 2 instead of sink 1 (jolmir_array configuration) | lvs, sink 1's MO at 30 um against 40 um and sink 2's at 50 um |
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics, the design, the drawn array, the model's fitted parameters and what a top-level simulation of the macro needs.
