@@ -387,3 +387,9 @@ One source pulled to VDD moving the others
 
 VGP's start-up with 48 pF
   IP alone slews VGP from VDD, and with 48 pF the sources reached 90 % only 6.0 us after the supply ramp at slow_cold, and 4.8 us with 24 pF (scratch copies, startup bench). The settling tail came from RF and the master's diode, about 17 kOhm against 65 pF at slow_cold. RF is now about 2.5 kOhm, and a boost in the master (MPB, driven from BS) pulls VGP down until MPS, a copy of MOP at VGP, outruns one NB unit near 75 % of the final current. The sources then reach 90 % within 3.7 us at slow_cold, and the master's loop keeps 84 deg of margin (scratch copy, startup and loop benches).
+
+Source current moving with the supply at fast_hot
+  The first sign-off run with the bank (``signoff run signoff/jolmir.toml``, 2026-12-25 at 17:38 UTC) gave a source supply change of 2.55 % at fast_hot against 2 %. Scratch DC sweeps of the macro at fast_hot found two causes. The IP branch's plain cascode let DP move by 6.5 mV over the supply, and with the NMOS output conductance of about 2 /V when fast and hot IP moved by 1.45 %. The boost's single NB unit, whose current rises steeply with its drain voltage at fast_hot, matched MPS with BS near 0.6 V, so MPB stayed half on and drew 0.34 uA from VGP at 1.32 V, which the master's diode had to supply beside IP. MNAP now regulates the IP cascode at MN1's current density, which holds DP within 5 mV of NB at every corner (MNAP at w=6u put it 20 mV high and at w=10u up to 14 mV low, because IP follows DP by several percent per 10 mV). MNS is a stack of four NB units, so BS sits within 40 mV of VDD and the boost now turns off near 40 % of the final current. The source supply change is 0.29 % at fast_hot, and the sources reach 90 % within 4.0 us at slow_cold (sign-off run finished at 18:47 UTC).
+
+Operating point lost in mismatch samples
+  The same 17:38 run lost the operating point in 5 of the 40 slow_cold samples of the sink bench and in 5 of the source bench (gmin stepping, source stepping and the transient fallback all failed), the loop bench did not finish at slow_cold, and the model bench failed there. Every failing sample converged with rshunt = 1e11 instead of 1e12 (scratch reruns of the ten failing decks), so every DC and AC bench now sets 1e11, 10 pA/V on every node. Against the output resistances of 28 to 300 MOhm this shunt is at most 0.3 %.
