@@ -1,24 +1,31 @@
 Jolmir bias-distribution macro
 ==============================
 
-Jolmir turns an on-chip constant-gm current reference into four 100 uA tail-current sinks for the CML stages of four SerDes lanes. It is built in IHP SG13G2 with sg13_lv devices only, runs from 1.08 to 1.32 V and -40 to 105 C, and holds each lane's current while the lane's tail node swings with data between 0.35 and 1.0 V. Its figures are untrimmed, and it has no control logic. EN is its only control pin.
+Jolmir turns an on-chip constant-gm current reference into four 100 uA tail-current sinks for the CML stages of four SerDes lanes and four 50 uA sources for the tails of the lanes' common-mode amplifiers. It is built in IHP SG13G2 with sg13_lv devices only and runs from 1.08 to 1.32 V and -40 to 105 C. It holds each lane's current while the lane's tail node swings with data between 0.35 and 1.0 V, and each source's current from 0.35 to 1.0 V of headroom below VDD. Its figures are untrimmed, and it has no control logic. EN is its only control pin.
 
-A beta-multiplier reference (jolmir_ref) with an rppd resistor sets one current, and its start-up (jolmir_startup) removes the zero-current state. The reference hands 25 uA (IM) to a cascode master mirror (jolmir_master), which turns it into the gate line VGN. Four regulated-cascode sinks (jolmir_sink) share VGN, each with four times the master's unit device, so that each draws four times IM. The master and the four sinks are drawn as one array (jolmir_array).
+A beta-multiplier reference (jolmir_ref) with an rppd resistor sets one current, and its start-up (jolmir_startup) removes the zero-current state. The reference hands 25 uA (IM) to a cascode master mirror (jolmir_master), which turns it into the gate line VGN. Four regulated-cascode sinks (jolmir_sink) share VGN, each with four times the master's unit device, so that each draws four times IM. The master and the four sinks are drawn as one array (jolmir_array). The reference also hands 12.5 uA (IP) to the PMOS sourcing bank (jolmir_bank). Its PMOS master (jolmir_pmaster) turns IP into the gate line VGP, and four regulated-cascode sources (jolmir_source) share VGP, each with four times the master's unit device. The bank is not drawn yet.
 
 ::
 
-    VDD ─┬──────────────┬──────────────────────────────────────────┐
-         │              │                                          │
-    EN ──┤ jolmir_ref   ├─ PB ─────────────┬────────────────────┐  │
-         │ beta mult.   ├─ NB ─┐           │ jolmir_array       │  │
-         │ EN inverter  ├─ ENB ┼───────────┤                    │  │
-         │              ├─ IM (25 uA) ─────┤ jolmir_master      │  │
-         └──────────────┘      │           │   │ VGN            │  │
-         ┌──────────────┐      │           │   ├─ jolmir_sink 1 ├──── OUT1 ─► lane 1 tail
-         │jolmir_startup├──────┘ PB, NB    │   ├─ jolmir_sink 2 ├──── OUT2 ─► lane 2 tail
-         └──────────────┘                  │   ├─ jolmir_sink 3 ├──── OUT3 ─► lane 3 tail
-                                           │   └─ jolmir_sink 4 ├──── OUT4 ─► lane 4 tail
-    VSS ───────────────────────────────────┴────────────────────┘
+     VDD ─┬──────────────┬──────────────────────────────────────────┐
+          │              │                                          │
+     EN ──┤ jolmir_ref   ├─ PB ─────────────┬────────────────────┐  │
+          │ beta mult.   ├─ NB ─┐           │ jolmir_array       │  │
+          │ EN inverter  ├─ ENB ┼───────────┤                    │  │
+          │              ├─ IM (25 uA) ─────┤ jolmir_master      │  │
+          │              │      │           │   │ VGN            │  │
+          │              │      │           │   ├─ sink 1        ├──── OUT1 ─► lane 1 tail
+          │              │      │           │   ├─ ...           │  │
+          │              │      │           │   └─ sink 4        ├──── OUT4 ─► lane 4 tail
+          │              │      │           └────────────────────┘  │
+          │              ├─ ENR ┼───────────┬────────────────────┐  │
+          │              ├─ IP (12.5 uA) ───┤ jolmir_bank        │  │
+          └──────────────┘      │  NB ──────┤ jolmir_pmaster     │  │
+          ┌──────────────┐      │           │   │ VGP            │  │
+          │jolmir_startup├──────┘ PB, NB    │   ├─ source 1      ├──── SRC1 ─► lane 1 common-mode loop
+          └──────────────┘                  │   ├─ ...           │  │
+                                            │   └─ source 4      ├──── SRC4 ─► lane 4 common-mode loop
+     VSS ───────────────────────────────────┴────────────────────┘
 
 Ports
 -----
@@ -44,8 +51,11 @@ The macro is the subcircuit jolmir in cells/jolmir.spice.
    * - OUT1 to OUT4
      - output
      - current sink into the tail node of one lane, 0.35 to 1.0 V
+   * - SRC1 to SRC4
+     - output
+     - current source from VDD into the tail of one lane's common-mode amplifier, 0.35 to 1.0 V below VDD
 
-EN can come from a logic supply below VDD, for example 1.08 V logic at a VDD of 1.32 V. The reference regenerates it to full rail before it reaches the clamps and the resistor switch, so a high level below VDD does not move the lanes.
+EN can come from a logic supply below VDD, for example 1.08 V logic at a VDD of 1.32 V. The reference regenerates it to full rail before it reaches the clamps and the switches, so a high level below VDD does not move the lanes or the sources.
 
 .. list-table:: EN levels
    :header-rows: 1
@@ -56,7 +66,7 @@ EN can come from a logic supply below VDD, for example 1.08 V logic at a VDD of 
      - What the macro guarantees
    * - VIH
      - 0.8 VDD at most
-     - every lane within 0.1 % of its current with EN at VDD
+     - every lane and every source within 0.1 % of its current with EN at VDD
    * - VIL
      - 0.2 VDD at least
      - at most 1 uA from VDD at tt, outputs excluded
@@ -80,7 +90,11 @@ Operating conditions
      - -40
      - 105
      - C
-   * - Output voltage
+   * - Sink output voltage
+     - 0.35
+     - 1.0
+     - V
+   * - Source headroom, VDD - SRC
      - 0.35
      - 1.0
      - V
@@ -90,7 +104,7 @@ The macro is signed off at three corners. tt is typical process at 1.2 V and 27 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the run ``make signoff`` that finished on 2026-12-25 at 14:42 UTC (``signoff run signoff/jolmir.toml``), on the extracted netlist of the drawn array with jolmir_ref and jolmir_startup as schematics, because they are not drawn. signoff labels such a mixed netlist as schematic. The model row comes from the real-number model against the same netlist. Typ is the tt corner, and Min and Max are the least and the greatest over tt, slow_cold and fast_hot, with the corner in parentheses. Where a bench prints one value for each lane or loop, each corner contributes its worst value. The outputs sit at 0.6 V unless a condition says otherwise.
+Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that ``make signoff`` made on 2026-12-25, which finished at 18:47 UTC with the verdict SIGNOFF PASS. It simulates the extracted netlist of the drawn array with jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as schematics, because they are not drawn. signoff labels such a mixed netlist as schematic. The knee and the model row come from the model bench of the same run, on the same netlist. Typ is the tt corner, and Min and Max are the least and the greatest over tt, slow_cold and fast_hot, with the corner in parentheses. Where a bench prints one value for each lane or loop, each corner contributes its worst value. The outputs sit at 0.6 V unless a condition says otherwise. The bank's own figures are in The PMOS sourcing bank.
 
 .. list-table::
    :header-rows: 1
@@ -104,20 +118,20 @@ Every figure below comes from the run ``make signoff`` that finished on 2026-12-
      - Bench
    * - Lane current, output on a source
      - 67.48 (slow_cold)
-     - 100.04
+     - 100.03
      - 151.77 (fast_hot)
      - uA
      - sink
    * - Lane current into a CML pair with PRBS7 data
-     - 67.08 (slow_cold)
-     - 99.44
-     - 151.01 (fast_hot)
+     - 67.42 (slow_cold)
+     - 99.99
+     - 151.85 (fast_hot)
      - uA
      - top
    * - Output resistance at 1 Hz
-     - 27.97 (fast_hot)
-     - 46.20
-     - 73.78 (slow_cold)
+     - 27.96 (fast_hot)
+     - 46.16
+     - 73.70 (slow_cold)
      - MOhm
      - sink
    * - Current change from its 0.6 V value, 0.35 to 1.0 V
@@ -127,8 +141,8 @@ Every figure below comes from the run ``make signoff`` that finished on 2026-12-
      - %
      - sink
    * - Current change, VDD 1.08 to 1.32 V
-     - 0.140 (tt)
-     - 0.140
+     - 0.141 (tt)
+     - 0.141
      - 0.187 (slow_cold)
      - %
      - supply
@@ -150,46 +164,46 @@ Every figure below comes from the run ``make signoff`` that finished on 2026-12-
      - 416.8 (slow_cold)
      - mV
      - sink
-   * - Supply current, outputs excluded
+   * - Supply current, sinks' and sources' outputs excluded
      -
-     - 124.2
+     - 199.47
      -
      - uA
      - iq (tt only)
    * - Supply current, EN at VSS
      -
-     - 0.025
+     - 0.034
      -
      - uA
      - iq (tt only)
    * - Supply current, EN at VIL
-     - 0.0055 (slow_cold)
-     - 0.026
-     - 0.63 (fast_hot)
+     - 0.011 (slow_cold)
+     - 0.034
+     - 0.88 (fast_hot)
      - uA
      - enable
    * - Lane shift, EN at VIH against EN at VDD
-     - 0.00003 (tt)
-     - 0.00003
-     - 0.00063 (fast_hot)
+     - 0.00004 (tt)
+     - 0.00004
+     - 0.00085 (slow_cold)
      - %
      - enable
    * - Reference at 90 %, from the start of a 1 us supply ramp
-     - 0.75 (fast_hot)
-     - 1.27
-     - 1.32 (slow_cold)
+     - 0.81 (fast_hot)
+     - 1.42
+     - 1.49 (slow_cold)
      - us
      - startup
    * - Reference at 90 %, from EN rising
-     - 0.069 (fast_hot)
-     - 0.072
-     - 0.134 (slow_cold)
+     - 0.141 (fast_hot)
+     - 0.193
+     - 0.431 (slow_cold)
      - us
      - startup
    * - Every lane at 90 %, from the supply ramp or EN
-     - 1.70 (fast_hot)
-     - 2.56
-     - 3.09 (slow_cold)
+     - 1.72 (fast_hot)
+     - 2.62
+     - 3.18 (slow_cold)
      - us
      - startup
    * - Lane overshoot after the supply ramp or EN
@@ -205,9 +219,9 @@ Every figure below comes from the run ``make signoff`` that finished on 2026-12-
      - deg
      - loop
    * - Phase margin of the reference's regulated cascode
-     - 72.1 (tt)
-     - 72.1
-     - 78.0 (fast_hot)
+     - 69.6 (tt)
+     - 69.6
+     - 76.7 (fast_hot)
      - deg
      - loop
    * - Other lanes' peak shift while one tail collapses to 20 mV and returns
@@ -217,9 +231,9 @@ Every figure below comes from the run ``make signoff`` that finished on 2026-12-
      - %
      - collapse
    * - Lane mean shift, static to PRBS7 data
-     - 0.50 (fast_hot)
-     - 0.59
-     - 0.59 (tt)
+     - 0.039 (tt)
+     - 0.039
+     - 0.063 (slow_cold)
      - %
      - top
    * - Transconductance of a CML pair, spread over -40 to 105 C
@@ -230,7 +244,7 @@ Every figure below comes from the run ``make signoff`` that finished on 2026-12-
      - gm
    * - Lane-to-lane current sigma, 40 samples at slow_cold
      -
-     - 0.753
+     - 0.618
      -
      - %
      - sink
@@ -241,7 +255,11 @@ Every figure below comes from the run ``make signoff`` that finished on 2026-12-
      - %
      - model
 
-The specification's limits on these figures, with the verdict of each, are in the README's results table.
+The limits on these figures are the rows of signoff/jolmir.toml. Every row is met in this run except the bank's stretch row on the other sources' shift (see The PMOS sourcing bank). Against the run of 14:42 UTC on the same day, several sink figures moved a little, because the top bench now runs at reltol = 1e-5 and trtol = 0.7, every DC and AC bench uses rshunt = 1e11, and the bank's devices change what each mismatch seed draws.
+
+The iq bench reads each SRC on its own ammeter and subtracts the four source currents from the VDD pin's current, so 199.47 uA is what the reference, the start-up, the two masters and the regulating stages draw. The disabled currents are those of the VDD pin with every output in place. The row on EN at VIL applies at tt, and the enable bench also prints 0.88 uA at fast_hot.
+
+The three plots below, and the start-up and mismatch plots further down, come from the run ``signoff run signoff/jolmir.toml`` that finished on 2026-12-25 at 14:42 UTC, before the bank was added, and each names that run in its footer. Their lane currents and output resistances differ from those above by less than 0.2 %, and the lanes' start-up there is up to 0.1 us shorter.
 
 .. image:: plots/iv.png
 
@@ -249,7 +267,7 @@ The lanes enter their flat region at about 0.16 V when slow and cold and 0.30 V 
 
 .. image:: plots/rout.png
 
-The output resistance falls steeply below 0.5 V at fast_hot, where X sits at 0.31 V and leaves MC less than 50 mV of drain-source voltage at 0.35 V. It reads 0.24 MOhm at 0.35 V there, and the current still stays within 0.088 % of its 0.6 V value over the specified range.
+The output resistance falls steeply below 0.5 V at fast_hot, where X sits at 0.31 V and leaves MC less than 50 mV of drain-source voltage at 0.35 V. It reads 0.24 MOhm at 0.35 V there in the run of 14:42 UTC, and the current still stays within 0.088 % of its 0.6 V value over the specified range in both runs.
 
 The regulated-cascode sink
 --------------------------
@@ -280,29 +298,226 @@ This is the regulated cascode of Säckinger and Guggenbühl ("A High-Swing, High
 
 The level shift works as follows. MLS is a PMOS source follower with its gate on X and its source Y in its own n-well, biased by one 6.25 uA unit (MPY). It lifts X by its source-gate voltage to Y, which drives MA. MA's load is a second 6.25 uA unit (MPG), and MA's drain is G. The loop settles where VGS(MA) equals X plus VSG(MLS), so X is the difference of the two. MLS runs in weak inversion and MA well above it, so the difference stays positive at every corner.
 
-MA is a stack of sixteen w=3u l=0.3u gates in series. The stack keeps the high threshold of a 0.3 um channel, so VGS(MA) falls with temperature much as VSG(MLS) does and X tracks MO's knee rather than drifting past it. It also has 14 um2 of gate, which holds its offset near 1 mV, and the output resistance of a long device, which sets the loop gain. X follows the corners because both VGS(MA) and MO's saturation voltage grow from slow and cold to fast and hot: X reads 171.5 mV at slow_cold, 216.4 mV at tt and 306.1 mV at fast_hot, while VGN stays 75 to 245 mV above it.
+MA is a stack of sixteen w=3u l=0.3u gates in series. The stack keeps the high threshold of a 0.3 um channel, so VGS(MA) falls with temperature much as VSG(MLS) does and X tracks MO's knee rather than drifting past it. It also has 14 um2 of gate, which holds its offset near 1 mV, and the output resistance of a long device, which sets the loop gain. X follows the corners because both VGS(MA) and MO's saturation voltage grow from slow and cold to fast and hot. In the run of 18:47 UTC, X reads 171.5 mV at slow_cold, 216.4 mV at tt and 306.1 mV at fast_hot, while VGN stays 75 to 245 mV above it.
 
 The master mirror cannot simply be a diode-connected cascode, because then its MO would sit at a different drain voltage from the sinks' MO and the lanes would carry that error. Its MM2 cascode is driven instead by an exact copy of the sinks' stage (MLS, the MA stack, both 6.25 uA units and the 1 pF capacitor), so the master's X lies within 0.1 mV of the sinks' X at tt and slow_cold and within 1.1 mV at fast_hot. A 10 kOhm rppd resistor (RF) joins IM to VGN and filters the master's noise with the gate line's 24 pF.
 
 A 1 pF MIM capacitor on G sets each loop's dominant pole, with unity gain at 4.4 to 5.6 MHz at tt. The loop bench measures each sink's and the master's loop by Tian's method with the CML tail load in place, and gives at least 86.6 deg of phase margin at every corner.
+
+The PMOS sourcing bank
+----------------------
+
+The bank turns the sink's design upside down. Each source is an output device MOP of four master units from VDD (w=240u l=2u), a cascode MCP in its own n-well and a regulating stage that holds MOP's drain XP at a fixed distance below VDD by driving the gate of MCP (node GP). The PMOS master sets VGP from IP, and each source delivers four times IP into its SRC, 50 uA at tt.
+
+The regulating stage departs from the one planned in Jolmir architecture, which mirrored the sink's stage with an NMOS follower MLSN from XP ahead of a PMOS common-source amplifier MAP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Element
+     - Planned
+     - Jolmir
+   * - VDD - XP
+     - about 0.15 V
+     - about 0.27 V, 50 mV clear of MOP's 1 % knee
+   * - Regulating stage
+     - NMOS follower MLSN ahead of a PMOS common-source MAP
+     - NMOS pair of MLSN and the MAN stack on one tail node
+   * - VDD - XP set by
+     - VSG(MAP) - VGS(MLSN), a PMOS threshold against an NMOS one
+     - the threshold step between a 2 um and a 0.13 um NMOS channel
+   * - Body effect
+     - on the follower alone
+     - common to both sides of the pair
+
+XP must sit about 0.27 V below VDD because of MOP's knee. The sg13_lv_pmos current keeps rising with its source-drain voltage well past saturation, so the voltage at which MOP carries 1 % less than at its operating point follows that operating point. The specification asks VDD - XP to clear that knee by 50 mV. With VDD - XP at 0.2 V the margin was only 14 to 40 mV over the corners and crossings, and it reaches 50 mV at hot only from about 0.28 V, with MOP at w=240u (scratch DC sweeps of MOP alone, Design notes, section The PMOS sourcing bank). MCP then has 60 to 80 mV of drain-source voltage at 0.35 V of headroom and runs in triode there, but the loop still holds XP, so the current stays flat down to 0.35 V of headroom.
+
+The planned stage sets VDD - XP as VSG(MAP) - VGS(MLSN), a PMOS threshold minus an NMOS one, and the two do not track at the skewed corners. Scratch runs of that stage alone gave 126 mV at sf, -40 C and 280 mV at fs, 105 C, both at 1.08 V, far wider than the window between MOP's knee and the room that MCP needs at 0.35 V of headroom. The follower also carries the body effect of its own source, which moved VDD - XP by 30 to 60 mV from cold to hot (Design review, case 33).
+
+Each source therefore compares XP with VDD in an NMOS pair. MLSN (w=10u l=2u) has a long channel, a low threshold and its gate on XP. The MAN stack of sixteen w=8u l=0.13u gates in series has the high threshold of the shortest channel and its gates at ENR, which is VDD while the macro is enabled. Both share the tail node YP, fed by two NB units (MT, 6.25 uA). MAN's current is folded through the PMOS mirror MPD and MPO onto GP, where one NB unit (ML) is the load, so that GP can fall to 0.3 V at slow_cold (303 mV in the source bench). The loop settles where both sides of the pair carry the same current, which holds VDD - XP at the threshold step between the two channel lengths. Both sides are NMOS at one source voltage, so the body effect is common to the pair and drops out. The stack also gives 17 um2 of gate for about 1 mV of offset. A 1 pF MIM capacitor from GP to VDD sets each loop's dominant pole, with unity gain at 3.5 to 6.6 MHz over the corners, and carries GP with VDD on a supply ramp.
+
+The PMOS master drives its own cascode with an exact replica of this stage, for the same reason as the sinks' master. MPM1 is one unit of MOP (w=60u l=2u) with its gate on IP, MPM2 is a quarter of MCP in its own n-well, and IP flows into MPM2's drain. The master's VDD - XPM then lies within 0.3 mV of the sources' VDD - XP at tt and slow_cold and within 2.3 mV at fast_hot (source bench, run of 18:47 UTC). A 2.5 kOhm rppd resistor (RF) joins IP to VGP and keeps VGP's decoupling out of the master's loop.
+
+VGP carries 48 pF of MIM (sixteen 3 pF units) to VDD. A source pulled to 20 mV under VDD lifts its XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. The capacitance sets how far the other sources move then. It goes to VDD rather than VSS, as every GP capacitor does, so that a supply ramp carries the gates with VDD and no MOP turns on while its gate lags. With IP alone slewing 48 pF from VDD, the sources reached 90 % only 6.0 us after the supply ramp at slow_cold (scratch copy of the project, startup bench), so the master has a start-up boost. MPB pulls VGP down while its gate BS is low. MPS, a 24th of MOP with its gate on VGP, lifts BS and turns MPB off once it outruns a stack of four NB units (about 0.8 uA), near 40 % of the final current. A stack is used because a single long NMOS device doubles its current over the supply range at fast_hot and would leave BS near mid-rail.
+
+IP comes from the reference's IP branch, a copy of MN1 (12.5 uA at tt) under a cascode MNPC. The NMOS gds/ID of 0.5 to 2 /V means that IP copies MN1 only if the branch's drain DP sits at MN1's drain voltage, which is NB. A small amplifier MNAP, run at MN1's current density from MPAP's 0.6 uA, drives MNPC's gate and holds DP within 5 mV of NB (Design review, case 32). This regulated cascode has the lowest phase margin in the macro, 60.4 deg at tt.
+
+ENR disables the bank. It takes MAN's gates low, which cuts the path through MPD and the stack, and it opens a switch of the shortest channel under each stage's tail and load (MSW), under the boost's stack (MSWB) and in the IP branch's drain (MNPS). The long NB units conduct at VGS = 0 when fast and hot, and the shortest channel has the highest threshold. PMOS clamps then hold GP, GPM and BS at VDD, which turns off every MCP, MPM2 and the boost, and VGP at VDD, which turns off every MOP. No clamp holds XP at VSS, because MPM2's n-well is tied to XPM and its drain junction from IP, near VDD, would then conduct forward. With EN low the macro draws 0.034 uA at tt (iq bench, run of 18:47 UTC).
+
+Electrical characteristics of the bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below comes from the run of 18:47 UTC named in Electrical characteristics, with jolmir_pmaster and jolmir_source as schematics. Min, Typ and Max follow the same rules. Each SRC sits at 0.6 V of headroom below VDD unless a condition says otherwise, and the sinks' outputs sit at 0.6 V. The top, startup and enable benches load each SRC with the tail of a lane's common-mode amplifier (benches/cmload.inc). The knee is the source-drain voltage at which a copy of MOP, at the operating point's gate voltage, carries 1 % less than at VDD - XP. The two mismatch rows come from the 40 fixed-seed samples at slow_cold, and the flatness row gives the least and the greatest sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 8 22
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Bench
+   * - Source current into a common-mode amplifier tail with PRBS7 data
+     - 33.80 (slow_cold)
+     - 50.17
+     - 76.12 (fast_hot)
+     - uA
+     - top
+   * - Source current at 0.6 V of headroom
+     - 33.90 (slow_cold)
+     - 50.18
+     - 76.12 (fast_hot)
+     - uA
+     - source
+   * - Output resistance at 1 Hz
+     - 103.8 (fast_hot)
+     - 199.8
+     - 284.1 (slow_cold)
+     - MOhm
+     - source
+   * - Current change from its 0.6 V-headroom value, 0.35 to 1.0 V of headroom
+     - 0.0097 (slow_cold)
+     - 0.021
+     - 0.043 (fast_hot)
+     - %
+     - source
+   * - VDD - XP of every source
+     - 270.7 (slow_cold)
+     - 275.8
+     - 275.8 (tt)
+     - mV
+     - source
+   * - MOP's 1 % knee, source-drain voltage
+     - 207.4 (tt)
+     - 207.4
+     - 212.0 (fast_hot)
+     - mV
+     - source
+   * - VDD - XP above MOP's knee
+     - 58.7 (fast_hot)
+     - 68.4
+     - 68.4 (tt)
+     - mV
+     - source
+   * - Source-to-source current sigma, 40 samples at slow_cold
+     -
+     - 0.266
+     -
+     - %
+     - source
+   * - Every sample's current change from its own 0.6 V-headroom value, 0.35 to 1.0 V of headroom, 40 samples at slow_cold
+     - 0.0080
+     -
+     - 0.0121
+     - %
+     - source
+   * - Phase margin of each source's loop
+     - 82.1 (fast_hot)
+     - 83.4
+     - 84.8 (slow_cold)
+     - deg
+     - loop
+   * - Phase margin of the PMOS master's loop
+     - 83.7 (tt)
+     - 83.7
+     - 92.2 (fast_hot)
+     - deg
+     - loop
+   * - Phase margin of the IP branch's regulated cascode
+     - 60.4 (tt)
+     - 60.4
+     - 64.8 (fast_hot)
+     - deg
+     - loop
+   * - Current change, VDD 1.08 to 1.32 V
+     - 0.176 (tt)
+     - 0.176
+     - 0.288 (fast_hot)
+     - %
+     - supply
+   * - Every source at 90 %, from the supply ramp or EN
+     - 1.68 (fast_hot)
+     - 2.78
+     - 4.00 (slow_cold)
+     - us
+     - startup
+   * - Source overshoot after the supply ramp or EN
+     - 0
+     - 0
+     - 0
+     - %
+     - startup
+   * - Other sources' peak shift while one is pulled to 20 mV under VDD and released
+     - 3.37 (slow_cold)
+     - 3.65
+     - 3.98 (fast_hot)
+     - %
+     - collapse
+   * - Source shift, EN at VIH against EN at VDD
+     - 0.00070 (fast_hot)
+     - 0.00079
+     - 0.025 (slow_cold)
+     - %
+     - enable
+   * - SRC headroom with the bench's common-mode load
+     - 450 (slow_cold)
+     - 609
+     - 776 (fast_hot)
+     - mV
+     - top
+
+The other sources move by up to 3.98 % at fast_hot while one source is pulled to 20 mV under VDD and released. That meets the binding 5 % row, but the 2 % stretch row is unmet, and it stands as an open item of the sign-off. The shift comes from MOP's gate charge, which lands on VGP within the pulled source's 10 ns edge, so a smaller RF does not help. The pulled source is back within 1 % of its current 0.54 to 0.57 us after its release.
+
+The sources' start-up takes up to 4.00 us at slow_cold, against 5 us, because VGP's 48 pF must settle.
+
+Input range of the common-mode amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A source feeds the tail of a common-mode amplifier with a PMOS input pair. SRC sits one VSG of the pair above the amplifier's inputs, and the source holds its current only while SRC stays at least 0.35 V below VDD. With the pair of benches/cmload.inc (w=80u l=0.5u, n-well at VDD), the input common-mode range therefore runs from 0 V up to the levels below. At the upper end the headroom falls to 0.35 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Upper end of the input range (V)
+     - VSG of the pair there (V)
+   * - tt
+     - 0.40
+     - 0.449
+   * - slow_cold
+     - 0.22
+     - 0.514
+   * - fast_hot
+     - 0.60
+     - 0.373
+
+These figures come from scratch runs of benches/cmload.inc on the models, with an ideal current source from VDD standing in for the bank. They are not sign-off figures. An amplifier whose inputs sit higher needs a pair with a lower VSG.
+
+The benches hold the amplifiers' inputs at 0.1 V. SRC then sits at 609 mV of headroom at tt, 450 mV at slow_cold and 776 mV at fast_hot (top.src_headroom_mv, run of 18:47 UTC), inside the 0.35 to 1.0 V over which the sources are specified.
 
 Start-up and enable
 -------------------
 
 .. image:: plots/startup.png
 
-The start-up senses both PB and NB. While either shows the core at zero current, it injects current into PB and NB through parallel NMOS injectors, and it turns off once both are established. With EN low, ENB clamps NB, NG, G of every sink, GM and VGN to VSS, and EN's regenerated copy holds PB at VDD and opens the switch under R1, so the macro draws 0.025 uA at tt.
+The start-up senses both PB and NB. While either shows the core at zero current, it injects current into PB and NB through parallel NMOS injectors, and it turns off once both are established. With EN low, ENB clamps NB, NG, G of every sink, GM and VGN to VSS, and EN's regenerated copy ENR holds PB at VDD, opens the switch under R1 and disables the bank as described in The PMOS sourcing bank. The macro then draws 0.034 uA at tt.
 
-After a 1 us supply ramp the reference reaches 90 % of its current within 1.32 us of the ramp's start, and within 0.134 us of EN rising. Every lane takes longer, up to 3.09 us at slow_cold, because IM must charge the 24 pF on VGN through RF. No lane overshoots its final current after the ramp or after EN.
+After a 1 us supply ramp the reference reaches 90 % of its current within 1.49 us of the ramp's start, and within 0.431 us of EN rising. Every lane takes longer, up to 3.18 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 4.00 us, because VGP's 48 pF must settle. No lane or source overshoots its final current after the ramp or after EN. These figures come from the run of 18:47 UTC, and the plot from the run of 14:42 UTC.
 
 Mismatch
 --------
 
-The sink bench runs 40 fixed-seed mismatch samples at slow_cold, where matching is worst. The lane-to-lane sigma is 0.753 % against the 1 % limit. signoff takes it from the contrast (I1 - I2 + I3 - I4) / (2 mean) of each sample, whose sigma equals that of one lane for independent lanes. The worst sample stays within 0.0073 % of its own 0.6 V value from 0.35 to 1.0 V.
+The sink and source benches run 40 fixed-seed mismatch samples at slow_cold, where matching is worst. signoff takes each sigma from the contrast (I1 - I2 + I3 - I4) / (2 mean) of each sample, whose sigma equals that of one output for independent outputs. In the run of 18:47 UTC the lane-to-lane sigma is 0.618 % and the source-to-source sigma 0.266 %, both against a 1 % limit. The worst sample stays within 0.0073 % of its own 0.6 V value from 0.35 to 1.0 V for the lanes, and within 0.0121 % of its own 0.6 V-headroom value from 0.35 to 1.0 V of headroom for the sources.
+
+The bank's devices change what each fixed seed draws, so the same 40 seeds gave a lane sigma of 0.753 % in the run of 14:42 UTC, before the bank was added. ``make mismatch`` ran the sink bench with 200 samples on 2026-12-25 from 17:11 to 17:22 UTC, also before the bank, and gave 0.672 % with a two-sided 95 % interval of 0.612 to 0.745 % (Design notes, section Confidence in the lane sigma).
 
 .. image:: plots/spread.png
 
-The plot shows each lane's deviation from its own sample's mean, whose sigma over all lanes is 0.59 %, about the square root of 3/4 of the lane sigma, as expected for four independent lanes. The offset of each sink's MA moves its X, and MO turns an X error into a current error through its gds/ID. MO's 80 um2 of gate and MA's 14 um2 set the budget.
+The plot comes from the run of 14:42 UTC. It shows each lane's deviation from its own sample's mean, whose sigma over all lanes is 0.59 % there, about the square root of 3/4 of that run's lane sigma, as expected for four independent lanes. The offset of each sink's MA moves its X, and MO turns an X error into a current error through its gds/ID. MO's 80 um2 of gate and MA's 14 um2 set the budget. The sources have MOP's 480 um2 of gate and the PMOS output conductance, which is far lower than the NMOS one, so an XP error from the pair's offset costs them less current.
 
 The drawn array
 ---------------
@@ -311,11 +526,11 @@ The drawn array
 
 layout/jolmir_array.py draws the master and the four sinks as one array of 190.2 by 215.6 um from the kit's PCells. The core holds every MO and the master's MM1 as two rows of nineteen 5/2 um fingers, in the column order D 1 2 3 4 1 2 3 4 M 4 3 2 1 4 3 2 1 D (D for a dummy, M for the master), so that each sink's centroid lies on the master's and both rows see the same track distances. Above the core, five slices hold the regulating stages, the cascodes and the 1 pF capacitors in the order 1 2 M 3 4, and eight 45 um MIM units above them carry the gate line's 24 pF. A substrate ring surrounds the core.
 
-``signoff run signoff/jolmir_array.toml`` in the same run finds no violation in the kit's DRC deck, an LVS match of 125 devices and 9 ports, and 799 fF of extracted wiring capacitance. The extracted array gives 27.97 MOhm at fast_hot, 46.20 MOhm at tt and 73.78 MOhm at slow_cold.
+``signoff run signoff/jolmir_array.toml`` in the ``make signoff`` run of 2026-12-25 that finished at 14:42 UTC finds no violation in the kit's DRC deck, an LVS match of 125 devices and 9 ports, and 799 fF of extracted wiring capacitance. The extracted array gives 27.97 MOhm at fast_hot, 46.20 MOhm at tt and 73.78 MOhm at slow_cold in that run.
 
-After that run the stages' VSS strap was widened from 1 to 3 um and the IM pin moved onto the IM strap over the master's drain column, because the sinks' return current and IM itself, flowing along straps that the master and the stages tap, moved the lanes by up to 0.135 % when wire resistance is extracted. With both changes no lane moves by more than 0.04 % (see the design notes). The level above must feed IM at its pin. ``signoff run signoff/jolmir_array.toml`` on the changed array, started on 2026-12-25 at 17:27 UTC, passes with 801.9 fF of wiring capacitance, and the output resistances and sink currents of the capacitance-only extraction are unchanged.
+After that run the stages' VSS strap was widened from 1 to 3 um and the IM pin moved onto the IM strap over the master's drain column, because the sinks' return current and IM itself, flowing along straps that the master and the stages tap, moved the lanes by up to 0.135 % when wire resistance is extracted. With both changes no lane moves by more than 0.04 % (Design notes, section Wire resistance of the array). The level above must feed IM at its pin. ``signoff run signoff/jolmir_array.toml`` on the changed array, started on 2026-12-25 at 17:27 UTC, passes with 801.9 fF of wiring capacitance, and the output resistances and sink currents of the capacitance-only extraction are unchanged.
 
-The project also measures two of the kit's rules with its own script, layout/kit_rules.py (``make kit-rules``), because the kit's deck leaves two wide lines facing each other unmeasured (see the design notes). These figures come from the GDS that ``make layout`` wrote in the same run.
+The project also measures two of the kit's rules with its own script, layout/kit_rules.py (``make kit-rules``), because the kit's deck leaves two wide lines facing each other unmeasured (Design notes, section The kit's rules measured by the project). These figures come from the GDS that ``make layout`` wrote in the run of 14:42 UTC, and the changed array of 17:27 UTC gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -357,12 +572,12 @@ The project also measures two of the kit's rules with its own script, layout/kit
      - 5
      -
 
-The reference and the start-up are not drawn. The top-level macro simulates them as schematics with estimated wire loads of 50 fF on PB and IM and 30 fF on ENB.
+The bank, the reference and the start-up are not drawn. The top-level macro simulates them as schematics with estimated wire loads of 50 fF on PB, IM, IP and NB and 30 fF on ENB and ENR.
 
 Crossings
 ---------
 
-The sink, loop, startup and ref_supply benches were also run once, without mismatch, at seven crossings of the specified ranges, all at 1.08 V (``make crossings``, run of 2026-12-25 on the extracted array). No binding row missed. The stretch row of 20 MOhm missed at three hot crossings, with 14.09 MOhm at worst (fs, 105 C), and the smallest flatness margin came at sf, 105 C, with 1.11 % against 2 %. The crossings report has every figure.
+The sink, source, loop, startup and ref_supply benches were also run once, without mismatch, at seven crossings of the specified ranges, all at 1.08 V (``make crossings``, run started on 2026-12-25 at 18:50 UTC on the extracted array with the bank as a schematic). No binding row missed. The sinks' stretch row of 20 MOhm missed at three hot crossings, with 14.09 MOhm at worst (fs, 105 C), and the smallest flatness margin came at sf, 105 C, with 1.11 % against 2 %. VDD - XP read 249 to 292 mV, and its margin over MOP's knee was at least 55.1 mV (ff, -40 C). The ref_supply bench did not run at any crossing in that run, because its deck did not yet give the reference its IP port. The report Crossings of the specified ranges has every figure.
 
 The real-number model
 ---------------------
@@ -373,7 +588,7 @@ model/jolmir_model.sv is a SystemVerilog model of the four sinks for system simu
 
    I = \max\left(0,\ I_0 \left(1 + K_V (V_{DD} - V_{DD0})\right) + \frac{V - 0.6}{R_{OUT}}\right) \cdot \frac{\tanh(V / V_K)}{\tanh(0.6 / V_K)}
 
-with EN high and V above VSS, and nothing otherwise. The model is static. It does not model the start-up time, the leakage with EN low (up to 0.33 uA at fast_hot) or mismatch.
+with EN high and V above VSS, and nothing otherwise. The model is static. It does not model the start-up time, the leakage with EN low (up to 0.33 uA at fast_hot in the model bench) or mismatch. It does not model the sources either, which are still to be added.
 
 .. list-table::
    :header-rows: 1
@@ -404,7 +619,7 @@ with EN high and V above VSS, and nothing otherwise. The model is static. It doe
      - supply coefficient, share of I0 per volt
      - 0
 
-Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and ``output real iout[4]``. The model bench fits one parameter set to each corner from short block runs of the same netlist: I0 from the lanes' mean at 0.6 V, ROUT from their mean conductance at 1 Hz, VK from the knee where the lanes fall 1 % short, and KV from the two supply ends. The fitted sets of the run above are these.
+Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and ``output real iout[4]``. The model bench fits one parameter set to each corner from short block runs of the same netlist: I0 from the lanes' mean at 0.6 V, ROUT from their mean conductance at 1 Hz, VK from the knee where the lanes fall 1 % short, and KV from the two supply ends. These sets come from the model bench of the run of 18:47 UTC (model_params.txt in each corner's folder).
 
 .. list-table::
    :header-rows: 1
@@ -419,38 +634,40 @@ Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and
    * - tt
      - 100.03
      - 1.2
-     - 46.20
+     - 46.16
      - 78.07
-     - 0.582
+     - 0.585
    * - slow_cold
      - 67.48
      - 1.08
-     - 73.78
+     - 73.70
      - 60.67
-     - 0.778
+     - 0.780
    * - fast_hot
      - 151.77
      - 1.32
-     - 27.97
-     - 112.78
-     - 0.629
+     - 27.96
+     - 112.79
+     - 0.637
 
 To use the model, instantiate it with the set of the corner that you simulate, for example
 
 .. code-block:: systemverilog
 
-   jolmir_model #(.I0(67.48e-6), .VDD0(1.08), .ROUT(73.78e6), .VK(60.67e-3), .KV(0.778e-2))
+   jolmir_model #(.I0(67.48e-6), .VDD0(1.08), .ROUT(73.70e6), .VK(60.67e-3), .KV(0.780e-2))
        bias (.vdd(vdd), .en(bias_en), .vout(tail_v), .iout(tail_i));
 
 and drive ``vout`` from your lanes' tail voltages. ``make model`` builds the model and its testbench with Verilator, and ``make model-check`` runs the testbench.
 
-Against the extracted array, the model stays within 0.024 % of each lane's 0.6 V current from 0.35 to 1.0 V at tt, 0.0017 % at slow_cold and 0.32 % at fast_hot, against the specification's 2 %. The four lanes' errors agree to four significant digits, because the corner runs have no mismatch. The largest error lies at 0.35 V at fast_hot, the upper edge of that corner's knee, where the shape of the tanh and that of the transistors differ most.
+Against the extracted array, the model stays within 0.024 % of each lane's 0.6 V current from 0.35 to 1.0 V at tt, 0.0017 % at slow_cold and 0.32 % at fast_hot, against the specification's 2 % (run of 18:47 UTC). The four lanes' errors agree to four significant digits, because the corner runs have no mismatch. The largest error lies at 0.35 V at fast_hot, the upper edge of that corner's knee, where the shape of the tanh and that of the transistors differ most.
 
 Simulating the macro at top level
 ---------------------------------
 
-Include cells/jolmir.spice, which instantiates the reference, the start-up and the array with the estimated wire loads, and the kit's models for sg13_lv, rppd and cap_cmim. If you simulate the extracted array, take the netlist that signoff extracts for jolmir_array.
+Include cells/jolmir.spice, which instantiates the reference, the start-up, the array and the bank with the estimated wire loads, and the kit's models for sg13_lv, rppd and cap_cmim. If you simulate the extracted array, take the netlist that signoff extracts for jolmir_array.
 
-The macro's operating point at slow_cold converges only with help. Set ``.option rshunt=1e12`` (1 pA/V on every node) for DC and AC analyses and ``option method=gear reltol=1e-4`` for transients. rshunt moves the output resistance at tt by less than 0.01 %.
+Terminate SRC1 to SRC4 as well as OUT1 to OUT4, with your common-mode amplifiers' tails or with a voltage 0.35 to 1.0 V below VDD. A source left open drives its SRC to VDD and its regulating loop to a rail, and its current then also drops out of the supply current that you measure.
 
-Start a transient from a supply ramp rather than from an operating point, so that the start-up is exercised, and measure the lanes from about 6 us on. The lanes reach 90 % of their current within 3.1 us of the start of a 1 us ramp at slow_cold. A bench that probes X, G or VGN must instantiate jolmir_array at its own top level, as benches/macro.inc does, because the sign-off maps such probes to the extracted netlist only under an instance that the deck makes itself.
+The macro's operating point at slow_cold converges only with help. Set ``.option rshunt=1e11`` (10 pA/V on every node) for DC and AC analyses. With the bank in the macro, 1e12 left 5 of 40 mismatch samples at slow_cold without an operating point. For transients use ``option method=gear reltol=1e-4``, and for a current averaged under data, such as a lane's mean current with PRBS7 data, ``option method=gear reltol=1e-5 trtol=0.7``. At reltol = 1e-4 and ngspice's default trtol of 7, the integrator's charge error moved the lanes' mean current under data by about 0.55 % (Design notes, section Transient tolerances).
+
+Start a transient from a supply ramp rather than from an operating point, so that the start-up is exercised, and measure the outputs from about 6 us on. At slow_cold the lanes reach 90 % of their current within 3.2 us of the start of a 1 us ramp, and the sources within 4.0 us. A bench that probes X, G or VGN must instantiate jolmir_array at its own top level, as benches/macro.inc does, because the sign-off maps such probes to the extracted netlist only under an instance that the deck makes itself.
