@@ -331,7 +331,7 @@ The regulating stage departs from the one planned in Jolmir architecture, which 
      - on the follower alone
      - common to both sides of the pair
 
-XP must sit about 0.27 V below VDD because of MOP's knee. The sg13_lv_pmos current keeps rising with its source-drain voltage well past saturation, so the voltage at which MOP carries 1 % less than at its operating point follows that operating point. The project's row source_headroom asks VDD - XP to clear that knee by 50 mV. With VDD - XP at 0.2 V the margin was only 14 to 40 mV over the corners and crossings, and it reaches 50 mV at hot only from about 0.28 V, with MOP at w=240u (scratch DC sweeps of MOP alone, Design notes, section The PMOS sourcing bank). MCP then has 60 to 80 mV of drain-source voltage at 0.35 V of headroom and runs in triode there, but the loop still holds XP, so the current stays flat down to 0.35 V of headroom.
+XP must sit about 0.27 V below VDD because of MOP's knee. The sg13_lv_pmos current keeps rising with its source-drain voltage well past saturation, so the voltage at which MOP carries 1 % less than at its operating point follows that operating point. The project's row source_headroom asks VDD - XP to clear that knee by 50 mV. With VDD - XP at 0.2 V the margin was only 14 to 40 mV over the corners and crossings, and it reaches 50 mV at hot only from about 0.28 V, with MOP at w=240u (scratch DC sweeps of MOP alone, Design notes, section The PMOS sourcing bank). MCP then has 60 to 80 mV of drain-source voltage at 0.35 V of headroom and runs in triode there, but the loop still holds XP, so the current stays flat down to 0.35 V of headroom. The output resistance is lower there, 0.6 MOhm at ss, 105 C, 1.08 V, 1.2 MOhm at fast_hot and 3.0 MOhm at tt, against 82 to 300 MOhm at 0.6 V of headroom (slope of the source bench's DC sweep, scratch runs of a review of the bank, not sign-off figures). The plan's aim of a saturated MCP at 0.35 V of headroom is therefore not met, and it stays open in signoff/pending.
 
 The planned stage sets VDD - XP as VSG(MAP) - VGS(MLSN), a PMOS threshold minus an NMOS one, and the two do not track at the skewed corners. Scratch runs of that stage alone gave 126 mV at sf, -40 C and 280 mV at fs, 105 C, both at 1.08 V, far wider than the window between MOP's knee and the room that MCP needs at 0.35 V of headroom. The follower also carries the body effect of its own source, which moved VDD - XP by 30 to 60 mV from cold to hot (Design review, case 33).
 

@@ -386,10 +386,13 @@ One source pulled to VDD moving the others
   A source pulled to 20 mV under VDD lifts XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. With 12 pF on VGP the other sources moved by 9.0 % at tt (collapse bench, signoff sim). 24 pF gave 6.0 % at tt, 5.7 % at slow_cold and 6.4 % at fast_hot, and 36 pF 4.4 % at tt (scratch copies of the project, collapse bench). A smaller RF does not help, because the peak comes from charge sharing within the 10 ns edge. VGP now carries 48 pF, which gives 3.2 % at slow_cold and 4.0 % at fast_hot in the scratch copies.
 
 VGP's start-up with 48 pF
-  IP alone slews VGP from VDD, and with 48 pF the sources reached 90 % only 6.0 us after the supply ramp at slow_cold, and 4.8 us with 24 pF (scratch copies, startup bench). The settling tail came from RF and the master's diode, about 17 kOhm against 65 pF at slow_cold. RF is now about 2.5 kOhm, and a boost in the master (MPB, driven from BS) pulls VGP down until MPS, a copy of MOP at VGP, outruns one NB unit near 75 % of the final current. The sources then reach 90 % within 3.7 us at slow_cold, and the master's loop keeps 84 deg of margin (scratch copy, startup and loop benches).
+  IP alone slews VGP from VDD, and with 48 pF the sources reached 90 % only 6.0 us after the supply ramp at slow_cold, and 4.8 us with 24 pF (scratch copies, startup bench). The settling tail came from RF and the master's diode, about 17 kOhm against 65 pF at slow_cold. RF is now about 2.5 kOhm, and a boost in the master (MPB, driven from BS) pulls VGP down until MPS, a copy of MOP at VGP, outruns the boost's sink. In this first form the sink was one NB unit and MPS a twelfth of MOP, so the boost stopped near 75 % of the final current. The next note explains why the sink became a stack of four NB units, which moved that point to about 40 %. The sources then reach 90 % within 3.7 us at slow_cold, and the master's loop keeps 84 deg of margin (scratch copy, startup and loop benches).
 
 Source current moving with the supply at fast_hot
   The first sign-off run with the bank (``signoff run signoff/jolmir.toml``, 2026-12-25 at 17:38 UTC) gave a source supply change of 2.55 % at fast_hot against 2 %. Scratch DC sweeps of the macro at fast_hot found two causes. The IP branch's plain cascode let DP move by 6.5 mV over the supply, and with the NMOS output conductance of about 2 /V when fast and hot IP moved by 1.45 %. The boost's single NB unit, whose current rises steeply with its drain voltage at fast_hot, matched MPS with BS near 0.6 V, so MPB stayed half on and drew 0.34 uA from VGP at 1.32 V, which the master's diode had to supply beside IP. MNAP now regulates the IP cascode at MN1's current density, which holds DP within 5 mV of NB at every corner (MNAP at w=6u put it 20 mV high and at w=10u up to 14 mV low, because IP follows DP by several percent per 10 mV). MNS is a stack of four NB units, so BS sits within 40 mV of VDD and the boost now turns off near 40 % of the final current. The source supply change is 0.29 % at fast_hot, and the sources reach 90 % within 4.0 us at slow_cold (sign-off run finished at 18:47 UTC).
+
+MCP out of saturation at 0.35 V of headroom
+  The plan asked for MCP to be saturated at 0.35 V of headroom at 1.08 V. With VDD - XP at 0.28 to 0.29 V at hot and 1.08 V, MCP has only 65 mV (ss, 105 C) to 82 mV (fs, 105 C) there, and the source's output resistance at 0.35 V of headroom falls to 0.6 MOhm at ss, 105 C, 1.2 MOhm at fast_hot and 3.0 MOhm at tt, against 82 to 300 MOhm at 0.6 V (slope of the source bench's DC sweep in scratch runs of a review). The loop still holds XP, so the current stays within 0.085 % over 0.35 to 1.0 V of headroom everywhere, and no row is missed. Saturating MCP there needs VDD - XP near 0.2 V, which the knee row allows only with a MOP whose knee sits lower, a longer or weaker-inversion device of more gate area, which in turn needs more decoupling on VGP for the collapse of one source. The requirement stays open in the pending list.
 
 Operating point lost in mismatch samples
   The same 17:38 run lost the operating point in 5 of the 40 slow_cold samples of the sink bench and in 5 of the source bench (gmin stepping, source stepping and the transient fallback all failed), the loop bench did not finish at slow_cold, and the model bench failed there. Every failing sample converged with rshunt = 1e11 instead of 1e12 (scratch reruns of the ten failing decks), so every DC and AC bench now sets 1e11, 10 pA/V on every node. Against the output resistances of 28 to 300 MOhm this shunt is at most 0.3 %.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Jolmir architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it now. The first twelve cases come from that review. The next two come from a second reading of the architecture and of the Jolmir specification. Cases 15 to 18 come from the review of the design changes that the first cut made (see the design notes). Cases 19 to 25 come from the review of the landed first cut, run at the corners and at seven crossings through the macro's ports, and from a reading of the drawn array's plan against the cells. Cases 26 to 29 come from the review of the drawn array and the model, which reran the top bench with tighter tolerances. Cases 30 to 34 come from a reading of the PMOS sourcing bank's plan against the landed cells, and case 35 from the bank's design, which replaced the planned regulating stage (see the design notes).
+The architecture (Jolmir architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it now. The first twelve cases come from that review. The next two come from a second reading of the architecture and of the Jolmir specification. Cases 15 to 18 come from the review of the design changes that the first cut made (see the design notes). Cases 19 to 25 come from the review of the landed first cut, run at the corners and at seven crossings through the macro's ports, and from a reading of the drawn array's plan against the cells. Cases 26 to 29 come from the review of the drawn array and the model, which reran the top bench with tighter tolerances. Cases 30 to 34 come from a reading of the PMOS sourcing bank's plan against the landed cells, case 35 from the bank's design, which replaced the planned regulating stage (see the design notes), and cases 36 and 37 from a review of the built bank by a reviewer who had no part in it, with scratch runs at the corners and crossings.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,17 @@ The architecture (Jolmir architecture) was reviewed before design work by review
      - VGP's 48 pF and every GP capacitor go to VDD. The capacitance is set by the collapse of one source, and a boost in the master (MPB, MPS) slews VGP until the sources reach about 40 % of their current.
      - source_startup, startup_overshoot, source_collapse
    * - 35
-     - The planned stage, an NMOS follower ahead of a PMOS common-source amplifier, sets VDD - XP as a PMOS threshold minus an NMOS one. Scratch runs of the stage gave 126 mV at sf, -40 C and 280 mV at fs, 105 C, wider than the window between MOP's knee and the cascode's room at 0.35 V of headroom.
+     - The planned stage, an NMOS follower ahead of a PMOS common-source amplifier, sets VDD - XP as a PMOS threshold minus an NMOS one. Scratch runs of the stage gave 126 mV at sf, -40 C and 280 mV at fs, 105 C, wider than the window between MOP's knee and the flat range of the source down to 0.35 V of headroom.
      - major
      - An NMOS pair of a long MLSN and a stack of the shortest MAN gates compares XP with VDD, so the threshold step between the two channel lengths sets VDD - XP. It reads 0.25 to 0.31 V over the corners and crossings.
      - source_headroom, source_flatness, the source bench at the crossings
+   * - 36
+     - The plan asks for MCP to be saturated at 0.35 V of headroom at 1.08 V. With VDD - XP at 0.28 to 0.29 V at hot and 1.08 V, MCP has 65 to 82 mV there, and the source's output resistance at 0.35 V of headroom is 0.6 MOhm at ss, 105 C, 1.2 MOhm at fast_hot and 3.0 MOhm at tt, against 82 to 300 MOhm at 0.6 V.
+     - minor
+     - None yet. The loop holds XP, so the current stays within 0.085 % down to 0.35 V of headroom and no row fails. A lower VDD - XP needs a MOP with a lower knee and more gate area, and more decoupling on VGP with it. The requirement is listed as open in signoff/pending, and the datasheet gives the output resistance at 0.35 V of headroom.
+     - source_flatness; the pending row source_cascode_saturation
+   * - 37
+     - The design notes gave the boost's turn-off at 75 % of the final current, while the netlist's stack of four NB units turns it off at 36 to 45 %.
+     - minor
+     - The notes now give both forms of the boost and the reason for the change.
+     - the design notes (The PMOS sourcing bank)
