@@ -380,7 +380,7 @@ NMOS pair with a threshold step
   The stage that was kept compares XP with VDD in an NMOS pair. MLSN is a long device (l=2u, low threshold) with its gate at XP, the MAN stack is sixteen of the shortest gates (l=0.13u, high threshold) in series with its gates at ENR, which is VDD while enabled, and both share the tail node YP. The loop holds VDD - XP at the threshold step between the two channel lengths, about 0.28 V, and both sides carry the same body effect at one source voltage. MAN's current is folded through a PMOS mirror onto GP, so that GP can fall to 0.3 V at slow_cold. VDD - XP reads 250 mV at ff, -40 C to 310 mV at ss, 105 C, and 271 to 276 mV at the three sign-off corners (scratch runs of the stage, and the source bench at tt, slow_cold and fast_hot).
 
 Disabled current through the bank
-  With MAN's gates at VDD, the first cut drew 0.41 uA from VDD with EN low at tt, through MPD and the MAN stack into the tails, and 16 uA at fast_hot (iq bench, signoff sim). The long NB units have a threshold near zero when fast and hot and conduct at VGS = 0. MAN's gates now sit at ENR, and every stage and the IP branch have a switch with the shortest channel, gated by ENR. An attempt to hold XP at VSS while disabled drew 24 uA at tt instead, because MPM2's n-well is tied to XPM and its drain junction from IP, near VDD, then conducts forward. The disabled current is 0.045 uA at tt with the switches (iq bench, signoff sim).
+  With MAN's gates at VDD, the first cut drew 0.41 uA from VDD with EN low at tt, through MPD and the MAN stack into the tails, and 16 uA at fast_hot (iq bench, signoff sim). The long NB units have a threshold near zero when fast and hot and conduct at VGS = 0. MAN's gates now sit at ENR, and every stage and the IP branch have a switch with the shortest channel, gated by ENR. An attempt to hold XP at VSS while disabled drew 24 uA at tt instead, because MPM2's n-well is tied to XPM and its drain junction from IP, near VDD, then conducts forward. The disabled current is 0.045 uA at tt with the switches (iq bench, signoff sim). Every clamp of the bank is therefore a PMOS to VDD gated by ENR, and the bank's cells have no ENB port, unlike the plan.
 
 One source pulled to VDD moving the others
   A source pulled to 20 mV under VDD lifts XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. With 12 pF on VGP the other sources moved by 9.0 % at tt (collapse bench, signoff sim). 24 pF gave 6.0 % at tt, 5.7 % at slow_cold and 6.4 % at fast_hot, and 36 pF 4.4 % at tt (scratch copies of the project, collapse bench). A smaller RF does not help, because the peak comes from charge sharing within the 10 ns edge. VGP now carries 48 pF, which gives 3.2 % at slow_cold and 4.0 % at fast_hot in the scratch copies.
