@@ -86,7 +86,7 @@ jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.20e6), .VK(78.07e-3), .KV(0.
 
 ## Simulating the macro
 
-The macro's operating point at slow_cold converges only with help. Every DC and AC bench sets `.option rshunt=1e11`, and every transient uses `option method=gear`, with `reltol=1e-4` or, for a current averaged under data, `reltol=1e-5 trtol=0.7` (see the design notes for the convergence runs). A top-level simulation that includes the macro needs the same options. With the bank in the macro, 1e12 left 5 of 40 mismatch samples at slow_cold without an operating point. After a supply ramp the lanes reach 90 % of their current within 3.1 us at slow_cold, because VGN carries 24 pF of decoupling, so measure the lanes from about 6 us on.
+The macro's operating point at slow_cold converges only with help. Every DC and AC bench sets `.option rshunt=1e11`, and every transient uses `option method=gear`, with `reltol=1e-4` or, for a current averaged under data, `reltol=1e-5 trtol=0.7` (see the design notes for the convergence runs). A top-level simulation that includes the macro needs the same options. With the bank in the macro, 1e12 left 5 of 40 mismatch samples at slow_cold without an operating point. After a supply ramp the lanes reach 90 % of their current within 3.2 us at slow_cold, because VGN carries 24 pF of decoupling, and the sources within 4.0 us, so measure the outputs from about 6 us on. Terminate every SRC output that a simulation does not use, because an open source drives its output to VDD and its loop to a rail.
 
 Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_array at their own top level, as benches/macro.inc does, because the sign-off maps such a probe to the extracted netlist's name only under an instance that the deck itself makes.
 
