@@ -227,8 +227,8 @@ def test_source_rejects_bad_knee_data(runs, tmp_path, name, value_of_row, messag
 
 @pytest.mark.parametrize("tag, old, new, message", [
     ("_ac10", "ac dec 1 1 10", "ac dec 1 10 100", "not 1 Hz"),
-    ("_dc04", "dc VH 0.3 1.05 0.01", "dc VH 0.4 1.05 0.01", "does not cover"),
-    ("_dcdown", "dc VH 0.3 1.05 0.01", "dc VH 1.05 0.3 -0.01", "not strictly increasing"),
+    ("_dc04", "dc VH 1.05 0.3 -0.01", "dc VH 1.05 0.4 -0.01", "does not cover"),
+    ("_dcdown", "setscale hd", "", "not strictly increasing"),
     ("_knee02", "dc VSD 0 0.6 1m", "dc VSD 0.2 0.6 1m", "h1: current stays above 99 %"),
     ("_knee025", "dc VSD 0 0.6 1m", "dc VSD 0 0.25 1m", "h3: operating point"),
 ])
@@ -236,6 +236,13 @@ def test_source_rejects_short_sweeps(runs, tag, old, new, message):
     result = post("source.py", runs("source.sp", {old: new}, tag=tag))
     assert result.returncode != 0 and result.stdout == ""
     assert message in result.stderr, result.stderr
+
+
+def test_source_current_left_in_sweep_order_reads_another_headroom(runs):
+    # The sweep runs down from 1.05 V, so i3 left unreversed puts its 0.75 V value at 0.6 V
+    values = figures("source.py", runs("source.sp", {"let i3 = i(va3)[last,0]": "let i3 = i(va3)"}, tag="_i3down"))
+    assert values["source_ua"][2] == approx(60 + 0.75 / 4)
+    assert values["source_ua"][:2] == approx(SOURCE_UA[:2]) and values["source_ua"][3] == approx(SOURCE_UA[3])
 
 
 def rout_loop():
