@@ -875,7 +875,7 @@ SCRIPTS = {
     "enable.py": (["--full", "0:1e-9", "--high", "1e-9:2e-9", "--low", "1e-9:2e-9", "--floor", "5e-6"],
                   {"enable_tran.txt": ["time", "i1", "i2", "i3", "i4", "ivdd"]}),
     "source.py": ([], {"source_ac.txt": ["frequency", "i1", "i2", "i3", "i4"],
-                       "source_dc.txt": ["v-sweep", "i1", "i2", "i3", "i4"],
+                       "source_dc.txt": ["hd", "i1", "i2", "i3", "i4"],
                        "source_knee.txt": ["v-sweep", "ik", "h1", "h2", "h3", "h4"]}),
     "supply.py": ([], {"supply_dc.txt": ["v-sweep", "i1", "i2", "i3", "i4"]}),
     "iq.py": (["--on", "0:1e-9", "--off", "1e-9:2e-9"], {"iq_tran.txt": ["time", "ivdd"]}),
