@@ -69,17 +69,20 @@ let h3 = 0*ik + $h3
 let h4 = 0*ik + $h4
 wrdata source_knee.txt ik h1 h2 h3 h4
 
-* flatness sweep over the headroom, run from the top down because one
-* slow_cold sample found no operating point at 0.3 V from a cold start,
-* then written in rising order of headroom
-dc VHEAD 1.05 0.3 -0.01
-let last = length(v(VDD)) - 1
-let hd = (v(VDD) - v(HEAD))[last,0]
-let i1 = i(VS1)[last,0]
-let i2 = i(VS2)[last,0]
-let i3 = i(VS3)[last,0]
-let i4 = i(VS4)[last,0]
-setscale hd
-wrdata source_dc.txt i1 i2 i3 i4
+* flatness sweep over the headroom, in two runs from 0.6 V, where the
+* operating point above has just converged, because at slow_cold the
+* first step of a sweep from either end lost some samples
+dc VHEAD 0.6 0.3 -0.01
+let i1 = i(VS1)
+let i2 = i(VS2)
+let i3 = i(VS3)
+let i4 = i(VS4)
+wrdata source_dc_down.txt i1 i2 i3 i4
+dc VHEAD 0.6 1.05 0.01
+let i1 = i(VS1)
+let i2 = i(VS2)
+let i3 = i(VS3)
+let i4 = i(VS4)
+wrdata source_dc_up.txt i1 i2 i3 i4
 .endc
 .end

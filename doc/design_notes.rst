@@ -398,4 +398,4 @@ Operating point lost in mismatch samples
   The same 17:38 run lost the operating point in 5 of the 40 slow_cold samples of the sink bench and in 5 of the source bench (gmin stepping, source stepping and the transient fallback all failed), the loop bench did not finish at slow_cold, and the model bench failed there. Every failing sample converged with rshunt = 1e11 instead of 1e12 (scratch reruns of the ten failing decks), so every DC and AC bench now sets 1e11, 10 pA/V on every node. Against the output resistances of 28 to 300 MOhm this shunt is at most 0.3 %.
 
 Flatness sweep without an operating point at its first step
-  ``make mismatch`` on 2026-12-25 (source bench, 200 samples at slow_cold, started at 20:01:20 UTC) lost slow_cold sample 168: the operating point at 0.6 V of headroom and the knee sweep converged, but the flatness sweep, which started at 0.3 V of headroom, found no operating point at its first step (gmin stepping, source stepping and the transient fallback all failed, "trouble with node enb"), so source_sigma and source_mismatch_flatness gave no value. Every DC sweep solves its first step from a cold start, and 0.3 V of headroom, below the specified range, puts MCP deep in triode. The same deck with the sweep run down from 1.05 V converged at every step (scratch rerun of the failing deck). The source bench now sweeps from 1.05 V down to 0.3 V and writes the result in rising order of headroom, which the post script needs. The known-answer deck of the source post script sweeps the same way, and two tests catch a sweep left descending and one current left in sweep order.
+  ``make mismatch`` on 2026-12-25 (source bench, 200 samples at slow_cold, started at 20:01:20 UTC) lost slow_cold sample 168: the operating point at 0.6 V of headroom and the knee sweep converged, but the flatness sweep, which started at 0.3 V of headroom, found no operating point at its first step (gmin stepping, source stepping and the transient fallback all failed, "trouble with node enb"), so source_sigma and source_mismatch_flatness gave no value. ngspice solves the first step of every DC sweep from a cold start, as it does an operating point. The same deck swept down from 1.05 V converged (scratch rerun of the failing deck), so the bench was changed to sweep from 1.05 V down. The next ``make mismatch`` (source bench started at 20:31:42 UTC) then lost sample 70 at 1.05 V, the first step of the new sweep, so the end at which a sweep starts only moves the failure to another sample. The bench now runs the flatness sweep in two parts, from 0.6 V down to 0.3 V and from 0.6 V up to 1.05 V, so each starts at the headroom whose operating point the deck has just solved, and the post script joins them after checking that both start from the same currents. Samples 168 and 70 both give every figure with that deck (scratch reruns), and their two sweeps agree at 0.6 V. The known-answer deck of the post script sweeps the same way, and its tests catch a sweep that starts elsewhere, two sweeps read the wrong way round and two sweeps that start from different currents.

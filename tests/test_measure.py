@@ -476,3 +476,33 @@ def test_margin_takes_first_crossing():
 def test_margin_rejects_unusable_loops(loop_gain, message):
     with pytest.raises(ValueError, match=message):
         measure.phase_margin_deg(np.array([1.0, 10.0, 100.0]), loop_gain)
+
+
+# Joining a sweep down and a sweep up from one operating point
+
+def half(scale, **columns):
+    return {"scale": np.array(scale), **{name: np.array(values) for name, values in columns.items()}}
+
+
+def test_join_sweeps_known_answer():
+    down = half([0.6, 0.5, 0.4], a=[3.0, 2.0, 1.0], b=[7.0, 8.0, 9.0])
+    up = half([0.6, 0.7], a=[3.0, 5.0], b=[7.0, 6.0])
+    joined = measure.join_sweeps(down, up, ["a", "b"], 0.6)
+    assert list(joined["scale"]) == [0.4, 0.5, 0.6, 0.7]
+    assert list(joined["a"]) == [1.0, 2.0, 3.0, 5.0]
+    assert list(joined["b"]) == [9.0, 8.0, 7.0, 6.0]
+
+
+@pytest.mark.parametrize("down, up, message", [
+    (half([0.4, 0.5, 0.6], a=[1.0, 2.0, 3.0]), half([0.6, 0.7], a=[3.0, 5.0]), "down sweep starts at 0.4"),
+    (half([0.6, 0.5], a=[3.0, 2.0]), half([0.5, 0.6, 0.7], a=[2.0, 3.0, 5.0]), "up sweep starts at 0.5"),
+    (half([0.6, 0.5, 0.55], a=[3.0, 2.0, 1.0]), half([0.6, 0.7], a=[3.0, 5.0]), "down sweep is not strictly decreasing"),
+    (half([0.6, 0.7, 0.7], a=[3.0, 5.0, 6.0]), half([0.6, 0.7], a=[3.0, 5.0]), "down sweep is not strictly decreasing"),
+    (half([0.6, 0.5], a=[3.0, 2.0]), half([0.6, 0.7, 0.7], a=[3.0, 5.0, 6.0]), "up sweep is not strictly increasing"),
+    (half([0.6, 0.5], a=[3.0, 2.0]), half([0.6, 0.7], a=[3.003, 5.0]), "a starts at 3 down and 3.003 up"),
+    (half([0.6, 0.5], a=[3.003, 2.0]), half([0.6, 0.7], a=[3.0, 5.0]), "a starts at 3.003 down and 3 up"),
+    (half([0.6], a=[3.0]), half([0.6, 0.7], a=[3.0, 5.0]), "at least 2 values"),
+])
+def test_join_sweeps_rejects_bad_sweeps(down, up, message):
+    with pytest.raises(ValueError, match=message):
+        measure.join_sweeps(down, up, ["a"], 0.6)

@@ -198,14 +198,16 @@ def test_source(runs):
 def test_source_lanes_in_reverse_order(runs, tmp_path):
     folder = copy_of(runs("source.sp"), tmp_path)
     reverse_lanes(folder / "source_ac.txt")
-    reverse_lanes(folder / "source_dc.txt")
+    reverse_lanes(folder / "source_dc_down.txt")
+    reverse_lanes(folder / "source_dc_up.txt")
     reverse_lanes(folder / "source_knee.txt", ("h1", "h2", "h3", "h4"))
     check_source(figures("source.py", folder), order=slice(None, None, -1), contrast_sign=-1)
 
 
 def test_source_currents_with_swapped_sign_fail(runs, tmp_path):
     folder = copy_of(runs("source.sp"), tmp_path)
-    negate_columns(folder / "source_dc.txt", ["i3"])
+    negate_columns(folder / "source_dc_down.txt", ["i3"])
+    negate_columns(folder / "source_dc_up.txt", ["i3"])
     result = post("source.py", folder)
     assert result.returncode != 0 and "i3" in result.stderr and result.stdout == ""
 
@@ -227,8 +229,10 @@ def test_source_rejects_bad_knee_data(runs, tmp_path, name, value_of_row, messag
 
 @pytest.mark.parametrize("tag, old, new, message", [
     ("_ac10", "ac dec 1 1 10", "ac dec 1 10 100", "not 1 Hz"),
-    ("_dc04", "dc VH 1.05 0.3 -0.01", "dc VH 1.05 0.4 -0.01", "does not cover"),
-    ("_dcdown", "setscale hd", "", "not strictly increasing"),
+    ("_dc04", "dc VH 0.6 0.3 -0.01", "dc VH 0.6 0.4 -0.01", "does not cover"),
+    ("_dc10", "dc VH 0.6 1.05 0.01", "dc VH 0.6 0.95 0.01", "does not cover"),
+    ("_dcdown", "dc VH 0.6 0.3 -0.01", "dc VH 0.3 0.6 0.01", "down sweep starts at 0.3, not 0.6"),
+    ("_dcup", "dc VH 0.6 1.05 0.01", "dc VH 0.5 1.05 0.01", "up sweep starts at 0.5, not 0.6"),
     ("_knee02", "dc VSD 0 0.6 1m", "dc VSD 0.2 0.6 1m", "h1: current stays above 99 %"),
     ("_knee025", "dc VSD 0 0.6 1m", "dc VSD 0 0.25 1m", "h3: operating point"),
 ])
@@ -238,11 +242,25 @@ def test_source_rejects_short_sweeps(runs, tag, old, new, message):
     assert message in result.stderr, result.stderr
 
 
-def test_source_current_left_in_sweep_order_reads_another_headroom(runs):
-    # The sweep runs down from 1.05 V, so i3 left unreversed puts its 0.75 V value at 0.6 V
-    values = figures("source.py", runs("source.sp", {"let i3 = i(va3)[last,0]": "let i3 = i(va3)"}, tag="_i3down"))
-    assert values["source_ua"][2] == approx(60 + 0.75 / 4)
-    assert values["source_ua"][:2] == approx(SOURCE_UA[:2]) and values["source_ua"][3] == approx(SOURCE_UA[3])
+def test_source_sweeps_swapped_fail(runs, tmp_path):
+    # The down sweep read as the up one and the other way round
+    folder = copy_of(runs("source.sp"), tmp_path)
+    down, up = folder / "source_dc_down.txt", folder / "source_dc_up.txt"
+    text = down.read_text()
+    down.write_text(up.read_text())
+    up.write_text(text)
+    result = post("source.py", folder)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "down sweep is not strictly decreasing" in result.stderr, result.stderr
+
+
+def test_source_sweeps_from_two_operating_points_fail(runs, tmp_path):
+    # One source's current at 0.6 V differs by 0.1 % between the two sweeps
+    folder = copy_of(runs("source.sp"), tmp_path)
+    rewrite_column(folder / "source_dc_up.txt", "i2", lambda number, value: value * 1.001)
+    result = post("source.py", folder)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "i2 starts at" in result.stderr, result.stderr
 
 
 def rout_loop():
@@ -875,7 +893,8 @@ SCRIPTS = {
     "enable.py": (["--full", "0:1e-9", "--high", "1e-9:2e-9", "--low", "1e-9:2e-9", "--floor", "5e-6"],
                   {"enable_tran.txt": ["time", "i1", "i2", "i3", "i4", "ivdd"]}),
     "source.py": ([], {"source_ac.txt": ["frequency", "i1", "i2", "i3", "i4"],
-                       "source_dc.txt": ["hd", "i1", "i2", "i3", "i4"],
+                       "source_dc_down.txt": ["v-sweep", "i1", "i2", "i3", "i4"],
+                       "source_dc_up.txt": ["v-sweep", "i1", "i2", "i3", "i4"],
                        "source_knee.txt": ["v-sweep", "ik", "h1", "h2", "h3", "h4"]}),
     "supply.py": ([], {"supply_dc.txt": ["v-sweep", "i1", "i2", "i3", "i4"]}),
     "iq.py": (["--on", "0:1e-9", "--off", "1e-9:2e-9"], {"iq_tran.txt": ["time", "ivdd"]}),

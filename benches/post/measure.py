@@ -98,6 +98,25 @@ def value_at(x, y, x0):
     return float(np.interp(x0, x, y))
 
 
+def join_sweeps(down, up, columns, start):
+    """Join a sweep run down from start and one run up from it into one rising table."""
+    for name, table, sign in (("down", down, -1), ("up", up, 1)):
+        scale = _vector(table["scale"], f"{name} sweep")
+        if not math.isclose(scale[0], start, rel_tol=0, abs_tol=1e-9):
+            raise ValueError(f"{name} sweep starts at {scale[0]:g}, not {start:g}")
+        if np.any(sign * np.diff(scale) <= 0):
+            raise ValueError(f"{name} sweep is not strictly {'decreasing' if sign < 0 else 'increasing'}")
+
+    # Both sweeps start from the same operating point, so their first values agree
+    joined = {"scale": np.concatenate((down["scale"][:0:-1], up["scale"]))}
+    for name in columns:
+        first_down, first_up = down[name][0], up[name][0]
+        if not math.isclose(first_down, first_up, rel_tol=1e-6, abs_tol=1e-15):
+            raise ValueError(f"{name} starts at {first_down:g} down and {first_up:g} up, not at one operating point")
+        joined[name] = np.concatenate((down[name][:0:-1], up[name]))
+    return joined
+
+
 def flatness_pct(v, i, v_ref=0.6, v_low=0.35, v_high=1.0):
     v, i = _pair(v, i, "voltage", "current", strict=True)
     if not v_low <= v_ref <= v_high:

@@ -11,8 +11,12 @@ HEADROOMS = ["h1", "h2", "h3", "h4"]
 
 def main():
     ac = measure.load("source_ac.txt", measure.LANES, min_rows=1)
-    dc = measure.load("source_dc.txt", measure.LANES)
+    down = measure.load("source_dc_down.txt", measure.LANES)
+    up = measure.load("source_dc_up.txt", measure.LANES)
     knee = measure.load("source_knee.txt", ["ik"] + HEADROOMS)
+
+    # Join the two flatness sweeps, both run from 0.6 V of headroom
+    dc = measure.join_sweeps(down, up, measure.LANES, 0.6)
 
     # Take the output resistance at 1 Hz
     if not math.isclose(ac["scale"][0], 1.0, rel_tol=1e-3):
@@ -26,7 +30,7 @@ def main():
     currents = [measure.value_at(dc["scale"], dc[lane], 0.6) for lane in measure.LANES]
     for lane, current in zip(measure.LANES, currents):
         if not current > 0:
-            raise ValueError(f"source_dc.txt: {lane} is {current:g} A at 0.6 V of headroom, not a positive current")
+            raise ValueError(f"source_dc: {lane} is {current:g} A at 0.6 V of headroom, not a positive current")
     contrast = measure.contrast_pct(*currents)
 
     # Read each source's XP headroom, written once for every row

@@ -27,15 +27,18 @@ let i2 = mag(i(va2))
 let i3 = mag(i(va3))
 let i4 = mag(i(va4))
 wrdata source_ac.txt i1 i2 i3 i4
-dc VH 1.05 0.3 -0.01
-let last = length(v(vdd)) - 1
-let hd = (v(vdd) - v(out))[last,0]
-let i1 = i(va1)[last,0]
-let i2 = i(va2)[last,0]
-let i3 = i(va3)[last,0]
-let i4 = i(va4)[last,0]
-setscale hd
-wrdata source_dc.txt i1 i2 i3 i4
+dc VH 0.6 0.3 -0.01
+let i1 = i(va1)
+let i2 = i(va2)
+let i3 = i(va3)
+let i4 = i(va4)
+wrdata source_dc_down.txt i1 i2 i3 i4
+dc VH 0.6 1.05 0.01
+let i1 = i(va1)
+let i2 = i(va2)
+let i3 = i(va3)
+let i4 = i(va4)
+wrdata source_dc_up.txt i1 i2 i3 i4
 dc VSD 0 0.6 1m
 let ik = -i(vsd)
 let h1 = 0*ik + 0.25
