@@ -332,30 +332,48 @@ The ref_supply bench sweeps jolmir_ref with its start-up alone from 1.08 to 1.32
 Confidence in the lane sigma
 ----------------------------
 
-The lane-sigma row rests on 40 fixed-seed samples at slow_cold, which give 0.753 % in the run ``signoff run signoff/jolmir.toml`` that finished on 2026-12-25 at 14:42 UTC. From 40 samples the one-sided 95 % upper bound of that sigma is 0.93 %, close to the 1 % limit. ``make mismatch`` runs the sink bench with 200 samples instead, on the extracted array with the reference and the start-up as schematics::
+The lane-sigma and source-sigma rows rest on 40 fixed-seed samples at slow_cold. ``make mismatch`` runs the sink and source benches with 200 samples instead, on the extracted array with the reference, the start-up and the bank as schematics::
 
-   signoff sim signoff/jolmir.toml sink --corner slow_cold --samples 200 -j 3 --out build/mismatch/sink
+   signoff sim signoff/jolmir.toml sink --corner slow_cold --samples 200 -j 8 --out build/mismatch/sink
+   signoff sim signoff/jolmir.toml source --corner slow_cold --samples 200 -j 8 --out build/mismatch/source
 
-Its run started on 2026-12-25 at 17:11:46 UTC and ended at 17:22:37 UTC, about 33 CPU minutes. doc/mismatch.py then read the contrast of each sample. The first 40 samples have the seeds of the sign-off run and give the same 0.753 %. The bounds take their chi-square quantiles from the Wilson-Hilferty approximation, which moves them by less than 0.1 % from 20 samples on.
+doc/mismatch.py then reads the contrast of each sample. The first 40 samples have the seeds of the sign-off run and give its sigma. The bounds take their chi-square quantiles from the Wilson-Hilferty approximation, which moves them by less than 0.1 % from 20 samples on.
+
+Before the bank, the sign-off run that finished on 2026-12-25 at 14:42 UTC gave a lane sigma of 0.753 % from 40 samples, with a one-sided 95 % upper bound of 0.93 %, close to the 1 % limit. ``make mismatch`` with ``-j 3`` (sink bench, 2026-12-25 from 17:11:46 to 17:22:37 UTC) gave 0.672 % from 200 samples, 0.612 to 0.745 % at 95 %, upper bound 0.733 %.
+
+With the bank in the macro, the 40-sample figures come from the sign-off run of ``make signoff`` that finished on 2026-12-25 at 18:47 UTC, and the 200-sample figures from ``make mismatch MISMATCH_JOBS=8`` on eight cores, whose sink bench ran from 20:55:11 to 21:03:21 UTC and whose source bench ran from 21:03:21 to 21:17:54 UTC. The 40-sample bounds were computed by doc/mismatch.py's own function from the first 40 samples of that run, which give the sign-off sigmas to the printed digits.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 26 24
+   :widths: 16 30 14 22 18
 
-   * - Samples
+   * - Bench
+     - Samples
      - Sigma
      - Two-sided 95 % interval
      - One-sided 95 % upper bound
-   * - 40, sign-off run
-     - 0.753 %
-     - 0.617 to 0.967 %
-     - 0.928 %
-   * - 200, ``make mismatch``
-     - 0.672 %
-     - 0.612 to 0.745 %
-     - 0.733 %
+   * - sink
+     - 40, sign-off run
+     - 0.619 %
+     - 0.507 to 0.794 %
+     - 0.762 %
+   * - sink
+     - 200, ``make mismatch``
+     - 0.667 %
+     - 0.608 to 0.740 %
+     - 0.728 %
+   * - source
+     - 40, sign-off run
+     - 0.266 %
+     - 0.218 to 0.341 %
+     - 0.328 %
+   * - source
+     - 200, ``make mismatch``
+     - 0.240 %
+     - 0.218 to 0.266 %
+     - 0.261 %
 
-The interval from 200 samples ends below 0.8 %, so MO keeps its 80 um2 of gate.
+Both intervals from 200 samples end below 0.8 %, so MO keeps its 80 um2 of gate and MOP its size. Two earlier ``make mismatch`` runs each lost one source sample at slow_cold, which the entry on the flatness sweep below explains; the sink figures of those runs were the same as above to the printed digits.
 
 Common-mode load of the source benches
 --------------------------------------
@@ -398,4 +416,4 @@ Operating point lost in mismatch samples
   The same 17:38 run lost the operating point in 5 of the 40 slow_cold samples of the sink bench and in 5 of the source bench (gmin stepping, source stepping and the transient fallback all failed), the loop bench did not finish at slow_cold, and the model bench failed there. Every failing sample converged with rshunt = 1e11 instead of 1e12 (scratch reruns of the ten failing decks), so every DC and AC bench now sets 1e11, 10 pA/V on every node. Against the output resistances of 28 to 300 MOhm this shunt is at most 0.3 %.
 
 Flatness sweep without an operating point at its first step
-  ``make mismatch`` on 2026-12-25 (source bench, 200 samples at slow_cold, started at 20:01:20 UTC) lost slow_cold sample 168: the operating point at 0.6 V of headroom and the knee sweep converged, but the flatness sweep, which started at 0.3 V of headroom, found no operating point at its first step (gmin stepping, source stepping and the transient fallback all failed, "trouble with node enb"), so source_sigma and source_mismatch_flatness gave no value. ngspice solves the first step of every DC sweep from a cold start, as it does an operating point. The same deck swept down from 1.05 V converged (scratch rerun of the failing deck), so the bench was changed to sweep from 1.05 V down. The next ``make mismatch`` (source bench started at 20:31:42 UTC) then lost sample 70 at 1.05 V, the first step of the new sweep, so the end at which a sweep starts only moves the failure to another sample. The bench now runs the flatness sweep in two parts, from 0.6 V down to 0.3 V and from 0.6 V up to 1.05 V, so each starts at the headroom whose operating point the deck has just solved, and the post script joins them after checking that both start from the same currents. Samples 168 and 70 both give every figure with that deck (scratch reruns), and their two sweeps agree at 0.6 V. The known-answer deck of the post script sweeps the same way, and its tests catch a sweep that starts elsewhere, two sweeps read the wrong way round and two sweeps that start from different currents.
+  ``make mismatch`` on 2026-12-25 (source bench, 200 samples at slow_cold, started at 20:01:20 UTC) lost slow_cold sample 168: the operating point at 0.6 V of headroom and the knee sweep converged, but the flatness sweep, which started at 0.3 V of headroom, found no operating point at its first step (gmin stepping, source stepping and the transient fallback all failed, "trouble with node enb"), so source_sigma and source_mismatch_flatness gave no value. ngspice solves the first step of every DC sweep from a cold start, as it does an operating point. The same deck swept down from 1.05 V converged (scratch rerun of the failing deck), so the bench was changed to sweep from 1.05 V down. The next ``make mismatch`` (source bench started at 20:31:42 UTC) then lost sample 70 at 1.05 V, the first step of the new sweep, so the end at which a sweep starts only moves the failure to another sample. The bench now runs the flatness sweep in two parts, from 0.6 V down to 0.3 V and from 0.6 V up to 1.05 V, so each starts at the headroom whose operating point the deck has just solved, and the post script joins them after checking that both start from the same currents. Samples 168 and 70 both give every figure with that deck (scratch reruns), and their two sweeps agree at 0.6 V. The known-answer deck of the post script sweeps the same way, and its tests catch a sweep that starts elsewhere, two sweeps read the wrong way round and two sweeps that start from different currents. With it, ``make mismatch`` (source bench from 21:03:21 to 21:17:54 UTC) gave all 200 samples. The nominal slow_cold flatness read 0.00936 % against 0.00972 % with the single sweep, a change of 0.4 nA at 34 uA that lies within the DC solution's tolerance. The sink bench still sweeps from 0.3 V up; it has given every sample of the 200-sample runs and of every sign-off run, and a sample that lost its operating point there would show as an unmeasured row, not as a pass.

@@ -92,7 +92,7 @@ Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_ar
 
 `make crossings` runs the sink, source, loop, startup and ref_supply benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, takes under two minutes on two cores, and `make crossings CROSSING_JOBS=4` gives it more.
 
-`make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink and source benches) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, and takes about 40 CPU minutes, on three cores unless you set `MISMATCH_JOBS`.
+`make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink and source benches) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, runs on three cores unless you set `MISMATCH_JOBS`, and took 23 minutes with `MISMATCH_JOBS=8` on eight cores (2026-12-25, 20:55 to 21:18 UTC): sigma 0.667 % for the lanes and 0.240 % for the sources from 200 samples, with one-sided 95 % upper bounds of 0.728 % and 0.261 % (see the design notes).
 
 ## Results
 
