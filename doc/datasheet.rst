@@ -104,7 +104,7 @@ The macro is signed off at three corners. tt is typical process at 1.2 V and 27 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that ``make signoff`` made on 2026-12-25, which finished at 18:47 UTC with the verdict SIGNOFF PASS. It simulates the extracted netlist of the drawn array with jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as schematics, because they are not drawn. signoff labels such a mixed netlist as schematic. The knee and the model row come from the model bench of the same run, on the same netlist. Typ is the tt corner, and Min and Max are the least and the greatest over tt, slow_cold and fast_hot, with the corner in parentheses. Where a bench prints one value for each lane or loop, each corner contributes its worst value. The outputs sit at 0.6 V unless a condition says otherwise. The bank's own figures are in The PMOS sourcing bank.
+Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that ``make test`` made in ``.ci/run`` on a clean clone on 2026-12-25, which finished at 21:39 UTC with the verdict SIGNOFF PASS. It simulates the extracted netlist of the drawn array with jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as schematics, because they are not drawn. signoff labels such a mixed netlist as schematic. The knee and the model row come from the model bench of the same run, on the same netlist. Typ is the tt corner, and Min and Max are the least and the greatest over tt, slow_cold and fast_hot, with the corner in parentheses. Where a bench prints one value for each lane or loop, each corner contributes its worst value. The outputs sit at 0.6 V unless a condition says otherwise. The bank's own figures are in The PMOS sourcing bank.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +298,7 @@ This is the regulated cascode of Säckinger and Guggenbühl ("A High-Swing, High
 
 The level shift works as follows. MLS is a PMOS source follower with its gate on X and its source Y in its own n-well, biased by one 6.25 uA unit (MPY). It lifts X by its source-gate voltage to Y, which drives MA. MA's load is a second 6.25 uA unit (MPG), and MA's drain is G. The loop settles where VGS(MA) equals X plus VSG(MLS), so X is the difference of the two. MLS runs in weak inversion and MA well above it, so the difference stays positive at every corner.
 
-MA is a stack of sixteen w=3u l=0.3u gates in series. The stack keeps the high threshold of a 0.3 um channel, so VGS(MA) falls with temperature much as VSG(MLS) does and X tracks MO's knee rather than drifting past it. It also has 14 um2 of gate, which holds its offset near 1 mV, and the output resistance of a long device, which sets the loop gain. X follows the corners because both VGS(MA) and MO's saturation voltage grow from slow and cold to fast and hot. In the run of 18:47 UTC, X reads 171.5 mV at slow_cold, 216.4 mV at tt and 306.1 mV at fast_hot, while VGN stays 75 to 245 mV above it.
+MA is a stack of sixteen w=3u l=0.3u gates in series. The stack keeps the high threshold of a 0.3 um channel, so VGS(MA) falls with temperature much as VSG(MLS) does and X tracks MO's knee rather than drifting past it. It also has 14 um2 of gate, which holds its offset near 1 mV, and the output resistance of a long device, which sets the loop gain. X follows the corners because both VGS(MA) and MO's saturation voltage grow from slow and cold to fast and hot. In the run of 21:39 UTC, X reads 171.5 mV at slow_cold, 216.4 mV at tt and 306.1 mV at fast_hot, while VGN stays 75 to 245 mV above it.
 
 The master mirror cannot simply be a diode-connected cascode, because then its MO would sit at a different drain voltage from the sinks' MO and the lanes would carry that error. Its MM2 cascode is driven instead by an exact copy of the sinks' stage (MLS, the MA stack, both 6.25 uA units and the 1 pF capacitor), so the master's X lies within 0.1 mV of the sinks' X at tt and slow_cold and within 1.1 mV at fast_hot. A 10 kOhm rppd resistor (RF) joins IM to VGN and filters the master's noise with the gate line's 24 pF.
 
@@ -337,18 +337,18 @@ The planned stage sets VDD - XP as VSG(MAP) - VGS(MLSN), a PMOS threshold minus 
 
 Each source therefore compares XP with VDD in an NMOS pair. MLSN (w=10u l=2u) has a long channel, a low threshold and its gate on XP. The MAN stack of sixteen w=8u l=0.13u gates in series has the high threshold of the shortest channel and its gates at ENR, which is VDD while the macro is enabled. Both share the tail node YP, fed by two NB units (MT, 6.25 uA). MAN's current is folded through the PMOS mirror MPD and MPO onto GP, where one NB unit (ML) is the load, so that GP can fall to 0.3 V at slow_cold (303 mV in the source bench). The loop settles where both sides of the pair carry the same current, which holds VDD - XP at the threshold step between the two channel lengths. Both sides are NMOS at one source voltage, so the body effect is common to the pair and drops out. The stack also gives 17 um2 of gate for about 1 mV of offset. A 1 pF MIM capacitor from GP to VDD sets each loop's dominant pole, with unity gain at 3.5 to 6.6 MHz over the corners, and carries GP with VDD on a supply ramp.
 
-The PMOS master drives its own cascode with an exact replica of this stage, for the same reason as the sinks' master. MPM1 is one unit of MOP (w=60u l=2u) with its gate on IP, MPM2 is a quarter of MCP in its own n-well, and IP flows into MPM2's drain. The master's VDD - XPM then lies within 0.3 mV of the sources' VDD - XP at tt and slow_cold and within 2.3 mV at fast_hot (source bench, run of 18:47 UTC). A 2.5 kOhm rppd resistor (RF) joins IP to VGP and keeps VGP's decoupling out of the master's loop.
+The PMOS master drives its own cascode with an exact replica of this stage, for the same reason as the sinks' master. MPM1 is one unit of MOP (w=60u l=2u) with its gate on IP, MPM2 is a quarter of MCP in its own n-well, and IP flows into MPM2's drain. The master's VDD - XPM then lies within 0.3 mV of the sources' VDD - XP at tt and slow_cold and within 2.3 mV at fast_hot (source bench, run of 21:39 UTC). A 2.5 kOhm rppd resistor (RF) joins IP to VGP and keeps VGP's decoupling out of the master's loop.
 
 VGP carries 48 pF of MIM (sixteen 3 pF units) to VDD. A source pulled to 20 mV under VDD lifts its XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. The capacitance sets how far the other sources move then. It goes to VDD rather than VSS, as every GP capacitor does, so that a supply ramp carries the gates with VDD and no MOP turns on while its gate lags. With IP alone slewing 48 pF from VDD, the sources reached 90 % only 6.0 us after the supply ramp at slow_cold (scratch copy of the project, startup bench), so the master has a start-up boost. MPB pulls VGP down while its gate BS is low. MPS, a 24th of MOP with its gate on VGP, lifts BS and turns MPB off once it outruns a stack of four NB units (about 0.8 uA), near 40 % of the final current. A stack is used because a single long NMOS device doubles its current over the supply range at fast_hot and would leave BS near mid-rail.
 
 IP comes from the reference's IP branch, a copy of MN1 (12.5 uA at tt) under a cascode MNPC. The NMOS gds/ID of 0.5 to 2 /V means that IP copies MN1 only if the branch's drain DP sits at MN1's drain voltage, which is NB. A small amplifier MNAP, run at MN1's current density from MPAP's 0.6 uA, drives MNPC's gate and holds DP within 5 mV of NB (Design review, case 32). This regulated cascode has the lowest phase margin in the macro, 60.4 deg at tt.
 
-ENR disables the bank. It takes MAN's gates low, which cuts the path through MPD and the stack, and it opens a switch of the shortest channel under each stage's tail and load (MSW), under the boost's stack (MSWB) and in the IP branch's drain (MNPS). The long NB units conduct at VGS = 0 when fast and hot, and the shortest channel has the highest threshold. PMOS clamps then hold GP, GPM and BS at VDD, which turns off every MCP, MPM2 and the boost, and VGP at VDD, which turns off every MOP. No clamp holds XP at VSS, because MPM2's n-well is tied to XPM and its drain junction from IP, near VDD, would then conduct forward. With EN low the macro draws 0.034 uA at tt (iq bench, run of 18:47 UTC).
+ENR disables the bank. It takes MAN's gates low, which cuts the path through MPD and the stack, and it opens a switch of the shortest channel under each stage's tail and load (MSW), under the boost's stack (MSWB) and in the IP branch's drain (MNPS). The long NB units conduct at VGS = 0 when fast and hot, and the shortest channel has the highest threshold. PMOS clamps then hold GP, GPM and BS at VDD, which turns off every MCP, MPM2 and the boost, and VGP at VDD, which turns off every MOP. No clamp holds XP at VSS, because MPM2's n-well is tied to XPM and its drain junction from IP, near VDD, would then conduct forward. With EN low the macro draws 0.034 uA at tt (iq bench, run of 21:39 UTC).
 
 Electrical characteristics of the bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure below comes from the run of 18:47 UTC named in Electrical characteristics, with jolmir_pmaster and jolmir_source as schematics. Min, Typ and Max follow the same rules. Each SRC sits at 0.6 V of headroom below VDD unless a condition says otherwise, and the sinks' outputs sit at 0.6 V. The top, startup and enable benches load each SRC with the tail of a lane's common-mode amplifier (benches/cmload.inc). The knee is the source-drain voltage at which a copy of MOP, at the operating point's gate voltage, carries 1 % less than at VDD - XP. The two mismatch rows come from the 40 fixed-seed samples at slow_cold, and the flatness row gives the least and the greatest sample.
+Every figure below comes from the run of 21:39 UTC named in Electrical characteristics, with jolmir_pmaster and jolmir_source as schematics. Min, Typ and Max follow the same rules. Each SRC sits at 0.6 V of headroom below VDD unless a condition says otherwise, and the sinks' outputs sit at 0.6 V. The top, startup and enable benches load each SRC with the tail of a lane's common-mode amplifier (benches/cmload.inc). The knee is the source-drain voltage at which a copy of MOP, at the operating point's gate voltage, carries 1 % less than at VDD - XP. The two mismatch rows come from the 40 fixed-seed samples at slow_cold, and the flatness row gives the least and the greatest sample.
 
 .. list-table::
    :header-rows: 1
@@ -379,7 +379,7 @@ Every figure below comes from the run of 18:47 UTC named in Electrical character
      - MOhm
      - source
    * - Current change from its 0.6 V-headroom value, 0.35 to 1.0 V of headroom
-     - 0.0097 (slow_cold)
+     - 0.0094 (slow_cold)
      - 0.021
      - 0.043 (fast_hot)
      - %
@@ -497,7 +497,7 @@ A source feeds the tail of a common-mode amplifier with a PMOS input pair. SRC s
 
 These figures come from scratch runs of benches/cmload.inc on the models, with an ideal current source from VDD standing in for the bank. They are not sign-off figures. An amplifier whose inputs sit higher needs a pair with a lower VSG.
 
-The benches hold the amplifiers' inputs at 0.1 V. SRC then sits at 609 mV of headroom at tt, 450 mV at slow_cold and 776 mV at fast_hot (top.src_headroom_mv, run of 18:47 UTC), inside the 0.35 to 1.0 V over which the sources are specified.
+The benches hold the amplifiers' inputs at 0.1 V. SRC then sits at 609 mV of headroom at tt, 450 mV at slow_cold and 776 mV at fast_hot (top.src_headroom_mv, run of 21:39 UTC), inside the 0.35 to 1.0 V over which the sources are specified.
 
 Start-up and enable
 -------------------
@@ -506,14 +506,14 @@ Start-up and enable
 
 The start-up senses both PB and NB. While either shows the core at zero current, it injects current into PB and NB through parallel NMOS injectors, and it turns off once both are established. With EN low, ENB clamps NB, NG, G of every sink, GM and VGN to VSS, and EN's regenerated copy ENR holds PB at VDD, opens the switch under R1 and disables the bank as described in The PMOS sourcing bank. The macro then draws 0.034 uA at tt.
 
-After a 1 us supply ramp the reference reaches 90 % of its current within 1.49 us of the ramp's start, and within 0.431 us of EN rising. Every lane takes longer, up to 3.18 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 4.00 us, because VGP's 48 pF must settle. No lane or source overshoots its final current after the ramp or after EN. These figures come from the run of 18:47 UTC, and the plot from the run of 14:42 UTC.
+After a 1 us supply ramp the reference reaches 90 % of its current within 1.49 us of the ramp's start, and within 0.431 us of EN rising. Every lane takes longer, up to 3.18 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 4.00 us, because VGP's 48 pF must settle. No lane or source overshoots its final current after the ramp or after EN. These figures come from the run of 21:39 UTC, and the plot from the run of 14:42 UTC.
 
 Mismatch
 --------
 
-The sink and source benches run 40 fixed-seed mismatch samples at slow_cold, where matching is worst. signoff takes each sigma from the contrast (I1 - I2 + I3 - I4) / (2 mean) of each sample, whose sigma equals that of one output for independent outputs. In the run of 18:47 UTC the lane-to-lane sigma is 0.618 % and the source-to-source sigma 0.266 %, both against a 1 % limit. The worst sample stays within 0.0073 % of its own 0.6 V value from 0.35 to 1.0 V for the lanes, and within 0.0121 % of its own 0.6 V-headroom value from 0.35 to 1.0 V of headroom for the sources.
+The sink and source benches run 40 fixed-seed mismatch samples at slow_cold, where matching is worst. signoff takes each sigma from the contrast (I1 - I2 + I3 - I4) / (2 mean) of each sample, whose sigma equals that of one output for independent outputs. In the run of 21:39 UTC the lane-to-lane sigma is 0.618 % and the source-to-source sigma 0.266 %, both against a 1 % limit. The worst sample stays within 0.0073 % of its own 0.6 V value from 0.35 to 1.0 V for the lanes, and within 0.0135 % of its own 0.6 V-headroom value from 0.35 to 1.0 V of headroom for the sources.
 
-The bank's devices change what each fixed seed draws, so the same 40 seeds gave a lane sigma of 0.753 % in the run of 14:42 UTC, before the bank was added. ``make mismatch`` ran the sink bench with 200 samples on 2026-12-25 from 17:11 to 17:22 UTC, also before the bank, and gave 0.672 % with a two-sided 95 % interval of 0.612 to 0.745 % (Design notes, section Confidence in the lane sigma).
+The bank's devices change what each fixed seed draws, so the same 40 seeds gave a lane sigma of 0.753 % in the run of 14:42 UTC, before the bank was added. With the bank, ``make mismatch`` ran the sink and source benches with 200 samples each on 2026-12-25 from 20:55 to 21:18 UTC. The lanes gave a sigma of 0.667 %, with a two-sided 95 % interval of 0.608 to 0.740 % and a one-sided 95 % upper bound of 0.728 %, and the sources 0.240 %, with 0.218 to 0.266 % and 0.261 % (Design notes, section Confidence in the lane sigma).
 
 .. image:: plots/spread.png
 
@@ -619,7 +619,7 @@ with EN high and V above VSS, and nothing otherwise. The model is static. It doe
      - supply coefficient, share of I0 per volt
      - 0
 
-Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and ``output real iout[4]``. The model bench fits one parameter set to each corner from short block runs of the same netlist: I0 from the lanes' mean at 0.6 V, ROUT from their mean conductance at 1 Hz, VK from the knee where the lanes fall 1 % short, and KV from the two supply ends. These sets come from the model bench of the run of 18:47 UTC (model_params.txt in each corner's folder).
+Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and ``output real iout[4]``. The model bench fits one parameter set to each corner from short block runs of the same netlist: I0 from the lanes' mean at 0.6 V, ROUT from their mean conductance at 1 Hz, VK from the knee where the lanes fall 1 % short, and KV from the two supply ends. These sets come from the model bench of the run of 21:39 UTC (model_params.txt in each corner's folder).
 
 .. list-table::
    :header-rows: 1
@@ -659,7 +659,7 @@ To use the model, instantiate it with the set of the corner that you simulate, f
 
 and drive ``vout`` from your lanes' tail voltages. ``make model`` builds the model and its testbench with Verilator, and ``make model-check`` runs the testbench.
 
-Against the extracted array, the model stays within 0.024 % of each lane's 0.6 V current from 0.35 to 1.0 V at tt, 0.0017 % at slow_cold and 0.32 % at fast_hot, against the specification's 2 % (run of 18:47 UTC). The four lanes' errors agree to four significant digits, because the corner runs have no mismatch. The largest error lies at 0.35 V at fast_hot, the upper edge of that corner's knee, where the shape of the tanh and that of the transistors differ most.
+Against the extracted array, the model stays within 0.024 % of each lane's 0.6 V current from 0.35 to 1.0 V at tt, 0.0017 % at slow_cold and 0.32 % at fast_hot, against the specification's 2 % (run of 21:39 UTC). The four lanes' errors agree to four significant digits, because the corner runs have no mismatch. The largest error lies at 0.35 V at fast_hot, the upper edge of that corner's knee, where the shape of the tanh and that of the transistors differ most.
 
 Simulating the macro at top level
 ---------------------------------

@@ -60,6 +60,8 @@ make top     # four lanes with PRBS7 data at the typical corner, prints the lane
 make test    # the measurement tests, the model's testbench, the kit rules on the drawn array, then signoff run on every configuration in signoff/
 ```
 
+.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone on eight cores it printed `ci: finished in 708 s` for `make test` on 2026-12-25 (run finished at 21:40 UTC).
+
 `make setup`, which both call, creates a virtual environment in build/venv with the first python3 on `PATH` and installs the Python packages of requirements.txt (NumPy, pytest, klayout, Matplotlib and Pillow) into it from PyPI. A distribution's own Python, which refuses pip as externally managed, is fine for this, and on Debian it needs the python3-venv package. The Makefile puts build/venv/bin first on `PATH` for every target, so the benches' post scripts that signoff starts run in the environment too, while the layout scripts run under `$PYTHON_EXE`. `make setup` then prints where it found ngspice, Verilator, signoff and python3, and stops unless ngspice is version 45, Verilator is version 5, `$PYTHON_EXE` imports klayout and the kit is under `PDK_ROOT`.
 
 `make layout` draws the master and sink array alone. It runs layout/jolmir_array.py under `$PYTHON_EXE`, which must have the klayout module, places the kit's PCells from `$PDK_ROOT` and writes build/layout/jolmir_array.gds. The GDS is built, never committed.
@@ -90,13 +92,13 @@ The macro's operating point at slow_cold converges only with help. Every DC and 
 
 Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_array at their own top level, as benches/macro.inc does, because the sign-off maps such a probe to the extracted netlist's name only under an instance that the deck itself makes.
 
-`make crossings` runs the sink, source, loop, startup and ref_supply benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, takes under two minutes on two cores, and `make crossings CROSSING_JOBS=4` gives it more.
+`make crossings` runs the sink, source, loop, startup and ref_supply benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, and took 7.5 minutes with `make crossings CROSSING_JOBS=8` on eight cores (2026-12-25, from 21:19 UTC).
 
 `make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink and source benches) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, runs on three cores unless you set `MISMATCH_JOBS`, and took 23 minutes with `MISMATCH_JOBS=8` on eight cores (2026-12-25, 20:55 to 21:18 UTC): sigma 0.667 % for the lanes and 0.240 % for the sources from 200 samples, with one-sided 95 % upper bounds of 0.728 % and 0.261 % (see the design notes).
 
 ## Results
 
-The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the run `signoff run signoff/jolmir.toml` that `make signoff` made on 2026-12-25, finished at 18:47 UTC. Its verdict is SIGNOFF PASS. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit. `signoff/pending` lists what is still open: a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method), the bank's unmet stretch row on the collapse of one source, the blocks that are not drawn yet and the sources' part of the real-number model.
+The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the run `signoff run signoff/jolmir.toml` that `make test` made in `.ci/run` on a clean clone on 2026-12-25, finished at 21:39 UTC. Its verdict is SIGNOFF PASS. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit. `signoff/pending` lists what is still open: a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method), the bank's unmet stretch row on the collapse of one source, the blocks that are not drawn yet and the sources' part of the real-number model.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -138,7 +140,7 @@ The PMOS sourcing bank has rows of its own in the same run. Headroom is VDD minu
 | Source output resistance at 0.6 V of headroom | at least 5 MOhm (20 stretch) | 103.8 MOhm | fast_hot |
 | Current within its 0.6 V-headroom value, 0.35 to 1.0 V of headroom | at most 2 % | 0.043 % | fast_hot |
 | Source-to-source sigma, 40 samples | at most 1 % | 0.266 % | slow_cold |
-| Every sample within 2 %, 0.35 to 1.0 V of headroom | at most 2 % | 0.012 % | slow_cold |
+| Every sample within 2 %, 0.35 to 1.0 V of headroom | at most 2 % | 0.0135 % | slow_cold |
 | VDD - XP above MOP's 1 % knee | at least 50 mV | 58.7 mV | fast_hot |
 | Source loop margin with the common-mode load | at least 50 deg | 82.1 deg | fast_hot |
 | PMOS master's loop margin | at least 50 deg | 83.7 deg | tt |
