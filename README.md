@@ -80,7 +80,7 @@ make test    # the measurement tests, the model's testbench, the kit rules on th
 model/jolmir_model.sv models the four sinks for system simulation. Each output draws I0 (1 + KV (vdd - VDD0)) + (v - 0.6) / ROUT, times tanh(v / VK) / tanh(0.6 / VK), with `en` high, and nothing with `en` low. Instantiate it with the parameter set of the corner that you simulate:
 
 ```systemverilog
-jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.20e6), .VK(78.07e-3), .KV(0.582e-2))
+jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.16e6), .VK(78.07e-3), .KV(0.585e-2))
     bias (.vdd(vdd), .en(bias_en), .vout(tail_v), .iout(tail_i));
 ```
 
