@@ -528,7 +528,7 @@ layout/jolmir_array.py draws the master and the four sinks as one array of 190.2
 
 ``signoff run signoff/jolmir_array.toml`` in the ``make test`` of the clean-clone ``.ci/run`` on 2026-12-25, finished at 21:40 UTC, finds no violation in the kit's DRC deck, an LVS match of 125 devices and 9 ports, and 801.9 fF of extracted wiring capacitance. The extracted array gives 27.96 MOhm at fast_hot, 46.16 MOhm at tt and 73.70 MOhm at slow_cold in that run.
 
-The stages' VSS strap is 3 um wide instead of the first cut's 1 um, and the IM pin sits on the IM strap over the master's drain column, because the sinks' return current and IM itself, flowing along straps that the master and the stages tap, moved the lanes by up to 0.135 % when wire resistance is extracted. With both changes no lane moves by more than 0.04 % (Design notes, section Wire resistance of the array). The level above must feed IM at its pin. The first cut gave 799 fF of wiring capacitance and the same output resistances to within 0.1 % (``make signoff`` run of 2026-12-25 that finished at 14:42 UTC).
+The stages' VSS strap is 3 um wide instead of the first cut's 1 um, and the IM pin sits on the IM strap over the master's drain column, because the sinks' return current and IM itself, flowing along straps that the master and the stages tap, moved the lanes by up to 0.135 % when wire resistance is extracted. With both changes no lane moves by more than 0.04 % (Design notes, section Wire resistance of the array). The level above must feed IM at its pin. The first cut gave 799 fF of wiring capacitance and output resistances of 27.97, 46.20 and 73.78 MOhm, within 0.11 % of these (``make signoff`` run of 2026-12-25 that finished at 14:42 UTC, before the bank).
 
 The project also measures two of the kit's rules with its own script, layout/kit_rules.py (``make kit-rules``), because the kit's deck leaves two wide lines facing each other unmeasured (Design notes, section The kit's rules measured by the project). These figures come from the GDS that ``make layout`` wrote in the run of 14:42 UTC, and the changed array of 17:27 UTC gives the same figures.
 
