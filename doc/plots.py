@@ -20,7 +20,7 @@ import matplotlib.image  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 import PIL.Image  # noqa: E402
 
-PLOTS = ["iv", "rout", "startup", "spread", "layout"]
+PLOTS = ["iv", "rout", "startup", "spread", "layout", "noise", "coupling", "cout"]
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 COLOURS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 LANES = ["lane1", "lane2", "lane3", "lane4"]
@@ -31,9 +31,25 @@ V_REFERENCE = 0.6
 # The start-up bench ramps VDD from 0 and drops EN at 8 us
 RAMP_WINDOW = (0.0, 8e-6)
 
+# Frequency bench sweeps
+NOISE_SWEEP = (1e3, 1e9)
+COUPLING_SWEEP = (1e3, 1e9)
+COUT_SWEEP = (1e6, 1e10)
+
+# Frequency, figure, unit and row limit
+MARKS = {
+    "noise": (1e6, "noise_1m", "pa", 30),
+    "coupling": (1e6, "coupling_1m", "ua_v", 10),
+    "cout": (1e9, "cout_1g", "ff", 150),
+}
+
+# Figure prefix, line style and legend name
+OUTPUTS = {"lane": ("", "-", "lane 1"), "source": ("source_", "--", "source 1")}
+
 SIZE = (6.4, 4.0)
 DPI = 100
 EXTRACTED = "extracted jolmir_array, with jolmir_ref and jolmir_startup as schematics"
+EXTRACTED_BANK = "extracted jolmir_array, with jolmir_ref, jolmir_startup and jolmir_bank as schematics"
 
 
 class PlotError(Exception):
@@ -68,6 +84,25 @@ def check_positive_at(path, table, names, point):
         value = measure.value_at(table["scale"], table[name], point)
         if not value > 0:
             raise PlotError(f"{path}: {name} is {value:g} A at {point:g} V, not a positive sink current")
+
+
+def check_sweep(path, frequency, start, stop):
+    if not frequency[0] > 0 or np.any(np.diff(frequency) <= 0):
+        raise PlotError(f"{path}: frequency is not positive and strictly increasing")
+    if frequency[0] > start * (1 + 1e-6) or frequency[-1] < stop * (1 - 1e-6):
+        raise PlotError(f"{path}: frequency runs {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                        f"not {start:g} to {stop:g} Hz")
+
+
+def check_positive(path, name, values, what):
+    if not np.all(values > 0):
+        raise PlotError(f"{path}: {name} holds a {what} that is not positive")
+
+
+def at_frequency(frequency, values, point, log):
+    if log:
+        return float(np.exp(np.interp(np.log(point), np.log(frequency), np.log(values))))
+    return float(np.interp(np.log(point), np.log(frequency), values))
 
 
 def run_time(run):
@@ -172,6 +207,58 @@ def load_layout(path):
     if picture.ndim != 3 or picture.shape[0] < 2 or picture.shape[1] < 2:
         raise PlotError(f"{path}: holds no colour picture")
     return picture
+
+
+def frequency_curve(frequency, values, plot):
+    point = MARKS[plot][0]
+    return {"frequency": frequency, "values": values,
+            "figure": at_frequency(frequency, values, point, log=plot != "cout")}
+
+
+def load_noise(run):
+    curves = {}
+    for corner in CORNERS:
+        curves[corner] = {}
+        for output in OUTPUTS:
+            path = os.path.join(run, "spec", "noise", corner, f"noise_{output}.txt")
+            table = read(path, ["onoise_spectrum"])
+            check_sweep(path, table["scale"], *NOISE_SWEEP)
+            check_positive(path, "onoise_spectrum", table["onoise_spectrum"], "noise density")
+            curves[corner][output] = frequency_curve(table["scale"], table["onoise_spectrum"] * 1e12, "noise")
+    return curves
+
+
+def load_coupling(run):
+    curves = {}
+    for corner in CORNERS:
+        path = os.path.join(run, "spec", "coupling", corner, "coupling_ac.txt")
+        table = read(path, ["i1", "s1"])
+        check_sweep(path, table["scale"], *COUPLING_SWEEP)
+        curves[corner] = {}
+        for output, column in (("lane", "i1"), ("source", "s1")):
+            check_positive(path, column, table[column], "magnitude")
+            curves[corner][output] = frequency_curve(table["scale"], table[column] * 1e6, "coupling")
+    return curves
+
+
+def load_cout(run):
+    curves = {}
+    for corner in CORNERS:
+        curves[corner] = {}
+        for output in OUTPUTS:
+            path = os.path.join(run, "spec", "cout", corner, f"cout_{output}.txt")
+            table = read(path, ["yim"])
+            check_sweep(path, table["scale"], *COUT_SWEEP)
+            capacitance = table["yim"] / (2 * np.pi * table["scale"]) * 1e15
+            curve = frequency_curve(table["scale"], capacitance, "cout")
+
+            # Check the sign only where the figure is taken, since a lane's loop may make
+            # the pin look inductive at lower frequencies
+            if not curve["figure"] > 0:
+                raise PlotError(f"{path}: capacitance is {curve['figure']:g} fF at {MARKS['cout'][0]:g} Hz, "
+                                "not a positive capacitance")
+            curves[corner][output] = curve
+    return curves
 
 
 # Figures
@@ -281,6 +368,49 @@ def draw_layout(picture, footer, output):
     save(fig, footer, output, "layout", colours=64, margin=0.6 / (height + 0.6))
 
 
+def draw_frequency(curves, plot, axis):
+    for corner, outputs in curves.items():
+        for output, curve in outputs.items():
+            _, style, label = OUTPUTS[output]
+            axis.plot(curve["frequency"], curve["values"], color=COLOURS[corner], linestyle=style, linewidth=1,
+                      label=f"{corner}, {label}")
+
+    # Mark the row limit
+    point, _, _, limit = MARKS[plot]
+    axis.axvline(point, color="0.6", linewidth=0.6, zorder=0)
+    axis.axhline(limit, color="0.6", linewidth=0.6, zorder=0)
+    axis.set_xscale("log")
+    axis.set_xlabel("Frequency (Hz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, ncol=3)
+
+
+def draw_noise(curves, footer, output):
+    fig, (axis,) = figure()
+    draw_frequency(curves, "noise", axis)
+    axis.set_yscale("log")
+    axis.set_ylabel("Noise density of the output current (pA/√Hz)")
+    axis.set_title("Grey lines: limit of 30 pA/√Hz at 1 MHz", fontsize=9)
+    save(fig, footer, output, "noise", colours=64)
+
+
+def draw_coupling(curves, footer, output):
+    fig, (axis,) = figure()
+    draw_frequency(curves, "coupling", axis)
+    axis.set_yscale("log")
+    axis.set_ylabel("Output current per volt of VDD (uA/V)")
+    axis.set_title("Grey lines: limit of 10 uA/V at 1 MHz", fontsize=9)
+    save(fig, footer, output, "coupling", colours=64)
+
+
+def draw_cout(curves, footer, output):
+    fig, (axis,) = figure()
+    draw_frequency(curves, "cout", axis)
+    axis.set_ylabel("Output capacitance (fF)")
+    axis.set_title("Grey lines: limit of 150 fF at 1 GHz", fontsize=9)
+    save(fig, footer, output, "cout", colours=64)
+
+
 # Footers
 
 def footers(run, model, time, samples):
@@ -294,6 +424,12 @@ def footers(run, model, time, samples):
         "startup": f"{made}\nFrom the {EXTRACTED}.",
         "spread": f"{made}\nFrom the {EXTRACTED}, {samples} fixed-seed mismatch samples.",
         "layout": "Made by doc/plots.py from the picture of layout/jolmir_array_png.py\nDrawn jolmir_array, master and four sinks.",
+        "noise": f"{made}\nLane 1 and source 1 (dashed) of the {EXTRACTED_BANK}.\n"
+                 "Curves from the noise bench of the same run.",
+        "coupling": f"{made}\nLane 1 and source 1 (dashed) of the {EXTRACTED_BANK}.\n"
+                    "Curves from the coupling bench of the same run, VDD driven.",
+        "cout": f"{made}\nOUT1 and SRC1 (dashed) of the {EXTRACTED_BANK}.\n"
+                "Curves from the cout bench of the same run, C = Im(Y) / (2 pi f).",
     }
 
 
@@ -323,6 +459,9 @@ def main():
         "startup": lambda: load_startup(options.run),
         "spread": lambda: load_spread(options.run, options.samples),
         "layout": lambda: load_layout(options.layout),
+        "noise": lambda: load_noise(options.run),
+        "coupling": lambda: load_coupling(options.run),
+        "cout": lambda: load_cout(options.run),
     }
     data = {name: loaders[name]() for name in wanted}
     time = run_time(options.run) if os.path.isdir(options.run) else None
@@ -337,10 +476,16 @@ def main():
         for sigma in data["spread"]["lane_sigma"]:
             measure.emit("lane_sigma_pct", float(sigma))
         measure.emit("sigma_pct", data["spread"]["sigma"])
+    for plot, (_, name, unit, _) in MARKS.items():
+        if plot in data:
+            for corner, outputs in data[plot].items():
+                for output, curve in outputs.items():
+                    measure.emit(f"{OUTPUTS[output][0]}{name}_{corner}_{unit}", curve["figure"])
 
     # Draw
     os.makedirs(options.output, exist_ok=True)
-    drawers = {"iv": draw_iv, "rout": draw_rout, "startup": draw_startup, "spread": draw_spread, "layout": draw_layout}
+    drawers = {"iv": draw_iv, "rout": draw_rout, "startup": draw_startup, "spread": draw_spread, "layout": draw_layout,
+               "noise": draw_noise, "coupling": draw_coupling, "cout": draw_cout}
     for name in wanted:
         drawers[name](data[name], notes[name], options.output)
 

@@ -506,3 +506,53 @@ def test_join_sweeps_known_answer():
 def test_join_sweeps_rejects_bad_sweeps(down, up, message):
     with pytest.raises(ValueError, match=message):
         measure.join_sweeps(down, up, ["a"], 0.6)
+
+
+# Spectra: log-log values, integrated noise and capacitance
+
+FREQUENCIES = np.logspace(3, 9, 61)
+
+
+@pytest.mark.parametrize("exponent", [0.0, -0.5, -1.0, 0.5])
+def test_integrated_rms_of_power_laws(exponent):
+    # Density 2 pA/rtHz at 1 kHz, rising or falling as f to the exponent
+    density = 2e-12 * (FREQUENCIES / 1e3) ** exponent
+    power = 4e-24 * 1e3 ** (-2 * exponent)
+    order = 2 * exponent + 1
+    expected = power * (math.log(1e8 / 1e4) if order == 0 else (1e8 ** order - 1e4 ** order) / order)
+    assert measure.integrated_rms(FREQUENCIES, density, 1e4, 1e8) == pytest.approx(math.sqrt(expected), rel=1e-9)
+
+
+def test_integrated_rms_between_grid_points():
+    density = np.full(FREQUENCIES.size, 3e-12)
+    assert measure.integrated_rms(FREQUENCIES, density, 1.5e3, 2.5e5) == pytest.approx(3e-12 * math.sqrt(2.5e5 - 1.5e3))
+
+
+@pytest.mark.parametrize("band, message", [
+    ((1e9, 1e3), "empty or reversed"), ((5e2, 1e6), "outside the sweep"), ((1e3, 2e9), "outside the sweep"),
+])
+def test_integrated_rms_rejects_bad_band(band, message):
+    with pytest.raises(ValueError, match=message):
+        measure.integrated_rms(FREQUENCIES, np.full(FREQUENCIES.size, 1e-12), *band)
+
+
+def test_integrated_rms_rejects_zero_density():
+    density = np.full(FREQUENCIES.size, 1e-12)
+    density[7] = 0
+    with pytest.raises(ValueError, match="positive"):
+        measure.integrated_rms(FREQUENCIES, density, 1e3, 1e9)
+
+
+def test_value_at_log_interpolates_power_law():
+    density = 5e-12 * (FREQUENCIES / 1e3) ** -0.5
+    assert measure.value_at_log(FREQUENCIES, density, 3e6) == pytest.approx(5e-12 * 3e3 ** -0.5, rel=1e-9)
+    with pytest.raises(ValueError, match="outside"):
+        measure.value_at_log(FREQUENCIES, density, 2e9)
+
+
+def test_capacitance_ff_from_susceptance():
+    susceptance = 2 * math.pi * FREQUENCIES * 80e-15
+    assert measure.capacitance_ff(FREQUENCIES, susceptance, 1e8) == pytest.approx(80, rel=1e-6)
+    assert measure.capacitance_ff(FREQUENCIES, -susceptance, 1e9) == pytest.approx(-80, rel=1e-6)
+    with pytest.raises(ValueError, match="outside"):
+        measure.capacitance_ff(FREQUENCIES, susceptance, 1e2)

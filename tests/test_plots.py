@@ -16,7 +16,24 @@ SCRIPT = ROOT / "doc" / "plots.py"
 ROUT_MOHM = {"tt": [10, 20, 40, 5], "slow_cold": [20, 40, 80, 10], "fast_hot": [5, 10, 20, 2.5]}
 LANE_SIGMA_PCT = [1, 3, 2, 0]
 SIGMA_PCT = math.sqrt(28 / 11)
-PLOTS = ["iv", "rout", "startup", "spread", "layout"]
+PLOTS = ["iv", "rout", "startup", "spread", "layout", "noise", "coupling", "cout"]
+
+# Lane 1 and source 1 at each corner, as make_run.py writes them
+FREQUENCY_FIGURES = {
+    "noise_1m_{}_pa": {"tt": (20, 25), "slow_cold": (10, 15), "fast_hot": (40, 35)},
+    "coupling_1m_{}_ua_v": {"tt": (3, 7), "slow_cold": (2, 4.5), "fast_hot": (5, 9)},
+    "cout_1g_{}_ff": {"tt": (80, 100), "slow_cold": (70, 85), "fast_hot": (90, 120)},
+}
+
+# Frequency bench files, each with a column that the plots need
+FREQUENCY_FILES = [
+    ("spec/noise/tt/noise_lane.txt", "onoise_spectrum"),
+    ("spec/noise/fast_hot/noise_source.txt", "onoise_spectrum"),
+    ("spec/coupling/slow_cold/coupling_ac.txt", "i1"),
+    ("spec/coupling/fast_hot/coupling_ac.txt", "s1"),
+    ("spec/cout/tt/cout_lane.txt", "yim"),
+    ("spec/cout/slow_cold/cout_source.txt", "yim"),
+]
 
 
 @pytest.fixture(scope="module")
@@ -56,6 +73,12 @@ def written(output):
     return sorted(path.stem for path in output.glob("*.png"))
 
 
+def rewrite_rows(path, change):
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    change(rows)
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+
+
 def reverse_columns(path, names):
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
     columns = [rows[0].index(name) for name in names]
@@ -75,6 +98,10 @@ def test_known_figures_and_every_plot(run, tmp_path):
         assert values[f"rout_{corner}_mohm"] == pytest.approx(routs, rel=1e-5), corner
     assert values["lane_sigma_pct"] == pytest.approx(LANE_SIGMA_PCT, abs=1e-6)
     assert values["sigma_pct"] == pytest.approx([SIGMA_PCT], rel=1e-5)
+    for name, corners in FREQUENCY_FIGURES.items():
+        for corner, (lane, source) in corners.items():
+            assert values[name.format(corner)] == pytest.approx([lane], rel=1e-5), name.format(corner)
+            assert values["source_" + name.format(corner)] == pytest.approx([source], rel=1e-5), name.format(corner)
     assert written(output) == sorted(PLOTS)
     for path in output.glob("*.png"):
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n", path.name
@@ -94,6 +121,30 @@ def test_lanes_in_reverse_order(run, tmp_path):
         assert values[f"rout_{corner}_mohm"] == pytest.approx(routs[::-1], rel=1e-5), corner
     assert values["lane_sigma_pct"] == pytest.approx(LANE_SIGMA_PCT[::-1], abs=1e-6)
     assert written(tmp_path / "plots") == ["rout", "spread"]
+
+
+def test_frequency_plots_alone(run, tmp_path):
+    output = tmp_path / "plots"
+    result = plot(run, output, "--only", "noise,coupling,cout")
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    assert len(values) == 2 * 3 * len(FREQUENCY_FIGURES)
+    assert written(output) == ["coupling", "cout", "noise"]
+    for name in ("noise", "coupling", "cout"):
+        picture = output / f"{name}.png"
+        assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n", name
+        assert picture.stat().st_size < 100_000, name
+
+
+def test_lane_and_source_columns_swapped(run, tmp_path):
+    for corner in ROUT_MOHM:
+        reverse_columns(run / "spec" / "coupling" / corner / "coupling_ac.txt", ["i1", "s1"])
+    result = plot(run, tmp_path / "plots", "--only", "coupling")
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    for corner, (lane, source) in FREQUENCY_FIGURES["coupling_1m_{}_ua_v"].items():
+        assert values[f"coupling_1m_{corner}_ua_v"] == pytest.approx([source], rel=1e-5), corner
+        assert values[f"source_coupling_1m_{corner}_ua_v"] == pytest.approx([lane], rel=1e-5), corner
 
 
 def failure(run, tmp_path, *arguments):
@@ -150,6 +201,66 @@ def test_startup_files_on_different_time_points_fail(run, tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-1]) + "\n")
     assert "differ in their time points" in failure(run, tmp_path)
+
+
+def missing(path, column):
+    path.unlink()
+    return "file is missing"
+
+
+def garbled(path, column):
+    lines = path.read_text().splitlines()
+    lines[20] = lines[20].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    return "non-numeric"
+
+
+def without_column(path, column):
+    lines = path.read_text().splitlines()
+    lines[0] = " ".join("other" if name == column else name for name in lines[0].split())
+    path.write_text("\n".join(lines) + "\n")
+    return f"lacks column {column}"
+
+
+def short(path, column):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    return "Hz, not"
+
+
+def unordered(path, column):
+    rewrite_rows(path, lambda rows: rows.insert(10, rows.pop(12)))
+    return "not positive and strictly increasing"
+
+
+@pytest.mark.parametrize("damage", [missing, garbled, without_column, short, unordered], ids=lambda damage: damage.__name__)
+@pytest.mark.parametrize(("name", "column"), FREQUENCY_FILES, ids=[name for name, _ in FREQUENCY_FILES])
+def test_damaged_frequency_file_fails(run, tmp_path, name, column, damage):
+    expected = damage(run / name, column)
+    error = failure(run, tmp_path)
+    assert name in error and expected in error, error
+
+
+def test_zero_noise_density_fails(run, tmp_path):
+    def zero(rows):
+        rows[40][1] = "0"
+    rewrite_rows(run / "spec" / "noise" / "slow_cold" / "noise_source.txt", zero)
+    assert "noise_source.txt: onoise_spectrum holds a noise density that is not positive" in failure(run, tmp_path)
+
+
+def test_negative_coupling_fails(run, tmp_path):
+    def negative(rows):
+        rows[5][1] = "-" + rows[5][1]
+    rewrite_rows(run / "spec" / "coupling" / "tt" / "coupling_ac.txt", negative)
+    assert "coupling_ac.txt: i1 holds a magnitude that is not positive" in failure(run, tmp_path)
+
+
+def test_reversed_admittance_fails(run, tmp_path):
+    def reverse(rows):
+        for row in rows[1:]:
+            row[2] = "-" + row[2]
+    rewrite_rows(run / "spec" / "cout" / "fast_hot" / "cout_lane.txt", reverse)
+    assert "fast_hot/cout_lane.txt: capacitance is -90 fF" in failure(run, tmp_path)
 
 
 def test_missing_layout_picture_fails(run, tmp_path):

@@ -881,6 +881,191 @@ def test_collapse_sources_reject_bad_options(runs, options, message):
     result = post("collapse.py", runs("collapse.sp"), *COLLAPSE_SOURCE_ARGUMENTS, *options)
     assert result.returncode != 0 and message in result.stderr and result.stdout == ""
 
+# Noise, supply coupling and output admittance
+
+FOUR_KT = 4 * 1.38064852e-23 * 300.15
+
+
+def noise_density_pa(*resistances):
+    return 1e12 * math.sqrt(FOUR_KT * sum(1 / r for r in resistances))
+
+
+NOISE_LANE_UA = 1e6 * (1 / 10e3 + 1 / 20e3 + 1 / 40e3)
+NOISE_SOURCE_UA = 1e6 * (1 / 5e3 + 1 / 50e3)
+NOISE = {
+    **{f"noise_{suffix}_pa": [noise_density_pa(10e3, 20e3, 40e3)] for suffix in ("10k", "1m", "100m")},
+    "noise_pct": [100 * noise_density_pa(10e3, 20e3, 40e3) * 1e-12 * math.sqrt(1e9 - 1e3) / (NOISE_LANE_UA * 1e-6)],
+    "noise_top_pct": [100 * 4 / 7],
+    **{f"source_noise_{suffix}_pa": [noise_density_pa(5e3, 50e3)] for suffix in ("10k", "1m", "100m")},
+    "source_noise_pct": [100 * noise_density_pa(5e3, 50e3) * 1e-12 * math.sqrt(1e9 - 1e3) / (NOISE_SOURCE_UA * 1e-6)],
+    "source_noise_top_pct": [100 * 10 / 11],
+}
+
+
+def test_noise(runs):
+    values = figures("noise.py", runs("noise.sp"))
+    assert values == {name: approx(expected) for name, expected in NOISE.items()}
+
+
+def test_noise_names_the_largest_contributors(runs):
+    result = post("noise.py", runs("noise.sp"))
+    lines = [line for line in result.stderr.splitlines() if "share at 1 MHz" in line]
+    assert lines[:3] == ["noise share at 1 MHz: 57.1 % r1", "noise share at 1 MHz: 28.6 % r2",
+                         "noise share at 1 MHz: 14.3 % r3"]
+    assert lines[5:7] == ["source_noise share at 1 MHz: 90.9 % r5", "source_noise share at 1 MHz: 9.1 % r4"]
+
+
+def test_noise_with_outputs_swapped(runs, tmp_path):
+    # Lane and source data exchanged, so every figure moves to the other name
+    folder = copy_of(runs("noise.sp"), tmp_path)
+    for lane, source in (("noise_lane.txt", "noise_source.txt"), ("noise_lane_1m.raw", "noise_source_1m.raw")):
+        text = (folder / lane).read_text()
+        (folder / lane).write_text((folder / source).read_text())
+        (folder / source).write_text(text)
+    values = figures("noise.py", folder)
+    assert values["noise_top_pct"] == approx([100 * 10 / 11])
+    assert values["source_noise_top_pct"] == approx([100 * 4 / 7])
+    assert values["noise_1m_pa"] == approx([noise_density_pa(5e3, 50e3)])
+
+
+@pytest.mark.parametrize("tag, old, new, message", [
+    ("_lin", "noise v(NLANE) VIN dec 10 1k 1g", "noise v(NLANE) VIN dec 10 1k 100meg", "outside the sweep"),
+    ("_band", "noise v(NSOURCE) VIN dec 10 1k 1g", "noise v(NSOURCE) VIN dec 10 10k 1g", "outside the sweep"),
+    ("_point", "noise v(NLANE) VIN lin 1 1meg 1meg 1", "noise v(NLANE) VIN lin 1 2meg 2meg 1", "not 1 MHz"),
+    ("_sign", "let lane = i(VO1)", "let lane = -i(VO1)", "not a positive current"),
+])
+def test_noise_rejects_wrong_runs(runs, tag, old, new, message):
+    result = post("noise.py", runs("noise.sp", {old: new}, tag=tag))
+    assert result.returncode != 0 and result.stdout == ""
+    assert message in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("No. Points: 1", "No. Points: 2"), "2 points"),
+    (lambda text: text.replace("\tonoise_r2\t", "\tonoise_r2 "), "garbled"),
+    (lambda text: text.rsplit("\n", 3)[0] + "\n", "values for"),
+    (lambda text: text.replace("Values:", "Valuse:"), "no Values"),
+    (lambda text: text.replace("onoise_spectrum", "onoise_spectra"), "no positive onoise_spectrum"),
+])
+def test_noise_rejects_damaged_summary(runs, tmp_path, damage, message):
+    folder = copy_of(runs("noise.sp"), tmp_path)
+    path = folder / "noise_lane_1m.raw"
+    path.write_text(damage(path.read_text()))
+    result = post("noise.py", folder)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "noise_lane_1m.raw" in result.stderr and message in result.stderr, result.stderr
+
+
+def test_noise_rejects_summary_that_does_not_add_up(runs, tmp_path):
+    # One device's own total cut to half, as a misread generator would give
+    folder = copy_of(runs("noise.sp"), tmp_path)
+    path = folder / "noise_lane_1m.raw"
+    lines = path.read_text().splitlines()
+    index = next(int(line.split("\t")[1]) for line in lines if line.split("\t")[2:3] == ["onoise_r1"])
+    values = lines.index("Values:") + 1 + index
+    field = lines[values].split()[-1]
+    lines[values] = lines[values].replace(field, f"{float(field) / 2:.10e}")
+    path.write_text("\n".join(lines) + "\n")
+    result = post("noise.py", folder)
+    assert result.returncode != 0 and "add up" in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("name", ["noise_op.txt", "noise_lane.txt", "noise_source.txt"])
+@pytest.mark.parametrize("damage", ["missing file", "non-numeric", "missing column"])
+def test_noise_rejects_damaged_table(runs, tmp_path, name, damage):
+    folder = copy_of(runs("noise.sp"), tmp_path)
+    path = folder / name
+    lines = path.read_text().splitlines()
+    if damage == "missing file":
+        path.unlink()
+    elif damage == "non-numeric":
+        lines[1] = lines[1].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        path.write_text("\n".join([lines[0].replace(lines[0].split()[-1], "spare")] + lines[1:]) + "\n")
+    result = post("noise.py", folder)
+    assert result.returncode != 0 and result.stdout == ""
+    assert name in result.stderr.strip().splitlines()[-1], result.stderr
+
+
+def test_noise_missing_summary_fails(runs, tmp_path):
+    folder = copy_of(runs("noise.sp"), tmp_path)
+    (folder / "noise_source_1m.raw").unlink()
+    result = post("noise.py", folder)
+    assert result.returncode != 0 and "noise_source_1m.raw: file is missing" in result.stderr
+
+
+COUPLING_LANES = [[math.hypot(1, 2 * math.pi * frequency * 1e-6), 2, 0.5, 4] for frequency in (1e3, 1e6, 1e8, 1e9)]
+
+
+@pytest.mark.parametrize("tag, replace, ratio", [
+    ("", {}, 1.0),
+    ("_hot", {"VB B 0 0.25 ac 1": "VB B 0 0.25 ac 1\n.temp 105"}, 1.0),
+    ("_quiet", {"R1 A 0 12k": "R1 A 0 12k noisy=0\nR2 A 0 48k"}, 0.2),
+])
+def test_rppd_noise_ratio(runs, tag, replace, ratio):
+    values = figures("rppd.py", runs("rppd.sp", replace, tag=tag))
+    resistance = 12.0 if tag != "_quiet" else 12.0 * 48 / 60
+    assert values == {"resistance_kohm": approx([resistance]), "noise_ratio": approx([ratio])}
+
+
+@pytest.mark.parametrize("tag, old, new, message", [
+    ("_sign", "let current = i(VA)", "let current = -i(VA)", "must both be positive"),
+    ("_kelvin", "let celsius = v(TEMP)", "let celsius = v(TEMP) + 273.15", "not a circuit temperature"),
+    ("_band", "noise v(OUT) VB dec 10 1meg 1g", "noise v(OUT) VB dec 10 1meg 10meg", "outside the sweep"),
+])
+def test_rppd_rejects_wrong_runs(runs, tag, old, new, message):
+    result = post("rppd.py", runs("rppd.sp", {old: new}, tag=tag))
+    assert result.returncode != 0 and message in result.stderr and result.stdout == ""
+
+
+def test_coupling(runs):
+    values = figures("coupling.py", runs("coupling.sp"))
+    for (suffix, lanes) in zip(("1k", "1m", "100m", "1g"), COUPLING_LANES):
+        assert values[f"coupling_{suffix}_ua_v"] == approx(lanes), suffix
+        assert values[f"source_coupling_{suffix}_ua_v"] == approx([10]), suffix
+    assert len(values) == 8
+
+
+def test_coupling_lanes_in_reverse_order(runs, tmp_path):
+    folder = copy_of(runs("coupling.sp"), tmp_path)
+    reverse_lanes(folder / "coupling_ac.txt")
+    values = figures("coupling.py", folder)
+    assert values["coupling_1m_ua_v"] == approx(COUPLING_LANES[1][::-1])
+
+
+def test_coupling_rejects_short_sweep(runs):
+    result = post("coupling.py", runs("coupling.sp", {"ac dec 10 1k 1g": "ac dec 10 1k 100meg"}, tag="_short"))
+    assert result.returncode != 0 and "outside the sweep" in result.stderr and result.stdout == ""
+
+
+COUT = {"cout_100m_ff": [80], "cout_1g_ff": [80], "gout_1g_us": [100],
+        "source_cout_100m_ff": [45], "source_cout_1g_ff": [45], "source_gout_1g_us": [1]}
+
+
+def test_cout(runs):
+    assert figures("cout.py", runs("cout.sp")) == {name: approx(expected) for name, expected in COUT.items()}
+
+
+def test_cout_outputs_swapped(runs, tmp_path):
+    folder = copy_of(runs("cout.sp"), tmp_path)
+    text = (folder / "cout_lane.txt").read_text()
+    (folder / "cout_lane.txt").write_text((folder / "cout_source.txt").read_text())
+    (folder / "cout_source.txt").write_text(text)
+    values = figures("cout.py", folder)
+    assert values["cout_1g_ff"] == approx([45]) and values["source_gout_1g_us"] == approx([100])
+
+
+def test_cout_probe_the_wrong_way_round_fails(runs):
+    result = post("cout.py", runs("cout.sp", {"let yim = imag(-i(VO1))": "let yim = imag(i(VO1))"}, tag="_sign"))
+    assert result.returncode != 0 and "not a capacitance" in result.stderr and result.stdout == ""
+
+
+def test_cout_rejects_short_sweep(runs):
+    result = post("cout.py", runs("cout.sp", {"ac dec 10 1meg 10g": "ac dec 10 1meg 500meg"}, tag="_short"))
+    assert result.returncode != 0 and "outside the sweep" in result.stderr and result.stdout == ""
+
+
 # Missing and garbled input
 
 SCRIPTS = {
@@ -901,6 +1086,9 @@ SCRIPTS = {
     "collapse.py": (["--settled", "0:0.5e-9", "--collapse", "0.5e-9", "--release", "1e-9"],
                     {"collapse_tran.txt": ["time", "i1", "i2", "i3", "i4"]}),
     "gm.py": ([], {f"gm_{corner}.txt": ["frequency", "gm"] for corner in ("cold", "room", "hot")}),
+    "rppd.py": ([], {"rppd_op.txt": ["bias", "current", "celsius"], "rppd_noise.txt": ["frequency", "onoise_spectrum"]}),
+    "coupling.py": ([], {"coupling_ac.txt": ["frequency", "i1", "i2", "i3", "i4", "s1"]}),
+    "cout.py": ([], {"cout_lane.txt": ["frequency", "yre", "yim"], "cout_source.txt": ["frequency", "yre", "yim"]}),
     "loop.py": (["probe"], {"loop_probe.txt": ["frequency"] + [f"{signal}_{part}" for signal in
                             ("vx_v", "vy_v", "ip_v", "vx_i", "vy_i", "ip_i") for part in ("re", "im")]}),
 }

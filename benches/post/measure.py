@@ -155,6 +155,48 @@ def knee_v(v, i, v_op, drop_pct=1.0):
     return float(voltages[last] + fraction * (voltages[last + 1] - voltages[last]))
 
 
+def value_at_log(f, y, f0):
+    """Value of a positive spectrum at f0, interpolated on log-log axes."""
+    f, y = _pair(f, y, "frequency", "spectrum", strict=True)
+    if not f[0] > 0 or np.any(y <= 0):
+        raise ValueError("frequency and spectrum must be positive for log-log interpolation")
+    if not f[0] * (1 - 1e-9) <= f0 <= f[-1] * (1 + 1e-9):
+        raise ValueError(f"frequency {f0:g} Hz lies outside the sweep [{f[0]:g}, {f[-1]:g}] Hz")
+    return float(np.exp(np.interp(math.log(f0), np.log(f), np.log(y))))
+
+
+def integrated_rms(f, density, f_start, f_stop):
+    """RMS of a noise density (unit per root hertz) over [f_start, f_stop], each
+    segment taken as a power law between its two points, as ngspice integrates."""
+    f, density = _pair(f, density, "frequency", "density", strict=True)
+    if not f[0] > 0 or np.any(density <= 0):
+        raise ValueError("frequency and density must be positive")
+    if not f_start < f_stop:
+        raise ValueError(f"band [{f_start:g}, {f_stop:g}] Hz is empty or reversed")
+    if f_start < f[0] * (1 - 1e-9) or f_stop > f[-1] * (1 + 1e-9):
+        raise ValueError(f"band [{f_start:g}, {f_stop:g}] Hz lies outside the sweep [{f[0]:g}, {f[-1]:g}] Hz")
+    inside = (f > f_start) & (f < f_stop)
+    grid = np.concatenate(([f_start], f[inside], [f_stop]))
+    power = np.concatenate(([value_at_log(f, density, f_start)], density[inside],
+                            [value_at_log(f, density, f_stop)])) ** 2
+    total = 0.0
+    for f1, f2, p1, p2 in zip(grid[:-1], grid[1:], power[:-1], power[1:]):
+        slope = math.log(p2 / p1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += p1 * f1 * math.log(f2 / f1)
+        else:
+            total += p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return math.sqrt(total)
+
+
+def capacitance_ff(f, y_imag, f0):
+    """Capacitance in fF from the imaginary part of an admittance at f0."""
+    f, y_imag = _pair(f, y_imag, "frequency", "susceptance", strict=True)
+    if not f[0] * (1 - 1e-9) <= f0 <= f[-1] * (1 + 1e-9):
+        raise ValueError(f"frequency {f0:g} Hz lies outside the sweep [{f[0]:g}, {f[-1]:g}] Hz")
+    return float(np.interp(math.log(f0), np.log(f), y_imag)) / (2 * math.pi * f0) * 1e15
+
+
 def rout_mohm(i_ac_magnitude, v_ac=1.0):
     current = abs(float(i_ac_magnitude))
     if not math.isfinite(current) or current == 0:
