@@ -519,6 +519,140 @@ The bank's devices change what each fixed seed draws, so the same 40 seeds gave 
 
 The plot comes from the run of 14:42 UTC. It shows each lane's deviation from its own sample's mean, whose sigma over all lanes is 0.59 % there, about the square root of 3/4 of that run's lane sigma, as expected for four independent lanes. The offset of each sink's MA moves its X, and MO turns an X error into a current error through its gds/ID. MO's 80 um2 of gate and MA's 14 um2 set the budget. The sources have MOP's 480 um2 of gate and the PMOS output conductance, which is far lower than the NMOS one, so an XP error from the pair's offset costs them less current.
 
+Noise, supply coupling and output capacitance
+---------------------------------------------
+
+The noise, coupling and cout benches run the macro at each corner's own supply with every sink output at 0.6 V and every source output at 0.6 V of headroom, on the extracted array with the reference, the start-up and the bank as schematics. The noise bench runs ngspice's .noise on lane 1's and source 1's currents with the Sparse solver, because KLU gives wrong noise results. The coupling bench drives VDD with a 1 V AC signal and reads each output's current, with the source outputs held from ground as a common-mode amplifier's tail is. The cout bench drives OUT1, then SRC1, and reads the admittance into the pin. The figures and plots below come from ``make signoff`` of 2026-12-25, finished at 22:31 UTC. Its verdict was SIGNOFF FAIL, only because the rppd row still lacked its reason, and the figures of these benches are those of the clean-clone CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10 14
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+     - Limit
+   * - Lane 1 noise density at 10 kHz
+     - 113
+     - 91
+     - 135
+     - pA/√Hz
+     -
+   * - Lane 1 noise density at 1 MHz
+     - 16.6
+     - 12.2
+     - 21.8
+     - pA/√Hz
+     - 30 (10 stretch)
+   * - Lane 1 noise density at 100 MHz
+     - 3.9
+     - 3.3
+     - 4.6
+     - pA/√Hz
+     -
+   * - Lane 1 noise, 1 kHz to 1 GHz, of its current
+     - 0.163
+     - 0.203
+     - 0.126
+     - % rms
+     - 0.3 (0.1 stretch)
+   * - Source 1 noise density at 1 MHz
+     - 9.35
+     - 6.95
+     - 12.6
+     - pA/√Hz
+     - 30 (10 stretch)
+   * - Source 1 noise, 1 kHz to 1 GHz, of its current
+     - 0.310
+     - 0.386
+     - 0.244
+     - % rms
+     - 0.3, missed
+   * - Lane current per volt of VDD at 1 kHz
+     - 0.56
+     - 0.93
+     - 0.75
+     - uA/V
+     -
+   * - Lane current per volt of VDD at 1 MHz
+     - 8.37
+     - 7.64
+     - 8.87
+     - uA/V
+     - 10
+   * - Lane current per volt of VDD at 100 MHz
+     - 1.68
+     - 1.59
+     - 1.81
+     - uA/V
+     -
+   * - Lane current per volt of VDD at 1 GHz
+     - 14.8
+     - 15.1
+     - 14.4
+     - uA/V
+     -
+   * - Source 1 current per volt of VDD at 1 MHz
+     - 5.47
+     - 4.91
+     - 6.12
+     - uA/V
+     - 10
+   * - Source 1 current per volt of VDD at 1 GHz
+     - 355
+     - 351
+     - 361
+     - uA/V
+     -
+   * - OUT1 capacitance at 100 MHz
+     - 110
+     - 103
+     - 124
+     - fF
+     -
+   * - OUT1 capacitance at 1 GHz
+     - 78.0
+     - 78.3
+     - 79.7
+     - fF
+     - 150
+   * - OUT1 conductance at 1 GHz
+     - 61.6
+     - 49.1
+     - 83.9
+     - uS
+     -
+   * - SRC1 capacitance at 1 GHz
+     - 46.9
+     - 47.1
+     - 47.3
+     - fF
+     - 150
+   * - SRC1 conductance at 1 GHz
+     - 1.4
+     - -1.6
+     - 6.7
+     - uS
+     -
+
+Where a figure has a value for each lane, the table gives the worst lane. The source 1 noise row is missed at tt and slow_cold and stays open (Design notes, section Noise, supply coupling and output capacitance). Every stretch row on noise is missed, except source 1's density at 1 MHz at tt and slow_cold.
+
+.. image:: plots/noise.png
+
+At 1 MHz the reference's MP2 makes a third of lane 1's noise power at every corner, its R1 a sixth and its MN1 7 to 8 %, with MP1 at 7 % at tt and slow_cold, and the master's RF makes 9 to 11 %. They reach VGN above the pole of RF and the 24 pF on VGN, near 0.66 MHz, and the density falls steeply above it. Below 100 kHz the density rises as 1/f, and its contributors there were not broken down. Above about 10 MHz the density settles on a floor of 3 to 6 pA/√Hz, which at 300 MHz is the channel noise of the sink's own MO and MC fingers (a one-point run at slow_cold, Design notes). That floor makes about 90 % of the integrated noise, because it spans the widest band. Source 1 follows the same pattern, with the bank's MOP at a sixth to a quarter of its noise power at 1 MHz and MCP and MOP making its floor.
+
+For a CML tail, the noise of the tail current modulates the amplitude of the lane's differential swing rather than adding to the differential signal. Lane 1's 0.163 % rms at tt puts 0.65 mV rms of amplitude noise on a swing of 400 mV, for example, most of it above 100 MHz. It turns into timing jitter only through the pair's incomplete switching at the crossings and through mismatch between the pair's halves.
+
+.. image:: plots/coupling.png
+
+The lanes couple to VDD least at low frequency. The coupling peaks near 1 MHz at 7.6 to 8.9 uA/V, close to the pole of RF and the 24 pF on VGN, falls to under 2 uA/V near 100 MHz and rises again above 200 MHz. Source 1's coupling rises to 355 uA/V at 1 GHz, with its output held from ground while VDD moves. Keep VDD ripple above 100 MHz small where the common-mode loop is sensitive to its tail current.
+
+.. image:: plots/cout.png
+
+OUT1 adds 78 to 80 fF to a tail node at 1 GHz and 103 to 124 fF at 100 MHz. SRC1 adds 46 to 52 fF at 100 MHz and 47 fF at 1 GHz.
+
 The drawn array
 ---------------
 

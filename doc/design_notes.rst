@@ -417,3 +417,27 @@ Operating point lost in mismatch samples
 
 Flatness sweep without an operating point at its first step
   ``make mismatch`` on 2026-12-25 (source bench, 200 samples at slow_cold, started at 20:01:20 UTC) lost slow_cold sample 168: the operating point at 0.6 V of headroom and the knee sweep converged, but the flatness sweep, which started at 0.3 V of headroom, found no operating point at its first step (gmin stepping, source stepping and the transient fallback all failed, "trouble with node enb"), so source_sigma and source_mismatch_flatness gave no value. ngspice solves the first step of every DC sweep from a cold start, as it does an operating point. The same deck swept down from 1.05 V converged (scratch rerun of the failing deck), so the bench was changed to sweep from 1.05 V down. The next ``make mismatch`` (source bench started at 20:31:42 UTC) then lost sample 70 at 1.05 V, the first step of the new sweep, so the end at which a sweep starts only moves the failure to another sample. The bench now runs the flatness sweep in two parts, from 0.6 V down to 0.3 V and from 0.6 V up to 1.05 V, so each starts at the headroom whose operating point the deck has just solved, and the post script joins them after checking that both start from the same currents. Samples 168 and 70 both give every figure with that deck (scratch reruns), and their two sweeps agree at 0.6 V. The known-answer deck of the post script sweeps the same way, and its tests catch a sweep that starts elsewhere, two sweeps read the wrong way round and two sweeps that start from different currents. With it, ``make mismatch`` (source bench from 21:03:21 to 21:17:54 UTC) gave all 200 samples. The nominal slow_cold flatness read 0.00936 % against 0.00972 % with the single sweep, a change of 0.4 nA at 34 uA that lies within the DC solution's tolerance. The sink bench still sweeps from 0.3 V up; it has given every sample of the 200-sample runs and of every sign-off run, and a sample that lost its operating point there would show as an unmeasured row, not as a pass.
+
+Noise, supply coupling and output capacitance
+---------------------------------------------
+
+The noise bench runs ngspice's .noise on lane 1's and source 1's currents, each turned into a voltage by a unity current-controlled source on its 0 V ammeter, with the Sparse solver because KLU gives wrong noise results. A second run of one point at 1 MHz with the summary switched on gives every generator's density, and the post script adds them up per device and checks that they make up the output. Poly resistors had to be shown to make noise first, because RF's share would vanish with a silent model. The rppd bench biases an rppd of RF's size at 0.25 V and compares its noise at 100 MHz with 4kT/R at the circuit's temperature, with R taken from the operating point. The ratio is 1.0001 at tt and at fast_hot (signoff sim of the rppd bench, 2026-12-25), so the kit's r3_cmc model makes thermal noise.
+
+The first runs (signoff sim of the noise, coupling and cout benches at the three corners, 2026-12-25 from 22:01 UTC, extracted array) met every binding row of the lanes and missed one of the sources:
+
+- Lane 1's noise density is 16.6 pA/√Hz at 1 MHz at tt, 12.2 at slow_cold and 21.8 at fast_hot. At 1 MHz at tt the reference's MP2 (34 %), R1 (18 %), MN1 (8 %) and MP1 (7 %) and the master's RF (10 %) dominate, because the pole of RF and the 24 pF on VGN sits near 0.66 MHz.
+- Integrated from 1 kHz to 1 GHz, lane 1 carries 0.163 % of its current at tt and 0.203 % at slow_cold. 90 % of that lies above 100 MHz, where the sink's own MO and MC fingers make it (each of MO's eight fingers 3.5 % at 300 MHz, in a scratch run of one point).
+- Source 1 carries 0.310 % of its current at tt and 0.386 % at slow_cold against the 0.3 % row. It has the same floor above 100 MHz as a lane but half the current. At 300 MHz MCP makes 62 % of it and MOP 37 % (scratch run of one point at slow_cold).
+
+Noise of the sources
+  At low frequencies the regulating loop keeps MCP's channel noise off SRC, but at hundreds of megahertz the noise flows through XP's capacitance, so SRC carries the full channel noise of MCP. MCP is wide and in weak inversion (w=80u l=1u), so its transconductance, and with it that noise, is as high as the current allows. These attempts changed MCP and the PMOS master's replica MPM2, kept as a quarter of MCP, in scratch copies of the project. Each was run with signoff sim of the noise and source benches at slow_cold on 2026-12-25 between 22:08 and 22:18 UTC:
+
+  1. w=20u l=1u: 0.330 %. GP sits at 207 mV and the output resistance at 158 MOhm.
+  2. w=20u l=2u, in 10 um and in 5 um fingers: 0.310 % and 0.311 %. GP sits at 144 mV.
+  3. w=16u l=2u: 0.297 %, which meets the row, with GP at 116 mV and the flatness at 0.25 %. At the crossing ff_hot_low (1.08 V, 105 C, 76 uA) the stronger-inversion MCP leaves GP no headroom. There the source's output resistance falls to 0.36 MOhm, its flatness to 7.66 % and its XP margin to 23 mV (signoff sim of the source bench with the crossings configuration), against 5 MOhm, 2 % and 50 mV.
+  4. w=12u and w=10u at l=2u: 0.279 % and 0.263 %. At slow_cold alone GP already falls to 77 mV and 44 mV, and with w=10u the output resistance falls to 12.9 MOhm, under the 20 MOhm stretch row. Both are weaker than attempt 3 at ff_hot_low, where they were not run.
+  5. Shorter channels that keep MCP's gate capacitance off XP (w=40u l=0.5u, w=20u l=0.5u, w=40u l=0.3u): 0.402 %, 0.378 % and 0.440 %. The short channels add more noise of their own than the smaller capacitance takes away.
+
+  The row's noise scales with the cascode's transconductance over the current. The lowest current (slow_cold) and the least headroom for GP (hot, at the highest current) fall at opposite corners, so an MCP that meets the row at one corner fails the source rows at the other. MOP cannot take the noise instead, because a MOP of less transconductance moves its knee towards XP, and the knee's margin is 55 mV at worst. The design keeps MCP at w=80u l=1u, and source_noise_total stays in the pending list with its figures. The stretch rows of both outputs are also missed, lane 1's because of the sink's own devices and the reference, and no attempt was made on them.
+
+The supply coupling peaks near 1 MHz, at 8.4 uA/V for the lanes at tt and 8.9 uA/V at fast_hot, close to the pole of RF and the 24 pF on VGN. The source outputs in the coupling bench are held from ground, as a common-mode amplifier's tail is. The output capacitance at 1 GHz is 78 to 80 fF for OUT1 and 47 fF for SRC1.

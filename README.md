@@ -71,7 +71,7 @@ make test    # the measurement tests, the model's testbench, the kit rules on th
 | `make model` | builds the real-number model and its testbench with Verilator into build/model |
 | `make model-check` | runs the model's self-checking testbench |
 | `make kit-rules` | measures LU.b and the spaces beside wide lines on the array's GDS (layout/kit_rules.py) and writes build/kit_rules.txt |
-| `make plots` | draws the datasheet's plots in doc/plots from a finished sign-off run (`PLOT_RUN`, by default build/signoff/jolmir) |
+| `make plots` | draws the datasheet's plots in doc/plots from a finished sign-off run (`PLOT_RUN`, by default build/signoff/jolmir), the noise density, supply coupling and output capacitance among them |
 | `make crossings` | runs the shortest benches at the crossings of the specified ranges, see below |
 | `make mismatch` | runs the sink and source benches with 200 fixed-seed mismatch samples at slow_cold and reports each sigma with its 95 % confidence bounds, see below |
 
@@ -98,7 +98,7 @@ Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_ar
 
 ## Results
 
-The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the run `signoff run signoff/jolmir.toml` that `make test` made in `.ci/run` on a clean clone on 2026-12-25, finished at 21:39 UTC. Its verdict is SIGNOFF PASS. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit. `signoff/pending` lists what is still open: a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method), the bank's unmet stretch row on the collapse of one source, the blocks that are not drawn yet and the sources' part of the real-number model.
+The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the run `signoff run signoff/jolmir.toml` that `make test` made in `.ci/run` on a clean clone on 2026-12-25, finished at 21:39 UTC. Its verdict is SIGNOFF PASS. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit. `signoff/pending` lists what is still open: a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method), the bank's unmet stretch row on the collapse of one source, the source's unmet noise row and the unmet stretch rows on noise, the blocks that are not drawn yet and the sources' part of the real-number model.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -149,6 +149,22 @@ The PMOS sourcing bank has rows of its own in the same run. Headroom is VDD minu
 | Every source at 90 %, from the supply ramp and from EN | at most 5 us | 4.00 us | slow_cold |
 | Other sources while one is pulled to 20 mV under VDD and released | at most 5 % (2 stretch) | 3.98 %, the stretch row unmet | fast_hot |
 | Source current with EN at VIH, against EN at VDD | at most 0.1 % | 0.025 % | slow_cold |
+
+Noise, supply coupling and output capacitance have rows of their own in the same run, for lane 1 and for source 1, at every corner. Noise is the output current's, integrated from 1 kHz to 1 GHz as a percentage of the output's own current.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Lane 1 noise, 1 kHz to 1 GHz | at most 0.3 % (0.1 stretch) | 0.203 %, the stretch row unmet | slow_cold |
+| Lane 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 21.8 pA/√Hz, the stretch row unmet | fast_hot |
+| Lane current per volt of VDD at 1 MHz | at most 10 uA/V | 8.87 uA/V | fast_hot |
+| OUT1 capacitance at 1 GHz | at most 150 fF | 79.7 fF | fast_hot |
+| Source 1 noise, 1 kHz to 1 GHz | at most 0.3 % (0.1 stretch) | 0.386 %, unmet and open (0.310 % at tt) | slow_cold |
+| Source 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 12.6 pA/√Hz, the stretch row unmet | fast_hot |
+| Source 1 current per volt of VDD at 1 MHz | at most 10 uA/V | 6.12 uA/V | fast_hot |
+| SRC1 capacitance at 1 GHz | at most 150 fF | 47.3 fF | fast_hot |
+| Noise power of an rppd resistor against 4kT/R at 100 MHz | 0.9 to 1.1 | 1.0001 | every corner |
+
+The source's noise row is missed after six recorded attempts on its cascode, and signoff/pending holds it with its figures (see the design notes).
 
 The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same `make signoff` gives SIGNOFF PASS: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 801.9 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.7 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current from the schematics of the reference and the start-up. The stages' VSS strap is 3 um wide and the IM pin sits over the master's drain column, so that no lane moves by more than 0.04 % when wire resistance is extracted (see the design notes). The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst.
 
