@@ -522,7 +522,7 @@ The plot comes from the run of 14:42 UTC. It shows each lane's deviation from it
 Noise, supply coupling and output capacitance
 ---------------------------------------------
 
-The noise, coupling and cout benches run the macro at each corner's own supply with every sink output at 0.6 V and every source output at 0.6 V of headroom, on the extracted array with the reference, the start-up and the bank as schematics. The noise bench runs ngspice's .noise on lane 1's and source 1's currents with the Sparse solver, because KLU gives wrong noise results. The coupling bench drives VDD with a 1 V AC signal and reads each output's current, with the source outputs held from ground as a common-mode amplifier's tail is. The cout bench drives OUT1, then SRC1, and reads the admittance into the pin. The figures and plots below come from ``make signoff`` of 2026-12-25, finished at 22:31 UTC. Its verdict was SIGNOFF FAIL, only because the rppd row still lacked its reason, and the figures of these benches are those of the clean-clone CI run named in the README.
+The noise, coupling and cout benches run the macro at each corner's own supply with every sink output at 0.6 V and every source output at 0.6 V of headroom, on the extracted array with the reference, the start-up and the bank as schematics. The noise bench runs ngspice's .noise on lane 1's and source 1's currents with the Sparse solver, because KLU gives wrong noise results. The coupling bench drives VDD with a 1 V AC signal and reads each output's current, with the source outputs held from ground as a common-mode amplifier's tail is. The cout bench drives OUT1, then SRC1, and reads the admittance into the pin. The figures below come from the run ``signoff run signoff/jolmir.toml`` of the clean-clone ``.ci/run`` on 2026-12-25, finished at 22:49 UTC, whose verdict is SIGNOFF OPEN because the source's noise row is missed. The plots come from ``make signoff`` of the same day, finished at 22:31 UTC, whose verdict was SIGNOFF FAIL only because the rppd row still lacked its reason, and whose figures of these benches are the same to every printed digit.
 
 .. list-table::
    :header-rows: 1

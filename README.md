@@ -60,7 +60,7 @@ make top     # four lanes with PRBS7 data at the typical corner, prints the lane
 make test    # the measurement tests, the model's testbench, the kit rules on the drawn array, then signoff run on every configuration in signoff/
 ```
 
-.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone on eight cores it printed `ci: finished in 708 s` for `make test` on 2026-12-25 (run finished at 21:40 UTC).
+.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone on eight cores it printed `ci: finished in 751 s` for `make test` on 2026-12-25 (run finished at 22:50 UTC).
 
 `make setup`, which both call, creates a virtual environment in build/venv with the first python3 on `PATH` and installs the Python packages of requirements.txt (NumPy, pytest, klayout, Matplotlib and Pillow) into it from PyPI. A distribution's own Python, which refuses pip as externally managed, is fine for this, and on Debian it needs the python3-venv package. The Makefile puts build/venv/bin first on `PATH` for every target, so the benches' post scripts that signoff starts run in the environment too, while the layout scripts run under `$PYTHON_EXE`. `make setup` then prints where it found ngspice, Verilator, signoff and python3, and stops unless ngspice is version 45, Verilator is version 5, `$PYTHON_EXE` imports klayout and the kit is under `PDK_ROOT`.
 
@@ -98,7 +98,7 @@ Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_ar
 
 ## Results
 
-The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the run `signoff run signoff/jolmir.toml` that `make test` made in `.ci/run` on a clean clone on 2026-12-25, finished at 21:39 UTC. Its verdict is SIGNOFF PASS. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit. `signoff/pending` lists what is still open: a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method), the bank's unmet stretch row on the collapse of one source, the source's unmet noise row and the unmet stretch rows on noise, the blocks that are not drawn yet and the sources' part of the real-number model.
+The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the run `signoff run signoff/jolmir.toml` that `make test` made in `.ci/run` on a clean clone on 2026-12-25, finished at 22:49 UTC. Its verdict is SIGNOFF OPEN, because the source's noise row is missed and stands in signoff/pending, and every other row is met. The rows that the run of 21:39 UTC also had gave the same figures there, with the verdict SIGNOFF PASS. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit. `signoff/pending` lists what is still open: a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method), the bank's unmet stretch row on the collapse of one source, the source's unmet noise row and the unmet stretch rows on noise, the blocks that are not drawn yet and the sources' part of the real-number model.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
