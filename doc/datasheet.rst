@@ -651,7 +651,7 @@ The lanes couple to VDD least at low frequency. The coupling peaks near 1 MHz at
 
 .. image:: plots/cout.png
 
-OUT1 adds 78 to 80 fF to a tail node at 1 GHz and 103 to 124 fF at 100 MHz. SRC1 adds 46 to 52 fF at 100 MHz and 47 fF at 1 GHz.
+OUT1 adds 78 to 80 fF to a tail node at 1 GHz and 103 to 124 fF at 100 MHz. Below 10 MHz its apparent capacitance rises to between 206 fF (slow_cold) and 281 fF (fast_hot) at 1 MHz, read from the same curves, so a tail node that settles over microseconds sees more than the 1 GHz figure. SRC1 adds 46 to 52 fF at 100 MHz and 47 fF at 1 GHz.
 
 The drawn array
 ---------------
