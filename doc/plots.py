@@ -99,12 +99,6 @@ def check_positive(path, name, values, what):
         raise PlotError(f"{path}: {name} holds a {what} that is not positive")
 
 
-def at_frequency(frequency, values, point, log):
-    if log:
-        return float(np.exp(np.interp(np.log(point), np.log(frequency), np.log(values))))
-    return float(np.interp(np.log(point), np.log(frequency), values))
-
-
 def run_time(run):
     # Date the run by its report, which signoff writes when the run ends
     path = os.path.join(run, "report.json")
@@ -211,8 +205,11 @@ def load_layout(path):
 
 def frequency_curve(frequency, values, plot):
     point = MARKS[plot][0]
-    return {"frequency": frequency, "values": values,
-            "figure": at_frequency(frequency, values, point, log=plot != "cout")}
+    if plot == "cout":
+        figure = measure.capacitance_ff(frequency, values * 2 * np.pi * frequency * 1e-15, point)
+    else:
+        figure = measure.value_at_log(frequency, values, point)
+    return {"frequency": frequency, "values": values, "figure": figure}
 
 
 def load_noise(run):
@@ -368,10 +365,19 @@ def draw_layout(picture, footer, output):
     save(fig, footer, output, "layout", colours=64, margin=0.6 / (height + 0.6))
 
 
-def draw_frequency(curves, plot, axis):
+# Axis label, log scale and title of each frequency plot
+FREQUENCY_AXES = {
+    "noise": ("Noise density of the output current (pA/√Hz)", True, "Grey lines: limit of 30 pA/√Hz at 1 MHz"),
+    "coupling": ("Output current per volt of VDD (uA/V)", True, "Grey lines: limit of 10 uA/V at 1 MHz"),
+    "cout": ("Output capacitance (fF)", False, "Grey lines: limit of 150 fF at 1 GHz"),
+}
+
+
+def draw_frequency(curves, plot, footer, output):
+    fig, (axis,) = figure()
     for corner, outputs in curves.items():
-        for output, curve in outputs.items():
-            _, style, label = OUTPUTS[output]
+        for name, curve in outputs.items():
+            _, style, label = OUTPUTS[name]
             axis.plot(curve["frequency"], curve["values"], color=COLOURS[corner], linestyle=style, linewidth=1,
                       label=f"{corner}, {label}")
 
@@ -379,36 +385,18 @@ def draw_frequency(curves, plot, axis):
     point, _, _, limit = MARKS[plot]
     axis.axvline(point, color="0.6", linewidth=0.6, zorder=0)
     axis.axhline(limit, color="0.6", linewidth=0.6, zorder=0)
+
+    # Label the axes
+    label, log, title = FREQUENCY_AXES[plot]
     axis.set_xscale("log")
+    if log:
+        axis.set_yscale("log")
     axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel(label)
+    axis.set_title(title, fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, ncol=3)
-
-
-def draw_noise(curves, footer, output):
-    fig, (axis,) = figure()
-    draw_frequency(curves, "noise", axis)
-    axis.set_yscale("log")
-    axis.set_ylabel("Noise density of the output current (pA/√Hz)")
-    axis.set_title("Grey lines: limit of 30 pA/√Hz at 1 MHz", fontsize=9)
-    save(fig, footer, output, "noise", colours=64)
-
-
-def draw_coupling(curves, footer, output):
-    fig, (axis,) = figure()
-    draw_frequency(curves, "coupling", axis)
-    axis.set_yscale("log")
-    axis.set_ylabel("Output current per volt of VDD (uA/V)")
-    axis.set_title("Grey lines: limit of 10 uA/V at 1 MHz", fontsize=9)
-    save(fig, footer, output, "coupling", colours=64)
-
-
-def draw_cout(curves, footer, output):
-    fig, (axis,) = figure()
-    draw_frequency(curves, "cout", axis)
-    axis.set_ylabel("Output capacitance (fF)")
-    axis.set_title("Grey lines: limit of 150 fF at 1 GHz", fontsize=9)
-    save(fig, footer, output, "cout", colours=64)
+    save(fig, footer, output, plot, colours=64)
 
 
 # Footers
@@ -485,7 +473,8 @@ def main():
     # Draw
     os.makedirs(options.output, exist_ok=True)
     drawers = {"iv": draw_iv, "rout": draw_rout, "startup": draw_startup, "spread": draw_spread, "layout": draw_layout,
-               "noise": draw_noise, "coupling": draw_coupling, "cout": draw_cout}
+               **{plot: lambda data, note, folder, plot=plot: draw_frequency(data, plot, note, folder)
+                  for plot in FREQUENCY_AXES}}
     for name in wanted:
         drawers[name](data[name], notes[name], options.output)
 
