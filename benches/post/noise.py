@@ -73,7 +73,8 @@ def device_shares(point, name):
     outputs = [key for key in point if key.startswith("onoise_") and key != "onoise_spectrum"]
 
     # A device's own total is the name that its generators' names extend
-    devices = [key for key in outputs if any(other.startswith(key + "_") for other in outputs)]
+    stems = {key[:position] for key in outputs for position, letter in enumerate(key) if letter == "_"}
+    devices = [key for key in outputs if key in stems]
     if not devices:
         raise ValueError(f"{name}: names no device")
     powers = {key[len("onoise_"):]: point[key] ** 2 for key in devices}
