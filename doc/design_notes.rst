@@ -430,7 +430,7 @@ The first runs (signoff sim of the noise, coupling and cout benches at the three
 - Source 1 carries 0.310 % of its current at tt and 0.386 % at slow_cold against the 0.3 % row. It has the same floor above 100 MHz as a lane but half the current. At 300 MHz MCP makes 62 % of it and MOP 37 % (scratch run of one point at slow_cold).
 
 Noise of the sources
-  At low frequencies the regulating loop keeps MCP's channel noise off SRC, but at hundreds of megahertz the noise flows through XP's capacitance, so SRC carries the full channel noise of MCP. MCP is wide and in weak inversion (w=80u l=1u), so its transconductance, and with it that noise, is as high as the current allows. These attempts changed MCP and the PMOS master's replica MPM2, kept as a quarter of MCP, in scratch copies of the project. Each was run with signoff sim of the noise and source benches at slow_cold on 2026-12-25 between 22:08 and 22:18 UTC:
+  At low frequencies the regulating loop keeps MCP's channel noise off SRC, but at hundreds of megahertz the noise flows through XP's capacitance, so SRC carries the full channel noise of MCP. MCP is wide and in weak inversion (w=80u l=1u), so its transconductance, and with it that noise, is as high as the current allows. These attempts changed MCP and the PMOS master's replica MPM2, kept as a quarter of MCP, in scratch copies of the project. Each was run with signoff sim of the noise and source benches at slow_cold on 2026-12-25 between 22:07 and 22:14 UTC, nine runs in all:
 
   1. w=20u l=1u: 0.330 %. GP sits at 207 mV and the output resistance at 158 MOhm.
   2. w=20u l=2u, in 10 um and in 5 um fingers: 0.310 % and 0.311 %. GP sits at 144 mV.
@@ -439,5 +439,8 @@ Noise of the sources
   5. Shorter channels that keep MCP's gate capacitance off XP (w=40u l=0.5u, w=20u l=0.5u, w=40u l=0.3u): 0.402 %, 0.378 % and 0.440 %. The short channels add more noise of their own than the smaller capacitance takes away.
 
   The row's noise scales with the cascode's transconductance over the current. The lowest current (slow_cold) and the least headroom for GP (hot, at the highest current) fall at opposite corners, so an MCP that meets the row at one corner fails the source rows at the other. MOP cannot take the noise instead, because a MOP of less transconductance moves its knee towards XP, and the knee's margin is 55 mV at worst. The design keeps MCP at w=80u l=1u, and source_noise_total stays in the pending list with its figures. The stretch rows of both outputs are also missed, lane 1's because of the sink's own devices and the reference, and no attempt was made on them.
+
+Slips while adding the noise benches
+  The first noise deck chose its plots by name after each analysis. A noise run over a band makes two plots, spectra and totals, but a run of one point makes only the spectra, so the deck asked for noise7, which did not exist, and stopped (signoff sim of the noise bench at tt, 2026-12-25 at 22:02 UTC). The deck now names only the two band runs' spectra (noise1 and noise3) and writes the one-point runs from the current plot. The first cout post script computed one output's figures before it had read the other file, so a missing cout_source.txt was reported as a sweep error in cout_lane.txt. Its damaged-input test caught this, and the script now reads both files first. ``make signoff`` of 2026-12-25, finished at 22:31 UTC, stopped the rppd row with an error, because its deck never uses {vdd} and the row gave no reason. The row now says that the resistor alone is the circuit, with no supply. The noise post script first found each device by comparing every name with every other, which took 10 s on the 7513 names of the macro's summary. It now collects the names' stems in a set and gives the same figures in 0.2 s.
 
 The supply coupling peaks near 1 MHz, at 8.4 uA/V for the lanes at tt and 8.9 uA/V at fast_hot, close to the pole of RF and the 24 pF on VGN. The source outputs in the coupling bench are held from ground, as a common-mode amplifier's tail is. The output capacitance at 1 GHz is 78 to 80 fF for OUT1 and 47 fF for SRC1.

@@ -164,7 +164,7 @@ Noise, supply coupling and output capacitance have rows of their own in the same
 | SRC1 capacitance at 1 GHz | at most 150 fF | 47.3 fF | fast_hot |
 | Noise power of an rppd resistor against 4kT/R at 100 MHz | 0.9 to 1.1 | 1.0001 | every corner |
 
-The source's noise row is missed after six recorded attempts on its cascode, and signoff/pending holds it with its figures (see the design notes).
+The source's noise row is missed after nine recorded attempts on its cascode, and signoff/pending holds it with its figures (see the design notes).
 
 The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same `make signoff` gives SIGNOFF PASS: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 801.9 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.7 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current from the schematics of the reference and the start-up. The stages' VSS strap is 3 um wide and the IM pin sits over the master's drain column, so that no lane moves by more than 0.04 % when wire resistance is extracted (see the design notes). The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst.
 
