@@ -23,8 +23,11 @@ XR1 NR NS VSS rppd w=1u l=13.35u b=0 ; about 3.6 kOhm, sets IM to 25 uA at tt
 XMNSW NS ENR VSS VSS sg13_lv_nmos w=160u l=0.13u ng=8 ; on-resistance under 0.5 % of R1, blocks K-side leakage when off
 
 * cascode regulation
-XMPA NG PB VDD VDD sg13_lv_pmos w=1u l=2u ; tenth of a PB unit, 0.6 uA for the amplifier
-XMNA NG N2 VSS VSS sg13_lv_nmos w=1u l=2u ; dense enough to hold MN2 drain at 0.2 to 0.45 V
+* The amplifier takes its bias from PB, so it has none while the core is off. At 0.6 uA, NG stayed
+* low under gmin stepping and held MNC2 off, and the operating point failed at slow_cold.
+XMPA NG PB VDD VDD sg13_lv_pmos w=4u l=2u ng=4 ; four tenths of a PB unit, 2.4 uA, lifts NG before the core conducts
+XMNA NG N2 VSS VSS sg13_lv_nmos w=4u l=2u ng=4 ; four of the 1 um fingers that hold MN2 drain at 0.2 to 0.45 V
+XCNG NG VSS cap_cmim w=12u l=12u ; 0.2 pF, keeps the loop's unity gain near 20 MHz with the larger amplifier
 
 * cascode bias
 XMPT PT PC VDD VDD sg13_lv_pmos w=3u l=2u ; triode, its drop sets the PB units drain at about 1.5 Vov
