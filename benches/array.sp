@@ -5,9 +5,6 @@ Jolmir drawn array output bench
 .include ../cells/jolmir_source.spice
 .include ../cells/jolmir_bank.spice
 
-* convergence aid, 10 pA/V on every node
-.option rshunt=1e11
-
 * supply and enable through a pull-up
 VDD VDD 0 {vdd}
 REN VDD EN 10k

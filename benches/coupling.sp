@@ -3,9 +3,6 @@ Jolmir supply coupling into the lanes and the sources
 .include ../cells/jolmir_bank.spice
 .include macro.inc
 
-* convergence aid, 10 pA/V on every node
-.option rshunt=1e11
-
 * supply carries the signal, enable tied to it through its resistor
 VDD VDD 0 {vdd} ac 1
 REN VDD EN 1k

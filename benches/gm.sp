@@ -4,9 +4,6 @@ Jolmir lane transconductance over temperature
 .include ../cells/jolmir.spice
 .include lane.inc
 
-* convergence aid, 10 pA/V on every node
-.option rshunt=1e11
-
 * supply and enable
 VDD VDD 0 {vdd}
 XDUT VDD 0 VDD OUT1 OUT2 OUT3 OUT4 SRC1 SRC2 SRC3 SRC4 jolmir

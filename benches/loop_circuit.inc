@@ -1,6 +1,3 @@
-* convergence aid
-.option rshunt=1e11
-
 * supply and enable
 VDD VDD 0 {vdd}
 XDUT VDD 0 VDD OUT1 OUT2 OUT3 OUT4 SRC1 SRC2 SRC3 SRC4 jolmir

@@ -32,7 +32,6 @@ def bank_level(netlist):
 def deck(title, header, netlist, enable_high=True, own_sources=False, ac=False):
     lines = [f"Jolmir model block run: {title}", f".include {header}", f".include {netlist}",
              *bank_level(netlist), f".include {os.path.join(ROOT, 'benches', 'macro.inc')}", "",
-             "* convergence aid, 10 pA/V on every node", ".option rshunt=1e11", "",
              "VDD VDD 0 {vdd}", "REN VDD EN 1k" if enable_high else "REN EN 0 1k", "",
              "* sources at 0.6 V of headroom", "VHEAD VDD HEAD 0.6",
              *[f"VH{lane} SRC{lane} HEAD 0" for lane in LANES], ""]

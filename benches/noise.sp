@@ -3,8 +3,6 @@ Jolmir output noise of lane 1 and source 1
 .include ../cells/jolmir_bank.spice
 .include macro.inc
 
-* convergence aid, 10 pA/V on every node
-.option rshunt=1e11
 * KLU gives wrong noise results, so this bench solves with Sparse
 .option sparse
 

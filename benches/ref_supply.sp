@@ -1,7 +1,4 @@
 Jolmir reference alone over supply
-* convergence aid, 10 pA/V on every node
-.option rshunt=1e11
-
 * reference and start-up, enable tied high
 VDD VDD 0 {vdd}
 XREF VDD 0 VDD ENB ENR PB NB IM IP jolmir_ref

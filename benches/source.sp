@@ -3,9 +3,6 @@ Jolmir source output bench
 .include ../cells/jolmir_bank.spice
 .include macro.inc
 
-* convergence aid, 10 pA/V on every node
-.option rshunt=1e11
-
 * supply and enable
 VDD VDD 0 {vdd}
 REN VDD EN 1k

@@ -3,9 +3,6 @@ Jolmir supply sweep bench
 .include ../cells/jolmir_bank.spice
 .include macro.inc
 
-* convergence aid, 10 pA/V on every node
-.option rshunt=1e11
-
 * swept supply with enable tied high
 VDD VDD 0 {vdd}
 REN VDD EN 1k

@@ -17,7 +17,6 @@ POST = ROOT / "benches" / "post" / "model.py"
 # The known macro of tests/cases/model_macro.spice
 LANE_I0 = [90e-6, 100e-6, 110e-6, 120e-6]
 R_LANE = 20e6
-R_SHUNT = 1e11  # rshunt of the model bench's decks
 V_KNEE = 0.06
 K_VDD = 0.05
 LEAKAGE_UA = [0.01, 0.02, 0.03, 0.04]
@@ -43,9 +42,9 @@ def knee_mv():
 
 
 def rout_mohm():
-    # Average the small-signal conductance at 0.6 V, knee slope and the bench's shunt on each output included
+    # Average the small-signal conductance at 0.6 V, knee slope included
     slope = 1 / (V_KNEE * math.cosh(0.6 / V_KNEE) ** 2 * math.tanh(0.6 / V_KNEE))
-    conductances = [1 / R_LANE + i0 * slope + 1 / R_SHUNT for i0 in LANE_I0]
+    conductances = [1 / R_LANE + i0 * slope for i0 in LANE_I0]
     return len(conductances) / sum(conductances) / 1e6
 
 
