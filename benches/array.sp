@@ -1,6 +1,7 @@
 Jolmir drawn array output bench
 .include ../cells/jolmir_ref.spice
 .include ../cells/jolmir_startup.spice
+.include ../cells/jolmir_bias.spice
 .include ../cells/jolmir_pmaster.spice
 .include ../cells/jolmir_source.spice
 .include ../cells/jolmir_bank.spice

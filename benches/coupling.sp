@@ -1,4 +1,5 @@
 Jolmir supply coupling into the lanes and the sources
+.include ../cells/jolmir_bias.spice
 .include ../cells/jolmir_array.spice
 .include ../cells/jolmir_bank.spice
 .include macro.inc

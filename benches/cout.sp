@@ -1,4 +1,5 @@
 Jolmir output admittance of lane 1 and source 1
+.include ../cells/jolmir_bias.spice
 .include ../cells/jolmir_array.spice
 .include ../cells/jolmir_bank.spice
 .include macro.inc

@@ -95,11 +95,11 @@ def plan_probes(netlist):
     # Reference cascode amplifier, broken where NG drives MNC2 and MNBC
     # A break at the gate of MNA instead leaves the core's own positive loop open and its T unstable.
     netlist, _ = insert_probe(netlist, "jolmir_ref", "NG", "nmos", "ng")
-    loops["ref"] = ("xdut.xref", "ng", "ng")
+    loops["ref"] = ("xdut.xbias.xref", "ng", "ng")
 
     # IP cascode regulation, broken where DP drives MNAP
     netlist, _ = insert_probe(netlist, "jolmir_ref", "DP", "nmos", "dp")
-    loops["ip"] = ("xdut.xref", "dp", "dp")
+    loops["ip"] = ("xdut.xbias.xref", "dp", "dp")
 
     # Schematic bank, broken where XP drives MLSN, one probe in each cell
     netlist, _ = insert_probe(netlist, "jolmir_source", "XP", "nmos", "xp")
@@ -160,8 +160,8 @@ def main():
     with open(netlist_path) as handle:
         netlist = handle.read()
 
-    # Add the level files of the array, where it is not a listed cell, and of the bank
-    for level in ("jolmir_array", "jolmir_bank"):
+    # Add the level files of the array, where it is not a listed cell, of the bias and of the bank
+    for level in ("jolmir_array", "jolmir_bias", "jolmir_bank"):
         if not re.search(rf"^\.subckt\s+{level}\s", netlist, re.I | re.M):
             with open(os.path.join(ROOT, "cells", f"{level}.spice")) as handle:
                 netlist += "\n" + handle.read()

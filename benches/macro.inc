@@ -1,8 +1,7 @@
 * Jolmir macro opened at the deck's top level
 * Decks that probe X, G or VGN use this in place of the jolmir level, because the sign-off maps an
 * inner net of the drawn array to its extracted name only under an instance made by the deck itself.
-XREF VDD 0 EN ENB ENR PB NB IM IP jolmir_ref
-XSTART VDD 0 ENB PB NB jolmir_startup
+XBIAS VDD 0 EN ENB ENR PB NB IM IP jolmir_bias
 XARRAY VDD 0 ENB PB IM OUT1 OUT2 OUT3 OUT4 jolmir_array
 XBANK VDD 0 ENR NB IP SRC1 SRC2 SRC3 SRC4 jolmir_bank
 

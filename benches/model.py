@@ -21,17 +21,17 @@ def fail(message):
     sys.exit(1)
 
 
-def bank_level(netlist):
-    """Name the bank's level file where the netlist does not hold the bank itself."""
+def level_files(netlist):
+    """Name the level files of the bias and the bank where the netlist does not hold them itself."""
     with open(netlist) as handle:
-        if re.search(r"^\.subckt\s+jolmir_bank\s", handle.read(), re.I | re.M):
-            return []
-    return [f".include {os.path.join(ROOT, 'cells', 'jolmir_bank.spice')}"]
+        text = handle.read()
+    return [f".include {os.path.join(ROOT, 'cells', f'{level}.spice')}" for level in ("jolmir_bias", "jolmir_bank")
+            if not re.search(rf"^\.subckt\s+{level}\s", text, re.I | re.M)]
 
 
 def deck(title, header, netlist, enable_high=True, own_sources=False, ac=False):
     lines = [f"Jolmir model block run: {title}", f".include {header}", f".include {netlist}",
-             *bank_level(netlist), f".include {os.path.join(ROOT, 'benches', 'macro.inc')}", "",
+             *level_files(netlist), f".include {os.path.join(ROOT, 'benches', 'macro.inc')}", "",
              "* convergence aid, 10 pA/V on every node", ".option rshunt=1e11", "",
              "VDD VDD 0 {vdd}", "REN VDD EN 1k" if enable_high else "REN EN 0 1k", "",
              "* sources at 0.6 V of headroom", "VHEAD VDD HEAD 0.6",

@@ -1,4 +1,5 @@
 Jolmir slow supply ramp bench
+.include ../cells/jolmir_bias.spice
 .include ../cells/jolmir_array.spice
 .include ../cells/jolmir_bank.spice
 .include ../cells/jolmir.spice
@@ -28,9 +29,9 @@ option numdgt=7
 option method=gear reltol=1e-4
 
 * reference output current
-save @n.xdut.xref.xmpco.nsg13_lv_pmos[ids]
+save @n.xdut.xbias.xref.xmpco.nsg13_lv_pmos[ids]
 tran 1u 1.02m
-let iref = @n.xdut.xref.xmpco.nsg13_lv_pmos[ids]
+let iref = @n.xdut.xbias.xref.xmpco.nsg13_lv_pmos[ids]
 wrdata ramp_tran.txt iref
 .endc
 .end

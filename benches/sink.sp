@@ -1,4 +1,5 @@
 Jolmir sink output bench
+.include ../cells/jolmir_bias.spice
 .include ../cells/jolmir_array.spice
 .include ../cells/jolmir_bank.spice
 .include macro.inc

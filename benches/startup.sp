@@ -1,4 +1,5 @@
 Jolmir start-up bench
+.include ../cells/jolmir_bias.spice
 .include ../cells/jolmir_array.spice
 .include ../cells/jolmir_bank.spice
 .include ../cells/jolmir.spice
@@ -37,9 +38,9 @@ option numdgt=7
 option method=gear reltol=1e-4
 
 * reference output current and lanes
-save i(VS1) i(VS2) i(VS3) i(VS4) i(VC1) i(VC2) i(VC3) i(VC4) @n.xdut.xref.xmpco.nsg13_lv_pmos[ids] v(VDD)
+save i(VS1) i(VS2) i(VS3) i(VS4) i(VC1) i(VC2) i(VC3) i(VC4) @n.xdut.xbias.xref.xmpco.nsg13_lv_pmos[ids] v(VDD)
 tran 10n 16u
-let iref = @n.xdut.xref.xmpco.nsg13_lv_pmos[ids]
+let iref = @n.xdut.xbias.xref.xmpco.nsg13_lv_pmos[ids]
 let i1 = i(VS1)
 let i2 = i(VS2)
 let i3 = i(VS3)

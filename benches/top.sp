@@ -1,4 +1,5 @@
 Jolmir lanes with data
+.include ../cells/jolmir_bias.spice
 .include ../cells/jolmir_array.spice
 .include ../cells/jolmir_bank.spice
 .include ../cells/jolmir.spice

@@ -1,9 +1,8 @@
 * Jolmir bias distribution macro
 .subckt jolmir VDD VSS EN OUT1 OUT2 OUT3 OUT4 SRC1 SRC2 SRC3 SRC4
 
-* reference, start-up, array and bank
-XREF VDD VSS EN ENB ENR PB NB IM IP jolmir_ref
-XSTART VDD VSS ENB PB NB jolmir_startup
+* bias, array and bank
+XBIAS VDD VSS EN ENB ENR PB NB IM IP jolmir_bias
 XARRAY VDD VSS ENB PB IM OUT1 OUT2 OUT3 OUT4 jolmir_array
 XBANK VDD VSS ENR NB IP SRC1 SRC2 SRC3 SRC4 jolmir_bank
 

@@ -11,9 +11,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 
-CELLS = ["jolmir_ref", "jolmir_startup", "jolmir_master", "jolmir_sink", "jolmir_array",
+CELLS = ["jolmir_ref", "jolmir_startup", "jolmir_bias", "jolmir_master", "jolmir_sink", "jolmir_array",
          "jolmir_pmaster", "jolmir_source", "jolmir_bank"]
 REFERENCE = (ROOT / "cells" / "jolmir_ref.spice").read_text()
+BIAS = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("jolmir_startup", "jolmir_bias"))
 BANK = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text()
                  for cell in ("jolmir_pmaster", "jolmir_source", "jolmir_bank"))
 
@@ -23,7 +24,7 @@ def schematic():
 
 
 def flat():
-    return (ROOT / "tests" / "cases" / "loop_flat_array.spice").read_text() + "\n" + REFERENCE + "\n" + BANK
+    return (ROOT / "tests" / "cases" / "loop_flat_array.spice").read_text() + "\n" + REFERENCE + "\n" + BIAS + "\n" + BANK
 
 
 def gates(netlist, cell, model):
@@ -39,12 +40,12 @@ def test_schematic_probes_one_cell_each():
     assert not loop.is_flat_array(schematic())
     assert loops["sink3"] == ("xdut.xarray.xsink3", "x", "x")
     assert loops["master"] == ("xdut.xarray.xmaster", "xm", "xm")
-    assert loops["ref"] == ("xdut.xref", "ng", "ng")
+    assert loops["ref"] == ("xdut.xbias.xref", "ng", "ng")
     assert "xprobe_x" in gates(netlist, "jolmir_sink", "sg13_lv_pmos")
     assert "xprobe_xm" in gates(netlist, "jolmir_master", "sg13_lv_pmos")
 
     # DP drives only MNAP, the IP cascode's amplifier
-    assert loops["ip"] == ("xdut.xref", "dp", "dp")
+    assert loops["ip"] == ("xdut.xbias.xref", "dp", "dp")
     assert gates(netlist, "jolmir_ref", "sg13_lv_nmos").count("xprobe_dp") == 1
 
     # XP drives only MLSN in each source, XPM only the master's replica MLSN

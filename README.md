@@ -183,7 +183,7 @@ The datasheet, doc/datasheet.rst, gives the electrical characteristics, the desi
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written subcircuit a file: jolmir_ref, jolmir_startup, jolmir_master, jolmir_sink, jolmir_pmaster, jolmir_source, and the levels jolmir_array, jolmir_bank and jolmir |
+| cells/ | one hand-written subcircuit a file: jolmir_ref, jolmir_startup, jolmir_master, jolmir_sink, jolmir_pmaster, jolmir_source, and the levels jolmir_bias, jolmir_array, jolmir_bank and jolmir |
 | benches/ | one ngspice deck per bench, the lane load, the common-mode amplifier tail on the sources (cmload.inc), the macro opened at a deck's top level (macro.inc), the loop bench by Tian's method, the model bench (model.py), the PRBS7 source and its generator |
 | benches/post/ | the scripts that turn each bench's raw data into figures |
 | signoff/ | jolmir.toml and jolmir_array.toml with their locked limits, and the pending list |
