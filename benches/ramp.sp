@@ -2,11 +2,11 @@ Jolmir slow supply ramp bench
 .include ../cells/jolmir_bias.spice
 .include ../cells/jolmir_array.spice
 .include ../cells/jolmir_bank.spice
-.include ../cells/jolmir.spice
+.include macro.inc
 
 * 1 ms supply ramp with enable tied high
 VDD VDD 0 PWL(0 0 1m {vdd})
-XDUT VDD 0 VDD OUT1 OUT2 OUT3 OUT4 SRC1 SRC2 SRC3 SRC4 jolmir
+VEN EN VDD 0
 
 * outputs on their own sources
 VO1 SWEEP OUT1 0
@@ -29,9 +29,9 @@ option numdgt=7
 option method=gear reltol=1e-4
 
 * reference output current
-save @n.xdut.xbias.xref.xmpco.nsg13_lv_pmos[ids]
+save i(VIM)
 tran 1u 1.02m
-let iref = @n.xdut.xbias.xref.xmpco.nsg13_lv_pmos[ids]
+let iref = i(VIM)
 wrdata ramp_tran.txt iref
 .endc
 .end

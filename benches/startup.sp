@@ -2,7 +2,7 @@ Jolmir start-up bench
 .include ../cells/jolmir_bias.spice
 .include ../cells/jolmir_array.spice
 .include ../cells/jolmir_bank.spice
-.include ../cells/jolmir.spice
+.include macro.inc
 .include lane.inc
 .include cmload.inc
 
@@ -10,7 +10,6 @@ Jolmir start-up bench
 VDD VDD 0 PWL(0 0 1u {vdd})
 VENABLE DRIVE 0 PWL(0 0 1u {vdd} 8u {vdd} 8.01u 0 10u 0 10.01u {vdd})
 RENABLE DRIVE EN 1k
-XDUT VDD 0 EN OUT1 OUT2 OUT3 OUT4 SRC1 SRC2 SRC3 SRC4 jolmir
 
 * lanes on their own supply, static inputs
 VLANE VLANE 0 {vdd}
@@ -38,9 +37,9 @@ option numdgt=7
 option method=gear reltol=1e-4
 
 * reference output current and lanes
-save i(VS1) i(VS2) i(VS3) i(VS4) i(VC1) i(VC2) i(VC3) i(VC4) @n.xdut.xbias.xref.xmpco.nsg13_lv_pmos[ids] v(VDD)
+save i(VS1) i(VS2) i(VS3) i(VS4) i(VC1) i(VC2) i(VC3) i(VC4) i(VIM) v(VDD)
 tran 10n 16u
-let iref = @n.xdut.xbias.xref.xmpco.nsg13_lv_pmos[ids]
+let iref = i(VIM)
 let i1 = i(VS1)
 let i2 = i(VS2)
 let i3 = i(VS3)
