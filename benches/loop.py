@@ -13,6 +13,13 @@ SOURCES = ["source1", "source2", "source3", "source4"]
 ARRAY_LOOPS = SINKS + ["master"]
 APART = ["ref", "ip", "pmaster"]
 
+# Cells that each level instantiates until it is drawn
+CELLS = {
+    "jolmir_array": ["jolmir_master", "jolmir_sink"],
+    "jolmir_bias": ["jolmir_ref", "jolmir_startup"],
+    "jolmir_bank": ["jolmir_pmaster", "jolmir_source"],
+}
+
 
 class ProbeError(Exception):
     pass
@@ -26,11 +33,12 @@ def subckt_span(netlist, cell):
     return matches[0].span()
 
 
-def is_flat_array(netlist):
-    """Tell a drawn, extracted array from its schematic, which instantiates the sinks."""
-    start, stop = subckt_span(netlist, "jolmir_array")
+def is_flat(netlist, level):
+    """Tell a drawn, extracted level from its schematic, which instantiates its cells."""
+    start, stop = subckt_span(netlist, level)
     body = netlist[start:stop]
-    return not re.search(r"^x\S*\s.*\bjolmir_sink\b", body, re.I | re.M)
+    cells = "|".join(CELLS[level])
+    return not re.search(rf"^x\S*\s.*\b({cells})\b", body, re.I | re.M)
 
 
 def device_model(tokens):
@@ -77,7 +85,7 @@ def insert_probe(netlist, cell, net, kind, tag):
 def plan_probes(netlist):
     """Place every probe and return the patched netlist and, for each loop, its node, probe node and source."""
     loops = {}
-    if is_flat_array(netlist):
+    if is_flat(netlist, "jolmir_array"):
         # Extracted array, whose nets keep the schematic's names with x1/n as x1_n
         for name in SINKS:
             netlist, _ = insert_probe(netlist, "jolmir_array", f"x{name}_x", "pmos", f"x{name}_x")
@@ -92,22 +100,41 @@ def plan_probes(netlist):
         netlist, _ = insert_probe(netlist, "jolmir_master", "XM", "pmos", "xm")
         loops["master"] = ("xdut.xarray.xmaster", "xm", "xm")
 
-    # Reference cascode amplifier, broken where NG drives MNC2 and MNBC
+    # Reference cascode amplifier, broken where NG drives MNC2 and MNBC, and IP cascode, where DP drives MNAP
     # A break at the gate of MNA instead leaves the core's own positive loop open and its T unstable.
-    netlist, _ = insert_probe(netlist, "jolmir_ref", "NG", "nmos", "ng")
-    loops["ref"] = ("xdut.xbias.xref", "ng", "ng")
+    if is_flat(netlist, "jolmir_bias"):
+        for name, net in (("ref", "xref_ng"), ("ip", "xref_dp")):
+            netlist, _ = insert_probe(netlist, "jolmir_bias", net, "nmos", net)
+            loops[name] = ("xdut.xbias", net, net)
+    else:
+        for name, net in (("ref", "ng"), ("ip", "dp")):
+            netlist, _ = insert_probe(netlist, "jolmir_ref", net.upper(), "nmos", net)
+            loops[name] = ("xdut.xbias.xref", net, net)
 
-    # IP cascode regulation, broken where DP drives MNAP
-    netlist, _ = insert_probe(netlist, "jolmir_ref", "DP", "nmos", "dp")
-    loops["ip"] = ("xdut.xbias.xref", "dp", "dp")
-
-    # Schematic bank, broken where XP drives MLSN, one probe in each cell
-    netlist, _ = insert_probe(netlist, "jolmir_source", "XP", "nmos", "xp")
-    for name in SOURCES:
-        loops[name] = (f"xdut.xbank.x{name}", "xp", "xp")
-    netlist, _ = insert_probe(netlist, "jolmir_pmaster", "XPM", "nmos", "xpm")
-    loops["pmaster"] = ("xdut.xbank.xpmaster", "xpm", "xpm")
+    # Bank, broken where XP drives MLSN
+    if is_flat(netlist, "jolmir_bank"):
+        for name in SOURCES:
+            netlist, _ = insert_probe(netlist, "jolmir_bank", f"x{name}_xp", "nmos", f"x{name}_xp")
+            loops[name] = ("xdut.xbank", f"x{name}_xp", f"x{name}_xp")
+        netlist, _ = insert_probe(netlist, "jolmir_bank", "xpmaster_xpm", "nmos", "xpmaster_xpm")
+        loops["pmaster"] = ("xdut.xbank", "xpmaster_xpm", "xpmaster_xpm")
+    else:
+        # Schematic bank, one probe in each cell
+        netlist, _ = insert_probe(netlist, "jolmir_source", "XP", "nmos", "xp")
+        for name in SOURCES:
+            loops[name] = (f"xdut.xbank.x{name}", "xp", "xp")
+        netlist, _ = insert_probe(netlist, "jolmir_pmaster", "XPM", "nmos", "xpm")
+        loops["pmaster"] = ("xdut.xbank.xpmaster", "xpm", "xpm")
     return netlist, loops
+
+
+def add_levels(netlist):
+    """Append the level file of the array, the bias or the bank wherever the netlist does not define it."""
+    for level in CELLS:
+        if not re.search(rf"^\.subckt\s+{level}\s", netlist, re.I | re.M):
+            with open(os.path.join(ROOT, "cells", f"{level}.spice")) as handle:
+                netlist += "\n" + handle.read()
+    return netlist
 
 
 def control_lines(loops):
@@ -160,11 +187,7 @@ def main():
     with open(netlist_path) as handle:
         netlist = handle.read()
 
-    # Add the level files of the array, where it is not a listed cell, of the bias and of the bank
-    for level in ("jolmir_array", "jolmir_bias", "jolmir_bank"):
-        if not re.search(rf"^\.subckt\s+{level}\s", netlist, re.I | re.M):
-            with open(os.path.join(ROOT, "cells", f"{level}.spice")) as handle:
-                netlist += "\n" + handle.read()
+    netlist = add_levels(netlist)
     try:
         netlist, loops = plan_probes(netlist)
     except ProbeError as error:
