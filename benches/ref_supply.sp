@@ -1,8 +1,9 @@
 Jolmir reference alone over supply
+.include ../cells/jolmir_bias.spice
+
 * reference and start-up, enable tied high
 VDD VDD 0 {vdd}
-XREF VDD 0 VDD ENB ENR PB NB IM IP jolmir_ref
-XSTART VDD 0 ENB PB NB jolmir_startup
+XBIAS VDD 0 VDD ENB ENR PB NB IM IP jolmir_bias
 
 * master input load, one MM1 unit
 VIM IM IMD 0
