@@ -4,8 +4,8 @@ Jolmir lane collapse bench
 .include ../cells/jolmir_bank.spice
 .include ../cells/jolmir.spice
 
-* supply ramp with enable tied high
-VDD VDD 0 PWL(0 0 1u {vdd})
+* supply with enable tied high, on from the start, as in the top bench
+VDD VDD 0 {vdd}
 XDUT VDD 0 VDD OUT1 OUT2 OUT3 OUT4 SRC1 SRC2 SRC3 SRC4 jolmir
 
 * lane 1 tail collapses to 20 mV and returns, the others held at 0.6 V

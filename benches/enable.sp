@@ -4,8 +4,8 @@ Jolmir enable level bench
 .include ../cells/jolmir_bank.spice
 .include ../cells/jolmir.spice
 
-* supply ramp
-VDD VDD 0 PWL(0 0 1u {vdd})
+* supply, on from the start, as in the top bench
+VDD VDD 0 {vdd}
 
 * enable driver, full rail, then VIH, then VIL
 VENABLE DRIVE 0 PWL(0 0 1u {vdd} 8u {vdd} 8.01u {0.8*vdd} 12u {0.8*vdd} 12.01u {0.2*vdd})

@@ -7,8 +7,10 @@ Jolmir lanes with data
 .include cmload.inc
 .include data/prbs7.inc
 
-* supply ramp and enable
-VDD VDD 0 PWL(0 0 1u {vdd})
+* supply and enable
+* The supply is on from the start, so the run begins at the macro's own operating point. From
+* 0 V the lanes held by their own supply gave an operating point that only the transient op found.
+VDD VDD 0 {vdd}
 XDUT VDD 0 VDD OUT1 OUT2 OUT3 OUT4 SRC1 SRC2 SRC3 SRC4 jolmir
 
 * lanes on their own supply
