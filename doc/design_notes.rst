@@ -32,7 +32,7 @@ Wider MO against the lane-sigma budget
   Doubling MO to w=80u l=2u (W/L = 40, 160 um2) brought the lane sigma at slow_cold from 0.545 % to 0.50 %, but VGN fell to 0.296 V at fast_hot, below X (0.306 V), and the master's X sat 27 mV under the sinks' (signoff sim of the sink bench). MO stays at W/L = 20 and 80 um2.
 
 Operating point lost at slow_cold
-  Once the reference with its regulated cascode and two-sense start-up was in place, the DC operating point of the whole macro failed at slow_cold (gmin stepping, source stepping and the transient fallback all failed). Every DC and AC bench now sets rshunt = 1e12, one picoampere per volt on every node, which converges at every corner and sample. It moves the output resistance at tt by less than 0.01 % (signoff sim of the sink bench at tt with and without it).
+  Once the reference with its regulated cascode and two-sense start-up was in place, the DC operating point of the whole macro failed at slow_cold (gmin stepping, source stepping and the transient fallback all failed). Every DC and AC bench then set rshunt, first 1e12 and later 1e11, which no chip-level simulation can carry. The cause was found in the reference and mended there, and no bench sets a shunt any more (see "Operating point without help").
 
 Top bench too slow
   The top bench did not finish in 10 minutes, because a 10 ps print step capped the time step for the whole 4 us run. The print step is now 0.5 ns. The PWL source still places a time point on each 30 ps edge, and the signoff sim of the top bench at tt takes 23 s.
@@ -70,7 +70,80 @@ With the bench stepping the lane at 6 us, 20 pF gave 1.76 % at tt, 1.64 % at slo
 Stability of the reference's regulated cascode
 ----------------------------------------------
 
-MNA with its load MPA holds MN2's drain N2 through MNC2, and NG also drives the bias cascode MNBC. The loop bench breaks this loop where NG drives the gates of MNC2 and MNBC and measures it by Tian's method. A first attempt broke it at the gate of MNA instead. There the return ratio came out at -113 with a phase of 180 degrees at 1 kHz, because that break leaves the core's own positive loop (PB, MP1, NB, MN2) closed through MPA's gate while MNA's gate is held, so the open loop is not stable and a phase margin does not apply. At NG the loop gain is 30 dB with its dominant pole from the gates of MNC2 and MNBC near 300 kHz, and the margin is 72.1 deg at tt, 74.5 deg at slow_cold and 78.0 deg at fast_hot (signoff sim of the loop bench, schematic). No compensation is added.
+MNA with its load MPA holds MN2's drain N2 through MNC2, and NG also drives the bias cascode MNBC. The loop bench breaks this loop where NG drives the gates of MNC2 and MNBC and measures it by Tian's method. A first attempt broke it at the gate of MNA instead. There the return ratio came out at -113 with a phase of 180 degrees at 1 kHz, because that break leaves the core's own positive loop (PB, MP1, NB, MN2) closed through MPA's gate while MNA's gate is held, so the open loop is not stable and a phase margin does not apply. At NG the loop gain is 30 dB with its dominant pole from the gates of MNC2 and MNBC near 300 kHz, and the margin is 72.1 deg at tt, 74.5 deg at slow_cold and 78.0 deg at fast_hot (signoff sim of the loop bench, schematic). No compensation was added then. Since MPA and MNA were made four times larger (see "Operating point without help"), NG carries 0.2 pF of MIM to VSS, which keeps the margin near 80 deg.
+
+Operating point without help
+----------------------------
+
+An integrator simulates the macro with ngspice's default options, so the macro must find its own operating point by Newton's method, gmin stepping or source stepping, with no shunt, nodeset or changed gmin. Without the benches' rshunt the whole macro failed at slow_cold by every method, the transient op included, and every node of the reference ended at NaN. The steps below found the cause. Each was a scratch ngspice run on 2026-12-26 between 00:50 and 01:25 UTC, on decks built from the sink bench's netlist of that corner (the sign-off's model and corner lines, the extracted array unless a step says schematic, outputs at 0.6 V and sources at 0.6 V of headroom), with the shunt removed and ngspice's default options. The method column gives the last method that ngspice tried, and "transient op" means the fallback.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Circuit
+     - Corner
+     - Method that converged
+   * - whole macro, extracted or schematic array
+     - slow_cold
+     - none, NaN on every node of the reference
+   * - whole macro
+     - tt
+     - dynamic gmin stepping
+   * - master and four sinks, PMOS master and four sources, one sink alone, one source alone, each with PB, NB, ENB and ENR from sources at their slow_cold levels
+     - slow_cold
+     - dynamic gmin stepping, every one
+   * - reference alone, IM and IP on sources
+     - slow_cold and tt
+     - source stepping (both gmin methods failed)
+   * - reference alone
+     - fast_hot
+     - dynamic gmin stepping
+   * - reference and start-up; the same with the master and four sinks
+     - slow_cold
+     - source stepping
+   * - reference and start-up with the master and one sink
+     - slow_cold
+     - transient op
+   * - reference and start-up with the PMOS master and four sources
+     - slow_cold
+     - none
+   * - reference alone with its enable inverter replaced by sources, without its clamps, without the IP or IM branch, with R1 as an ideal 3815 Ohm, or with MNSW shorted
+     - slow_cold
+     - source stepping, every one
+   * - reference alone with NG, PC or VC driven from a source at its operating level
+     - slow_cold
+     - dynamic gmin stepping, every one
+   * - reference core alone, with NG and PC from sources
+     - slow_cold
+     - Newton's method
+
+The array and the bank solve alone, and the reference is the only block that gmin stepping cannot solve. Its success by source stepping with the other blocks comes and goes from one combination to the next. Each of its three regulation loops (NG, PC and VC) was enough to break gmin stepping, and removing any one of them mended it.
+
+Gmin stepping was then retraced. In a copy of the reference alone, every node got a conductance of 10^x S to ground, and a DC sweep took x from -2 to -14 in steps of 0.01. At tt the solution followed the zero-current state down to 10^-6.56 S (NB under 30 mV, PB at 0.73 to 0.88 V and NG at 30 to 80 mV), and at the next step it jumped to the operating point, NG by 0.47 V and N2 by 0.28 V. With the start-up at slow_cold the start-up injected, NB stood at 0.167 V against 0.25 V and PB at 0.66 V, but N2 stayed at 0 V and NG at 0.1 to 0.2 V until 10^-6.94 S. MPA, the load of the cascode amplifier, was a tenth of a PB unit. With PB still 0.42 V below VDD it could not lift NG against the shunt, so MNC2 stayed off, MN2's branch stayed open, and the core could not turn on gradually. When the shunt fell far enough, the core jumped, and gmin stepping cannot follow such a fold. A sweep of all sources together, as source stepping does, went wrong near 0.2 V of supply at slow_cold, where the leakage currents fall below ngspice's current tolerance. That path was not mended, because a mended gmin stepping makes it unnecessary.
+
+These mends were tried, each on the whole macro at the three corners unless noted (scratch runs as above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - MPA gated from ENB (w=0.15u l=8u), so that its current does not depend on the core
+     - dynamic gmin stepping at every corner, with EN high and low. The amplifier's current then follows the supply, and the sink's change_pct rose from 0.14 % to 2.34 % at tt, 2.50 % at slow_cold and 3.59 % at fast_hot (signoff sim of the supply bench), over the 2 % row. The core current moves by about 0.07 % for each millivolt of N2. Rejected
+   * - MPA from PB as before, with a weak pull-up on NG gated from ENB (w=0.15u l=20u)
+     - converged, but lane 1 moved by +1.4 % at tt. With l=40u slow_cold failed again. Rejected
+   * - a device that lifts NG while the start-up injects (a PMOS gated by SN or an NMOS gated by S, four sizes)
+     - slow_cold still failed, because along the gmin path the start-up's own senses are only half on
+   * - MPA and MNA as k copies of their 1 um fingers, so that the amplifier keeps its current density and N2 its level
+     - k = 2: the macro converged but the reference alone failed at slow_cold. k = 3, 4 and 5: the reference alone and the whole macro converged by dynamic gmin stepping at the three corners, and IM stayed within 0.01 % of its value (16.87 uA at slow_cold and 25.01 uA at tt with the deck's loads)
+
+k = 4 was kept, 2.4 uA in the amplifier. It left the reference loop at 40.7 deg at tt, 44.4 deg at slow_cold and 48.4 deg at fast_hot with its unity gain at 64 to 70 MHz (signoff sim of the loop bench), under the 50 deg row. With 0.48 pF of MIM on NG the margin was 85.6 to 86.0 deg at 9 to 12 MHz, and with 0.21 pF (a 12 um unit, kept) it is 79.3 deg at tt, 80.7 deg at slow_cold and 79.3 deg at fast_hot at 18 to 23 MHz. coupling_1m reads 8.26 uA/V at tt against 8.23 before, and the reference reaches 90 % of its current 1.60 us after the ramp at tt against 1.42 us (signoff sim of the loop, coupling and startup benches, 2026-12-26).
+
+With the mend and without any shunt, signoff sim of the sink, source, supply, ref_supply, loop, gm, noise, coupling and cout benches gave every figure at tt, slow_cold and fast_hot. In 40 slow_cold mismatch samples of the sink and source benches every operating point converged by dynamic gmin stepping (signoff sim at 01:26 UTC on 2026-12-26). The array's cells did not change, so the array was not redrawn.
+
+The top, collapse and enable benches started from a supply ramp at 0 V, and at slow_cold their operating point at time zero, with the lanes or the outputs held by the bench's own sources while the macro had no supply, came only from the transient op. Their supply is now on from the start, so each run begins at the macro's own operating point, which dynamic gmin stepping finds at every corner. The startup, ramp and iq benches keep their ramp from 0 V, because the ramp is what they measure. Their operating point at time zero converged by dynamic gmin stepping at slow_cold and fast_hot and by Newton's method at tt (signoff sim of each at the three corners).
 
 Start-up overshoot
 ------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Jolmir architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it now. The first twelve cases come from that review. The next two come from a second reading of the architecture and of the Jolmir specification. Cases 15 to 18 come from the review of the design changes that the first cut made (see the design notes). Cases 19 to 25 come from the review of the landed first cut, run at the corners and at seven crossings through the macro's ports, and from a reading of the drawn array's plan against the cells. Cases 26 to 29 come from the review of the drawn array and the model, which reran the top bench with tighter tolerances. Cases 30 to 34 come from a reading of the PMOS sourcing bank's plan against the landed cells, case 35 from the bank's design, which replaced the planned regulating stage (see the design notes), and cases 36 and 37 from a review of the built bank by a reviewer who had no part in it, with scratch runs at the corners and crossings.
+The architecture (Jolmir architecture) was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it now. The first twelve cases come from that review. The next two come from a second reading of the architecture and of the Jolmir specification. Cases 15 to 18 come from the review of the design changes that the first cut made (see the design notes). Cases 19 to 25 come from the review of the landed first cut, run at the corners and at seven crossings through the macro's ports, and from a reading of the drawn array's plan against the cells. Cases 26 to 29 come from the review of the drawn array and the model, which reran the top bench with tighter tolerances. Cases 30 to 34 come from a reading of the PMOS sourcing bank's plan against the landed cells, case 35 from the bank's design, which replaced the planned regulating stage (see the design notes), and cases 36 and 37 from a review of the built bank by a reviewer who had no part in it, with scratch runs at the corners and crossings. Cases 38 to 43 come from a review of the landed bank and of the plan to draw the reference and the bank, which reran the sink bench without its convergence shunt and solved parts of the macro's operating point at slow_cold.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,33 @@ The architecture (Jolmir architecture) was reviewed before design work by review
      - minor
      - The notes now give both forms of the boost and the reason for the change.
      - the design notes (The PMOS sourcing bank)
+   * - 38
+     - Without ``.option rshunt`` the sink bench at slow_cold fails dynamic and true gmin stepping, source stepping and the transient op, and every node of jolmir_ref reads NaN. 20 of 20 slow_cold mismatch samples that finished failed the same way, while tt converges by gmin stepping. A chip's top level, which cannot carry a shunt on every node, has no operating point at slow_cold.
+     - blocker
+     - The cause was bisected in the circuit. The reference's cascode amplifier took its bias from PB, a tenth of a unit, so under gmin stepping NG stayed low, held MNC2 off and the core's turn-on folded. MPA and MNA are now four copies of their fingers (2.4 uA), with 0.2 pF on NG for the loop's margin, and no bench sets a shunt.
+     - dcop_lane and dcop_source at every corner, dcop_lane_mismatch and dcop_source_mismatch over 40 slow_cold samples, dcop at the seven crossings (doc/crossings.rst), the design notes (Operating point without help)
+   * - 39
+     - With a shunt of zero the reference, start-up and four sinks converge at slow_cold only by ngspice's transient op, at 60.3 uA a lane against 67.5 uA, so a row that asks only for a lane between 50 and 200 uA passes on a false operating point. Nothing solves the operating point with EN low.
+     - major
+     - The dcop bench solves the operating point with EN high and refuses it when the log shows the transient op, solves it again with EN low and prints the supply current, and compares the lane and source currents 6 us after a 1 us supply ramp with the operating point's. The top, collapse and enable benches now start from the supply, so that their runs begin at a solved operating point.
+     - dcop_off_ua and dcop_agreement_pct at every corner, the post script's tests on logs with and without the transient op (tests/test_dcop.py)
+   * - 40
+     - 0.1 mV between the sources of MNSW and MN1 moves IM by 0.26 % at tt, 0.34 % at slow_cold and 0.18 % at fast_hot, because I·R1 is only 34 to 61 mV, and 20 um of 1 um Metal1 carrying the IP branch and MNB gives 0.15 %, common to every output. The bias configuration's one bench prints no output current.
+     - major
+     - To be done when the bias is drawn. MN1, MNSW and MNP share one VSS point, the other devices of the bias return on a strap of their own, and each drawn cell is checked with wire resistance in a copy of the models configuration. The bias is still a schematic.
+     - open: the pending row jolmir_bias_layout; then dcop at three corners with and without resistance on the bias
+   * - 41
+     - The startup and ramp benches read the reference current at ``xdut.xref.xmpco``, and the loop bench looks for the subcircuits jolmir_ref, jolmir_pmaster and jolmir_source. Once the bias and the bank are extracted these names are gone, and the start-up rows and the reference, IP, source and PMOS master margins lose their figures.
+     - major
+     - jolmir_bias holds the reference and the start-up. benches/macro.inc reads the reference current from a 0 V source (VIM) in series with IM, and the startup and ramp benches open the macro through it. The loop bench finds its probes by net both in the schematics and in flat extractions of the bias and the bank.
+     - startup_ramp, startup_enable, slow_ramp; tests/test_loop_probe.py on renumbered flat netlists of the array, the bias and the bank
+   * - 42
+     - R1 split into rppd segments gains two contact heads a segment, about 70 Ohm, so four quarters read 3710 Ohm against 3570 Ohm and IM falls 6.4 %, while LVS matches the segments whatever their sum.
+     - major
+     - To be done when the bias is drawn. Each segment's body is shortened so that the sum stays within 1 % of R1, and the bias bench prints R1 and IM against the schematic's values.
+     - open: the pending row jolmir_bias_layout
+   * - 43
+     - The reference and start-up alone, or with either master, converge at slow_cold by source stepping, with the four sinks only by the transient op, and the whole macro not at all even with ideal resistors. The mend could therefore touch the already drawn sinks or master.
+     - major
+     - The bisection is recorded step by step. The array and the bank converge alone by gmin stepping with ideal bias, and the mend changes jolmir_ref only, so the array was not redrawn and its sign-off stands.
+     - the design notes (Operating point without help), signoff/jolmir_array.toml
