@@ -21,6 +21,7 @@ SOURCE_UA = [50.4, 40.2, 60.8, 30.1]
 OFF_UA = 0.35
 SHIFTS_PCT = [0.02, -0.01, 0.005, 0, -0.03, 0.015, 0.01, -0.025]
 
+PWL_NOTE = "Note: vdd: dc value used for op instead of transient time=0 value."
 FALLBACK = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
             "Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
             "Note: Starting source stepping", "Warning: source stepping failed",
@@ -35,6 +36,7 @@ def write_table(path, scale, rows, columns=COLUMNS):
 
 def write_log(path, high=(), low=(), ramp=()):
     lines = ["Note: No compatibility mode selected!", "", "Circuit: dcop case", ""]
+    ramp = [PWL_NOTE, *ramp]
     for marker, notes, rows in zip(MARKERS, (high, low, ramp), (1, 1, 612)):
         lines += [marker, "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "",
                   "Using SPARSE 1.3 as Direct Linear Solver", *notes, "", f"No. of Data Rows : {rows}"]
@@ -234,6 +236,12 @@ def test_notes_before_the_first_marker_fail(tmp_path):
     folder = bench(tmp_path)
     edit(folder / "run.log", "Circuit: dcop case\n", "Circuit: dcop case\nNote: Transient op started\n")
     assert fails(folder, "comes before the first marker") == {}
+
+
+def test_notes_lost_from_the_log_fail(tmp_path):
+    folder = bench(tmp_path)
+    edit(folder / "run.log", PWL_NOTE + "\n", "")
+    assert fails(folder, "so the notes are lost or out of order") == {}
 
 
 def test_error_in_an_operating_point_fails(tmp_path):

@@ -9,6 +9,7 @@ import measure
 MARKERS = ["dcop: enable high", "dcop: enable low", "dcop: supply ramp", "dcop: done"]
 OUTPUTS = measure.LANES + measure.SOURCES
 CONVERGENCE = ["gmin stepping", "source stepping", "transient op"]
+PWL_NOTE = "vdd: dc value used for op instead of transient time=0 value"
 
 # Last note of each method that converged, in the order ngspice tries them
 METHODS = [("Dynamic gmin stepping completed", "dynamic gmin stepping"),
@@ -32,13 +33,17 @@ def sections(path):
     if places != sorted(places):
         raise ValueError(f"{path}: markers are out of order")
 
-    # Refuse a log whose notes ran ahead of the markers
+    # Refuse a log whose notes are lost or out of place
     # The markers come on stdout and the notes on stderr, which keep their order only while stdout is
-    # line-buffered (signoff runs ngspice under stdbuf -oL). No analysis runs before the first marker.
+    # line-buffered (signoff runs ngspice under stdbuf -oL). No analysis runs before the first marker,
+    # and the supply ramp always gets the note on the PWL that the deck adds to VDD.
     early = [line for line in lines[:places[0]] if any(word in line.lower() for word in CONVERGENCE)]
     if early:
         raise ValueError(f"{path}: '{early[0]}' comes before the first marker, so the notes are out of order")
-    return {marker: lines[start + 1:stop] for marker, start, stop in zip(MARKERS, places, places[1:])}
+    parts = {marker: lines[start + 1:stop] for marker, start, stop in zip(MARKERS, places, places[1:])}
+    if not any(PWL_NOTE in line for line in parts["dcop: supply ramp"]):
+        raise ValueError(f"{path}: the supply ramp lacks the note '{PWL_NOTE}', so the notes are lost or out of order")
+    return parts
 
 
 def method(name, lines):
