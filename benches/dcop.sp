@@ -1,4 +1,5 @@
 Jolmir operating point bench
+.include ../cells/jolmir_bias.spice
 .include ../cells/jolmir_array.spice
 .include ../cells/jolmir_bank.spice
 .include ../cells/jolmir.spice
@@ -51,14 +52,16 @@ op
 let ipin = i(VPIN)
 wrdata dcop_low.txt ipin
 
-* ramp the supply with EN following it
+* ramp the supply with EN and the output sources following it
 * The ramps are added with alter only here, because the transient fallback of an op follows a PWL
 * rather than the DC value and returns the macro unpowered. The op of the transient takes the PWL's
-* value at time zero, so the ramp starts from 0 V.
+* value at time zero, so every source starts from 0 V and that op is the trivial one.
 echo "dcop: supply ramp"
 let top = @VDD[dc]
 alter @VDD[pwl] = [ 0 0 1u $&top ]
 alter @VENABLE[pwl] = [ 0 0 1u $&top ]
+alter @VLANE[pwl] = [ 0 0 1u 0.6 ]
+alter @VHEAD[pwl] = [ 0 0 1u 0.6 ]
 * reltol from 1e-4 to 1e-6 moves the figure by under 1e-5 %
 option method=gear reltol=1e-5
 save i(VO1) i(VO2) i(VO3) i(VO4) i(VS1) i(VS2) i(VS3) i(VS4)
