@@ -31,18 +31,17 @@ XMSW NS ENR VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 ; exact copy
 XCC GPM VDD cap_cmim w=26u l=26u ; same pole as the sources
 
 * gate line filter
-XRF IP VGP VSS rppd w=0.5u l=5u ; about 2.5 kOhm, keeps VGP's decoupling out of the master's loop, small for a short settling of VGP
+XRF IP VGP VSS rppd w=0.5u l=2u ; about 1 kOhm, keeps VGP's decoupling out of the master's loop, small for VGP to settle within 0.1 % by 6 us at slow_cold
 
 * start-up boost of VGP
 * VGP starts at VDD, and IP alone would slew its 48 pF in about 3 us at slow_cold. MPB pulls it
-* down until MPS, a copy of MOP at its gate, outruns the MNS stack near 40 % of the final current.
-* Four NB units in series carry a quarter unit and hardly follow BS, because a single long NMOS
-* doubles its current over the supply range when fast and hot and then leaves BS near mid-rail.
+* down until MPS, a copy of MOP at its gate, outruns the MNS stack, near three quarters of the final
+* current at tt. Two NB units in series hardly follow BS, where a single long NMOS doubles its
+* current over the supply range when fast and hot and leaves BS near mid-rail. A stack of four
+* turned the boost off near 40 %, and the sources were then still 0.3 % short 6 us after the ramp.
 XMPS BS VGP VDD VDD sg13_lv_pmos w=10u l=2u ; 24th of MOP, 2.1 uA when settled at tt
-XMNS1 BS NB BS1 VSS sg13_lv_nmos w=30u l=2u ng=2 ; NB unit, stack of four, about 0.8 uA
-XMNS2 BS1 NB BS2 VSS sg13_lv_nmos w=30u l=2u ng=2 ; stack
-XMNS3 BS2 NB BS3 VSS sg13_lv_nmos w=30u l=2u ng=2 ; stack
-XMNS4 BS3 NB NSB VSS sg13_lv_nmos w=30u l=2u ng=2 ; stack
+XMNS1 BS NB BS1 VSS sg13_lv_nmos w=30u l=2u ng=2 ; NB unit, stack of two, about 1.6 uA
+XMNS2 BS1 NB NSB VSS sg13_lv_nmos w=30u l=2u ng=2 ; stack
 XMSWB NSB ENR VSS VSS sg13_lv_nmos w=10u l=0.13u ; own switch, so that the replica's switch carries what each source's does
 XMPB VSS BS VGP VDD sg13_lv_pmos w=2u l=1u ; tens of uA while BS is low, off once BS rises
 XMCB BS ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds the boost off while disabled
