@@ -15,7 +15,7 @@ CORNERS := tt slow_cold fast_hot
 # Crossings of the specified ranges, outside CI
 CROSSING_CONFIG := signoff/crossings/jolmir_crossings.toml
 CROSSINGS := ff_hot_low ss_hot_low ff_cold_low sf_cold_low sf_hot_low fs_cold_low fs_hot_low
-CROSSING_BENCHES := sink source loop startup ref_supply
+CROSSING_BENCHES := sink source loop startup ref_supply dcop
 CROSSING_JOBS ?= 2
 
 # Lane sigma from more mismatch samples, outside CI
