@@ -477,10 +477,20 @@ One source pulled to VDD moving the others
   A source pulled to 20 mV under VDD lifts XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. With 12 pF on VGP the other sources moved by 9.0 % at tt (collapse bench, signoff sim). 24 pF gave 6.0 % at tt, 5.7 % at slow_cold and 6.4 % at fast_hot, and 36 pF 4.4 % at tt (scratch copies of the project, collapse bench). A smaller RF does not help, because the peak comes from charge sharing within the 10 ns edge. VGP now carries 48 pF, which gives 3.2 % at slow_cold and 4.0 % at fast_hot in the scratch copies.
 
 VGP's start-up with 48 pF
-  IP alone slews VGP from VDD, and with 48 pF the sources reached 90 % only 6.0 us after the supply ramp at slow_cold, and 4.8 us with 24 pF (scratch copies, startup bench). The settling tail came from RF and the master's diode, about 17 kOhm against 65 pF at slow_cold. RF is now about 2.5 kOhm, and a boost in the master (MPB, driven from BS) pulls VGP down until MPS, a copy of MOP at VGP, outruns the boost's sink. In this first form the sink was one NB unit and MPS a twelfth of MOP, so the boost stopped near 75 % of the final current. The next note explains why the sink became a stack of four NB units, which moved that point to about 40 %. The sources then reach 90 % within 3.7 us at slow_cold, and the master's loop keeps 84 deg of margin (scratch copy, startup and loop benches).
+  IP alone slews VGP from VDD, and with 48 pF the sources reached 90 % only 6.0 us after the supply ramp at slow_cold, and 4.8 us with 24 pF (scratch copies, startup bench). The settling tail came from RF and the master's diode, about 17 kOhm against 65 pF at slow_cold. RF became about 2.5 kOhm (1 kOhm since, see "Sources still settling 6 us after the ramp"), and a boost in the master (MPB, driven from BS) pulls VGP down until MPS, a copy of MOP at VGP, outruns the boost's sink. In this first form the sink was one NB unit and MPS a twelfth of MOP, so the boost stopped near 75 % of the final current. The next note explains why the sink became a stack of four NB units, which moved that point to about 40 %. The sources then reach 90 % within 3.7 us at slow_cold, and the master's loop keeps 84 deg of margin (scratch copy, startup and loop benches).
 
 Source current moving with the supply at fast_hot
   The first sign-off run with the bank (``signoff run signoff/jolmir.toml``, 2026-12-25 at 17:38 UTC) gave a source supply change of 2.55 % at fast_hot against 2 %. Scratch DC sweeps of the macro at fast_hot found two causes. The IP branch's plain cascode let DP move by 6.5 mV over the supply, and with the NMOS output conductance of about 2 /V when fast and hot IP moved by 1.45 %. The boost's single NB unit, whose current rises steeply with its drain voltage at fast_hot, matched MPS with BS near 0.6 V, so MPB stayed half on and drew 0.34 uA from VGP at 1.32 V, which the master's diode had to supply beside IP. MNAP now regulates the IP cascode at MN1's current density, which holds DP within 5 mV of NB at every corner (MNAP at w=6u put it 20 mV high and at w=10u up to 14 mV low, because IP follows DP by several percent per 10 mV). MNS is a stack of four NB units, so BS sits within 40 mV of VDD and the boost now turns off near 40 % of the final current. The source supply change is 0.29 % at fast_hot, and the sources reach 90 % within 4.0 us at slow_cold (sign-off run finished at 18:47 UTC).
+
+Sources still settling 6 us after the ramp
+  The dcop bench compares every output's current 6 us after a 1 us supply ramp with the operating point's. Once the operating point converged without help, the lanes agreed within 0.02 % at every corner, but the sources read 0.310 % short at slow_cold, 0.017 % at tt and 0.0003 % at fast_hot, against the bench's 0.1 % row. The sources approached their current with a time constant of about 0.58 us at slow_cold, set by VGP's 48 pF behind RF and the master's diode after the boost had turned off near 40 % of the current. Each attempt changed the PMOS master in a scratch copy of the project and ran signoff sim of the dcop and startup benches at slow_cold and fast_hot on 2026-12-26:
+
+  1. Boost stack of two NB units instead of four: 0.211 %. The boost turns off near three quarters of the current.
+  2. RF at 1.5 kOhm (l=3u): 0.133 %.
+  3. RF at 1 kOhm (l=2u): 0.079 %.
+  4. RF at 1 kOhm and the stack of two: 0.052 %, kept.
+
+  With the change the sources reach 90 % 2.5 to 3.6 us after the ramp at slow_cold against 2.9 to 4.0 us, no output overshoots, the PMOS master keeps 83.7 to 92.3 deg of margin, and the source supply change stays at 0.29 % at fast_hot (signoff sim of the startup, loop and supply benches at the three corners). RF filters less of the master's noise, so source 1's noise at 1 MHz rose from 9.3 to 10.8 pA/rtHz at tt and from 12.6 to 14.7 pA/rtHz at fast_hot, within the 30 pA/rtHz row, and its supply coupling at 1 MHz from 5.4 to 6.5 uA/V at tt, within 10 uA/V. The integrated noise of source 1 moved by under 0.001 %. The quiescent current at tt rose by 1 uA, the boost's stack carrying about twice its former current.
 
 MCP out of saturation at 0.35 V of headroom
   The plan asked for MCP to be saturated at 0.35 V of headroom at 1.08 V. With VDD - XP at 0.28 to 0.29 V at hot and 1.08 V, MCP has only 65 mV (ss, 105 C) to 82 mV (fs, 105 C) there, and the source's output resistance at 0.35 V of headroom falls to 0.6 MOhm at ss, 105 C, 1.2 MOhm at fast_hot and 3.0 MOhm at tt, against 82 to 300 MOhm at 0.6 V (slope of the source bench's DC sweep in scratch runs of a review). The loop still holds XP, so the current stays within 0.085 % over 0.35 to 1.0 V of headroom everywhere, and no row is missed. Saturating MCP there needs VDD - XP near 0.2 V, which the knee row allows only with a MOP whose knee sits lower, a longer or weaker-inversion device of more gate area, which in turn needs more decoupling on VGP for the collapse of one source. The requirement stays open in the pending list.
