@@ -337,9 +337,9 @@ The planned stage sets VDD - XP as VSG(MAP) - VGS(MLSN), a PMOS threshold minus 
 
 Each source therefore compares XP with VDD in an NMOS pair. MLSN (w=10u l=2u) has a long channel, a low threshold and its gate on XP. The MAN stack of sixteen w=8u l=0.13u gates in series has the high threshold of the shortest channel and its gates at ENR, which is VDD while the macro is enabled. Both share the tail node YP, fed by two NB units (MT, 6.25 uA). MAN's current is folded through the PMOS mirror MPD and MPO onto GP, where one NB unit (ML) is the load, so that GP can fall to 0.3 V at slow_cold (303 mV in the source bench). The loop settles where both sides of the pair carry the same current, which holds VDD - XP at the threshold step between the two channel lengths. Both sides are NMOS at one source voltage, so the body effect is common to the pair and drops out. The stack also gives 17 um2 of gate for about 1 mV of offset. A 1 pF MIM capacitor from GP to VDD sets each loop's dominant pole, with unity gain at 3.5 to 6.6 MHz over the corners, and carries GP with VDD on a supply ramp.
 
-The PMOS master drives its own cascode with an exact replica of this stage, for the same reason as the sinks' master. MPM1 is one unit of MOP (w=60u l=2u) with its gate on IP, MPM2 is a quarter of MCP in its own n-well, and IP flows into MPM2's drain. The master's VDD - XPM then lies within 0.3 mV of the sources' VDD - XP at tt and slow_cold and within 2.3 mV at fast_hot (source bench, run of 21:39 UTC). A 2.5 kOhm rppd resistor (RF) joins IP to VGP and keeps VGP's decoupling out of the master's loop.
+The PMOS master drives its own cascode with an exact replica of this stage, for the same reason as the sinks' master. MPM1 is one unit of MOP (w=60u l=2u) with its gate on IP, MPM2 is a quarter of MCP in its own n-well, and IP flows into MPM2's drain. The master's VDD - XPM then lies within 0.3 mV of the sources' VDD - XP at tt and slow_cold and within 2.3 mV at fast_hot (source bench, run of 21:39 UTC). A 1 kOhm rppd resistor (RF) joins IP to VGP and keeps VGP's decoupling out of the master's loop.
 
-VGP carries 48 pF of MIM (sixteen 3 pF units) to VDD. A source pulled to 20 mV under VDD lifts its XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. The capacitance sets how far the other sources move then. It goes to VDD rather than VSS, as every GP capacitor does, so that a supply ramp carries the gates with VDD and no MOP turns on while its gate lags. With IP alone slewing 48 pF from VDD, the sources reached 90 % only 6.0 us after the supply ramp at slow_cold (scratch copy of the project, startup bench), so the master has a start-up boost. MPB pulls VGP down while its gate BS is low. MPS, a 24th of MOP with its gate on VGP, lifts BS and turns MPB off once it outruns a stack of four NB units (about 0.8 uA), near 40 % of the final current. A stack is used because a single long NMOS device doubles its current over the supply range at fast_hot and would leave BS near mid-rail.
+VGP carries 48 pF of MIM (sixteen 3 pF units) to VDD. A source pulled to 20 mV under VDD lifts its XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. The capacitance sets how far the other sources move then. It goes to VDD rather than VSS, as every GP capacitor does, so that a supply ramp carries the gates with VDD and no MOP turns on while its gate lags. With IP alone slewing 48 pF from VDD, the sources reached 90 % only 6.0 us after the supply ramp at slow_cold (scratch copy of the project, startup bench), so the master has a start-up boost. MPB pulls VGP down while its gate BS is low. MPS, a 24th of MOP with its gate on VGP, lifts BS and turns MPB off once it outruns a stack of two NB units (about 1.6 uA), near three quarters of the final current at tt. A stack is used because a single long NMOS device doubles its current over the supply range at fast_hot and would leave BS near mid-rail. With the boost running that far and RF at 1 kOhm, the sources settle within 0.1 % of their operating point 6 us after the start of the ramp at every corner (dcop bench).
 
 IP comes from the reference's IP branch, a copy of MN1 (12.5 uA at tt) under a cascode MNPC. The NMOS gds/ID of 0.5 to 2 /V means that IP copies MN1 only if the branch's drain DP sits at MN1's drain voltage, which is NB. A small amplifier MNAP, run at MN1's current density from MPAP's 0.6 uA, drives MNPC's gate and holds DP within 5 mV of NB (Design review, case 32). This regulated cascode has the lowest phase margin in the macro, 60.4 deg at tt.
 
@@ -798,10 +798,10 @@ Against the extracted array, the model stays within 0.024 % of each lane's 0.6 V
 Simulating the macro at top level
 ---------------------------------
 
-Include cells/jolmir.spice, which instantiates the reference, the start-up, the array and the bank with the estimated wire loads, and the kit's models for sg13_lv, rppd and cap_cmim. If you simulate the extracted array, take the netlist that signoff extracts for jolmir_array.
+Include cells/jolmir.spice, which instantiates the bias level (the reference and the start-up), the array and the bank with the estimated wire loads, with the level files cells/jolmir_bias.spice, cells/jolmir_array.spice and cells/jolmir_bank.spice, and the kit's models for sg13_lv, rppd and cap_cmim. If you simulate the extracted array, take the netlist that signoff extracts for jolmir_array.
 
 Terminate SRC1 to SRC4 as well as OUT1 to OUT4, with your common-mode amplifiers' tails or with a voltage 0.35 to 1.0 V below VDD. A source left open drives its SRC to VDD and its regulating loop to a rail, and its current then also drops out of the supply current that you measure.
 
-The macro's operating point at slow_cold converges only with help. Set ``.option rshunt=1e11`` (10 pA/V on every node) for DC and AC analyses. With the bank in the macro, 1e12 left 5 of 40 mismatch samples at slow_cold without an operating point. For transients use ``option method=gear reltol=1e-4``, and for a current averaged under data, such as a lane's mean current with PRBS7 data, ``option method=gear reltol=1e-5 trtol=0.7``. At reltol = 1e-4 and ngspice's default trtol of 7, the integrator's charge error moved the lanes' mean current under data by about 0.55 % (Design notes, section Transient tolerances).
+ngspice's default options find the macro's operating point. You need no ``.option rshunt``, no nodeset and no changed gmin. The dcop bench solves it by gmin stepping at every corner, at the seven crossings and in 40 mismatch samples at slow_cold, with EN high and with EN low, and no bench sets a shunt. If your simulator reports that it reached the operating point only by its transient fallback (ngspice's "Transient op"), treat that solution as suspect, because a self-biased reference can settle there in a false state. For the benches' accuracy, use ``option method=gear reltol=1e-4`` for transients, and for a current averaged under data, such as a lane's mean current with PRBS7 data, ``option method=gear reltol=1e-5 trtol=0.7``. At reltol = 1e-4 and ngspice's default trtol of 7, the integrator's charge error moved the lanes' mean current under data by about 0.55 % (Design notes, section Transient tolerances).
 
-Start a transient from a supply ramp rather than from an operating point, so that the start-up is exercised, and measure the outputs from about 6 us on. At slow_cold the lanes reach 90 % of their current within 3.2 us of the start of a 1 us ramp, and the sources within 4.0 us. A bench that probes X, G or VGN must instantiate jolmir_array at its own top level, as benches/macro.inc does, because the sign-off maps such probes to the extracted netlist only under an instance that the deck makes itself.
+Start a transient from a supply ramp rather than from an operating point, so that the start-up is exercised, and measure the outputs from about 6 us on. At slow_cold the lanes reach 90 % of their current within 3.2 us of the start of a 1 us ramp, and the sources within 3.6 us. A bench that probes X, G or VGN must instantiate jolmir_array at its own top level, as benches/macro.inc does, because the sign-off maps such probes to the extracted netlist only under an instance that the deck makes itself.
