@@ -82,23 +82,30 @@ def insert_probe(netlist, cell, net, kind, tag):
     return netlist[:start] + "\n".join(joined) + netlist[stop:], moved
 
 
+def probe_group(netlist, loops, level, instance, kind, stages):
+    """Break the loop of every stage of a level, in its flat extraction or once in each cell."""
+    if is_flat(netlist, level):
+        # Extracted level, whose nets keep the schematic's names with x1/n as x1_n
+        for name, _, net in stages:
+            flat = f"x{name}_{net.lower()}"
+            netlist, _ = insert_probe(netlist, level, flat, kind, flat)
+            loops[name] = (f"xdut.{instance}", flat, flat)
+    else:
+        # Schematic level, one probe in each cell, driven in one instance at a time
+        for cell, net in dict.fromkeys((cell, net) for _, cell, net in stages):
+            netlist, _ = insert_probe(netlist, cell, net, kind, net.lower())
+        for name, _, net in stages:
+            loops[name] = (f"xdut.{instance}.x{name}", net.lower(), net.lower())
+    return netlist
+
+
 def plan_probes(netlist):
     """Place every probe and return the patched netlist and, for each loop, its node, probe node and source."""
     loops = {}
-    if is_flat(netlist, "jolmir_array"):
-        # Extracted array, whose nets keep the schematic's names with x1/n as x1_n
-        for name in SINKS:
-            netlist, _ = insert_probe(netlist, "jolmir_array", f"x{name}_x", "pmos", f"x{name}_x")
-            loops[name] = ("xdut.xarray", f"x{name}_x", f"x{name}_x")
-        netlist, _ = insert_probe(netlist, "jolmir_array", "xmaster_xm", "pmos", "xmaster_xm")
-        loops["master"] = ("xdut.xarray", "xmaster_xm", "xmaster_xm")
-    else:
-        # Schematic array, one probe in each cell, driven in one instance at a time
-        netlist, _ = insert_probe(netlist, "jolmir_sink", "X", "pmos", "x")
-        for name in SINKS:
-            loops[name] = (f"xdut.xarray.x{name}", "x", "x")
-        netlist, _ = insert_probe(netlist, "jolmir_master", "XM", "pmos", "xm")
-        loops["master"] = ("xdut.xarray.xmaster", "xm", "xm")
+
+    # Array, broken where X drives MLS
+    stages = [(name, "jolmir_sink", "X") for name in SINKS] + [("master", "jolmir_master", "XM")]
+    netlist = probe_group(netlist, loops, "jolmir_array", "xarray", "pmos", stages)
 
     # Reference cascode amplifier, broken where NG drives MNC2 and MNBC, and IP cascode, where DP drives MNAP
     # A break at the gate of MNA instead leaves the core's own positive loop open and its T unstable.
@@ -112,19 +119,8 @@ def plan_probes(netlist):
             loops[name] = ("xdut.xbias.xref", net, net)
 
     # Bank, broken where XP drives MLSN
-    if is_flat(netlist, "jolmir_bank"):
-        for name in SOURCES:
-            netlist, _ = insert_probe(netlist, "jolmir_bank", f"x{name}_xp", "nmos", f"x{name}_xp")
-            loops[name] = ("xdut.xbank", f"x{name}_xp", f"x{name}_xp")
-        netlist, _ = insert_probe(netlist, "jolmir_bank", "xpmaster_xpm", "nmos", "xpmaster_xpm")
-        loops["pmaster"] = ("xdut.xbank", "xpmaster_xpm", "xpmaster_xpm")
-    else:
-        # Schematic bank, one probe in each cell
-        netlist, _ = insert_probe(netlist, "jolmir_source", "XP", "nmos", "xp")
-        for name in SOURCES:
-            loops[name] = (f"xdut.xbank.x{name}", "xp", "xp")
-        netlist, _ = insert_probe(netlist, "jolmir_pmaster", "XPM", "nmos", "xpm")
-        loops["pmaster"] = ("xdut.xbank.xpmaster", "xpm", "xpm")
+    stages = [(name, "jolmir_source", "XP") for name in SOURCES] + [("pmaster", "jolmir_pmaster", "XPM")]
+    netlist = probe_group(netlist, loops, "jolmir_bank", "xbank", "nmos", stages)
     return netlist, loops
 
 
