@@ -8,15 +8,17 @@ Jolmir slow supply ramp bench
 VDD VDD 0 PWL(0 0 1m {vdd})
 VEN EN VDD 0
 
-* outputs on their own sources
+* outputs on their own sources, ramped with the supply
+* Every source starts at 0 V, so the operating point at time zero is the trivial one. With the
+* outputs held while the supply was still at 0 V, only the transient op found it at slow_cold.
 VO1 SWEEP OUT1 0
 VO2 SWEEP OUT2 0
 VO3 SWEEP OUT3 0
 VO4 SWEEP OUT4 0
-VSWEEP SWEEP 0 0.6
+VSWEEP SWEEP 0 PWL(0 0 1m 0.6)
 
-* sources on their own ammeters at 0.6 V of headroom
-VHEAD VDD HEAD 0.6
+* sources on their own ammeters at 0.6 V of headroom, ramped with the supply
+VHEAD VDD HEAD PWL(0 0 1m 0.6)
 VS1 SRC1 HEAD 0
 VS2 SRC2 HEAD 0
 VS3 SRC3 HEAD 0
