@@ -205,7 +205,7 @@ The architecture (Jolmir architecture) was reviewed before design work by review
    * - 39
      - With a shunt of zero the reference, start-up and four sinks converge at slow_cold only by ngspice's transient op, at 60.3 uA a lane against 67.5 uA, so a row that asks only for a lane between 50 and 200 uA passes on a false operating point. Nothing solves the operating point with EN low.
      - major
-     - The dcop bench solves the operating point with EN high and refuses it when the log shows the transient op, solves it again with EN low and prints the supply current, and compares the lane and source currents 6 us after a 1 us supply ramp with the operating point's. The top, collapse and enable benches now start from the supply, so that their runs begin at a solved operating point.
+     - The dcop bench solves the operating point with EN high and refuses it when the log shows the transient op, solves it again with EN low and prints the supply current, and compares the lane and source currents 6 us after a 1 us supply ramp with the operating point's. PMOS clamps hold the bank's XP and XPM at VDD while disabled, because with EN low they floated between two off devices and one slow_cold sample found its operating point only by the transient op. The top, collapse and enable benches now start from the supply, and the slow-ramp bench ramps its outputs with the supply, so that every run begins at a solved operating point.
      - dcop_off_ua and dcop_agreement_pct at every corner, the post script's tests on logs with and without the transient op (tests/test_dcop.py)
    * - 40
      - 0.1 mV between the sources of MNSW and MN1 moves IM by 0.26 % at tt, 0.34 % at slow_cold and 0.18 % at fast_hot, because I·R1 is only 34 to 61 mV, and 20 um of 1 um Metal1 carrying the IP branch and MNB gives 0.15 %, common to every output. The bias configuration's one bench prints no output current.
