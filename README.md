@@ -47,7 +47,7 @@ Each sink is an output device MO, a cascode MC and an amplifier that holds the d
 
 ## The regulated-cascode source
 
-Each source is an output device MOP of four master units from VDD, a cascode MCP and a regulating stage that holds MOP's drain XP at a fixed distance below VDD. The PMOS output conductance keeps rising well past saturation, so XP must sit about 0.27 V below VDD for MOP to carry within 1 % of its current 50 mV before its drain reaches XP. An NMOS follower ahead of a PMOS amplifier would set that distance as a PMOS threshold minus an NMOS one, which does not track at the skewed process corners. Each source therefore compares XP with VDD in an NMOS pair. MLSN has a long channel and a low threshold and senses XP, the MAN stack of sixteen of the shortest gates has a high threshold and its gates at ENR (VDD while enabled), and both share one tail node, so the loop holds VDD - XP at the threshold step between the two channel lengths. MAN's current is folded through a PMOS mirror onto GP, which drives MCP. VDD - XP then reads 0.27 V at every sign-off corner and 0.25 to 0.31 V at the crossings. The PMOS master drives its cascode with an exact replica of this stage, VGP carries 48 pF to VDD, and a boost in the master slews VGP at start-up.
+Each source is an output device MOP of four master units from VDD, a cascode MCP and a regulating stage that holds MOP's drain XP at a fixed distance below VDD. The PMOS output conductance keeps rising well past saturation, so XP must sit about 0.27 V below VDD for MOP to carry within 1 % of its current 50 mV before its drain reaches XP. An NMOS follower ahead of a PMOS amplifier would set that distance as a PMOS threshold minus an NMOS one, which does not track at the skewed process corners. Each source therefore compares XP with VDD in an NMOS pair. MLSN has a long channel and a low threshold and senses XP, the MAN stack of sixteen of the shortest gates has a high threshold and its gates at ENR (VDD while enabled), and both share one tail node, so the loop holds VDD - XP at the threshold step between the two channel lengths. MAN's current is folded through a PMOS mirror onto GP, which drives MCP. VDD - XP then reads 0.27 to 0.28 V at the sign-off corners and 0.25 to 0.29 V at the crossings. The PMOS master drives its cascode with an exact replica of this stage, VGP carries 48 pF to VDD, and a boost in the master slews VGP at start-up.
 
 ## Using the macro
 
@@ -60,7 +60,7 @@ make top     # four lanes with PRBS7 data at the typical corner, prints the lane
 make test    # the measurement tests, the model's testbench, the kit rules on the drawn array, then signoff run on every configuration in signoff/
 ```
 
-.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone on eight cores it printed `ci: finished in 751 s` for `make test` on 2026-12-25 (run finished at 22:50 UTC).
+.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone of commit a7b67f3 on eight cores it printed `ci: finished in 508 s` for `make test` and exited 0 (the clean-clone CI run of 2026-12-26, whose jolmir sign-off run finished at 02:32 UTC). pytest reported 655 passed and 1 xfailed, the listed miss test_loop_probed_backwards_differs.
 
 `make setup`, which both call, creates a virtual environment in build/venv with the first python3 on `PATH` and installs the Python packages of requirements.txt (NumPy, pytest, klayout, Matplotlib and Pillow) into it from PyPI. A distribution's own Python, which refuses pip as externally managed, is fine for this, and on Debian it needs the python3-venv package. The Makefile puts build/venv/bin first on `PATH` for every target, so the benches' post scripts that signoff starts run in the environment too, while the layout scripts run under `$PYTHON_EXE`. `make setup` then prints where it found ngspice, Verilator, signoff and python3, and stops unless ngspice is version 45, Verilator is version 5, `$PYTHON_EXE` imports klayout and the kit is under `PDK_ROOT`.
 
@@ -80,7 +80,7 @@ make test    # the measurement tests, the model's testbench, the kit rules on th
 model/jolmir_model.sv models the four sinks for system simulation. Each output draws I0 (1 + KV (vdd - VDD0)) + (v - 0.6) / ROUT, times tanh(v / VK) / tanh(0.6 / VK), with `en` high, and nothing with `en` low. Instantiate it with the parameter set of the corner that you simulate:
 
 ```systemverilog
-jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.16e6), .VK(78.07e-3), .KV(0.585e-2))
+jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.20e6), .VK(78.07e-3), .KV(0.582e-2))
     bias (.vdd(vdd), .en(bias_en), .vout(tail_v), .iout(tail_i));
 ```
 
@@ -88,15 +88,15 @@ jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.16e6), .VK(78.07e-3), .KV(0.
 
 ## Simulating the macro
 
-A top level finds the macro's operating point with ngspice's default options. It needs no rshunt, no nodeset and no changed gmin: the dcop bench solves it by gmin stepping at every corner, at the seven crossings and in 40 mismatch samples at slow_cold, with EN high and with EN low, and no bench of the project sets a shunt (see the design notes, Operating point without help). The benches' transients use `option method=gear`, with `reltol=1e-4` or, for a current averaged under data, `reltol=1e-5 trtol=0.7` (see the design notes for the convergence runs). These tolerances serve the benches' accuracy, and a top level does not need them to converge. After a supply ramp the lanes reach 90 % of their current within 3.2 us at slow_cold, because VGN carries 24 pF of decoupling, and the sources within 3.6 us, so measure the outputs from about 6 us on. Terminate every SRC output that a simulation does not use, because an open source drives its output to VDD and its loop to a rail.
+A top level finds the macro's operating point with ngspice's default options. It needs no rshunt, no nodeset and no changed gmin: the dcop bench solves it by dynamic gmin stepping at every corner and in 40 mismatch samples at slow_cold, with EN high and with EN low (clean-clone CI run of 2026-12-26), and no bench of the project sets a shunt (see the design notes, Operating point without help). At the seven crossings it converged by dynamic gmin stepping too, except with EN low at ss_hot_low, where source stepping found it (`make crossings` run started 2026-12-26 at 02:01 UTC, before the clamps on XP and XPM were added). The benches' transients use `option method=gear`, with `reltol=1e-4` or, for a current averaged under data, `reltol=1e-5 trtol=0.7` (see the design notes for the convergence runs). These tolerances serve the benches' accuracy, and a top level does not need them to converge. After a supply ramp the lanes reach 90 % of their current within 3.2 us at slow_cold, because VGN carries 24 pF of decoupling, and the sources within 3.6 us, so measure the outputs from about 6 us on. Terminate every SRC output that a simulation does not use, because an open source drives its output to VDD and its loop to a rail.
 
 Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_array at their own top level, as benches/macro.inc does, because the sign-off maps such a probe to the extracted netlist's name only under an instance that the deck itself makes.
 
 No bench reads a net or a device inside a cell through the jolmir level, because those names are lost once a level is drawn. The reference current is read as i(VIM), from a 0 V source in series with IM in benches/macro.inc, and the loop bench finds its probe points by net in the flat extraction of each drawn level.
 
-`make crossings` runs the sink, source, loop, startup, ref_supply and dcop benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, and took 7.5 minutes with `make crossings CROSSING_JOBS=8` on eight cores (2026-12-25, from 21:19 UTC).
+`make crossings` runs the sink, source, loop, startup, ref_supply and dcop benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, and took 7.5 minutes with `make crossings CROSSING_JOBS=8` on eight cores (run of 2026-12-25 from 21:19 UTC, before the dcop bench was added).
 
-`make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink and source benches) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, runs on three cores unless you set `MISMATCH_JOBS`, and took 23 minutes with `MISMATCH_JOBS=8` on eight cores (2026-12-25, 20:55 to 21:18 UTC): sigma 0.667 % for the lanes and 0.240 % for the sources from 200 samples, with one-sided 95 % upper bounds of 0.728 % and 0.261 % (see the design notes).
+`make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink and source benches) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, runs on three cores unless you set `MISMATCH_JOBS`, and took 23 minutes with `MISMATCH_JOBS=8` on eight cores (2026-12-25, 20:55 to 21:18 UTC): sigma 0.667 % for the lanes and 0.240 % for the sources from 200 samples, with one-sided 95 % upper bounds of 0.728 % and 0.261 % (see the design notes). That run came before the changes of 2026-12-26 to the reference and the PMOS master. Its first 40 samples gave 0.619 % and 0.266 %, where the 40 samples of the clean-clone CI run give 0.640 % and 0.223 %.
 
 ## Results
 
