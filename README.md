@@ -132,6 +132,14 @@ The project adds rows of its own for the design review's findings, all met in th
 | Master's own loop margin | at least 50 deg | 86.6 deg | tt |
 | Reference's regulated-cascode margin | at least 50 deg | 69.6 deg | tt |
 | Other lanes while one tail collapses to 20 mV and returns | at most 5 % (2 stretch) | 1.75 % | fast_hot |
+| Lane current at the operating point with EN high, without the transient fallback | 50 to 200 uA | 67.48 to 151.8 uA | slow_cold, fast_hot |
+| The same, 40 samples | 50 to 200 uA | 64.10 to 70.49 uA | slow_cold samples 17 and 29 |
+| Source current at the operating point with EN high, without the transient fallback | 25 to 100 uA | 33.90 to 76.15 uA | slow_cold, fast_hot |
+| The same, 40 samples | 25 to 100 uA | 32.11 to 36.00 uA | slow_cold samples 33 and 29 |
+| Supply current at the operating point with EN low | at most 1 uA | 0.88 uA | fast_hot |
+| Largest output shift from the operating point, 6 us after the start of a 1 us ramp | at most 0.1 % | 0.053 % | slow_cold |
+
+The last six rows come from the dcop bench. Every operating point that it solved in this run, at the three corners and in the 40 samples, with EN high and with EN low, converged by ngspice's dynamic gmin stepping, as each run's post.log reports.
 
 The PMOS sourcing bank has rows of its own in the same run. Headroom is VDD minus the output's voltage.
 
