@@ -100,37 +100,44 @@ No bench reads a net or a device inside a cell through the jolmir level, because
 
 ## Results
 
-The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the run `signoff run signoff/jolmir.toml` that `make test` made in `.ci/run` on a clean clone on 2026-12-25, finished at 22:49 UTC. Its verdict is SIGNOFF OPEN, because the source's noise row is missed and stands in signoff/pending, and every other row is met. The rows that the run of 21:39 UTC also had gave the same figures there, with the verdict SIGNOFF PASS. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit. `signoff/pending` lists what is still open: a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method), the bank's unmet stretch row on the collapse of one source, the source's unmet noise row and the unmet stretch rows on noise, the blocks that are not drawn yet and the sources' part of the real-number model.
+The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the clean-clone CI run of 2026-12-26, in which `make test` ran `signoff run signoff/jolmir.toml` on a clean clone of commit a7b67f3 (the jolmir run finished at 02:32 UTC, and CI printed `ci: finished in 508 s`). Its verdict is SIGNOFF OPEN, because the source's noise row is missed and stands in signoff/pending, recorded as out of reach with the three attempt records in doc/attempts/. Every other binding row is met, and the lock and the planted faults pass. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit. `signoff/pending` lists what is still open:
+
+- a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method)
+- the source's noise row source_noise_total, unmet after nine recorded attempts on MCP and recorded as out of reach
+- the unmet stretch rows on the noise of lane 1 and source 1, both integrated and at 1 MHz, and the bank's unmet stretch row on the collapse of one source
+- MCP's planned saturation at 0.35 V of headroom, at 1.08 V and hot, which is unmet although no row fails
+- the levels not drawn yet (the bias with the reference and the start-up, the bank, and the whole macro with its extraction and LEF abstract)
+- the sources' part of the real-number model
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Lane current at typical | 95 to 105 uA | 99.99 uA | tt |
-| Lane current, every corner | 50 to 200 uA | 67.42 to 151.9 uA | slow_cold, fast_hot |
+| Lane current, every corner | 50 to 200 uA | 67.43 to 151.9 uA | slow_cold, fast_hot |
 | Sink output resistance at 0.6 V | at least 5 MOhm (20 stretch) | 27.96 MOhm | fast_hot |
 | Current within its 0.6 V value, 0.35 to 1.0 V | at most 2 % | 0.088 % | fast_hot |
-| Lane-to-lane sigma, 40 samples | at most 1 % | 0.619 % | slow_cold |
+| Lane-to-lane sigma, 40 samples | at most 1 % | 0.640 % | slow_cold |
 | Every sample within 2 %, 0.35 to 1.0 V | at most 2 % | 0.0073 % | slow_cold |
-| Reference start-up after a 1 us ramp | at most 5 us | 1.49 us | slow_cold |
-| Reference start-up after EN rises | at most 5 us | 0.431 us | slow_cold |
+| Reference start-up after a 1 us ramp | at most 5 us | 1.60 us | tt |
+| Reference start-up after EN rises | at most 5 us | 0.428 us | slow_cold |
 | Regulating-loop phase margin (four sinks and master) | at least 50 deg | 86.6 deg | tt |
 | Current change, 1.08 to 1.32 V | at most 2 % | 0.187 % | slow_cold |
-| Quiescent current, the bank included | at most 250 uA | 199.5 uA | tt |
-| Pair transconductance spread, -40 to 105 C (stretch) | at most 10 % | 5.70 % | fast_hot |
-| Model against transistors, each lane | at most 2 % | 0.316 % (0.024 % tt, 0.0017 % slow_cold) | fast_hot |
+| Quiescent current, the bank included | at most 250 uA | 202.8 uA | tt |
+| Pair transconductance spread, -40 to 105 C (stretch) | at most 10 % | 5.72 % | fast_hot |
+| Model against transistors, each lane | at most 2 % | 0.316 % (0.024 % tt, 0.0014 % slow_cold) | fast_hot |
 
 The project adds rows of its own for the design review's findings, all met in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Supply current with EN low | at most 1 uA | 0.034 uA | tt |
-| Supply current with EN at VIL (printed at every corner) | at most 1 uA | 0.034 uA (0.88 uA at fast_hot) | tt |
-| Lane current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0009 % | slow_cold |
-| Every lane at 90 %, from the supply ramp and from EN | at most 5 us | 3.18 us | slow_cold |
+| Supply current with EN low | at most 1 uA | 0.035 uA | tt |
+| Supply current with EN at VIL (printed at every corner) | at most 1 uA | 0.035 uA (0.89 uA at fast_hot) | tt |
+| Lane current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0004 % | fast_hot |
+| Every lane at 90 %, from the supply ramp and from EN | at most 5 us | 3.19 us | slow_cold |
 | Lane and source overshoot after the supply ramp and after EN | at most 100 % | 0 % | every corner |
 | Reference at 90 % after the end of a 1 ms ramp | at most 5 us | 0 us | every corner |
-| Lane current shift, static to PRBS7 data | at most 1 % | 0.063 % | slow_cold |
+| Lane current shift, static to PRBS7 data | at most 1 % | 0.069 % | slow_cold |
 | Master's own loop margin | at least 50 deg | 86.6 deg | tt |
-| Reference's regulated-cascode margin | at least 50 deg | 69.6 deg | tt |
+| Reference's regulated-cascode margin | at least 50 deg | 79.3 deg | fast_hot |
 | Other lanes while one tail collapses to 20 mV and returns | at most 5 % (2 stretch) | 1.75 % | fast_hot |
 | Lane current at the operating point with EN high, without the transient fallback | 50 to 200 uA | 67.48 to 151.8 uA | slow_cold, fast_hot |
 | The same, 40 samples | 50 to 200 uA | 64.10 to 70.49 uA | slow_cold samples 17 and 29 |
@@ -145,40 +152,40 @@ The PMOS sourcing bank has rows of its own in the same run. Headroom is VDD minu
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Source current into the common-mode load with data, typical | 47.5 to 52.5 uA | 50.17 uA | tt |
-| Source current, every corner | 25 to 100 uA | 33.80 to 76.12 uA | slow_cold, fast_hot |
+| Source current into the common-mode load with data, typical | 47.5 to 52.5 uA | 50.18 uA | tt |
+| Source current, every corner | 25 to 100 uA | 33.90 to 76.15 uA | slow_cold, fast_hot |
 | Source output resistance at 0.6 V of headroom | at least 5 MOhm (20 stretch) | 103.8 MOhm | fast_hot |
 | Current within its 0.6 V-headroom value, 0.35 to 1.0 V of headroom | at most 2 % | 0.043 % | fast_hot |
-| Source-to-source sigma, 40 samples | at most 1 % | 0.266 % | slow_cold |
-| Every sample within 2 %, 0.35 to 1.0 V of headroom | at most 2 % | 0.0135 % | slow_cold |
+| Source-to-source sigma, 40 samples | at most 1 % | 0.223 % | slow_cold |
+| Every sample within 2 %, 0.35 to 1.0 V of headroom | at most 2 % | 0.0122 % | slow_cold |
 | VDD - XP above MOP's 1 % knee | at least 50 mV | 58.7 mV | fast_hot |
 | Source loop margin with the common-mode load | at least 50 deg | 82.1 deg | fast_hot |
 | PMOS master's loop margin | at least 50 deg | 83.7 deg | tt |
-| Margin of the IP branch's regulated cascode | at least 50 deg | 60.4 deg | tt |
-| Current change, 1.08 to 1.32 V | at most 2 % | 0.288 % | fast_hot |
-| Every source at 90 %, from the supply ramp and from EN | at most 5 us | 4.00 us | slow_cold |
-| Other sources while one is pulled to 20 mV under VDD and released | at most 5 % (2 stretch) | 3.98 %, the stretch row unmet | fast_hot |
-| Source current with EN at VIH, against EN at VDD | at most 0.1 % | 0.025 % | slow_cold |
+| Margin of the IP branch's regulated cascode | at least 50 deg | 60.5 deg | tt |
+| Current change, 1.08 to 1.32 V | at most 2 % | 0.286 % | fast_hot |
+| Every source at 90 %, from the supply ramp and from EN | at most 5 us | 3.56 us | slow_cold |
+| Other sources while one is pulled to 20 mV under VDD and released | at most 5 % (2 stretch) | 3.96 %, the stretch row unmet | fast_hot |
+| Source current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0011 % | slow_cold |
 
 Noise, supply coupling and output capacitance have rows of their own in the same run, for lane 1 and for source 1, at every corner. Noise is the output current's, integrated from 1 kHz to 1 GHz as a percentage of the output's own current.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Lane 1 noise, 1 kHz to 1 GHz | at most 0.3 % (0.1 stretch) | 0.203 %, the stretch row unmet | slow_cold |
-| Lane 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 21.8 pA/√Hz, the stretch row unmet | fast_hot |
-| Lane current per volt of VDD at 1 MHz | at most 10 uA/V | 8.87 uA/V | fast_hot |
+| Lane 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 21.7 pA/√Hz, the stretch row unmet | fast_hot |
+| Lane current per volt of VDD at 1 MHz | at most 10 uA/V | 8.59 uA/V | fast_hot |
 | OUT1 capacitance at 1 GHz | at most 150 fF | 79.7 fF | fast_hot |
 | Source 1 noise, 1 kHz to 1 GHz | at most 0.3 % (0.1 stretch) | 0.386 %, unmet and open (0.310 % at tt) | slow_cold |
-| Source 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 12.6 pA/√Hz, the stretch row unmet | fast_hot |
-| Source 1 current per volt of VDD at 1 MHz | at most 10 uA/V | 6.12 uA/V | fast_hot |
+| Source 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 14.7 pA/√Hz, the stretch row unmet | fast_hot |
+| Source 1 current per volt of VDD at 1 MHz | at most 10 uA/V | 7.17 uA/V | fast_hot |
 | SRC1 capacitance at 1 GHz | at most 150 fF | 47.3 fF | fast_hot |
 | Noise power of an rppd resistor against 4kT/R at 100 MHz | 0.9 to 1.1 | 1.0001 | every corner |
 
-The source's noise row is missed after nine recorded attempts on its cascode, and signoff/pending holds it with its figures (see the design notes).
+The source's noise row is missed after nine recorded attempts on its cascode, and signoff/pending holds it with its figures (see the design notes, Noise of the sources). The source's density at 1 MHz rose from 12.6 to 14.7 pA/√Hz at fast_hot when the PMOS master's RF went from 2.5 to 1 kOhm, so that the sources settle after a supply ramp (design notes, Sources still settling 6 us after the ramp).
 
-The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same `make signoff` gives SIGNOFF PASS: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 801.9 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.7 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current from the schematics of the reference and the start-up. The stages' VSS strap is 3 um wide and the IM pin sits over the master's drain column, so that no lane moves by more than 0.04 % when wire resistance is extracted (see the design notes). The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst.
+The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same CI run gives SIGNOFF PASS on the extracted array: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 801.9 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.8 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current from the schematics of the reference and the start-up. The stages' VSS strap is 3 um wide and the IM pin sits over the master's drain column, so that no lane moves by more than 0.04 % when wire resistance is extracted (array bench runs of 2026-12-25, which the CI run does not repeat, see the design notes, Wire resistance of the array). The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst.
 
-Four planted faults, each a patch that signoff applies to a copy of the project, must each fail their named check, and in the run above each did.
+Four planted faults, each a patch that signoff applies to a copy of the project, must each fail their named check, and in the CI run above each did (three in the jolmir configuration, one in jolmir_array).
 
 | Fault | Slip | Caught by |
 |---|---|---|
