@@ -104,7 +104,7 @@ The macro is signed off at three corners. tt is typical process at 1.2 V and 27 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that ``make test`` made in ``.ci/run`` on a clean clone on 2026-12-25, which finished at 21:39 UTC with the verdict SIGNOFF PASS. It simulates the extracted netlist of the drawn array with jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as schematics, because they are not drawn. signoff labels such a mixed netlist as schematic. The knee and the model row come from the model bench of the same run, on the same netlist. Typ is the tt corner, and Min and Max are the least and the greatest over tt, slow_cold and fast_hot, with the corner in parentheses. Where a bench prints one value for each lane or loop, each corner contributes its worst value. The outputs sit at 0.6 V unless a condition says otherwise. The bank's own figures are in The PMOS sourcing bank.
+Every figure below comes from the clean-clone CI run of 2026-12-26, in which ``make test`` ran ``signoff run signoff/jolmir.toml`` in ``.ci/run`` on a clean clone of commit a7b67f3 (the jolmir run finished at 02:32 UTC, and CI printed ``ci: finished in 508 s``). Its verdict is SIGNOFF OPEN, because source 1's integrated noise misses its row (see Noise, supply coupling and output capacitance). It simulates the extracted netlist of the drawn array with jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as schematics, because they are not drawn. signoff labels such a mixed netlist as schematic. The knee and the model row come from the model bench of the same run, on the same netlist. Typ is the tt corner, and Min and Max are the least and the greatest over tt, slow_cold and fast_hot, with the corner in parentheses. Where a bench prints one value for each lane or loop, each corner contributes its worst value. The outputs sit at 0.6 V unless a condition says otherwise. The bank's own figures are in The PMOS sourcing bank.
 
 .. list-table::
    :header-rows: 1
@@ -119,19 +119,19 @@ Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that `
    * - Lane current, output on a source
      - 67.48 (slow_cold)
      - 100.03
-     - 151.77 (fast_hot)
+     - 151.83 (fast_hot)
      - uA
      - sink
    * - Lane current into a CML pair with PRBS7 data
-     - 67.42 (slow_cold)
+     - 67.43 (slow_cold)
      - 99.99
-     - 151.85 (fast_hot)
+     - 151.91 (fast_hot)
      - uA
      - top
    * - Output resistance at 1 Hz
      - 27.96 (fast_hot)
-     - 46.16
-     - 73.70 (slow_cold)
+     - 46.20
+     - 73.79 (slow_cold)
      - MOhm
      - sink
    * - Current change from its 0.6 V value, 0.35 to 1.0 V
@@ -141,8 +141,8 @@ Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that `
      - %
      - sink
    * - Current change, VDD 1.08 to 1.32 V
-     - 0.141 (tt)
-     - 0.141
+     - 0.140 (tt)
+     - 0.140
      - 0.187 (slow_cold)
      - %
      - supply
@@ -155,7 +155,7 @@ Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that `
    * - Regulated node X of each sink
      - 171.5 (slow_cold)
      - 216.4
-     - 306.1 (fast_hot)
+     - 306.2 (fast_hot)
      - mV
      - sink
    * - Gate line VGN
@@ -166,44 +166,44 @@ Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that `
      - sink
    * - Supply current, sinks' and sources' outputs excluded
      -
-     - 199.47
+     - 202.79
      -
      - uA
      - iq (tt only)
    * - Supply current, EN at VSS
      -
-     - 0.034
+     - 0.035
      -
      - uA
      - iq (tt only)
    * - Supply current, EN at VIL
-     - 0.011 (slow_cold)
-     - 0.034
-     - 0.88 (fast_hot)
+     - 0.010 (slow_cold)
+     - 0.035
+     - 0.89 (fast_hot)
      - uA
      - enable
    * - Lane shift, EN at VIH against EN at VDD
-     - 0.00004 (tt)
-     - 0.00004
-     - 0.00085 (slow_cold)
+     - 0.000012 (tt)
+     - 0.000012
+     - 0.00036 (fast_hot)
      - %
      - enable
    * - Reference at 90 %, from the start of a 1 us supply ramp
-     - 0.81 (fast_hot)
-     - 1.42
-     - 1.49 (slow_cold)
+     - 0.85 (fast_hot)
+     - 1.60
+     - 1.60 (tt)
      - us
      - startup
    * - Reference at 90 %, from EN rising
-     - 0.141 (fast_hot)
-     - 0.193
-     - 0.431 (slow_cold)
+     - 0.0566 (fast_hot)
+     - 0.0729
+     - 0.428 (slow_cold)
      - us
      - startup
    * - Every lane at 90 %, from the supply ramp or EN
-     - 1.72 (fast_hot)
-     - 2.62
-     - 3.18 (slow_cold)
+     - 1.76 (fast_hot)
+     - 2.79
+     - 3.19 (slow_cold)
      - us
      - startup
    * - Lane overshoot after the supply ramp or EN
@@ -219,47 +219,47 @@ Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that `
      - deg
      - loop
    * - Phase margin of the reference's regulated cascode
-     - 69.6 (tt)
-     - 69.6
-     - 76.7 (fast_hot)
+     - 79.3 (fast_hot)
+     - 79.3
+     - 80.7 (slow_cold)
      - deg
      - loop
    * - Other lanes' peak shift while one tail collapses to 20 mV and returns
-     - 1.54 (slow_cold)
+     - 1.52 (slow_cold)
      - 1.58
      - 1.75 (fast_hot)
      - %
      - collapse
    * - Lane mean shift, static to PRBS7 data
-     - 0.039 (tt)
-     - 0.039
-     - 0.063 (slow_cold)
+     - 0.040 (tt)
+     - 0.040
+     - 0.069 (slow_cold)
      - %
      - top
    * - Transconductance of a CML pair, spread over -40 to 105 C
      - 4.67 (slow_cold)
      - 5.26
-     - 5.70 (fast_hot)
+     - 5.72 (fast_hot)
      - %
      - gm
    * - Lane-to-lane current sigma, 40 samples at slow_cold
      -
-     - 0.618
+     - 0.640
      -
      - %
      - sink
    * - Real-number model against the transistors
-     - 0.0017 (slow_cold)
+     - 0.0014 (slow_cold)
      - 0.024
      - 0.32 (fast_hot)
      - %
      - model
 
-The limits on these figures are the rows of signoff/jolmir.toml. Every row is met in this run except the bank's stretch row on the other sources' shift (see The PMOS sourcing bank). Against the run of 14:42 UTC on the same day, several sink figures moved a little, because the top bench now runs at reltol = 1e-5 and trtol = 0.7, every DC and AC bench uses rshunt = 1e11, and the bank's devices change what each mismatch seed draws.
+The limits on these figures are the rows of signoff/jolmir.toml. Every binding row is met in this run except source 1's integrated noise. The stretch rows on the other sources' shift (see The PMOS sourcing bank) and on the noise of lane 1 and source 1 are missed. Since the sign-off runs of 2026-12-25, no bench sets rshunt, the reference's cascode amplifier (MPA, MNA) carries 2.4 uA instead of 0.6 uA with 0.2 pF on NG, and the top, collapse and enable benches start from the supply instead of a ramp. The sinks' currents and output resistances moved by at most 0.12 % against those runs, the reference's margin rose from 69.6 to 79.3 deg at tt, and its start-up after the ramp at tt grew from 1.42 to 1.60 us (Design notes, section Operating point without help).
 
-The iq bench reads each SRC on its own ammeter and subtracts the four source currents from the VDD pin's current, so 199.47 uA is what the reference, the start-up, the two masters and the regulating stages draw. The disabled currents are those of the VDD pin with every output in place. The row on EN at VIL applies at tt, and the enable bench also prints 0.88 uA at fast_hot.
+The iq bench reads each SRC on its own ammeter and subtracts the four source currents from the VDD pin's current, so 202.79 uA is what the reference, the start-up, the two masters and the regulating stages draw. That is 3.3 uA more than on 2026-12-25, mostly from the reference's larger cascode amplifier (1.8 uA) and the PMOS master's shorter boost stack, which carries about 1 uA more (Design notes, sections Operating point without help and Sources still settling 6 us after the ramp). The disabled currents are those of the VDD pin with every output in place. The row on EN at VIL applies at tt, and the enable bench also prints 0.89 uA at fast_hot.
 
-The three plots below, and the start-up and mismatch plots further down, come from the run ``signoff run signoff/jolmir.toml`` that finished on 2026-12-25 at 14:42 UTC, before the bank was added, and each names that run in its footer. Their lane currents and output resistances differ from those above by less than 0.2 %, and the lanes' start-up there is up to 0.1 us shorter.
+The three plots below, and the start-up and mismatch plots further down, come from the run ``signoff run signoff/jolmir.toml`` that finished on 2026-12-25 at 14:42 UTC, before the bank was added, and each names that run in its footer. Their lane currents and output resistances differ from those above by less than 0.05 %, and the lanes reach 90 % there up to 0.23 us earlier (at tt).
 
 .. image:: plots/iv.png
 
@@ -298,9 +298,9 @@ This is the regulated cascode of Säckinger and Guggenbühl ("A High-Swing, High
 
 The level shift works as follows. MLS is a PMOS source follower with its gate on X and its source Y in its own n-well, biased by one 6.25 uA unit (MPY). It lifts X by its source-gate voltage to Y, which drives MA. MA's load is a second 6.25 uA unit (MPG), and MA's drain is G. The loop settles where VGS(MA) equals X plus VSG(MLS), so X is the difference of the two. MLS runs in weak inversion and MA well above it, so the difference stays positive at every corner.
 
-MA is a stack of sixteen w=3u l=0.3u gates in series. The stack keeps the high threshold of a 0.3 um channel, so VGS(MA) falls with temperature much as VSG(MLS) does and X tracks MO's knee rather than drifting past it. It also has 14 um2 of gate, which holds its offset near 1 mV, and the output resistance of a long device, which sets the loop gain. X follows the corners because both VGS(MA) and MO's saturation voltage grow from slow and cold to fast and hot. In the run of 21:39 UTC, X reads 171.5 mV at slow_cold, 216.4 mV at tt and 306.1 mV at fast_hot, while VGN stays 75 to 245 mV above it.
+MA is a stack of sixteen w=3u l=0.3u gates in series. The stack keeps the high threshold of a 0.3 um channel, so VGS(MA) falls with temperature much as VSG(MLS) does and X tracks MO's knee rather than drifting past it. It also has 14 um2 of gate, which holds its offset near 1 mV, and the output resistance of a long device, which sets the loop gain. X follows the corners because both VGS(MA) and MO's saturation voltage grow from slow and cold to fast and hot. In the clean-clone CI run of 2026-12-26, X reads 171.5 mV at slow_cold, 216.4 mV at tt and 306.2 mV at fast_hot, while VGN stays 75 to 245 mV above it.
 
-The master mirror cannot simply be a diode-connected cascode, because then its MO would sit at a different drain voltage from the sinks' MO and the lanes would carry that error. Its MM2 cascode is driven instead by an exact copy of the sinks' stage (MLS, the MA stack, both 6.25 uA units and the 1 pF capacitor), so the master's X lies within 0.1 mV of the sinks' X at tt and slow_cold and within 1.1 mV at fast_hot. A 10 kOhm rppd resistor (RF) joins IM to VGN and filters the master's noise with the gate line's 24 pF.
+The master mirror cannot simply be a diode-connected cascode, because then its MO would sit at a different drain voltage from the sinks' MO and the lanes would carry that error. Its MM2 cascode is driven instead by an exact copy of the sinks' stage (MLS, the MA stack, both 6.25 uA units and the 1 pF capacitor), so the master's X lies 0.10 mV from the sinks' X at tt, 0.07 mV at slow_cold and 1.05 mV at fast_hot (sink bench, same run). A 10 kOhm rppd resistor (RF) joins IM to VGN and filters the master's noise with the gate line's 24 pF.
 
 A 1 pF MIM capacitor on G sets each loop's dominant pole, with unity gain at 4.4 to 5.6 MHz at tt. The loop bench measures each sink's and the master's loop by Tian's method with the CML tail load in place, and gives at least 86.6 deg of phase margin at every corner.
 
