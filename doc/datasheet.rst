@@ -337,18 +337,18 @@ The planned stage sets VDD - XP as VSG(MAP) - VGS(MLSN), a PMOS threshold minus 
 
 Each source therefore compares XP with VDD in an NMOS pair. MLSN (w=10u l=2u) has a long channel, a low threshold and its gate on XP. The MAN stack of sixteen w=8u l=0.13u gates in series has the high threshold of the shortest channel and its gates at ENR, which is VDD while the macro is enabled. Both share the tail node YP, fed by two NB units (MT, 6.25 uA). MAN's current is folded through the PMOS mirror MPD and MPO onto GP, where one NB unit (ML) is the load, so that GP can fall to 0.3 V at slow_cold (303 mV in the source bench). The loop settles where both sides of the pair carry the same current, which holds VDD - XP at the threshold step between the two channel lengths. Both sides are NMOS at one source voltage, so the body effect is common to the pair and drops out. The stack also gives 17 um2 of gate for about 1 mV of offset. A 1 pF MIM capacitor from GP to VDD sets each loop's dominant pole, with unity gain at 3.5 to 6.6 MHz over the corners, and carries GP with VDD on a supply ramp.
 
-The PMOS master drives its own cascode with an exact replica of this stage, for the same reason as the sinks' master. MPM1 is one unit of MOP (w=60u l=2u) with its gate on IP, MPM2 is a quarter of MCP in its own n-well, and IP flows into MPM2's drain. The master's VDD - XPM then lies within 0.3 mV of the sources' VDD - XP at tt and slow_cold and within 2.3 mV at fast_hot (source bench, run of 21:39 UTC). A 1 kOhm rppd resistor (RF) joins IP to VGP and keeps VGP's decoupling out of the master's loop.
+The PMOS master drives its own cascode with an exact replica of this stage, for the same reason as the sinks' master. MPM1 is one unit of MOP (w=60u l=2u) with its gate on IP, MPM2 is a quarter of MCP in its own n-well, and IP flows into MPM2's drain. The master's VDD - XPM then lies within 0.3 mV of the sources' VDD - XP at tt and slow_cold and within 2.3 mV at fast_hot (source bench, clean-clone CI run of 2026-12-26). A 1 kOhm rppd resistor (RF) joins IP to VGP and keeps VGP's decoupling out of the master's loop.
 
-VGP carries 48 pF of MIM (sixteen 3 pF units) to VDD. A source pulled to 20 mV under VDD lifts its XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. The capacitance sets how far the other sources move then. It goes to VDD rather than VSS, as every GP capacitor does, so that a supply ramp carries the gates with VDD and no MOP turns on while its gate lags. With IP alone slewing 48 pF from VDD, the sources reached 90 % only 6.0 us after the supply ramp at slow_cold (scratch copy of the project, startup bench), so the master has a start-up boost. MPB pulls VGP down while its gate BS is low. MPS, a 24th of MOP with its gate on VGP, lifts BS and turns MPB off once it outruns a stack of two NB units (about 1.6 uA), near three quarters of the final current at tt. A stack is used because a single long NMOS device doubles its current over the supply range at fast_hot and would leave BS near mid-rail. With the boost running that far and RF at 1 kOhm, the sources settle within 0.1 % of their operating point 6 us after the start of the ramp at every corner (dcop bench).
+VGP carries 48 pF of MIM (sixteen 3 pF units) to VDD. A source pulled to 20 mV under VDD lifts its XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. The capacitance sets how far the other sources move then. It goes to VDD rather than VSS, as every GP capacitor does, so that a supply ramp carries the gates with VDD and no MOP turns on while its gate lags. With IP alone slewing 48 pF from VDD, the sources reached 90 % only 6.0 us after the supply ramp at slow_cold (scratch copy of the project, startup bench), so the master has a start-up boost. MPB pulls VGP down while its gate BS is low. MPS, a 24th of MOP with its gate on VGP, lifts BS and turns MPB off once it outruns a stack of two NB units (about 1.6 uA), near three quarters of the final current at tt. A stack is used because a single long NMOS device doubles its current over the supply range at fast_hot and would leave BS near mid-rail. With the boost running that far and RF at 1 kOhm, the sources settle within 0.1 % of their operating point 6 us after the start of the ramp at every corner, with 0.053 % at slow_cold at worst (dcop bench, clean-clone CI run of 2026-12-26).
 
-IP comes from the reference's IP branch, a copy of MN1 (12.5 uA at tt) under a cascode MNPC. The NMOS gds/ID of 0.5 to 2 /V means that IP copies MN1 only if the branch's drain DP sits at MN1's drain voltage, which is NB. A small amplifier MNAP, run at MN1's current density from MPAP's 0.6 uA, drives MNPC's gate and holds DP within 5 mV of NB (Design review, case 32). This regulated cascode has the lowest phase margin in the macro, 60.4 deg at tt.
+IP comes from the reference's IP branch, a copy of MN1 (12.5 uA at tt) under a cascode MNPC. The NMOS gds/ID of 0.5 to 2 /V means that IP copies MN1 only if the branch's drain DP sits at MN1's drain voltage, which is NB. A small amplifier MNAP, run at MN1's current density from MPAP's 0.6 uA, drives MNPC's gate and holds DP within 5 mV of NB (Design review, case 32). This regulated cascode has the lowest phase margin in the macro, 60.5 deg at tt.
 
-ENR disables the bank. It takes MAN's gates low, which cuts the path through MPD and the stack, and it opens a switch of the shortest channel under each stage's tail and load (MSW), under the boost's stack (MSWB) and in the IP branch's drain (MNPS). The long NB units conduct at VGS = 0 when fast and hot, and the shortest channel has the highest threshold. PMOS clamps then hold GP, GPM and BS at VDD, which turns off every MCP, MPM2 and the boost, and VGP at VDD, which turns off every MOP. PMOS clamps also hold XP and XPM at VDD, so that no node of the bank floats between two off devices and a simulator finds the disabled operating point. A clamp to VSS would not do, because MPM2's n-well is tied to XPM and its drain junction from IP, near VDD, would then conduct forward. With EN low the macro draws 0.034 uA at tt (iq bench, run of 21:39 UTC).
+ENR disables the bank. It takes MAN's gates low, which cuts the path through MPD and the stack, and it opens a switch of the shortest channel under each stage's tail and load (MSW), under the boost's stack (MSWB) and in the IP branch's drain (MNPS). The long NB units conduct at VGS = 0 when fast and hot, and the shortest channel has the highest threshold. PMOS clamps then hold GP, GPM and BS at VDD, which turns off every MCP, MPM2 and the boost, and VGP at VDD, which turns off every MOP. PMOS clamps also hold XP and XPM at VDD, so that no node of the bank floats between two off devices and a simulator finds the disabled operating point. A clamp to VSS would not do, because MPM2's n-well is tied to XPM and its drain junction from IP, near VDD, would then conduct forward. With EN low the macro draws 0.035 uA at tt (iq bench, clean-clone CI run of 2026-12-26).
 
 Electrical characteristics of the bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure below comes from the run of 21:39 UTC named in Electrical characteristics, with jolmir_pmaster and jolmir_source as schematics. Min, Typ and Max follow the same rules. Each SRC sits at 0.6 V of headroom below VDD unless a condition says otherwise, and the sinks' outputs sit at 0.6 V. The top, startup and enable benches load each SRC with the tail of a lane's common-mode amplifier (benches/cmload.inc). The knee is the source-drain voltage at which a copy of MOP, at the operating point's gate voltage, carries 1 % less than at VDD - XP. The two mismatch rows come from the 40 fixed-seed samples at slow_cold, and the flatness row gives the least and the greatest sample.
+Every figure below comes from the clean-clone CI run of 2026-12-26 named in Electrical characteristics, with jolmir_pmaster and jolmir_source as schematics. Min, Typ and Max follow the same rules. Each SRC sits at 0.6 V of headroom below VDD unless a condition says otherwise, and the sinks' outputs sit at 0.6 V. The top, startup and enable benches load each SRC with the tail of a lane's common-mode amplifier (benches/cmload.inc). The knee is the source-drain voltage at which a copy of MOP, at the operating point's gate voltage, carries 1 % less than at VDD - XP. The two mismatch rows come from the 40 fixed-seed samples at slow_cold, and the flatness row gives the least and the greatest sample.
 
 .. list-table::
    :header-rows: 1
@@ -361,25 +361,25 @@ Every figure below comes from the run of 21:39 UTC named in Electrical character
      - Unit
      - Bench
    * - Source current into a common-mode amplifier tail with PRBS7 data
-     - 33.80 (slow_cold)
-     - 50.17
-     - 76.12 (fast_hot)
+     - 33.90 (slow_cold)
+     - 50.18
+     - 76.15 (fast_hot)
      - uA
      - top
    * - Source current at 0.6 V of headroom
      - 33.90 (slow_cold)
      - 50.18
-     - 76.12 (fast_hot)
+     - 76.15 (fast_hot)
      - uA
      - source
    * - Output resistance at 1 Hz
      - 103.8 (fast_hot)
-     - 199.8
-     - 284.1 (slow_cold)
+     - 200.3
+     - 285.0 (slow_cold)
      - MOhm
      - source
    * - Current change from its 0.6 V-headroom value, 0.35 to 1.0 V of headroom
-     - 0.0094 (slow_cold)
+     - 0.0097 (slow_cold)
      - 0.021
      - 0.043 (fast_hot)
      - %
@@ -404,14 +404,14 @@ Every figure below comes from the run of 21:39 UTC named in Electrical character
      - source
    * - Source-to-source current sigma, 40 samples at slow_cold
      -
-     - 0.266
+     - 0.223
      -
      - %
      - source
    * - Every sample's current change from its own 0.6 V-headroom value, 0.35 to 1.0 V of headroom, 40 samples at slow_cold
      - 0.0080
      -
-     - 0.0121
+     - 0.0122
      - %
      - source
    * - Phase margin of each source's loop
@@ -423,25 +423,25 @@ Every figure below comes from the run of 21:39 UTC named in Electrical character
    * - Phase margin of the PMOS master's loop
      - 83.7 (tt)
      - 83.7
-     - 92.2 (fast_hot)
+     - 92.3 (fast_hot)
      - deg
      - loop
    * - Phase margin of the IP branch's regulated cascode
-     - 60.4 (tt)
-     - 60.4
-     - 64.8 (fast_hot)
+     - 60.5 (tt)
+     - 60.5
+     - 64.9 (fast_hot)
      - deg
      - loop
    * - Current change, VDD 1.08 to 1.32 V
-     - 0.176 (tt)
-     - 0.176
-     - 0.288 (fast_hot)
+     - 0.175 (tt)
+     - 0.175
+     - 0.286 (fast_hot)
      - %
      - supply
    * - Every source at 90 %, from the supply ramp or EN
-     - 1.68 (fast_hot)
-     - 2.78
-     - 4.00 (slow_cold)
+     - 1.11 (fast_hot)
+     - 2.26
+     - 3.56 (slow_cold)
      - us
      - startup
    * - Source overshoot after the supply ramp or EN
@@ -451,15 +451,15 @@ Every figure below comes from the run of 21:39 UTC named in Electrical character
      - %
      - startup
    * - Other sources' peak shift while one is pulled to 20 mV under VDD and released
-     - 3.37 (slow_cold)
-     - 3.65
-     - 3.98 (fast_hot)
+     - 3.32 (slow_cold)
+     - 3.63
+     - 3.96 (fast_hot)
      - %
      - collapse
    * - Source shift, EN at VIH against EN at VDD
-     - 0.00070 (fast_hot)
-     - 0.00079
-     - 0.025 (slow_cold)
+     - 0.0000038 (tt)
+     - 0.0000038
+     - 0.0011 (slow_cold)
      - %
      - enable
    * - SRC headroom with the bench's common-mode load
@@ -469,9 +469,9 @@ Every figure below comes from the run of 21:39 UTC named in Electrical character
      - mV
      - top
 
-The other sources move by up to 3.98 % at fast_hot while one source is pulled to 20 mV under VDD and released. That meets the binding 5 % row, but the 2 % stretch row is unmet, and it stands as an open item of the sign-off. The shift comes from MOP's gate charge, which lands on VGP within the pulled source's 10 ns edge, so a smaller RF does not help. The pulled source is back within 1 % of its current 0.54 to 0.57 us after its release.
+The other sources move by up to 3.96 % at fast_hot while one source is pulled to 20 mV under VDD and released. That meets the binding 5 % row, but the 2 % stretch row is unmet, and it stands as an open item of the sign-off. The shift comes from MOP's gate charge, which lands on VGP within the pulled source's 10 ns edge, so a smaller RF does not help. The pulled source is back within 1 % of its current 0.45 to 0.48 us after its release.
 
-The sources' start-up takes up to 4.00 us at slow_cold, against 5 us, because VGP's 48 pF must settle.
+The sources' start-up takes up to 3.56 us at slow_cold, against 5 us, because VGP's 48 pF must settle. It was 4.00 us in the runs of 2026-12-25, before RF became 1 kOhm and the boost's stack two NB units.
 
 Input range of the common-mode amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -497,7 +497,7 @@ A source feeds the tail of a common-mode amplifier with a PMOS input pair. SRC s
 
 These figures come from scratch runs of benches/cmload.inc on the models, with an ideal current source from VDD standing in for the bank. They are not sign-off figures. An amplifier whose inputs sit higher needs a pair with a lower VSG.
 
-The benches hold the amplifiers' inputs at 0.1 V. SRC then sits at 609 mV of headroom at tt, 450 mV at slow_cold and 776 mV at fast_hot (top.src_headroom_mv, run of 21:39 UTC), inside the 0.35 to 1.0 V over which the sources are specified.
+The benches hold the amplifiers' inputs at 0.1 V. SRC then sits at 609 mV of headroom at tt, 450 mV at slow_cold and 776 mV at fast_hot (top.src_headroom_mv, clean-clone CI run of 2026-12-26), inside the 0.35 to 1.0 V over which the sources are specified.
 
 Start-up and enable
 -------------------
