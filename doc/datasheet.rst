@@ -504,16 +504,16 @@ Start-up and enable
 
 .. image:: plots/startup.png
 
-The start-up senses both PB and NB. While either shows the core at zero current, it injects current into PB and NB through parallel NMOS injectors, and it turns off once both are established. With EN low, ENB clamps NB, NG, G of every sink, GM and VGN to VSS, and EN's regenerated copy ENR holds PB at VDD, opens the switch under R1 and disables the bank as described in The PMOS sourcing bank. The macro then draws 0.034 uA at tt.
+The start-up senses both PB and NB. While either shows the core at zero current, it injects current into PB and NB through parallel NMOS injectors, and it turns off once both are established. With EN low, ENB clamps NB, NG, G of every sink, GM and VGN to VSS, and EN's regenerated copy ENR holds PB at VDD, opens the switch under R1 and disables the bank as described in The PMOS sourcing bank. The macro then draws 0.035 uA at tt.
 
-After a 1 us supply ramp the reference reaches 90 % of its current within 1.49 us of the ramp's start, and within 0.431 us of EN rising. Every lane takes longer, up to 3.18 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 4.00 us, because VGP's 48 pF must settle. No lane or source overshoots its final current after the ramp or after EN. These figures come from the run of 21:39 UTC, and the plot from the run of 14:42 UTC.
+After a 1 us supply ramp the reference reaches 90 % of its current within 1.60 us of the ramp's start, at tt, where its start is now slowest, and within 0.428 us of EN rising (slow_cold). Every lane takes longer, up to 3.19 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 3.56 us, because VGP's 48 pF must settle. No lane or source overshoots its final current after the ramp or after EN. These figures come from the clean-clone CI run of 2026-12-26. The plot comes from the run of 14:42 UTC on 2026-12-25, before the bank and the reference's present cascode amplifier, and its lanes reach 90 % up to 0.23 us earlier.
 
 Mismatch
 --------
 
-The sink and source benches run 40 fixed-seed mismatch samples at slow_cold, where matching is worst. signoff takes each sigma from the contrast (I1 - I2 + I3 - I4) / (2 mean) of each sample, whose sigma equals that of one output for independent outputs. In the run of 21:39 UTC the lane-to-lane sigma is 0.618 % and the source-to-source sigma 0.266 %, both against a 1 % limit. The worst sample stays within 0.0073 % of its own 0.6 V value from 0.35 to 1.0 V for the lanes, and within 0.0135 % of its own 0.6 V-headroom value from 0.35 to 1.0 V of headroom for the sources.
+The sink and source benches run 40 fixed-seed mismatch samples at slow_cold, where matching is worst. signoff takes each sigma from the contrast (I1 - I2 + I3 - I4) / (2 mean) of each sample, whose sigma equals that of one output for independent outputs. In the clean-clone CI run of 2026-12-26 the lane-to-lane sigma is 0.640 % and the source-to-source sigma 0.223 %, both against a 1 % limit. The worst sample stays within 0.0073 % of its own 0.6 V value from 0.35 to 1.0 V for the lanes, and within 0.0122 % of its own 0.6 V-headroom value from 0.35 to 1.0 V of headroom for the sources.
 
-The bank's devices change what each fixed seed draws, so the same 40 seeds gave a lane sigma of 0.753 % in the run of 14:42 UTC, before the bank was added. With the bank, ``make mismatch`` ran the sink and source benches with 200 samples each on 2026-12-25 from 20:55 to 21:18 UTC. The lanes gave a sigma of 0.667 %, with a two-sided 95 % interval of 0.608 to 0.740 % and a one-sided 95 % upper bound of 0.728 %, and the sources 0.240 %, with 0.218 to 0.266 % and 0.261 % (Design notes, section Confidence in the lane sigma).
+The bank's devices change what each fixed seed draws, so the same 40 seeds gave a lane sigma of 0.753 % in the run of 14:42 UTC, before the bank was added. With the bank, ``make mismatch`` ran the sink and source benches with 200 samples each on 2026-12-25 from 20:55 to 21:18 UTC. The lanes gave a sigma of 0.667 %, with a two-sided 95 % interval of 0.608 to 0.740 % and a one-sided 95 % upper bound of 0.728 %, and the sources 0.240 %, with 0.218 to 0.266 % and 0.261 % (Design notes, section Confidence in the lane sigma). That run came before the changes of 2026-12-26 to the reference and the PMOS master, and the CI run does not repeat it. Its first 40 samples gave the sign-off sigmas of that day, 0.619 % and 0.266 %.
 
 .. image:: plots/spread.png
 
@@ -522,7 +522,7 @@ The plot comes from the run of 14:42 UTC. It shows each lane's deviation from it
 Noise, supply coupling and output capacitance
 ---------------------------------------------
 
-The noise, coupling and cout benches run the macro at each corner's own supply with every sink output at 0.6 V and every source output at 0.6 V of headroom, on the extracted array with the reference, the start-up and the bank as schematics. The noise bench runs ngspice's .noise on lane 1's and source 1's currents with the Sparse solver, because KLU gives wrong noise results. The coupling bench drives VDD with a 1 V AC signal and reads each output's current, with the source outputs held from ground as a common-mode amplifier's tail is. The cout bench drives OUT1, then SRC1, and reads the admittance into the pin. The figures below come from the run ``signoff run signoff/jolmir.toml`` of the clean-clone ``.ci/run`` on 2026-12-25, finished at 22:49 UTC, whose verdict is SIGNOFF OPEN because the source's noise row is missed. The plots come from ``make signoff`` of the same day, finished at 22:31 UTC, whose verdict was SIGNOFF FAIL only because the rppd row still lacked its reason, and whose figures of these benches are the same to every printed digit.
+The noise, coupling and cout benches run the macro at each corner's own supply with every sink output at 0.6 V and every source output at 0.6 V of headroom, on the extracted array with the reference, the start-up and the bank as schematics. The noise bench runs ngspice's .noise on lane 1's and source 1's currents with the Sparse solver, because KLU gives wrong noise results. The coupling bench drives VDD with a 1 V AC signal and reads each output's current, with the source outputs held from ground as a common-mode amplifier's tail is. The cout bench drives OUT1, then SRC1, and reads the admittance into the pin. The figures below come from the clean-clone CI run of 2026-12-26 named in Electrical characteristics, whose verdict is SIGNOFF OPEN because the source's noise row is missed. The plots come from ``make signoff`` of 2026-12-25, finished at 22:31 UTC, before the reference's cascode amplifier and the PMOS master's RF were changed. Their lane 1 noise and both outputs' capacitance agree with the table within 1 %. Their lane coupling lies up to 3.3 % higher at 1 MHz and lower near 100 MHz, 1.59 to 1.81 uA/V there against 1.93 to 2.01 uA/V in the table. Source 1's density and coupling at 1 MHz are lower there (12.6 pA/√Hz and 6.12 uA/V at fast_hot), because RF was then 2.5 kOhm (Design notes, section Sources still settling 6 us after the ramp).
 
 .. list-table::
    :header-rows: 1
@@ -537,13 +537,13 @@ The noise, coupling and cout benches run the macro at each corner's own supply w
    * - Lane 1 noise density at 10 kHz
      - 113
      - 91
-     - 135
+     - 134
      - pA/√Hz
      -
    * - Lane 1 noise density at 1 MHz
      - 16.6
      - 12.2
-     - 21.8
+     - 21.7
      - pA/√Hz
      - 30 (10 stretch)
    * - Lane 1 noise density at 100 MHz
@@ -559,9 +559,9 @@ The noise, coupling and cout benches run the macro at each corner's own supply w
      - % rms
      - 0.3 (0.1 stretch)
    * - Source 1 noise density at 1 MHz
-     - 9.35
-     - 6.95
-     - 12.6
+     - 10.8
+     - 8.02
+     - 14.7
      - pA/√Hz
      - 30 (10 stretch)
    * - Source 1 noise, 1 kHz to 1 GHz, of its current
@@ -573,35 +573,35 @@ The noise, coupling and cout benches run the macro at each corner's own supply w
    * - Lane current per volt of VDD at 1 kHz
      - 0.56
      - 0.93
-     - 0.75
+     - 0.71
      - uA/V
      -
    * - Lane current per volt of VDD at 1 MHz
-     - 8.37
-     - 7.64
-     - 8.87
+     - 8.28
+     - 7.55
+     - 8.59
      - uA/V
      - 10
    * - Lane current per volt of VDD at 100 MHz
-     - 1.68
-     - 1.59
-     - 1.81
+     - 1.94
+     - 1.93
+     - 2.01
      - uA/V
      -
    * - Lane current per volt of VDD at 1 GHz
-     - 14.8
-     - 15.1
-     - 14.4
+     - 14.7
+     - 15.0
+     - 14.3
      - uA/V
      -
    * - Source 1 current per volt of VDD at 1 MHz
-     - 5.47
-     - 4.91
-     - 6.12
+     - 6.55
+     - 5.90
+     - 7.17
      - uA/V
      - 10
    * - Source 1 current per volt of VDD at 1 GHz
-     - 355
+     - 356
      - 351
      - 361
      - uA/V
@@ -631,27 +631,27 @@ The noise, coupling and cout benches run the macro at each corner's own supply w
      - fF
      - 150
    * - SRC1 conductance at 1 GHz
-     - 1.4
+     - 1.5
      - -1.6
-     - 6.7
+     - 6.8
      - uS
      -
 
-Where a figure has a value for each lane, the table gives the worst lane. The source 1 noise row is missed at tt and slow_cold and stays open (Design notes, section Noise, supply coupling and output capacitance). Every stretch row on noise is missed, except source 1's density at 1 MHz at tt and slow_cold.
+Where a figure has a value for each lane, the table gives the worst lane. The source 1 noise row is missed at tt and slow_cold and stays open (Design notes, section Noise, supply coupling and output capacitance). Every stretch row on noise is missed, except source 1's density at 1 MHz at slow_cold.
 
 .. image:: plots/noise.png
 
-At 1 MHz the reference's MP2 makes a third of lane 1's noise power at every corner, its R1 a sixth and its MN1 7 to 8 %, with MP1 at 7 % at tt and slow_cold, and the master's RF makes 9 to 11 %. They reach VGN above the pole of RF and the 24 pF on VGN, near 0.66 MHz, and the density falls steeply above it. Below 100 kHz the density rises as 1/f, and its contributors there were not broken down. Above about 10 MHz the density settles on a floor of 3 to 6 pA/√Hz, which at 300 MHz is the channel noise of the sink's own MO and MC fingers (a one-point run at slow_cold, Design notes). That floor makes about 90 % of the integrated noise, because it spans the widest band. Source 1 follows the same pattern, with the bank's MOP at a sixth to a quarter of its noise power at 1 MHz and MCP and MOP making its floor.
+At 1 MHz the reference's MP2 makes a third of lane 1's noise power at every corner, its R1 a sixth and its MN1 7 to 8 %, with MP1 at 7 % at tt and slow_cold, and the master's RF makes 9 to 11 %. They reach VGN above the pole of RF and the 24 pF on VGN, near 0.66 MHz, and the density falls steeply above it. Below 100 kHz the density rises as 1/f, and its contributors there were not broken down. Above about 10 MHz the density settles on a floor of 3 to 6 pA/√Hz, which at 300 MHz is the channel noise of the sink's own MO and MC fingers (a one-point run at slow_cold, Design notes). That floor makes about 90 % of the integrated noise, because it spans the widest band. Source 1 follows the same pattern. At 1 MHz the reference's MN1, MP2 and MP1 make 15 to 19 % of its noise power each and the bank's MOP 12 to 20 %, and MCP and MOP make its floor.
 
 For a CML tail, the noise of the tail current modulates the amplitude of the lane's differential swing rather than adding to the differential signal. Lane 1's 0.163 % rms at tt puts 0.65 mV rms of amplitude noise on a swing of 400 mV, for example, most of it above 100 MHz. It turns into timing jitter only through the pair's incomplete switching at the crossings and through mismatch between the pair's halves.
 
 .. image:: plots/coupling.png
 
-The lanes couple to VDD least at low frequency. The coupling peaks near 1 MHz at 7.6 to 8.9 uA/V, close to the pole of RF and the 24 pF on VGN, falls to under 2 uA/V near 100 MHz and rises again above 200 MHz. Source 1's coupling rises to 355 uA/V at 1 GHz, with its output held from ground while VDD moves. Keep VDD ripple above 100 MHz small where the common-mode loop is sensitive to its tail current.
+The lanes couple to VDD least at low frequency. The coupling peaks near 1 MHz at 7.5 to 8.6 uA/V, close to the pole of RF and the 24 pF on VGN, falls to about 2 uA/V near 100 MHz and rises again above 200 MHz. Source 1's coupling rises to 351 to 361 uA/V at 1 GHz, with its output held from ground while VDD moves. Keep VDD ripple above 100 MHz small where the common-mode loop is sensitive to its tail current.
 
 .. image:: plots/cout.png
 
-OUT1 adds 78 to 80 fF to a tail node at 1 GHz and 103 to 124 fF at 100 MHz. Below 10 MHz its apparent capacitance rises to between 206 fF (slow_cold) and 281 fF (fast_hot) at 1 MHz, read from the same curves, so a tail node that settles over microseconds sees more than the 1 GHz figure. SRC1 adds 46 to 52 fF at 100 MHz and 47 fF at 1 GHz.
+OUT1 adds 78 to 80 fF to a tail node at 1 GHz and 103 to 124 fF at 100 MHz. Below 10 MHz its apparent capacitance rises to between 206 fF (slow_cold) and 281 fF (fast_hot) at 1 MHz, read from the plotted curves of the run of 22:31 UTC, so a tail node that settles over microseconds sees more than the 1 GHz figure. SRC1 adds 46 to 52 fF at 100 MHz and 47 fF at 1 GHz.
 
 The drawn array
 ---------------
