@@ -660,11 +660,11 @@ The drawn array
 
 layout/jolmir_array.py draws the master and the four sinks as one array of 190.2 by 215.6 um from the kit's PCells. The core holds every MO and the master's MM1 as two rows of nineteen 5/2 um fingers, in the column order D 1 2 3 4 1 2 3 4 M 4 3 2 1 4 3 2 1 D (D for a dummy, M for the master), so that each sink's centroid lies on the master's and both rows see the same track distances. Above the core, five slices hold the regulating stages, the cascodes and the 1 pF capacitors in the order 1 2 M 3 4, and eight 45 um MIM units above them carry the gate line's 24 pF. A substrate ring surrounds the core.
 
-``signoff run signoff/jolmir_array.toml`` in the ``make test`` of the clean-clone ``.ci/run`` on 2026-12-25, finished at 21:40 UTC, finds no violation in the kit's DRC deck, an LVS match of 125 devices and 9 ports, and 801.9 fF of extracted wiring capacitance. The extracted array gives 27.96 MOhm at fast_hot, 46.16 MOhm at tt and 73.70 MOhm at slow_cold in that run.
+``signoff run signoff/jolmir_array.toml`` in the ``make test`` of the clean-clone CI run of 2026-12-26, finished at 02:32 UTC with the verdict SIGNOFF PASS, finds no violation in the kit's DRC deck, an LVS match of 125 devices and 9 ports, and 801.9 fF of extracted wiring capacitance. The extracted array gives 27.96 MOhm at fast_hot, 46.20 MOhm at tt and 73.79 MOhm at slow_cold in that run, each at the corner's own sink current from the schematics of the reference and the start-up.
 
-The stages' VSS strap is 3 um wide instead of the first cut's 1 um, and the IM pin sits on the IM strap over the master's drain column, because the sinks' return current and IM itself, flowing along straps that the master and the stages tap, moved the lanes by up to 0.135 % when wire resistance is extracted. With both changes no lane moves by more than 0.04 % (Design notes, section Wire resistance of the array). The level above must feed IM at its pin. The first cut gave 799 fF of wiring capacitance and output resistances of 27.97, 46.20 and 73.78 MOhm, within 0.11 % of these (``make signoff`` run of 2026-12-25 that finished at 14:42 UTC, before the bank).
+The stages' VSS strap is 3 um wide instead of the first cut's 1 um, and the IM pin sits on the IM strap over the master's drain column, because the sinks' return current and IM itself, flowing along straps that the master and the stages tap, moved the lanes by up to 0.135 % when wire resistance is extracted. With both changes no lane moves by more than 0.04 % (array bench runs of 2026-12-25, which the CI run does not repeat, Design notes, section Wire resistance of the array). The level above must feed IM at its pin. The first cut gave 799 fF of wiring capacitance and output resistances of 27.97, 46.20 and 73.78 MOhm, within 0.04 % of these (``make signoff`` run of 2026-12-25 that finished at 14:42 UTC, before the bank).
 
-The project also measures two of the kit's rules with its own script, layout/kit_rules.py (``make kit-rules``), because the kit's deck leaves two wide lines facing each other unmeasured (Design notes, section The kit's rules measured by the project). These figures come from the GDS that ``make layout`` wrote in the run of 14:42 UTC, and the changed array of 17:27 UTC gives the same figures.
+The project also measures two of the kit's rules with its own script, layout/kit_rules.py (``make kit-rules``), because the kit's deck leaves two wide lines facing each other unmeasured (Design notes, section The kit's rules measured by the project). These figures come from the GDS that ``make layout`` wrote in the clean-clone CI run of 2026-12-26, whose ``make kit-rules`` printed them, and they are the same as for the GDS of the runs of 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -711,7 +711,7 @@ The bank, the reference and the start-up are not drawn. The top-level macro simu
 Crossings
 ---------
 
-The sink, source, loop, startup and ref_supply benches were also run once, without mismatch, at seven crossings of the specified ranges, all at 1.08 V (``make crossings``, run started on 2026-12-25 at 18:50 UTC on the extracted array with the bank as a schematic). No binding row missed. The sinks' stretch row of 20 MOhm missed at three hot crossings, with 14.09 MOhm at worst (fs, 105 C), and the smallest flatness margin came at sf, 105 C, with 1.11 % against 2 %. VDD - XP read 249 to 292 mV, and its margin over MOP's knee was at least 55.1 mV (ff, -40 C). The ref_supply bench did not run at any crossing in that run, because its deck did not yet give the reference its IP port. The report Crossings of the specified ranges has every figure.
+The sink, source, loop, startup, ref_supply and dcop benches were also run once, without mismatch, at seven crossings of the specified ranges, all at 1.08 V (``make crossings``, run started on 2026-12-26 at 02:01 UTC on the extracted array with the reference, the start-up and the bank as schematics). That run came before the clamps on XP and XPM, and the CI run does not repeat it. No binding row missed. The sinks' stretch row of 20 MOhm missed at three hot crossings, with 14.09 MOhm at worst (fs, 105 C), and the smallest flatness margin came at sf, 105 C, with 1.11 % against 2 %. VDD - XP read 249 to 292 mV, and its margin over MOP's knee was at least 55.1 mV (ff, -40 C). The reference's own regulated cascode kept at least 79.3 deg and the IP branch's 59.8 deg (ff, -40 C). The dcop bench found every operating point without the transient fallback, by dynamic gmin stepping except with EN low at ss, 105 C, where source stepping found it. The report Crossings of the specified ranges has every figure.
 
 The real-number model
 ---------------------
@@ -722,7 +722,7 @@ model/jolmir_model.sv is a SystemVerilog model of the four sinks for system simu
 
    I = \max\left(0,\ I_0 \left(1 + K_V (V_{DD} - V_{DD0})\right) + \frac{V - 0.6}{R_{OUT}}\right) \cdot \frac{\tanh(V / V_K)}{\tanh(0.6 / V_K)}
 
-with EN high and V above VSS, and nothing otherwise. The model is static. It does not model the start-up time, the leakage with EN low (up to 0.33 uA at fast_hot in the model bench) or mismatch. It does not model the sources either, which are still to be added.
+with EN high and V above VSS, and nothing otherwise. The model is static. It does not model the start-up time, the leakage with EN low (up to 0.33 uA at fast_hot in the model bench of the clean-clone CI run of 2026-12-26) or mismatch. It does not model the sources either, which are still to be added.
 
 .. list-table::
    :header-rows: 1
@@ -753,7 +753,7 @@ with EN high and V above VSS, and nothing otherwise. The model is static. It doe
      - supply coefficient, share of I0 per volt
      - 0
 
-Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and ``output real iout[4]``. The model bench fits one parameter set to each corner from short block runs of the same netlist: I0 from the lanes' mean at 0.6 V, ROUT from their mean conductance at 1 Hz, VK from the knee where the lanes fall 1 % short, and KV from the two supply ends. These sets come from the model bench of the run of 21:39 UTC (model_params.txt in each corner's folder).
+Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and ``output real iout[4]``. The model bench fits one parameter set to each corner from short block runs of the same netlist: I0 from the lanes' mean at 0.6 V, ROUT from their mean conductance at 1 Hz, VK from the knee where the lanes fall 1 % short, and KV from the two supply ends. These sets come from the model bench of the clean-clone CI run of 2026-12-26 (model_params.txt in each corner's folder).
 
 .. list-table::
    :header-rows: 1
@@ -768,32 +768,32 @@ Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and
    * - tt
      - 100.03
      - 1.2
-     - 46.16
+     - 46.20
      - 78.07
-     - 0.585
+     - 0.582
    * - slow_cold
      - 67.48
      - 1.08
-     - 73.70
+     - 73.79
      - 60.67
-     - 0.780
+     - 0.777
    * - fast_hot
-     - 151.77
+     - 151.83
      - 1.32
      - 27.96
-     - 112.79
-     - 0.637
+     - 112.80
+     - 0.622
 
 To use the model, instantiate it with the set of the corner that you simulate, for example
 
 .. code-block:: systemverilog
 
-   jolmir_model #(.I0(67.48e-6), .VDD0(1.08), .ROUT(73.70e6), .VK(60.67e-3), .KV(0.780e-2))
+   jolmir_model #(.I0(67.48e-6), .VDD0(1.08), .ROUT(73.79e6), .VK(60.67e-3), .KV(0.777e-2))
        bias (.vdd(vdd), .en(bias_en), .vout(tail_v), .iout(tail_i));
 
 and drive ``vout`` from your lanes' tail voltages. ``make model`` builds the model and its testbench with Verilator, and ``make model-check`` runs the testbench.
 
-Against the extracted array, the model stays within 0.024 % of each lane's 0.6 V current from 0.35 to 1.0 V at tt, 0.0017 % at slow_cold and 0.32 % at fast_hot, against the specification's 2 % (run of 21:39 UTC). The four lanes' errors agree to four significant digits, because the corner runs have no mismatch. The largest error lies at 0.35 V at fast_hot, the upper edge of that corner's knee, where the shape of the tanh and that of the transistors differ most.
+Against the extracted array, the model stays within 0.024 % of each lane's 0.6 V current from 0.35 to 1.0 V at tt, 0.0014 % at slow_cold and 0.32 % at fast_hot, against the specification's 2 % (clean-clone CI run of 2026-12-26). The four lanes' errors agree to three significant digits, because the corner runs have no mismatch. The largest error lies at 0.35 V at fast_hot, the upper edge of that corner's knee, where the shape of the tanh and that of the transistors differ most.
 
 Simulating the macro at top level
 ---------------------------------
