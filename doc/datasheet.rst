@@ -802,6 +802,56 @@ Include cells/jolmir.spice, which instantiates the bias level (the reference and
 
 Terminate SRC1 to SRC4 as well as OUT1 to OUT4, with your common-mode amplifiers' tails or with a voltage 0.35 to 1.0 V below VDD. A source left open drives its SRC to VDD and its regulating loop to a rail, and its current then also drops out of the supply current that you measure.
 
-ngspice's default options find the macro's operating point. You need no ``.option rshunt``, no nodeset and no changed gmin. The dcop bench solves it by gmin stepping at every corner, at the seven crossings and in 40 mismatch samples at slow_cold, with EN high and with EN low, and no bench sets a shunt. If your simulator reports that it reached the operating point only by its transient fallback (ngspice's "Transient op"), treat that solution as suspect, because a self-biased reference can settle there in a false state. For the benches' accuracy, use ``option method=gear reltol=1e-4`` for transients, and for a current averaged under data, such as a lane's mean current with PRBS7 data, ``option method=gear reltol=1e-5 trtol=0.7``. At reltol = 1e-4 and ngspice's default trtol of 7, the integrator's charge error moved the lanes' mean current under data by about 0.55 % (Design notes, section Transient tolerances).
+ngspice's default options find the macro's operating point. You need no ``.option rshunt``, no nodeset and no changed gmin, and no bench of the project sets a shunt. The reference's cascode amplifier (MPA, MNA) carries 2.4 uA so that gmin stepping can follow the core as it turns on, and NG carries 0.2 pF to VSS for that loop's margin. With EN low, PMOS clamps hold XP and XPM at VDD, so that no node of the bank floats between two off devices (Design notes, section Operating point without help). If your simulator reports that it reached the operating point only by its transient fallback (ngspice's "Transient op"), treat that solution as suspect, because a self-biased reference can settle there in a false state. For the benches' accuracy, use ``option method=gear reltol=1e-4`` for transients, and for a current averaged under data, such as a lane's mean current with PRBS7 data, ``option method=gear reltol=1e-5 trtol=0.7``. At reltol = 1e-4 and ngspice's default trtol of 7, the integrator's charge error moved the lanes' mean current under data by about 0.55 % (Design notes, section Transient tolerances).
 
-Start a transient from a supply ramp rather than from an operating point, so that the start-up is exercised, and measure the outputs from about 6 us on. At slow_cold the lanes reach 90 % of their current within 3.2 us of the start of a 1 us ramp, and the sources within 3.6 us. A bench that probes X, G or VGN must instantiate jolmir_array at its own top level, as benches/macro.inc does, because the sign-off maps such probes to the extracted netlist only under an instance that the deck makes itself.
+A transient can start with the supply on from time zero, at the operating point that ngspice solves first, as the top, collapse and enable benches do. To exercise the start-up, start it from a supply ramp instead, and ramp every source that holds an output with the supply, as the ramp and dcop benches do, so that the operating point at time zero is the trivial one. With the outputs held at their working voltages while the supply was still at 0 V, the ramp bench reached that operating point at slow_cold only by the transient fallback (Design notes, section Operating point without help). Measure the outputs from about 6 us after the start of the ramp. At slow_cold the lanes reach 90 % of their current within 3.2 us of the start of a 1 us ramp, and the sources within 3.6 us (startup bench, clean-clone CI run of 2026-12-26). Read the reference current from a 0 V source in series with IM, as benches/macro.inc does with VIM, because the names inside jolmir_bias are lost once it is drawn. A bench that probes X, G or VGN must instantiate jolmir_array at its own top level, as benches/macro.inc does, because the sign-off maps such probes to the extracted netlist only under an instance that the deck makes itself.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+The dcop bench solves the operating point with EN high and refuses a solution that came from ngspice's transient fallback. It then solves it with EN low for the supply current, and compares every lane and source current 6 us after the start of a 1 us supply ramp with its operating-point value. The figures below come from the clean-clone CI run of 2026-12-26, on the extracted array with the reference, the start-up and the bank as schematics. The rows on the supply current and on the shift judge the three corners, and the 40 samples print both figures as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 17 16
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - 40 samples at slow_cold
+     - Limit
+   * - Lane current, EN high (uA)
+     - 100.03
+     - 67.48
+     - 151.83
+     - 64.10 to 70.49
+     - 50 to 200
+   * - Source current, EN high (uA)
+     - 50.18
+     - 33.90
+     - 76.15
+     - 32.11 to 36.00
+     - 25 to 100
+   * - Supply current, EN low (uA)
+     - 0.024
+     - 0.0015
+     - 0.88
+     - 0.0015
+     - at most 1
+   * - Largest shift of a lane or source current from its operating point, 6 us after the start of a 1 us ramp (%)
+     - 0.0021
+     - 0.053
+     - 0.000026
+     - 0.042 to 0.070
+     - at most 0.1
+   * - Method by which the operating point converged, EN high and EN low
+     - dynamic gmin stepping
+     - dynamic gmin stepping
+     - dynamic gmin stepping
+     - dynamic gmin stepping in every sample
+     -
+
+Every one of the 86 operating points of the run (43 runs, each with EN high and EN low) converged by dynamic gmin stepping, as the post.log of each run reports. The largest shift after the ramp is a source's at slow_cold, where the lanes move by 0.018 %. The supply current with EN low comes closest to its limit at fast_hot, with 0.88 uA against 1 uA.
+
+At the seven crossings (``make crossings`` run started on 2026-12-26 at 02:01 UTC, before the clamps on XP and XPM) the operating point converged by dynamic gmin stepping too, except with EN low at ss, 105 C, 1.08 V, where source stepping found it. No operating point there came from the transient fallback. The lanes read 67.55 to 151.6 uA, the sources 33.95 to 75.94 uA and the supply current with EN low at most 0.75 uA, and every output lay within 0.022 % of its operating point 6 us after the ramp (report Crossings of the specified ranges).
