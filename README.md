@@ -100,7 +100,7 @@ No bench reads a net or a device inside a cell through the jolmir level, because
 
 ## Results
 
-The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the clean-clone CI run of 2026-12-26, in which `make test` ran `signoff run signoff/jolmir.toml` on a clean clone of commit a7b67f3 (the jolmir run finished at 02:32 UTC, and CI printed `ci: finished in 508 s`). Its verdict is SIGNOFF OPEN, because the source's noise row is missed and stands in signoff/pending, recorded as out of reach with the three attempt records in doc/attempts/. Every other binding row is met, and the lock and the planted faults pass. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit. `signoff/pending` lists what is still open:
+The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the clean-clone CI run of 2026-12-26, in which `make test` ran `signoff run signoff/jolmir.toml` on a clean clone of commit a7b67f3 (the jolmir run finished at 02:32 UTC, and CI printed `ci: finished in 508 s`). Its verdict is SIGNOFF OPEN, because the source's noise row is missed and stands in signoff/pending, recorded as out of reach with the three attempt records in doc/attempts/. Every other binding row is met, and the lock and the planted faults pass. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). `signoff/pending` lists what is still open:
 
 - a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method)
 - the source's noise row source_noise_total, unmet after nine recorded attempts on MCP and recorded as out of reach
@@ -108,6 +108,8 @@ The master and the four sinks are drawn as one array (layout/jolmir_array.py), a
 - MCP's planned saturation at 0.35 V of headroom, at 1.08 V and hot, which is unmet although no row fails
 - the levels not drawn yet (the bias with the reference and the start-up, the bank, and the whole macro with its extraction and LEF abstract)
 - the sources' part of the real-number model
+
+The specification's rows come first. Worst means the worst corner or sample against the limit.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
