@@ -104,7 +104,7 @@ The macro is signed off at three corners. tt is typical process at 1.2 V and 27 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that ``make test`` made in ``.ci/run`` on a clean clone on 2026-12-25, which finished at 21:39 UTC with the verdict SIGNOFF PASS. It simulates the extracted netlist of the drawn array with jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as schematics, because they are not drawn. signoff labels such a mixed netlist as schematic. The knee and the model row come from the model bench of the same run, on the same netlist. Typ is the tt corner, and Min and Max are the least and the greatest over tt, slow_cold and fast_hot, with the corner in parentheses. Where a bench prints one value for each lane or loop, each corner contributes its worst value. The outputs sit at 0.6 V unless a condition says otherwise. The bank's own figures are in The PMOS sourcing bank.
+Every figure below comes from the clean-clone CI run of 2026-12-26, in which ``make test`` ran ``signoff run signoff/jolmir.toml`` in ``.ci/run`` on a clean clone of commit a7b67f3 (the jolmir run finished at 02:32 UTC, and CI printed ``ci: finished in 508 s``). Its verdict is SIGNOFF OPEN, because source 1's integrated noise misses its row (see Noise, supply coupling and output capacitance). It simulates the extracted netlist of the drawn array with jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as schematics, because they are not drawn. signoff labels such a mixed netlist as schematic. The knee and the model row come from the model bench of the same run, on the same netlist. Typ is the tt corner, and Min and Max are the least and the greatest over tt, slow_cold and fast_hot, with the corner in parentheses. Where a bench prints one value for each lane or loop, each corner contributes its worst value. The outputs sit at 0.6 V unless a condition says otherwise. The bank's own figures are in The PMOS sourcing bank.
 
 .. list-table::
    :header-rows: 1
@@ -119,19 +119,19 @@ Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that `
    * - Lane current, output on a source
      - 67.48 (slow_cold)
      - 100.03
-     - 151.77 (fast_hot)
+     - 151.83 (fast_hot)
      - uA
      - sink
    * - Lane current into a CML pair with PRBS7 data
-     - 67.42 (slow_cold)
+     - 67.43 (slow_cold)
      - 99.99
-     - 151.85 (fast_hot)
+     - 151.91 (fast_hot)
      - uA
      - top
    * - Output resistance at 1 Hz
      - 27.96 (fast_hot)
-     - 46.16
-     - 73.70 (slow_cold)
+     - 46.20
+     - 73.79 (slow_cold)
      - MOhm
      - sink
    * - Current change from its 0.6 V value, 0.35 to 1.0 V
@@ -141,8 +141,8 @@ Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that `
      - %
      - sink
    * - Current change, VDD 1.08 to 1.32 V
-     - 0.141 (tt)
-     - 0.141
+     - 0.140 (tt)
+     - 0.140
      - 0.187 (slow_cold)
      - %
      - supply
@@ -155,7 +155,7 @@ Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that `
    * - Regulated node X of each sink
      - 171.5 (slow_cold)
      - 216.4
-     - 306.1 (fast_hot)
+     - 306.2 (fast_hot)
      - mV
      - sink
    * - Gate line VGN
@@ -166,44 +166,44 @@ Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that `
      - sink
    * - Supply current, sinks' and sources' outputs excluded
      -
-     - 199.47
+     - 202.79
      -
      - uA
      - iq (tt only)
    * - Supply current, EN at VSS
      -
-     - 0.034
+     - 0.035
      -
      - uA
      - iq (tt only)
    * - Supply current, EN at VIL
-     - 0.011 (slow_cold)
-     - 0.034
-     - 0.88 (fast_hot)
+     - 0.010 (slow_cold)
+     - 0.035
+     - 0.89 (fast_hot)
      - uA
      - enable
    * - Lane shift, EN at VIH against EN at VDD
-     - 0.00004 (tt)
-     - 0.00004
-     - 0.00085 (slow_cold)
+     - 0.000012 (tt)
+     - 0.000012
+     - 0.00036 (fast_hot)
      - %
      - enable
    * - Reference at 90 %, from the start of a 1 us supply ramp
-     - 0.81 (fast_hot)
-     - 1.42
-     - 1.49 (slow_cold)
+     - 0.85 (fast_hot)
+     - 1.60
+     - 1.60 (tt)
      - us
      - startup
    * - Reference at 90 %, from EN rising
-     - 0.141 (fast_hot)
-     - 0.193
-     - 0.431 (slow_cold)
+     - 0.0566 (fast_hot)
+     - 0.0729
+     - 0.428 (slow_cold)
      - us
      - startup
    * - Every lane at 90 %, from the supply ramp or EN
-     - 1.72 (fast_hot)
-     - 2.62
-     - 3.18 (slow_cold)
+     - 1.76 (fast_hot)
+     - 2.79
+     - 3.19 (slow_cold)
      - us
      - startup
    * - Lane overshoot after the supply ramp or EN
@@ -219,47 +219,47 @@ Every figure below comes from the run ``signoff run signoff/jolmir.toml`` that `
      - deg
      - loop
    * - Phase margin of the reference's regulated cascode
-     - 69.6 (tt)
-     - 69.6
-     - 76.7 (fast_hot)
+     - 79.3 (fast_hot)
+     - 79.3
+     - 80.7 (slow_cold)
      - deg
      - loop
    * - Other lanes' peak shift while one tail collapses to 20 mV and returns
-     - 1.54 (slow_cold)
+     - 1.52 (slow_cold)
      - 1.58
      - 1.75 (fast_hot)
      - %
      - collapse
    * - Lane mean shift, static to PRBS7 data
-     - 0.039 (tt)
-     - 0.039
-     - 0.063 (slow_cold)
+     - 0.040 (tt)
+     - 0.040
+     - 0.069 (slow_cold)
      - %
      - top
    * - Transconductance of a CML pair, spread over -40 to 105 C
      - 4.67 (slow_cold)
      - 5.26
-     - 5.70 (fast_hot)
+     - 5.72 (fast_hot)
      - %
      - gm
    * - Lane-to-lane current sigma, 40 samples at slow_cold
      -
-     - 0.618
+     - 0.640
      -
      - %
      - sink
    * - Real-number model against the transistors
-     - 0.0017 (slow_cold)
+     - 0.0014 (slow_cold)
      - 0.024
      - 0.32 (fast_hot)
      - %
      - model
 
-The limits on these figures are the rows of signoff/jolmir.toml. Every row is met in this run except the bank's stretch row on the other sources' shift (see The PMOS sourcing bank). Against the run of 14:42 UTC on the same day, several sink figures moved a little, because the top bench now runs at reltol = 1e-5 and trtol = 0.7, every DC and AC bench uses rshunt = 1e11, and the bank's devices change what each mismatch seed draws.
+The limits on these figures are the rows of signoff/jolmir.toml. Every binding row is met in this run except source 1's integrated noise. The stretch rows on the other sources' shift (see The PMOS sourcing bank) and on the noise of lane 1 and source 1 are missed. Since the sign-off runs of 2026-12-25, no bench sets rshunt, the reference's cascode amplifier (MPA, MNA) carries 2.4 uA instead of 0.6 uA with 0.2 pF on NG, and the top, collapse and enable benches start from the supply instead of a ramp. The sinks' currents and output resistances moved by at most 0.12 % against those runs, the reference's margin rose from 69.6 to 79.3 deg at tt, and its start-up after the ramp at tt grew from 1.42 to 1.60 us (Design notes, section Operating point without help).
 
-The iq bench reads each SRC on its own ammeter and subtracts the four source currents from the VDD pin's current, so 199.47 uA is what the reference, the start-up, the two masters and the regulating stages draw. The disabled currents are those of the VDD pin with every output in place. The row on EN at VIL applies at tt, and the enable bench also prints 0.88 uA at fast_hot.
+The iq bench reads each SRC on its own ammeter and subtracts the four source currents from the VDD pin's current, so 202.79 uA is what the reference, the start-up, the two masters and the regulating stages draw. That is 3.3 uA more than on 2026-12-25, mostly from the reference's larger cascode amplifier (1.8 uA) and the PMOS master's shorter boost stack, which carries about 1 uA more (Design notes, sections Operating point without help and Sources still settling 6 us after the ramp). The disabled currents are those of the VDD pin with every output in place. The row on EN at VIL applies at tt, and the enable bench also prints 0.89 uA at fast_hot.
 
-The three plots below, and the start-up and mismatch plots further down, come from the run ``signoff run signoff/jolmir.toml`` that finished on 2026-12-25 at 14:42 UTC, before the bank was added, and each names that run in its footer. Their lane currents and output resistances differ from those above by less than 0.2 %, and the lanes' start-up there is up to 0.1 us shorter.
+The three plots below, and the start-up and mismatch plots further down, come from the run ``signoff run signoff/jolmir.toml`` that finished on 2026-12-25 at 14:42 UTC, before the bank was added, and each names that run in its footer. Their lane currents and output resistances differ from those above by less than 0.05 %, and the lanes reach 90 % there up to 0.23 us earlier (at tt).
 
 .. image:: plots/iv.png
 
@@ -298,9 +298,9 @@ This is the regulated cascode of Säckinger and Guggenbühl ("A High-Swing, High
 
 The level shift works as follows. MLS is a PMOS source follower with its gate on X and its source Y in its own n-well, biased by one 6.25 uA unit (MPY). It lifts X by its source-gate voltage to Y, which drives MA. MA's load is a second 6.25 uA unit (MPG), and MA's drain is G. The loop settles where VGS(MA) equals X plus VSG(MLS), so X is the difference of the two. MLS runs in weak inversion and MA well above it, so the difference stays positive at every corner.
 
-MA is a stack of sixteen w=3u l=0.3u gates in series. The stack keeps the high threshold of a 0.3 um channel, so VGS(MA) falls with temperature much as VSG(MLS) does and X tracks MO's knee rather than drifting past it. It also has 14 um2 of gate, which holds its offset near 1 mV, and the output resistance of a long device, which sets the loop gain. X follows the corners because both VGS(MA) and MO's saturation voltage grow from slow and cold to fast and hot. In the run of 21:39 UTC, X reads 171.5 mV at slow_cold, 216.4 mV at tt and 306.1 mV at fast_hot, while VGN stays 75 to 245 mV above it.
+MA is a stack of sixteen w=3u l=0.3u gates in series. The stack keeps the high threshold of a 0.3 um channel, so VGS(MA) falls with temperature much as VSG(MLS) does and X tracks MO's knee rather than drifting past it. It also has 14 um2 of gate, which holds its offset near 1 mV, and the output resistance of a long device, which sets the loop gain. X follows the corners because both VGS(MA) and MO's saturation voltage grow from slow and cold to fast and hot. In the clean-clone CI run of 2026-12-26, X reads 171.5 mV at slow_cold, 216.4 mV at tt and 306.2 mV at fast_hot, while VGN stays 75 to 245 mV above it.
 
-The master mirror cannot simply be a diode-connected cascode, because then its MO would sit at a different drain voltage from the sinks' MO and the lanes would carry that error. Its MM2 cascode is driven instead by an exact copy of the sinks' stage (MLS, the MA stack, both 6.25 uA units and the 1 pF capacitor), so the master's X lies within 0.1 mV of the sinks' X at tt and slow_cold and within 1.1 mV at fast_hot. A 10 kOhm rppd resistor (RF) joins IM to VGN and filters the master's noise with the gate line's 24 pF.
+The master mirror cannot simply be a diode-connected cascode, because then its MO would sit at a different drain voltage from the sinks' MO and the lanes would carry that error. Its MM2 cascode is driven instead by an exact copy of the sinks' stage (MLS, the MA stack, both 6.25 uA units and the 1 pF capacitor), so the master's X lies 0.10 mV from the sinks' X at tt, 0.07 mV at slow_cold and 1.05 mV at fast_hot (sink bench, same run). A 10 kOhm rppd resistor (RF) joins IM to VGN and filters the master's noise with the gate line's 24 pF.
 
 A 1 pF MIM capacitor on G sets each loop's dominant pole, with unity gain at 4.4 to 5.6 MHz at tt. The loop bench measures each sink's and the master's loop by Tian's method with the CML tail load in place, and gives at least 86.6 deg of phase margin at every corner.
 
@@ -337,18 +337,18 @@ The planned stage sets VDD - XP as VSG(MAP) - VGS(MLSN), a PMOS threshold minus 
 
 Each source therefore compares XP with VDD in an NMOS pair. MLSN (w=10u l=2u) has a long channel, a low threshold and its gate on XP. The MAN stack of sixteen w=8u l=0.13u gates in series has the high threshold of the shortest channel and its gates at ENR, which is VDD while the macro is enabled. Both share the tail node YP, fed by two NB units (MT, 6.25 uA). MAN's current is folded through the PMOS mirror MPD and MPO onto GP, where one NB unit (ML) is the load, so that GP can fall to 0.3 V at slow_cold (303 mV in the source bench). The loop settles where both sides of the pair carry the same current, which holds VDD - XP at the threshold step between the two channel lengths. Both sides are NMOS at one source voltage, so the body effect is common to the pair and drops out. The stack also gives 17 um2 of gate for about 1 mV of offset. A 1 pF MIM capacitor from GP to VDD sets each loop's dominant pole, with unity gain at 3.5 to 6.6 MHz over the corners, and carries GP with VDD on a supply ramp.
 
-The PMOS master drives its own cascode with an exact replica of this stage, for the same reason as the sinks' master. MPM1 is one unit of MOP (w=60u l=2u) with its gate on IP, MPM2 is a quarter of MCP in its own n-well, and IP flows into MPM2's drain. The master's VDD - XPM then lies within 0.3 mV of the sources' VDD - XP at tt and slow_cold and within 2.3 mV at fast_hot (source bench, run of 21:39 UTC). A 1 kOhm rppd resistor (RF) joins IP to VGP and keeps VGP's decoupling out of the master's loop.
+The PMOS master drives its own cascode with an exact replica of this stage, for the same reason as the sinks' master. MPM1 is one unit of MOP (w=60u l=2u) with its gate on IP, MPM2 is a quarter of MCP in its own n-well, and IP flows into MPM2's drain. The master's VDD - XPM then lies within 0.3 mV of the sources' VDD - XP at tt and slow_cold and within 2.3 mV at fast_hot (source bench, clean-clone CI run of 2026-12-26). A 1 kOhm rppd resistor (RF) joins IP to VGP and keeps VGP's decoupling out of the master's loop.
 
-VGP carries 48 pF of MIM (sixteen 3 pF units) to VDD. A source pulled to 20 mV under VDD lifts its XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. The capacitance sets how far the other sources move then. It goes to VDD rather than VSS, as every GP capacitor does, so that a supply ramp carries the gates with VDD and no MOP turns on while its gate lags. With IP alone slewing 48 pF from VDD, the sources reached 90 % only 6.0 us after the supply ramp at slow_cold (scratch copy of the project, startup bench), so the master has a start-up boost. MPB pulls VGP down while its gate BS is low. MPS, a 24th of MOP with its gate on VGP, lifts BS and turns MPB off once it outruns a stack of two NB units (about 1.6 uA), near three quarters of the final current at tt. A stack is used because a single long NMOS device doubles its current over the supply range at fast_hot and would leave BS near mid-rail. With the boost running that far and RF at 1 kOhm, the sources settle within 0.1 % of their operating point 6 us after the start of the ramp at every corner (dcop bench).
+VGP carries 48 pF of MIM (sixteen 3 pF units) to VDD. A source pulled to 20 mV under VDD lifts its XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. The capacitance sets how far the other sources move then. It goes to VDD rather than VSS, as every GP capacitor does, so that a supply ramp carries the gates with VDD and no MOP turns on while its gate lags. With IP alone slewing 48 pF from VDD, the sources reached 90 % only 6.0 us after the supply ramp at slow_cold (scratch copy of the project, startup bench), so the master has a start-up boost. MPB pulls VGP down while its gate BS is low. MPS, a 24th of MOP with its gate on VGP, lifts BS and turns MPB off once it outruns a stack of two NB units (about 1.6 uA), near three quarters of the final current at tt. A stack is used because a single long NMOS device doubles its current over the supply range at fast_hot and would leave BS near mid-rail. With the boost running that far and RF at 1 kOhm, the sources settle within 0.1 % of their operating point 6 us after the start of the ramp at every corner, with 0.053 % at slow_cold at worst (dcop bench, clean-clone CI run of 2026-12-26).
 
-IP comes from the reference's IP branch, a copy of MN1 (12.5 uA at tt) under a cascode MNPC. The NMOS gds/ID of 0.5 to 2 /V means that IP copies MN1 only if the branch's drain DP sits at MN1's drain voltage, which is NB. A small amplifier MNAP, run at MN1's current density from MPAP's 0.6 uA, drives MNPC's gate and holds DP within 5 mV of NB (Design review, case 32). This regulated cascode has the lowest phase margin in the macro, 60.4 deg at tt.
+IP comes from the reference's IP branch, a copy of MN1 (12.5 uA at tt) under a cascode MNPC. The NMOS gds/ID of 0.5 to 2 /V means that IP copies MN1 only if the branch's drain DP sits at MN1's drain voltage, which is NB. A small amplifier MNAP, run at MN1's current density from MPAP's 0.6 uA, drives MNPC's gate and holds DP within 5 mV of NB (Design review, case 32). This regulated cascode has the lowest phase margin in the macro, 60.5 deg at tt.
 
-ENR disables the bank. It takes MAN's gates low, which cuts the path through MPD and the stack, and it opens a switch of the shortest channel under each stage's tail and load (MSW), under the boost's stack (MSWB) and in the IP branch's drain (MNPS). The long NB units conduct at VGS = 0 when fast and hot, and the shortest channel has the highest threshold. PMOS clamps then hold GP, GPM and BS at VDD, which turns off every MCP, MPM2 and the boost, and VGP at VDD, which turns off every MOP. PMOS clamps also hold XP and XPM at VDD, so that no node of the bank floats between two off devices and a simulator finds the disabled operating point. A clamp to VSS would not do, because MPM2's n-well is tied to XPM and its drain junction from IP, near VDD, would then conduct forward. With EN low the macro draws 0.034 uA at tt (iq bench, run of 21:39 UTC).
+ENR disables the bank. It takes MAN's gates low, which cuts the path through MPD and the stack, and it opens a switch of the shortest channel under each stage's tail and load (MSW), under the boost's stack (MSWB) and in the IP branch's drain (MNPS). The long NB units conduct at VGS = 0 when fast and hot, and the shortest channel has the highest threshold. PMOS clamps then hold GP, GPM and BS at VDD, which turns off every MCP, MPM2 and the boost, and VGP at VDD, which turns off every MOP. PMOS clamps also hold XP and XPM at VDD, so that no node of the bank floats between two off devices and a simulator finds the disabled operating point. A clamp to VSS would not do, because MPM2's n-well is tied to XPM and its drain junction from IP, near VDD, would then conduct forward. With EN low the macro draws 0.035 uA at tt (iq bench, clean-clone CI run of 2026-12-26).
 
 Electrical characteristics of the bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure below comes from the run of 21:39 UTC named in Electrical characteristics, with jolmir_pmaster and jolmir_source as schematics. Min, Typ and Max follow the same rules. Each SRC sits at 0.6 V of headroom below VDD unless a condition says otherwise, and the sinks' outputs sit at 0.6 V. The top, startup and enable benches load each SRC with the tail of a lane's common-mode amplifier (benches/cmload.inc). The knee is the source-drain voltage at which a copy of MOP, at the operating point's gate voltage, carries 1 % less than at VDD - XP. The two mismatch rows come from the 40 fixed-seed samples at slow_cold, and the flatness row gives the least and the greatest sample.
+Every figure below comes from the clean-clone CI run of 2026-12-26 named in Electrical characteristics, with jolmir_pmaster and jolmir_source as schematics. Min, Typ and Max follow the same rules. Each SRC sits at 0.6 V of headroom below VDD unless a condition says otherwise, and the sinks' outputs sit at 0.6 V. The top, startup and enable benches load each SRC with the tail of a lane's common-mode amplifier (benches/cmload.inc). The knee is the source-drain voltage at which a copy of MOP, at the operating point's gate voltage, carries 1 % less than at VDD - XP. The two mismatch rows come from the 40 fixed-seed samples at slow_cold, and the flatness row gives the least and the greatest sample.
 
 .. list-table::
    :header-rows: 1
@@ -361,25 +361,25 @@ Every figure below comes from the run of 21:39 UTC named in Electrical character
      - Unit
      - Bench
    * - Source current into a common-mode amplifier tail with PRBS7 data
-     - 33.80 (slow_cold)
-     - 50.17
-     - 76.12 (fast_hot)
+     - 33.90 (slow_cold)
+     - 50.18
+     - 76.15 (fast_hot)
      - uA
      - top
    * - Source current at 0.6 V of headroom
      - 33.90 (slow_cold)
      - 50.18
-     - 76.12 (fast_hot)
+     - 76.15 (fast_hot)
      - uA
      - source
    * - Output resistance at 1 Hz
      - 103.8 (fast_hot)
-     - 199.8
-     - 284.1 (slow_cold)
+     - 200.3
+     - 285.0 (slow_cold)
      - MOhm
      - source
    * - Current change from its 0.6 V-headroom value, 0.35 to 1.0 V of headroom
-     - 0.0094 (slow_cold)
+     - 0.0097 (slow_cold)
      - 0.021
      - 0.043 (fast_hot)
      - %
@@ -404,14 +404,14 @@ Every figure below comes from the run of 21:39 UTC named in Electrical character
      - source
    * - Source-to-source current sigma, 40 samples at slow_cold
      -
-     - 0.266
+     - 0.223
      -
      - %
      - source
    * - Every sample's current change from its own 0.6 V-headroom value, 0.35 to 1.0 V of headroom, 40 samples at slow_cold
      - 0.0080
      -
-     - 0.0121
+     - 0.0122
      - %
      - source
    * - Phase margin of each source's loop
@@ -423,25 +423,25 @@ Every figure below comes from the run of 21:39 UTC named in Electrical character
    * - Phase margin of the PMOS master's loop
      - 83.7 (tt)
      - 83.7
-     - 92.2 (fast_hot)
+     - 92.3 (fast_hot)
      - deg
      - loop
    * - Phase margin of the IP branch's regulated cascode
-     - 60.4 (tt)
-     - 60.4
-     - 64.8 (fast_hot)
+     - 60.5 (tt)
+     - 60.5
+     - 64.9 (fast_hot)
      - deg
      - loop
    * - Current change, VDD 1.08 to 1.32 V
-     - 0.176 (tt)
-     - 0.176
-     - 0.288 (fast_hot)
+     - 0.175 (tt)
+     - 0.175
+     - 0.286 (fast_hot)
      - %
      - supply
    * - Every source at 90 %, from the supply ramp or EN
-     - 1.68 (fast_hot)
-     - 2.78
-     - 4.00 (slow_cold)
+     - 1.11 (fast_hot)
+     - 2.26
+     - 3.56 (slow_cold)
      - us
      - startup
    * - Source overshoot after the supply ramp or EN
@@ -451,15 +451,15 @@ Every figure below comes from the run of 21:39 UTC named in Electrical character
      - %
      - startup
    * - Other sources' peak shift while one is pulled to 20 mV under VDD and released
-     - 3.37 (slow_cold)
-     - 3.65
-     - 3.98 (fast_hot)
+     - 3.32 (slow_cold)
+     - 3.63
+     - 3.96 (fast_hot)
      - %
      - collapse
    * - Source shift, EN at VIH against EN at VDD
-     - 0.00070 (fast_hot)
-     - 0.00079
-     - 0.025 (slow_cold)
+     - 0.0000038 (tt)
+     - 0.0000038
+     - 0.0011 (slow_cold)
      - %
      - enable
    * - SRC headroom with the bench's common-mode load
@@ -469,9 +469,9 @@ Every figure below comes from the run of 21:39 UTC named in Electrical character
      - mV
      - top
 
-The other sources move by up to 3.98 % at fast_hot while one source is pulled to 20 mV under VDD and released. That meets the binding 5 % row, but the 2 % stretch row is unmet, and it stands as an open item of the sign-off. The shift comes from MOP's gate charge, which lands on VGP within the pulled source's 10 ns edge, so a smaller RF does not help. The pulled source is back within 1 % of its current 0.54 to 0.57 us after its release.
+The other sources move by up to 3.96 % at fast_hot while one source is pulled to 20 mV under VDD and released. That meets the binding 5 % row, but the 2 % stretch row is unmet, and it stands as an open item of the sign-off. The shift comes from MOP's gate charge, which lands on VGP within the pulled source's 10 ns edge, so a smaller RF does not help. The pulled source is back within 1 % of its current 0.45 to 0.48 us after its release.
 
-The sources' start-up takes up to 4.00 us at slow_cold, against 5 us, because VGP's 48 pF must settle.
+The sources' start-up takes up to 3.56 us at slow_cold, against 5 us, because VGP's 48 pF must settle. It was 4.00 us in the runs of 2026-12-25, before RF became 1 kOhm and the boost's stack two NB units.
 
 Input range of the common-mode amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -497,23 +497,23 @@ A source feeds the tail of a common-mode amplifier with a PMOS input pair. SRC s
 
 These figures come from scratch runs of benches/cmload.inc on the models, with an ideal current source from VDD standing in for the bank. They are not sign-off figures. An amplifier whose inputs sit higher needs a pair with a lower VSG.
 
-The benches hold the amplifiers' inputs at 0.1 V. SRC then sits at 609 mV of headroom at tt, 450 mV at slow_cold and 776 mV at fast_hot (top.src_headroom_mv, run of 21:39 UTC), inside the 0.35 to 1.0 V over which the sources are specified.
+The benches hold the amplifiers' inputs at 0.1 V. SRC then sits at 609 mV of headroom at tt, 450 mV at slow_cold and 776 mV at fast_hot (top.src_headroom_mv, clean-clone CI run of 2026-12-26), inside the 0.35 to 1.0 V over which the sources are specified.
 
 Start-up and enable
 -------------------
 
 .. image:: plots/startup.png
 
-The start-up senses both PB and NB. While either shows the core at zero current, it injects current into PB and NB through parallel NMOS injectors, and it turns off once both are established. With EN low, ENB clamps NB, NG, G of every sink, GM and VGN to VSS, and EN's regenerated copy ENR holds PB at VDD, opens the switch under R1 and disables the bank as described in The PMOS sourcing bank. The macro then draws 0.034 uA at tt.
+The start-up senses both PB and NB. While either shows the core at zero current, it injects current into PB and NB through parallel NMOS injectors, and it turns off once both are established. With EN low, ENB clamps NB, NG, G of every sink, GM and VGN to VSS, and EN's regenerated copy ENR holds PB at VDD, opens the switch under R1 and disables the bank as described in The PMOS sourcing bank. The macro then draws 0.035 uA at tt.
 
-After a 1 us supply ramp the reference reaches 90 % of its current within 1.49 us of the ramp's start, and within 0.431 us of EN rising. Every lane takes longer, up to 3.18 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 4.00 us, because VGP's 48 pF must settle. No lane or source overshoots its final current after the ramp or after EN. These figures come from the run of 21:39 UTC, and the plot from the run of 14:42 UTC.
+After a 1 us supply ramp the reference reaches 90 % of its current within 1.60 us of the ramp's start, at tt, where its start is now slowest, and within 0.428 us of EN rising (slow_cold). Every lane takes longer, up to 3.19 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 3.56 us, because VGP's 48 pF must settle. No lane or source overshoots its final current after the ramp or after EN. These figures come from the clean-clone CI run of 2026-12-26. The plot comes from the run of 14:42 UTC on 2026-12-25, before the bank and the reference's present cascode amplifier, and its lanes reach 90 % up to 0.23 us earlier.
 
 Mismatch
 --------
 
-The sink and source benches run 40 fixed-seed mismatch samples at slow_cold, where matching is worst. signoff takes each sigma from the contrast (I1 - I2 + I3 - I4) / (2 mean) of each sample, whose sigma equals that of one output for independent outputs. In the run of 21:39 UTC the lane-to-lane sigma is 0.618 % and the source-to-source sigma 0.266 %, both against a 1 % limit. The worst sample stays within 0.0073 % of its own 0.6 V value from 0.35 to 1.0 V for the lanes, and within 0.0135 % of its own 0.6 V-headroom value from 0.35 to 1.0 V of headroom for the sources.
+The sink and source benches run 40 fixed-seed mismatch samples at slow_cold, where matching is worst. signoff takes each sigma from the contrast (I1 - I2 + I3 - I4) / (2 mean) of each sample, whose sigma equals that of one output for independent outputs. In the clean-clone CI run of 2026-12-26 the lane-to-lane sigma is 0.640 % and the source-to-source sigma 0.223 %, both against a 1 % limit. The worst sample stays within 0.0073 % of its own 0.6 V value from 0.35 to 1.0 V for the lanes, and within 0.0122 % of its own 0.6 V-headroom value from 0.35 to 1.0 V of headroom for the sources.
 
-The bank's devices change what each fixed seed draws, so the same 40 seeds gave a lane sigma of 0.753 % in the run of 14:42 UTC, before the bank was added. With the bank, ``make mismatch`` ran the sink and source benches with 200 samples each on 2026-12-25 from 20:55 to 21:18 UTC. The lanes gave a sigma of 0.667 %, with a two-sided 95 % interval of 0.608 to 0.740 % and a one-sided 95 % upper bound of 0.728 %, and the sources 0.240 %, with 0.218 to 0.266 % and 0.261 % (Design notes, section Confidence in the lane sigma).
+The bank's devices change what each fixed seed draws, so the same 40 seeds gave a lane sigma of 0.753 % in the run of 14:42 UTC, before the bank was added. With the bank, ``make mismatch`` ran the sink and source benches with 200 samples each on 2026-12-25 from 20:55 to 21:18 UTC. The lanes gave a sigma of 0.667 %, with a two-sided 95 % interval of 0.608 to 0.740 % and a one-sided 95 % upper bound of 0.728 %, and the sources 0.240 %, with 0.218 to 0.266 % and 0.261 % (Design notes, section Confidence in the lane sigma). That run came before the changes of 2026-12-26 to the reference and the PMOS master, and the CI run does not repeat it. Its first 40 samples gave the sign-off sigmas of that day, 0.619 % and 0.266 %.
 
 .. image:: plots/spread.png
 
@@ -522,7 +522,7 @@ The plot comes from the run of 14:42 UTC. It shows each lane's deviation from it
 Noise, supply coupling and output capacitance
 ---------------------------------------------
 
-The noise, coupling and cout benches run the macro at each corner's own supply with every sink output at 0.6 V and every source output at 0.6 V of headroom, on the extracted array with the reference, the start-up and the bank as schematics. The noise bench runs ngspice's .noise on lane 1's and source 1's currents with the Sparse solver, because KLU gives wrong noise results. The coupling bench drives VDD with a 1 V AC signal and reads each output's current, with the source outputs held from ground as a common-mode amplifier's tail is. The cout bench drives OUT1, then SRC1, and reads the admittance into the pin. The figures below come from the run ``signoff run signoff/jolmir.toml`` of the clean-clone ``.ci/run`` on 2026-12-25, finished at 22:49 UTC, whose verdict is SIGNOFF OPEN because the source's noise row is missed. The plots come from ``make signoff`` of the same day, finished at 22:31 UTC, whose verdict was SIGNOFF FAIL only because the rppd row still lacked its reason, and whose figures of these benches are the same to every printed digit.
+The noise, coupling and cout benches run the macro at each corner's own supply with every sink output at 0.6 V and every source output at 0.6 V of headroom, on the extracted array with the reference, the start-up and the bank as schematics. The noise bench runs ngspice's .noise on lane 1's and source 1's currents with the Sparse solver, because KLU gives wrong noise results. The coupling bench drives VDD with a 1 V AC signal and reads each output's current, with the source outputs held from ground as a common-mode amplifier's tail is. The cout bench drives OUT1, then SRC1, and reads the admittance into the pin. The figures below come from the clean-clone CI run of 2026-12-26 named in Electrical characteristics, whose verdict is SIGNOFF OPEN because the source's noise row is missed. The plots come from ``make signoff`` of 2026-12-25, finished at 22:31 UTC, before the reference's cascode amplifier and the PMOS master's RF were changed. Their lane 1 noise and both outputs' capacitance agree with the table within 1 %. Their lane coupling lies up to 3.3 % higher at 1 MHz and lower near 100 MHz, 1.59 to 1.81 uA/V there against 1.93 to 2.01 uA/V in the table. Source 1's density and coupling at 1 MHz are lower there (12.6 pA/√Hz and 6.12 uA/V at fast_hot), because RF was then 2.5 kOhm (Design notes, section Sources still settling 6 us after the ramp).
 
 .. list-table::
    :header-rows: 1
@@ -537,13 +537,13 @@ The noise, coupling and cout benches run the macro at each corner's own supply w
    * - Lane 1 noise density at 10 kHz
      - 113
      - 91
-     - 135
+     - 134
      - pA/√Hz
      -
    * - Lane 1 noise density at 1 MHz
      - 16.6
      - 12.2
-     - 21.8
+     - 21.7
      - pA/√Hz
      - 30 (10 stretch)
    * - Lane 1 noise density at 100 MHz
@@ -559,9 +559,9 @@ The noise, coupling and cout benches run the macro at each corner's own supply w
      - % rms
      - 0.3 (0.1 stretch)
    * - Source 1 noise density at 1 MHz
-     - 9.35
-     - 6.95
-     - 12.6
+     - 10.8
+     - 8.02
+     - 14.7
      - pA/√Hz
      - 30 (10 stretch)
    * - Source 1 noise, 1 kHz to 1 GHz, of its current
@@ -573,35 +573,35 @@ The noise, coupling and cout benches run the macro at each corner's own supply w
    * - Lane current per volt of VDD at 1 kHz
      - 0.56
      - 0.93
-     - 0.75
+     - 0.71
      - uA/V
      -
    * - Lane current per volt of VDD at 1 MHz
-     - 8.37
-     - 7.64
-     - 8.87
+     - 8.28
+     - 7.55
+     - 8.59
      - uA/V
      - 10
    * - Lane current per volt of VDD at 100 MHz
-     - 1.68
-     - 1.59
-     - 1.81
+     - 1.94
+     - 1.93
+     - 2.01
      - uA/V
      -
    * - Lane current per volt of VDD at 1 GHz
-     - 14.8
-     - 15.1
-     - 14.4
+     - 14.7
+     - 15.0
+     - 14.3
      - uA/V
      -
    * - Source 1 current per volt of VDD at 1 MHz
-     - 5.47
-     - 4.91
-     - 6.12
+     - 6.55
+     - 5.90
+     - 7.17
      - uA/V
      - 10
    * - Source 1 current per volt of VDD at 1 GHz
-     - 355
+     - 356
      - 351
      - 361
      - uA/V
@@ -631,27 +631,27 @@ The noise, coupling and cout benches run the macro at each corner's own supply w
      - fF
      - 150
    * - SRC1 conductance at 1 GHz
-     - 1.4
+     - 1.5
      - -1.6
-     - 6.7
+     - 6.8
      - uS
      -
 
-Where a figure has a value for each lane, the table gives the worst lane. The source 1 noise row is missed at tt and slow_cold and stays open (Design notes, section Noise, supply coupling and output capacitance). Every stretch row on noise is missed, except source 1's density at 1 MHz at tt and slow_cold.
+Where a figure has a value for each lane, the table gives the worst lane. The source 1 noise row is missed at tt and slow_cold and stays open (Design notes, section Noise, supply coupling and output capacitance). Every stretch row on noise is missed, except source 1's density at 1 MHz at slow_cold.
 
 .. image:: plots/noise.png
 
-At 1 MHz the reference's MP2 makes a third of lane 1's noise power at every corner, its R1 a sixth and its MN1 7 to 8 %, with MP1 at 7 % at tt and slow_cold, and the master's RF makes 9 to 11 %. They reach VGN above the pole of RF and the 24 pF on VGN, near 0.66 MHz, and the density falls steeply above it. Below 100 kHz the density rises as 1/f, and its contributors there were not broken down. Above about 10 MHz the density settles on a floor of 3 to 6 pA/√Hz, which at 300 MHz is the channel noise of the sink's own MO and MC fingers (a one-point run at slow_cold, Design notes). That floor makes about 90 % of the integrated noise, because it spans the widest band. Source 1 follows the same pattern, with the bank's MOP at a sixth to a quarter of its noise power at 1 MHz and MCP and MOP making its floor.
+At 1 MHz the reference's MP2 makes a third of lane 1's noise power at every corner, its R1 a sixth and its MN1 7 to 8 %, with MP1 at 7 % at tt and slow_cold, and the master's RF makes 9 to 11 %. They reach VGN above the pole of RF and the 24 pF on VGN, near 0.66 MHz, and the density falls steeply above it. Below 100 kHz the density rises as 1/f, and its contributors there were not broken down. Above about 10 MHz the density settles on a floor of 3 to 6 pA/√Hz, which at 300 MHz is the channel noise of the sink's own MO and MC fingers (a one-point run at slow_cold, Design notes). That floor makes about 90 % of the integrated noise, because it spans the widest band. Source 1 follows the same pattern. At 1 MHz the reference's MN1, MP2 and MP1 make 15 to 19 % of its noise power each and the bank's MOP 12 to 20 %, and MCP and MOP make its floor.
 
 For a CML tail, the noise of the tail current modulates the amplitude of the lane's differential swing rather than adding to the differential signal. Lane 1's 0.163 % rms at tt puts 0.65 mV rms of amplitude noise on a swing of 400 mV, for example, most of it above 100 MHz. It turns into timing jitter only through the pair's incomplete switching at the crossings and through mismatch between the pair's halves.
 
 .. image:: plots/coupling.png
 
-The lanes couple to VDD least at low frequency. The coupling peaks near 1 MHz at 7.6 to 8.9 uA/V, close to the pole of RF and the 24 pF on VGN, falls to under 2 uA/V near 100 MHz and rises again above 200 MHz. Source 1's coupling rises to 355 uA/V at 1 GHz, with its output held from ground while VDD moves. Keep VDD ripple above 100 MHz small where the common-mode loop is sensitive to its tail current.
+The lanes couple to VDD least at low frequency. The coupling peaks near 1 MHz at 7.5 to 8.6 uA/V, close to the pole of RF and the 24 pF on VGN, falls to about 2 uA/V near 100 MHz and rises again above 200 MHz. Source 1's coupling rises to 351 to 361 uA/V at 1 GHz, with its output held from ground while VDD moves. Keep VDD ripple above 100 MHz small where the common-mode loop is sensitive to its tail current.
 
 .. image:: plots/cout.png
 
-OUT1 adds 78 to 80 fF to a tail node at 1 GHz and 103 to 124 fF at 100 MHz. Below 10 MHz its apparent capacitance rises to between 206 fF (slow_cold) and 281 fF (fast_hot) at 1 MHz, read from the same curves, so a tail node that settles over microseconds sees more than the 1 GHz figure. SRC1 adds 46 to 52 fF at 100 MHz and 47 fF at 1 GHz.
+OUT1 adds 78 to 80 fF to a tail node at 1 GHz and 103 to 124 fF at 100 MHz. Below 10 MHz its apparent capacitance rises to between 206 fF (slow_cold) and 281 fF (fast_hot) at 1 MHz, read from the plotted curves of the run of 22:31 UTC, so a tail node that settles over microseconds sees more than the 1 GHz figure. SRC1 adds 46 to 52 fF at 100 MHz and 47 fF at 1 GHz.
 
 The drawn array
 ---------------
@@ -660,11 +660,11 @@ The drawn array
 
 layout/jolmir_array.py draws the master and the four sinks as one array of 190.2 by 215.6 um from the kit's PCells. The core holds every MO and the master's MM1 as two rows of nineteen 5/2 um fingers, in the column order D 1 2 3 4 1 2 3 4 M 4 3 2 1 4 3 2 1 D (D for a dummy, M for the master), so that each sink's centroid lies on the master's and both rows see the same track distances. Above the core, five slices hold the regulating stages, the cascodes and the 1 pF capacitors in the order 1 2 M 3 4, and eight 45 um MIM units above them carry the gate line's 24 pF. A substrate ring surrounds the core.
 
-``signoff run signoff/jolmir_array.toml`` in the ``make test`` of the clean-clone ``.ci/run`` on 2026-12-25, finished at 21:40 UTC, finds no violation in the kit's DRC deck, an LVS match of 125 devices and 9 ports, and 801.9 fF of extracted wiring capacitance. The extracted array gives 27.96 MOhm at fast_hot, 46.16 MOhm at tt and 73.70 MOhm at slow_cold in that run.
+``signoff run signoff/jolmir_array.toml`` in the ``make test`` of the clean-clone CI run of 2026-12-26, finished at 02:32 UTC with the verdict SIGNOFF PASS, finds no violation in the kit's DRC deck, an LVS match of 125 devices and 9 ports, and 801.9 fF of extracted wiring capacitance. The extracted array gives 27.96 MOhm at fast_hot, 46.20 MOhm at tt and 73.79 MOhm at slow_cold in that run, each at the corner's own sink current from the schematics of the reference and the start-up.
 
-The stages' VSS strap is 3 um wide instead of the first cut's 1 um, and the IM pin sits on the IM strap over the master's drain column, because the sinks' return current and IM itself, flowing along straps that the master and the stages tap, moved the lanes by up to 0.135 % when wire resistance is extracted. With both changes no lane moves by more than 0.04 % (Design notes, section Wire resistance of the array). The level above must feed IM at its pin. The first cut gave 799 fF of wiring capacitance and output resistances of 27.97, 46.20 and 73.78 MOhm, within 0.11 % of these (``make signoff`` run of 2026-12-25 that finished at 14:42 UTC, before the bank).
+The stages' VSS strap is 3 um wide instead of the first cut's 1 um, and the IM pin sits on the IM strap over the master's drain column, because the sinks' return current and IM itself, flowing along straps that the master and the stages tap, moved the lanes by up to 0.135 % when wire resistance is extracted. With both changes no lane moves by more than 0.04 % (array bench runs of 2026-12-25, which the CI run does not repeat, Design notes, section Wire resistance of the array). The level above must feed IM at its pin. The first cut gave 799 fF of wiring capacitance and output resistances of 27.97, 46.20 and 73.78 MOhm, within 0.04 % of these (``make signoff`` run of 2026-12-25 that finished at 14:42 UTC, before the bank).
 
-The project also measures two of the kit's rules with its own script, layout/kit_rules.py (``make kit-rules``), because the kit's deck leaves two wide lines facing each other unmeasured (Design notes, section The kit's rules measured by the project). These figures come from the GDS that ``make layout`` wrote in the run of 14:42 UTC, and the changed array of 17:27 UTC gives the same figures.
+The project also measures two of the kit's rules with its own script, layout/kit_rules.py (``make kit-rules``), because the kit's deck leaves two wide lines facing each other unmeasured (Design notes, section The kit's rules measured by the project). These figures come from the GDS that ``make layout`` wrote in the clean-clone CI run of 2026-12-26, whose ``make kit-rules`` printed them, and they are the same as for the GDS of the runs of 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -711,7 +711,7 @@ The bank, the reference and the start-up are not drawn. The top-level macro simu
 Crossings
 ---------
 
-The sink, source, loop, startup and ref_supply benches were also run once, without mismatch, at seven crossings of the specified ranges, all at 1.08 V (``make crossings``, run started on 2026-12-25 at 18:50 UTC on the extracted array with the bank as a schematic). No binding row missed. The sinks' stretch row of 20 MOhm missed at three hot crossings, with 14.09 MOhm at worst (fs, 105 C), and the smallest flatness margin came at sf, 105 C, with 1.11 % against 2 %. VDD - XP read 249 to 292 mV, and its margin over MOP's knee was at least 55.1 mV (ff, -40 C). The ref_supply bench did not run at any crossing in that run, because its deck did not yet give the reference its IP port. The report Crossings of the specified ranges has every figure.
+The sink, source, loop, startup, ref_supply and dcop benches were also run once, without mismatch, at seven crossings of the specified ranges, all at 1.08 V (``make crossings``, run started on 2026-12-26 at 02:01 UTC on the extracted array with the reference, the start-up and the bank as schematics). That run came before the clamps on XP and XPM, and the CI run does not repeat it. No binding row missed. The sinks' stretch row of 20 MOhm missed at three hot crossings, with 14.09 MOhm at worst (fs, 105 C), and the smallest flatness margin came at sf, 105 C, with 1.11 % against 2 %. VDD - XP read 249 to 292 mV, and its margin over MOP's knee was at least 55.1 mV (ff, -40 C). The reference's own regulated cascode kept at least 79.3 deg and the IP branch's 59.8 deg (ff, -40 C). The dcop bench found every operating point without the transient fallback, by dynamic gmin stepping except with EN low at ss, 105 C, where source stepping found it. The report Crossings of the specified ranges has every figure.
 
 The real-number model
 ---------------------
@@ -722,7 +722,7 @@ model/jolmir_model.sv is a SystemVerilog model of the four sinks for system simu
 
    I = \max\left(0,\ I_0 \left(1 + K_V (V_{DD} - V_{DD0})\right) + \frac{V - 0.6}{R_{OUT}}\right) \cdot \frac{\tanh(V / V_K)}{\tanh(0.6 / V_K)}
 
-with EN high and V above VSS, and nothing otherwise. The model is static. It does not model the start-up time, the leakage with EN low (up to 0.33 uA at fast_hot in the model bench) or mismatch. It does not model the sources either, which are still to be added.
+with EN high and V above VSS, and nothing otherwise. The model is static. It does not model the start-up time, the leakage with EN low (up to 0.33 uA at fast_hot in the model bench of the clean-clone CI run of 2026-12-26) or mismatch. It does not model the sources either, which are still to be added.
 
 .. list-table::
    :header-rows: 1
@@ -753,7 +753,7 @@ with EN high and V above VSS, and nothing otherwise. The model is static. It doe
      - supply coefficient, share of I0 per volt
      - 0
 
-Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and ``output real iout[4]``. The model bench fits one parameter set to each corner from short block runs of the same netlist: I0 from the lanes' mean at 0.6 V, ROUT from their mean conductance at 1 Hz, VK from the knee where the lanes fall 1 % short, and KV from the two supply ends. These sets come from the model bench of the run of 21:39 UTC (model_params.txt in each corner's folder).
+Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and ``output real iout[4]``. The model bench fits one parameter set to each corner from short block runs of the same netlist: I0 from the lanes' mean at 0.6 V, ROUT from their mean conductance at 1 Hz, VK from the knee where the lanes fall 1 % short, and KV from the two supply ends. These sets come from the model bench of the clean-clone CI run of 2026-12-26 (model_params.txt in each corner's folder).
 
 .. list-table::
    :header-rows: 1
@@ -768,32 +768,32 @@ Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and
    * - tt
      - 100.03
      - 1.2
-     - 46.16
+     - 46.20
      - 78.07
-     - 0.585
+     - 0.582
    * - slow_cold
      - 67.48
      - 1.08
-     - 73.70
+     - 73.79
      - 60.67
-     - 0.780
+     - 0.777
    * - fast_hot
-     - 151.77
+     - 151.83
      - 1.32
      - 27.96
-     - 112.79
-     - 0.637
+     - 112.80
+     - 0.622
 
 To use the model, instantiate it with the set of the corner that you simulate, for example
 
 .. code-block:: systemverilog
 
-   jolmir_model #(.I0(67.48e-6), .VDD0(1.08), .ROUT(73.70e6), .VK(60.67e-3), .KV(0.780e-2))
+   jolmir_model #(.I0(67.48e-6), .VDD0(1.08), .ROUT(73.79e6), .VK(60.67e-3), .KV(0.777e-2))
        bias (.vdd(vdd), .en(bias_en), .vout(tail_v), .iout(tail_i));
 
 and drive ``vout`` from your lanes' tail voltages. ``make model`` builds the model and its testbench with Verilator, and ``make model-check`` runs the testbench.
 
-Against the extracted array, the model stays within 0.024 % of each lane's 0.6 V current from 0.35 to 1.0 V at tt, 0.0017 % at slow_cold and 0.32 % at fast_hot, against the specification's 2 % (run of 21:39 UTC). The four lanes' errors agree to four significant digits, because the corner runs have no mismatch. The largest error lies at 0.35 V at fast_hot, the upper edge of that corner's knee, where the shape of the tanh and that of the transistors differ most.
+Against the extracted array, the model stays within 0.024 % of each lane's 0.6 V current from 0.35 to 1.0 V at tt, 0.0014 % at slow_cold and 0.32 % at fast_hot, against the specification's 2 % (clean-clone CI run of 2026-12-26). The four lanes' errors agree to three significant digits, because the corner runs have no mismatch. The largest error lies at 0.35 V at fast_hot, the upper edge of that corner's knee, where the shape of the tanh and that of the transistors differ most.
 
 Simulating the macro at top level
 ---------------------------------
@@ -802,6 +802,56 @@ Include cells/jolmir.spice, which instantiates the bias level (the reference and
 
 Terminate SRC1 to SRC4 as well as OUT1 to OUT4, with your common-mode amplifiers' tails or with a voltage 0.35 to 1.0 V below VDD. A source left open drives its SRC to VDD and its regulating loop to a rail, and its current then also drops out of the supply current that you measure.
 
-ngspice's default options find the macro's operating point. You need no ``.option rshunt``, no nodeset and no changed gmin. The dcop bench solves it by gmin stepping at every corner, at the seven crossings and in 40 mismatch samples at slow_cold, with EN high and with EN low, and no bench sets a shunt. If your simulator reports that it reached the operating point only by its transient fallback (ngspice's "Transient op"), treat that solution as suspect, because a self-biased reference can settle there in a false state. For the benches' accuracy, use ``option method=gear reltol=1e-4`` for transients, and for a current averaged under data, such as a lane's mean current with PRBS7 data, ``option method=gear reltol=1e-5 trtol=0.7``. At reltol = 1e-4 and ngspice's default trtol of 7, the integrator's charge error moved the lanes' mean current under data by about 0.55 % (Design notes, section Transient tolerances).
+ngspice's default options find the macro's operating point. You need no ``.option rshunt``, no nodeset and no changed gmin, and no bench of the project sets a shunt. The reference's cascode amplifier (MPA, MNA) carries 2.4 uA so that gmin stepping can follow the core as it turns on, and NG carries 0.2 pF to VSS for that loop's margin. With EN low, PMOS clamps hold XP and XPM at VDD, so that no node of the bank floats between two off devices (Design notes, section Operating point without help). If your simulator reports that it reached the operating point only by its transient fallback (ngspice's "Transient op"), treat that solution as suspect, because a self-biased reference can settle there in a false state. For the benches' accuracy, use ``option method=gear reltol=1e-4`` for transients, and for a current averaged under data, such as a lane's mean current with PRBS7 data, ``option method=gear reltol=1e-5 trtol=0.7``. At reltol = 1e-4 and ngspice's default trtol of 7, the integrator's charge error moved the lanes' mean current under data by about 0.55 % (Design notes, section Transient tolerances).
 
-Start a transient from a supply ramp rather than from an operating point, so that the start-up is exercised, and measure the outputs from about 6 us on. At slow_cold the lanes reach 90 % of their current within 3.2 us of the start of a 1 us ramp, and the sources within 3.6 us. A bench that probes X, G or VGN must instantiate jolmir_array at its own top level, as benches/macro.inc does, because the sign-off maps such probes to the extracted netlist only under an instance that the deck makes itself.
+A transient can start with the supply on from time zero, at the operating point that ngspice solves first, as the top, collapse and enable benches do. To exercise the start-up, start it from a supply ramp instead, and ramp every source that holds an output with the supply, as the ramp and dcop benches do, so that the operating point at time zero is the trivial one. With the outputs held at their working voltages while the supply was still at 0 V, the ramp bench reached that operating point at slow_cold only by the transient fallback (Design notes, section Operating point without help). Measure the outputs from about 6 us after the start of the ramp. At slow_cold the lanes reach 90 % of their current within 3.2 us of the start of a 1 us ramp, and the sources within 3.6 us (startup bench, clean-clone CI run of 2026-12-26). Read the reference current from a 0 V source in series with IM, as benches/macro.inc does with VIM, because the names inside jolmir_bias are lost once it is drawn. A bench that probes X, G or VGN must instantiate jolmir_array at its own top level, as benches/macro.inc does, because the sign-off maps such probes to the extracted netlist only under an instance that the deck makes itself.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+The dcop bench solves the operating point with EN high and refuses a solution that came from ngspice's transient fallback. It then solves it with EN low for the supply current, and compares every lane and source current 6 us after the start of a 1 us supply ramp with its operating-point value. The figures below come from the clean-clone CI run of 2026-12-26, on the extracted array with the reference, the start-up and the bank as schematics. The rows on the supply current and on the shift judge the three corners, and the 40 samples print both figures as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 17 16
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - 40 samples at slow_cold
+     - Limit
+   * - Lane current, EN high (uA)
+     - 100.03
+     - 67.48
+     - 151.83
+     - 64.10 to 70.49
+     - 50 to 200
+   * - Source current, EN high (uA)
+     - 50.18
+     - 33.90
+     - 76.15
+     - 32.11 to 36.00
+     - 25 to 100
+   * - Supply current, EN low (uA)
+     - 0.024
+     - 0.0015
+     - 0.88
+     - 0.0015
+     - at most 1
+   * - Largest shift of a lane or source current from its operating point, 6 us after the start of a 1 us ramp (%)
+     - 0.0021
+     - 0.053
+     - 0.000026
+     - 0.042 to 0.070
+     - at most 0.1
+   * - Method by which the operating point converged, EN high and EN low
+     - dynamic gmin stepping
+     - dynamic gmin stepping
+     - dynamic gmin stepping
+     - dynamic gmin stepping in every sample
+     -
+
+Every one of the 86 operating points of the run (43 runs, each with EN high and EN low) converged by dynamic gmin stepping, as the post.log of each run reports. The largest shift after the ramp is a source's at slow_cold, where the lanes move by 0.018 %. The supply current with EN low comes closest to its limit at fast_hot, with 0.88 uA against 1 uA.
+
+At the seven crossings (``make crossings`` run started on 2026-12-26 at 02:01 UTC, before the clamps on XP and XPM) the operating point converged by dynamic gmin stepping too, except with EN low at ss, 105 C, 1.08 V, where source stepping found it. No operating point there came from the transient fallback. The lanes read 67.55 to 151.6 uA, the sources 33.95 to 75.94 uA and the supply current with EN low at most 0.75 uA, and every output lay within 0.022 % of its operating point 6 us after the ramp (report Crossings of the specified ranges).

@@ -47,7 +47,7 @@ Each sink is an output device MO, a cascode MC and an amplifier that holds the d
 
 ## The regulated-cascode source
 
-Each source is an output device MOP of four master units from VDD, a cascode MCP and a regulating stage that holds MOP's drain XP at a fixed distance below VDD. The PMOS output conductance keeps rising well past saturation, so XP must sit about 0.27 V below VDD for MOP to carry within 1 % of its current 50 mV before its drain reaches XP. An NMOS follower ahead of a PMOS amplifier would set that distance as a PMOS threshold minus an NMOS one, which does not track at the skewed process corners. Each source therefore compares XP with VDD in an NMOS pair. MLSN has a long channel and a low threshold and senses XP, the MAN stack of sixteen of the shortest gates has a high threshold and its gates at ENR (VDD while enabled), and both share one tail node, so the loop holds VDD - XP at the threshold step between the two channel lengths. MAN's current is folded through a PMOS mirror onto GP, which drives MCP. VDD - XP then reads 0.27 V at every sign-off corner and 0.25 to 0.31 V at the crossings. The PMOS master drives its cascode with an exact replica of this stage, VGP carries 48 pF to VDD, and a boost in the master slews VGP at start-up.
+Each source is an output device MOP of four master units from VDD, a cascode MCP and a regulating stage that holds MOP's drain XP at a fixed distance below VDD. The PMOS output conductance keeps rising well past saturation, so XP must sit about 0.27 V below VDD for MOP to carry within 1 % of its current 50 mV before its drain reaches XP. An NMOS follower ahead of a PMOS amplifier would set that distance as a PMOS threshold minus an NMOS one, which does not track at the skewed process corners. Each source therefore compares XP with VDD in an NMOS pair. MLSN has a long channel and a low threshold and senses XP, the MAN stack of sixteen of the shortest gates has a high threshold and its gates at ENR (VDD while enabled), and both share one tail node, so the loop holds VDD - XP at the threshold step between the two channel lengths. MAN's current is folded through a PMOS mirror onto GP, which drives MCP. VDD - XP then reads 0.27 to 0.28 V at the sign-off corners and 0.25 to 0.29 V at the crossings. The PMOS master drives its cascode with an exact replica of this stage, VGP carries 48 pF to VDD, and a boost in the master slews VGP at start-up.
 
 ## Using the macro
 
@@ -60,7 +60,7 @@ make top     # four lanes with PRBS7 data at the typical corner, prints the lane
 make test    # the measurement tests, the model's testbench, the kit rules on the drawn array, then signoff run on every configuration in signoff/
 ```
 
-.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone on eight cores it printed `ci: finished in 751 s` for `make test` on 2026-12-25 (run finished at 22:50 UTC).
+.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone of commit a7b67f3 on eight cores it printed `ci: finished in 508 s` for `make test` and exited 0 (the clean-clone CI run of 2026-12-26, whose jolmir sign-off run finished at 02:32 UTC). pytest reported 655 passed and 1 xfailed, the listed miss test_loop_probed_backwards_differs.
 
 `make setup`, which both call, creates a virtual environment in build/venv with the first python3 on `PATH` and installs the Python packages of requirements.txt (NumPy, pytest, klayout, Matplotlib and Pillow) into it from PyPI. A distribution's own Python, which refuses pip as externally managed, is fine for this, and on Debian it needs the python3-venv package. The Makefile puts build/venv/bin first on `PATH` for every target, so the benches' post scripts that signoff starts run in the environment too, while the layout scripts run under `$PYTHON_EXE`. `make setup` then prints where it found ngspice, Verilator, signoff and python3, and stops unless ngspice is version 45, Verilator is version 5, `$PYTHON_EXE` imports klayout and the kit is under `PDK_ROOT`.
 
@@ -80,7 +80,7 @@ make test    # the measurement tests, the model's testbench, the kit rules on th
 model/jolmir_model.sv models the four sinks for system simulation. Each output draws I0 (1 + KV (vdd - VDD0)) + (v - 0.6) / ROUT, times tanh(v / VK) / tanh(0.6 / VK), with `en` high, and nothing with `en` low. Instantiate it with the parameter set of the corner that you simulate:
 
 ```systemverilog
-jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.16e6), .VK(78.07e-3), .KV(0.585e-2))
+jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.20e6), .VK(78.07e-3), .KV(0.582e-2))
     bias (.vdd(vdd), .en(bias_en), .vout(tail_v), .iout(tail_i));
 ```
 
@@ -88,89 +88,106 @@ jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.16e6), .VK(78.07e-3), .KV(0.
 
 ## Simulating the macro
 
-A top level finds the macro's operating point with ngspice's default options. It needs no rshunt, no nodeset and no changed gmin: the dcop bench solves it by gmin stepping at every corner, at the seven crossings and in 40 mismatch samples at slow_cold, with EN high and with EN low, and no bench of the project sets a shunt (see the design notes, Operating point without help). The benches' transients use `option method=gear`, with `reltol=1e-4` or, for a current averaged under data, `reltol=1e-5 trtol=0.7` (see the design notes for the convergence runs). These tolerances serve the benches' accuracy, and a top level does not need them to converge. After a supply ramp the lanes reach 90 % of their current within 3.2 us at slow_cold, because VGN carries 24 pF of decoupling, and the sources within 3.6 us, so measure the outputs from about 6 us on. Terminate every SRC output that a simulation does not use, because an open source drives its output to VDD and its loop to a rail.
+A top level finds the macro's operating point with ngspice's default options. It needs no rshunt, no nodeset and no changed gmin: the dcop bench solves it by dynamic gmin stepping at every corner and in 40 mismatch samples at slow_cold, with EN high and with EN low (clean-clone CI run of 2026-12-26), and no bench of the project sets a shunt (see the design notes, Operating point without help). At the seven crossings it converged by dynamic gmin stepping too, except with EN low at ss_hot_low, where source stepping found it (`make crossings` run started 2026-12-26 at 02:01 UTC, before the clamps on XP and XPM were added). The benches' transients use `option method=gear`, with `reltol=1e-4` or, for a current averaged under data, `reltol=1e-5 trtol=0.7` (see the design notes for the convergence runs). These tolerances serve the benches' accuracy, and a top level does not need them to converge. After a supply ramp the lanes reach 90 % of their current within 3.2 us at slow_cold, because VGN carries 24 pF of decoupling, and the sources within 3.6 us, so measure the outputs from about 6 us on. Terminate every SRC output that a simulation does not use, because an open source drives its output to VDD and its loop to a rail.
 
 Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_array at their own top level, as benches/macro.inc does, because the sign-off maps such a probe to the extracted netlist's name only under an instance that the deck itself makes.
 
 No bench reads a net or a device inside a cell through the jolmir level, because those names are lost once a level is drawn. The reference current is read as i(VIM), from a 0 V source in series with IM in benches/macro.inc, and the loop bench finds its probe points by net in the flat extraction of each drawn level.
 
-`make crossings` runs the sink, source, loop, startup, ref_supply and dcop benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, and took 7.5 minutes with `make crossings CROSSING_JOBS=8` on eight cores (2026-12-25, from 21:19 UTC).
+`make crossings` runs the sink, source, loop, startup, ref_supply and dcop benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, and took 7.5 minutes with `make crossings CROSSING_JOBS=8` on eight cores (run of 2026-12-25 from 21:19 UTC, before the dcop bench was added).
 
-`make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink and source benches) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, runs on three cores unless you set `MISMATCH_JOBS`, and took 23 minutes with `MISMATCH_JOBS=8` on eight cores (2026-12-25, 20:55 to 21:18 UTC): sigma 0.667 % for the lanes and 0.240 % for the sources from 200 samples, with one-sided 95 % upper bounds of 0.728 % and 0.261 % (see the design notes).
+`make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink and source benches) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, runs on three cores unless you set `MISMATCH_JOBS`, and took 23 minutes with `MISMATCH_JOBS=8` on eight cores (2026-12-25, 20:55 to 21:18 UTC): sigma 0.667 % for the lanes and 0.240 % for the sources from 200 samples, with one-sided 95 % upper bounds of 0.728 % and 0.261 % (see the design notes). That run came before the changes of 2026-12-26 to the reference and the PMOS master. Its first 40 samples gave 0.619 % and 0.266 %, where the 40 samples of the clean-clone CI run give 0.640 % and 0.223 %.
 
 ## Results
 
-The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the run `signoff run signoff/jolmir.toml` that `make test` made in `.ci/run` on a clean clone on 2026-12-25, finished at 22:49 UTC. Its verdict is SIGNOFF OPEN, because the source's noise row is missed and stands in signoff/pending, and every other row is met. The rows that the run of 21:39 UTC also had gave the same figures there, with the verdict SIGNOFF PASS. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). Worst means the worst corner or sample against the limit. `signoff/pending` lists what is still open: a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method), the bank's unmet stretch row on the collapse of one source, the source's unmet noise row and the unmet stretch rows on noise, the blocks that are not drawn yet and the sources' part of the real-number model.
+The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the clean-clone CI run of 2026-12-26, in which `make test` ran `signoff run signoff/jolmir.toml` on a clean clone of commit a7b67f3 (the jolmir run finished at 02:32 UTC, and CI printed `ci: finished in 508 s`). Its verdict is SIGNOFF OPEN, because the source's noise row is missed and stands in signoff/pending, recorded as out of reach with the three attempt records in doc/attempts/. Every other binding row is met, and the lock and the planted faults pass. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). `signoff/pending` lists what is still open:
+
+- a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method)
+- the source's noise row source_noise_total, unmet after nine recorded attempts on MCP and recorded as out of reach
+- the unmet stretch rows on the noise of lane 1 and source 1, both integrated and at 1 MHz, and the bank's unmet stretch row on the collapse of one source
+- MCP's planned saturation at 0.35 V of headroom, at 1.08 V and hot, which is unmet although no row fails
+- the levels not drawn yet (the bias with the reference and the start-up, the bank, and the whole macro with its extraction and LEF abstract)
+- the sources' part of the real-number model
+
+The specification's rows come first. Worst means the worst corner or sample against the limit.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Lane current at typical | 95 to 105 uA | 99.99 uA | tt |
-| Lane current, every corner | 50 to 200 uA | 67.42 to 151.9 uA | slow_cold, fast_hot |
+| Lane current, every corner | 50 to 200 uA | 67.43 to 151.9 uA | slow_cold, fast_hot |
 | Sink output resistance at 0.6 V | at least 5 MOhm (20 stretch) | 27.96 MOhm | fast_hot |
 | Current within its 0.6 V value, 0.35 to 1.0 V | at most 2 % | 0.088 % | fast_hot |
-| Lane-to-lane sigma, 40 samples | at most 1 % | 0.619 % | slow_cold |
+| Lane-to-lane sigma, 40 samples | at most 1 % | 0.640 % | slow_cold |
 | Every sample within 2 %, 0.35 to 1.0 V | at most 2 % | 0.0073 % | slow_cold |
-| Reference start-up after a 1 us ramp | at most 5 us | 1.49 us | slow_cold |
-| Reference start-up after EN rises | at most 5 us | 0.431 us | slow_cold |
+| Reference start-up after a 1 us ramp | at most 5 us | 1.60 us | tt |
+| Reference start-up after EN rises | at most 5 us | 0.428 us | slow_cold |
 | Regulating-loop phase margin (four sinks and master) | at least 50 deg | 86.6 deg | tt |
 | Current change, 1.08 to 1.32 V | at most 2 % | 0.187 % | slow_cold |
-| Quiescent current, the bank included | at most 250 uA | 199.5 uA | tt |
-| Pair transconductance spread, -40 to 105 C (stretch) | at most 10 % | 5.70 % | fast_hot |
-| Model against transistors, each lane | at most 2 % | 0.316 % (0.024 % tt, 0.0017 % slow_cold) | fast_hot |
+| Quiescent current, the bank included | at most 250 uA | 202.8 uA | tt |
+| Pair transconductance spread, -40 to 105 C (stretch) | at most 10 % | 5.72 % | fast_hot |
+| Model against transistors, each lane | at most 2 % | 0.316 % (0.024 % tt, 0.0014 % slow_cold) | fast_hot |
 
 The project adds rows of its own for the design review's findings, all met in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Supply current with EN low | at most 1 uA | 0.034 uA | tt |
-| Supply current with EN at VIL (printed at every corner) | at most 1 uA | 0.034 uA (0.88 uA at fast_hot) | tt |
-| Lane current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0009 % | slow_cold |
-| Every lane at 90 %, from the supply ramp and from EN | at most 5 us | 3.18 us | slow_cold |
+| Supply current with EN low | at most 1 uA | 0.035 uA | tt |
+| Supply current with EN at VIL (printed at every corner) | at most 1 uA | 0.035 uA (0.89 uA at fast_hot) | tt |
+| Lane current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0004 % | fast_hot |
+| Every lane at 90 %, from the supply ramp and from EN | at most 5 us | 3.19 us | slow_cold |
 | Lane and source overshoot after the supply ramp and after EN | at most 100 % | 0 % | every corner |
 | Reference at 90 % after the end of a 1 ms ramp | at most 5 us | 0 us | every corner |
-| Lane current shift, static to PRBS7 data | at most 1 % | 0.063 % | slow_cold |
+| Lane current shift, static to PRBS7 data | at most 1 % | 0.069 % | slow_cold |
 | Master's own loop margin | at least 50 deg | 86.6 deg | tt |
-| Reference's regulated-cascode margin | at least 50 deg | 69.6 deg | tt |
+| Reference's regulated-cascode margin | at least 50 deg | 79.3 deg | fast_hot |
 | Other lanes while one tail collapses to 20 mV and returns | at most 5 % (2 stretch) | 1.75 % | fast_hot |
+| Lane current at the operating point with EN high, without the transient fallback | 50 to 200 uA | 67.48 to 151.8 uA | slow_cold, fast_hot |
+| The same, 40 samples | 50 to 200 uA | 64.10 to 70.49 uA | slow_cold samples 17 and 29 |
+| Source current at the operating point with EN high, without the transient fallback | 25 to 100 uA | 33.90 to 76.15 uA | slow_cold, fast_hot |
+| The same, 40 samples | 25 to 100 uA | 32.11 to 36.00 uA | slow_cold samples 33 and 29 |
+| Supply current at the operating point with EN low | at most 1 uA | 0.88 uA | fast_hot |
+| Largest output shift from the operating point, 6 us after the start of a 1 us ramp | at most 0.1 % | 0.053 % | slow_cold |
+
+The last six rows come from the dcop bench. Every operating point that it solved in this run, at the three corners and in the 40 samples, with EN high and with EN low, converged by ngspice's dynamic gmin stepping, as each run's post.log reports.
 
 The PMOS sourcing bank has rows of its own in the same run. Headroom is VDD minus the output's voltage.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Source current into the common-mode load with data, typical | 47.5 to 52.5 uA | 50.17 uA | tt |
-| Source current, every corner | 25 to 100 uA | 33.80 to 76.12 uA | slow_cold, fast_hot |
+| Source current into the common-mode load with data, typical | 47.5 to 52.5 uA | 50.18 uA | tt |
+| Source current, every corner | 25 to 100 uA | 33.90 to 76.15 uA | slow_cold, fast_hot |
 | Source output resistance at 0.6 V of headroom | at least 5 MOhm (20 stretch) | 103.8 MOhm | fast_hot |
 | Current within its 0.6 V-headroom value, 0.35 to 1.0 V of headroom | at most 2 % | 0.043 % | fast_hot |
-| Source-to-source sigma, 40 samples | at most 1 % | 0.266 % | slow_cold |
-| Every sample within 2 %, 0.35 to 1.0 V of headroom | at most 2 % | 0.0135 % | slow_cold |
+| Source-to-source sigma, 40 samples | at most 1 % | 0.223 % | slow_cold |
+| Every sample within 2 %, 0.35 to 1.0 V of headroom | at most 2 % | 0.0122 % | slow_cold |
 | VDD - XP above MOP's 1 % knee | at least 50 mV | 58.7 mV | fast_hot |
 | Source loop margin with the common-mode load | at least 50 deg | 82.1 deg | fast_hot |
 | PMOS master's loop margin | at least 50 deg | 83.7 deg | tt |
-| Margin of the IP branch's regulated cascode | at least 50 deg | 60.4 deg | tt |
-| Current change, 1.08 to 1.32 V | at most 2 % | 0.288 % | fast_hot |
-| Every source at 90 %, from the supply ramp and from EN | at most 5 us | 4.00 us | slow_cold |
-| Other sources while one is pulled to 20 mV under VDD and released | at most 5 % (2 stretch) | 3.98 %, the stretch row unmet | fast_hot |
-| Source current with EN at VIH, against EN at VDD | at most 0.1 % | 0.025 % | slow_cold |
+| Margin of the IP branch's regulated cascode | at least 50 deg | 60.5 deg | tt |
+| Current change, 1.08 to 1.32 V | at most 2 % | 0.286 % | fast_hot |
+| Every source at 90 %, from the supply ramp and from EN | at most 5 us | 3.56 us | slow_cold |
+| Other sources while one is pulled to 20 mV under VDD and released | at most 5 % (2 stretch) | 3.96 %, the stretch row unmet | fast_hot |
+| Source current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0011 % | slow_cold |
 
 Noise, supply coupling and output capacitance have rows of their own in the same run, for lane 1 and for source 1, at every corner. Noise is the output current's, integrated from 1 kHz to 1 GHz as a percentage of the output's own current.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Lane 1 noise, 1 kHz to 1 GHz | at most 0.3 % (0.1 stretch) | 0.203 %, the stretch row unmet | slow_cold |
-| Lane 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 21.8 pA/√Hz, the stretch row unmet | fast_hot |
-| Lane current per volt of VDD at 1 MHz | at most 10 uA/V | 8.87 uA/V | fast_hot |
+| Lane 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 21.7 pA/√Hz, the stretch row unmet | fast_hot |
+| Lane current per volt of VDD at 1 MHz | at most 10 uA/V | 8.59 uA/V | fast_hot |
 | OUT1 capacitance at 1 GHz | at most 150 fF | 79.7 fF | fast_hot |
 | Source 1 noise, 1 kHz to 1 GHz | at most 0.3 % (0.1 stretch) | 0.386 %, unmet and open (0.310 % at tt) | slow_cold |
-| Source 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 12.6 pA/√Hz, the stretch row unmet | fast_hot |
-| Source 1 current per volt of VDD at 1 MHz | at most 10 uA/V | 6.12 uA/V | fast_hot |
+| Source 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 14.7 pA/√Hz, the stretch row unmet | fast_hot |
+| Source 1 current per volt of VDD at 1 MHz | at most 10 uA/V | 7.17 uA/V | fast_hot |
 | SRC1 capacitance at 1 GHz | at most 150 fF | 47.3 fF | fast_hot |
 | Noise power of an rppd resistor against 4kT/R at 100 MHz | 0.9 to 1.1 | 1.0001 | every corner |
 
-The source's noise row is missed after nine recorded attempts on its cascode, and signoff/pending holds it with its figures (see the design notes).
+The source's noise row is missed after nine recorded attempts on its cascode, and signoff/pending holds it with its figures (see the design notes, Noise of the sources). The source's density at 1 MHz rose from 12.6 to 14.7 pA/√Hz at fast_hot when the PMOS master's RF went from 2.5 to 1 kOhm, so that the sources settle after a supply ramp (design notes, Sources still settling 6 us after the ramp).
 
-The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same `make signoff` gives SIGNOFF PASS: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 801.9 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.7 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current from the schematics of the reference and the start-up. The stages' VSS strap is 3 um wide and the IM pin sits over the master's drain column, so that no lane moves by more than 0.04 % when wire resistance is extracted (see the design notes). The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst.
+The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same CI run gives SIGNOFF PASS on the extracted array: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 801.9 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.8 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current from the schematics of the reference and the start-up. The stages' VSS strap is 3 um wide and the IM pin sits over the master's drain column, so that no lane moves by more than 0.04 % when wire resistance is extracted (array bench runs of 2026-12-25, which the CI run does not repeat, see the design notes, Wire resistance of the array). The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst.
 
-Four planted faults, each a patch that signoff applies to a copy of the project, must each fail their named check, and in the run above each did.
+Four planted faults, each a patch that signoff applies to a copy of the project, must each fail their named check, and in the CI run above each did (three in the jolmir configuration, one in jolmir_array).
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -185,14 +202,15 @@ The datasheet, doc/datasheet.rst, gives the electrical characteristics, the desi
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written subcircuit a file: jolmir_ref, jolmir_startup, jolmir_master, jolmir_sink, jolmir_pmaster, jolmir_source, and the levels jolmir_bias, jolmir_array, jolmir_bank and jolmir |
-| benches/ | one ngspice deck per bench, the lane load, the common-mode amplifier tail on the sources (cmload.inc), the macro opened at a deck's top level (macro.inc), the loop bench by Tian's method, the model bench (model.py), the PRBS7 source and its generator |
+| cells/ | one hand-written subcircuit a file: jolmir_ref, jolmir_startup, jolmir_master, jolmir_sink, jolmir_pmaster, jolmir_source, and the levels jolmir_bias (jolmir_ref with jolmir_startup), jolmir_array, jolmir_bank and jolmir |
+| benches/ | one ngspice deck per bench (the operating-point bench dcop.sp among them), the lane load, the common-mode amplifier tail on the sources (cmload.inc), the macro opened at a deck's top level (macro.inc), the loop bench by Tian's method, the model bench (model.py), the PRBS7 source and its generator |
 | benches/post/ | the scripts that turn each bench's raw data into figures |
-| signoff/ | jolmir.toml and jolmir_array.toml with their locked limits, and the pending list |
+| signoff/ | jolmir.toml and jolmir_array.toml with their locked limits, the locked limits jolmir_bias.limits.toml and jolmir_bank.limits.toml that the bias's and the bank's drawn configurations will include, and the pending list |
 | layout/ | the KLayout Python script that draws jolmir_array from the kit's PCells, one that renders it to a PNG, and kit_rules.py, which measures two of the kit's rules on the GDS |
 | model/ | the real-number SystemVerilog model (jolmir_model.sv), its self-checking testbench and the sweep harness of the model bench |
 | signoff/crossings/ | jolmir_crossings.toml, the sign-off configuration with the crossings added as corners, read only by `make crossings` |
-| tests/ | tests of the measurement scripts on circuits with known answers, of the loop bench's probe placement on a renumbered flat netlist, of the crossings report on typed runs, of the model fit on a known macro, of the kit-rule script on small typed GDS cases, of the plot script on a typed run and of the mismatch report on typed runs of known sigma (cases/), and the planted faults (faults/) |
+| tests/ | tests of the measurement scripts on circuits with known answers, of the loop bench's probe placement on renumbered flat netlists of the array, the bias and the bank, of the dcop post script on logs with and without ngspice's transient fallback, of the crossings report on typed runs, of the model fit on a known macro, of the kit-rule script on small typed GDS cases, of the plot script on a typed run and of the mismatch report on typed runs of known sigma (cases/), and the planted faults (faults/) |
 | doc/ | the datasheet, the review table, the design notes and the mismatch report script (mismatch.py) |
+| doc/attempts/ | the records of the attempts on source_noise_total, which the row names as out of reach |
 | doc/plots/ | the datasheet's plots, generated by doc/plots.py (`make plots`) from the sign-off run named in each plot |
 | doc/crossings.* | the crossings report (crossings.rst), generated by crossings.py from the runs and from the hand-written crossings.rst.in |
