@@ -259,7 +259,7 @@ The limits on these figures are the rows of signoff/jolmir.toml. Every binding r
 
 The iq bench reads each SRC on its own ammeter and subtracts the four source currents from the VDD pin's current, so 202.79 uA is what the reference, the start-up, the two masters and the regulating stages draw. That is 3.3 uA more than on 2026-12-25, mostly from the reference's larger cascode amplifier (1.8 uA) and the PMOS master's shorter boost stack, which carries about 1 uA more (Design notes, sections Operating point without help and Sources still settling 6 us after the ramp). The disabled currents are those of the VDD pin with every output in place. The row on EN at VIL applies at tt, and the enable bench also prints 0.89 uA at fast_hot.
 
-The three plots below, and the start-up and mismatch plots further down, come from the run ``signoff run signoff/jolmir.toml`` that finished on 2026-12-25 at 14:42 UTC, before the bank was added, and each names that run in its footer. Their lane currents and output resistances differ from those above by less than 0.05 %, and the lanes reach 90 % there up to 0.23 us earlier (at tt).
+The three plots below, and the start-up, mismatch, noise, coupling and capacitance plots further down, come from the clean-clone CI run of 2026-12-26 (jolmir run finished at 02:32 UTC), drawn with ``make plots``, and each names that run in its footer.
 
 .. image:: plots/iv.png
 
@@ -506,7 +506,7 @@ Start-up and enable
 
 The start-up senses both PB and NB. While either shows the core at zero current, it injects current into PB and NB through parallel NMOS injectors, and it turns off once both are established. With EN low, ENB clamps NB, NG, G of every sink, GM and VGN to VSS, and EN's regenerated copy ENR holds PB at VDD, opens the switch under R1 and disables the bank as described in The PMOS sourcing bank. The macro then draws 0.035 uA at tt.
 
-After a 1 us supply ramp the reference reaches 90 % of its current within 1.60 us of the ramp's start, at tt, where its start is now slowest, and within 0.428 us of EN rising (slow_cold). Every lane takes longer, up to 3.19 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 3.56 us, because VGP's 48 pF must settle. No lane or source overshoots its final current after the ramp or after EN. These figures come from the clean-clone CI run of 2026-12-26. The plot comes from the run of 14:42 UTC on 2026-12-25, before the bank and the reference's present cascode amplifier, and its lanes reach 90 % up to 0.23 us earlier.
+After a 1 us supply ramp the reference reaches 90 % of its current within 1.60 us of the ramp's start, at tt, where its start is now slowest, and within 0.428 us of EN rising (slow_cold). Every lane takes longer, up to 3.19 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 3.56 us, because VGP's 48 pF must settle. No lane or source overshoots its final current after the ramp or after EN. These figures come from the clean-clone CI run of 2026-12-26. The plot comes from the same run.
 
 Mismatch
 --------
@@ -517,12 +517,12 @@ The bank's devices change what each fixed seed draws, so the same 40 seeds gave 
 
 .. image:: plots/spread.png
 
-The plot comes from the run of 14:42 UTC. It shows each lane's deviation from its own sample's mean, whose sigma over all lanes is 0.59 % there, about the square root of 3/4 of that run's lane sigma, as expected for four independent lanes. The offset of each sink's MA moves its X, and MO turns an X error into a current error through its gds/ID. MO's 80 um2 of gate and MA's 14 um2 set the budget. The sources have MOP's 480 um2 of gate and the PMOS output conductance, which is far lower than the NMOS one, so an XP error from the pair's offset costs them less current.
+The plot comes from the same run. It shows each lane's deviation from its own sample's mean, whose sigma over all lanes is 0.593 %, near the square root of 3/4 of the lane sigma (0.554 % from 0.640 %), as expected for four independent lanes. The offset of each sink's MA moves its X, and MO turns an X error into a current error through its gds/ID. MO's 80 um2 of gate and MA's 14 um2 set the budget. The sources have MOP's 480 um2 of gate and the PMOS output conductance, which is far lower than the NMOS one, so an XP error from the pair's offset costs them less current.
 
 Noise, supply coupling and output capacitance
 ---------------------------------------------
 
-The noise, coupling and cout benches run the macro at each corner's own supply with every sink output at 0.6 V and every source output at 0.6 V of headroom, on the extracted array with the reference, the start-up and the bank as schematics. The noise bench runs ngspice's .noise on lane 1's and source 1's currents with the Sparse solver, because KLU gives wrong noise results. The coupling bench drives VDD with a 1 V AC signal and reads each output's current, with the source outputs held from ground as a common-mode amplifier's tail is. The cout bench drives OUT1, then SRC1, and reads the admittance into the pin. The figures below come from the clean-clone CI run of 2026-12-26 named in Electrical characteristics, whose verdict is SIGNOFF OPEN because the source's noise row is missed. The plots come from ``make signoff`` of 2026-12-25, finished at 22:31 UTC, before the reference's cascode amplifier and the PMOS master's RF were changed. Their lane 1 noise and both outputs' capacitance agree with the table within 1 %. Their lane coupling lies up to 3.3 % higher at 1 MHz and lower near 100 MHz, 1.59 to 1.81 uA/V there against 1.93 to 2.01 uA/V in the table. Source 1's density and coupling at 1 MHz are lower there (12.6 pA/√Hz and 6.12 uA/V at fast_hot), because RF was then 2.5 kOhm (Design notes, section Sources still settling 6 us after the ramp).
+The noise, coupling and cout benches run the macro at each corner's own supply with every sink output at 0.6 V and every source output at 0.6 V of headroom, on the extracted array with the reference, the start-up and the bank as schematics. The noise bench runs ngspice's .noise on lane 1's and source 1's currents with the Sparse solver, because KLU gives wrong noise results. The coupling bench drives VDD with a 1 V AC signal and reads each output's current, with the source outputs held from ground as a common-mode amplifier's tail is. The cout bench drives OUT1, then SRC1, and reads the admittance into the pin. The figures below come from the clean-clone CI run of 2026-12-26 named in Electrical characteristics, whose verdict is SIGNOFF OPEN because the source's noise row is missed. The plots come from the same run as the table.
 
 .. list-table::
    :header-rows: 1
@@ -651,7 +651,7 @@ The lanes couple to VDD least at low frequency. The coupling peaks near 1 MHz at
 
 .. image:: plots/cout.png
 
-OUT1 adds 78 to 80 fF to a tail node at 1 GHz and 103 to 124 fF at 100 MHz. Below 10 MHz its apparent capacitance rises to between 206 fF (slow_cold) and 281 fF (fast_hot) at 1 MHz, read from the plotted curves of the run of 22:31 UTC, so a tail node that settles over microseconds sees more than the 1 GHz figure. SRC1 adds 46 to 52 fF at 100 MHz and 47 fF at 1 GHz.
+OUT1 adds 78 to 80 fF to a tail node at 1 GHz and 103 to 124 fF at 100 MHz. Below 10 MHz its apparent capacitance rises to between 206 fF (slow_cold) and 281 fF (fast_hot) at 1 MHz, read from the cout bench's admittance at 1 MHz in the same run, so a tail node that settles over microseconds sees more than the 1 GHz figure. SRC1 adds 46 to 52 fF at 100 MHz and 47 fF at 1 GHz.
 
 The drawn array
 ---------------
