@@ -711,7 +711,7 @@ The bank, the reference and the start-up are not drawn. The top-level macro simu
 Crossings
 ---------
 
-The sink, source, loop, startup, ref_supply and dcop benches were also run once, without mismatch, at seven crossings of the specified ranges, all at 1.08 V (``make crossings``, run started on 2026-12-26 at 02:01 UTC on the extracted array with the reference, the start-up and the bank as schematics). That run came before the clamps on XP and XPM, and the CI run does not repeat it. No binding row missed. The sinks' stretch row of 20 MOhm missed at three hot crossings, with 14.09 MOhm at worst (fs, 105 C), and the smallest flatness margin came at sf, 105 C, with 1.11 % against 2 %. VDD - XP read 249 to 292 mV, and its margin over MOP's knee was at least 55.1 mV (ff, -40 C). The reference's own regulated cascode kept at least 79.3 deg and the IP branch's 59.8 deg (ff, -40 C). The dcop bench found every operating point without the transient fallback, by dynamic gmin stepping except with EN low at ss, 105 C, where source stepping found it. The report Crossings of the specified ranges has every figure.
+The sink, source, loop, startup, ref_supply and dcop benches were also run once, without mismatch, at seven crossings of the specified ranges, all at 1.08 V (``make crossings``, run started on 2026-12-26 at 02:39 UTC on the extracted array with the reference, the start-up and the bank as schematics, on the same design as the CI run, which does not run the crossings). No binding row missed. The sinks' stretch row of 20 MOhm missed at three hot crossings, with 14.09 MOhm at worst (fs, 105 C), and the smallest flatness margin came at sf, 105 C, with 1.11 % against 2 %. VDD - XP read 249 to 292 mV, and its margin over MOP's knee was at least 55.1 mV (ff, -40 C). The reference's own regulated cascode kept at least 79.3 deg and the IP branch's 59.8 deg (ff, -40 C). The dcop bench found every operating point by dynamic gmin stepping, with EN high and with EN low, and none from the transient fallback. The report Crossings of the specified ranges has every figure.
 
 The real-number model
 ---------------------
@@ -854,4 +854,4 @@ The dcop bench solves the operating point with EN high and refuses a solution th
 
 Every one of the 86 operating points of the run (43 runs, each with EN high and EN low) converged by dynamic gmin stepping, as the post.log of each run reports. The largest shift after the ramp is a source's at slow_cold, where the lanes move by 0.018 %. The supply current with EN low comes closest to its limit at fast_hot, with 0.88 uA against 1 uA.
 
-At the seven crossings (``make crossings`` run started on 2026-12-26 at 02:01 UTC, before the clamps on XP and XPM) the operating point converged by dynamic gmin stepping too, except with EN low at ss, 105 C, 1.08 V, where source stepping found it. No operating point there came from the transient fallback. The lanes read 67.55 to 151.6 uA, the sources 33.95 to 75.94 uA and the supply current with EN low at most 0.75 uA, and every output lay within 0.022 % of its operating point 6 us after the ramp (report Crossings of the specified ranges).
+At the seven crossings (``make crossings`` run started on 2026-12-26 at 02:39 UTC) the operating point converged by dynamic gmin stepping too, with EN high and with EN low, and none came from the transient fallback. The lanes read 67.55 to 151.6 uA, the sources 33.95 to 75.93 uA and the supply current with EN low at most 0.78 uA, and every output lay within 0.022 % of its operating point 6 us after the ramp (report Crossings of the specified ranges).

@@ -88,13 +88,13 @@ jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.20e6), .VK(78.07e-3), .KV(0.
 
 ## Simulating the macro
 
-A top level finds the macro's operating point with ngspice's default options. It needs no rshunt, no nodeset and no changed gmin: the dcop bench solves it by dynamic gmin stepping at every corner and in 40 mismatch samples at slow_cold, with EN high and with EN low (clean-clone CI run of 2026-12-26), and no bench of the project sets a shunt (see the design notes, Operating point without help). At the seven crossings it converged by dynamic gmin stepping too, except with EN low at ss_hot_low, where source stepping found it (`make crossings` run started 2026-12-26 at 02:01 UTC, before the clamps on XP and XPM were added). The benches' transients use `option method=gear`, with `reltol=1e-4` or, for a current averaged under data, `reltol=1e-5 trtol=0.7` (see the design notes for the convergence runs). These tolerances serve the benches' accuracy, and a top level does not need them to converge. After a supply ramp the lanes reach 90 % of their current within 3.2 us at slow_cold, because VGN carries 24 pF of decoupling, and the sources within 3.6 us, so measure the outputs from about 6 us on. Terminate every SRC output that a simulation does not use, because an open source drives its output to VDD and its loop to a rail.
+A top level finds the macro's operating point with ngspice's default options. It needs no rshunt, no nodeset and no changed gmin: the dcop bench solves it by dynamic gmin stepping at every corner and in 40 mismatch samples at slow_cold, with EN high and with EN low (clean-clone CI run of 2026-12-26), and no bench of the project sets a shunt (see the design notes, Operating point without help). At the seven crossings it converged by dynamic gmin stepping too, with EN high and with EN low (`make crossings` run started 2026-12-26 at 02:39 UTC). The benches' transients use `option method=gear`, with `reltol=1e-4` or, for a current averaged under data, `reltol=1e-5 trtol=0.7` (see the design notes for the convergence runs). These tolerances serve the benches' accuracy, and a top level does not need them to converge. After a supply ramp the lanes reach 90 % of their current within 3.2 us at slow_cold, because VGN carries 24 pF of decoupling, and the sources within 3.6 us, so measure the outputs from about 6 us on. Terminate every SRC output that a simulation does not use, because an open source drives its output to VDD and its loop to a rail.
 
 Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_array at their own top level, as benches/macro.inc does, because the sign-off maps such a probe to the extracted netlist's name only under an instance that the deck itself makes.
 
 No bench reads a net or a device inside a cell through the jolmir level, because those names are lost once a level is drawn. The reference current is read as i(VIM), from a 0 V source in series with IM in benches/macro.inc, and the loop bench finds its probe points by net in the flat extraction of each drawn level.
 
-`make crossings` runs the sink, source, loop, startup, ref_supply and dcop benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, and took 7.5 minutes with `make crossings CROSSING_JOBS=8` on eight cores (run of 2026-12-25 from 21:19 UTC, before the dcop bench was added).
+`make crossings` runs the sink, source, loop, startup, ref_supply and dcop benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, and took about 4.5 minutes with `make crossings CROSSING_JOBS=6` on eight cores (run of 2026-12-26 from 02:39 to 02:43 UTC).
 
 `make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink and source benches) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, runs on three cores unless you set `MISMATCH_JOBS`, and took 23 minutes with `MISMATCH_JOBS=8` on eight cores (2026-12-25, 20:55 to 21:18 UTC): sigma 0.667 % for the lanes and 0.240 % for the sources from 200 samples, with one-sided 95 % upper bounds of 0.728 % and 0.261 % (see the design notes). That run came before the changes of 2026-12-26 to the reference and the PMOS master. Its first 40 samples gave 0.619 % and 0.266 %, where the 40 samples of the clean-clone CI run give 0.640 % and 0.223 %.
 
