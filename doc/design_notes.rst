@@ -145,7 +145,7 @@ With the mend and without any shunt, signoff sim of the sink, source, supply, re
 
 The top, collapse and enable benches started from a supply ramp at 0 V, and at slow_cold their operating point at time zero, with the lanes or the outputs held by the bench's own sources while the macro had no supply, came only from the transient op. Their supply is now on from the start, so each run begins at the macro's own operating point, which dynamic gmin stepping finds at every corner. The startup, ramp and iq benches keep their ramp from 0 V, because the ramp is what they measure. The clean-clone CI run of 2026-12-26 (started 02:10 UTC) still noted a transient op in the ramp bench at slow_cold, whose outputs were held at 0.6 V and at 0.6 V below a supply that started at 0 V. Its output sources now ramp with the supply, so every source starts at 0 V and the operating point at time zero is the trivial one, found by Newton's method at every corner. The startup and iq benches converged at time zero by dynamic gmin stepping at slow_cold and fast_hot and by Newton's method at tt (signoff sim of the three benches at the three corners, 2026-12-26).
 
-The same CI run lost the operating point with EN low in one of the 40 slow_cold samples of the dcop bench (sample 36), where gmin and source stepping failed and only the transient op converged. With EN high it converged by dynamic gmin stepping. Disabled, the macro leaves many nodes between two off devices, and at -40 C only leakage far below gmin defines them. A 1 GOhm resistor from every inner node of any one cell to VSS made sample 36 converge, whichever cell it was, so no single device was the cause. Two scratch operating points of sample 36 with EN low, one with 1 GOhm and one with 10 GOhm on every inner node, showed which nodes are least defined. XP and YP of every source moved from 35 and 31 mV to 224 and 203 mV, and the PMOS master's XPM and YPM by 84 and 116 mV. The next were the reference's O1, PC, P1 and N2, by 23 to 55 mV. XP lies between MOP and MCP, whose gates the clamps hold at VDD. A PMOS of the clamps' size (w=1u l=0.13u, gate at ENR) now holds XP and XPM at VDD while disabled, which also defines YP through MLSN. A clamp to VSS would forward-bias MPM2's drain junction from IP, which sits near VDD, so the clamp goes to VDD. With it, all 41 slow_cold runs of the dcop bench (nominal and 40 samples) converged by dynamic gmin stepping with EN high and with EN low (signoff sim, 2026-12-26). The clamps moved the source current by under 0.003 % at fast_hot, and the supply current with EN low and the source margins not at all to the printed digits (signoff sim of the source, iq, enable and loop benches at tt and fast_hot).
+The same CI run lost the operating point with EN low in one of the 40 slow_cold samples of the dcop bench (sample 36), where gmin and source stepping failed and only the transient op converged. With EN high it converged by dynamic gmin stepping. Disabled, the macro leaves many nodes between two off devices, and at -40 C only leakage far below gmin defines them. A 1 GOhm resistor from every inner node of any one cell to VSS made sample 36 converge, whichever cell it was, so no single device was the cause. Two scratch operating points of sample 36 with EN low, one with 1 GOhm and one with 10 GOhm on every inner node, showed which nodes are least defined. XP and YP of every source moved from 35 and 31 mV to 224 and 203 mV, and the PMOS master's XPM and YPM by 84 and 116 mV. The next were the reference's O1, PC, P1 and N2, by 23 to 55 mV. XP lies between MOP and MCP, whose gates the clamps hold at VDD. A PMOS of the clamps' size (w=1u l=0.13u, gate at ENR) now holds XP and XPM at VDD while disabled, which also defines YP through MLSN. A clamp to VSS would forward-bias MPM2's drain junction from IP, which sits near VDD, so the clamp goes to VDD. With it, all 41 slow_cold runs of the dcop bench (nominal and 40 samples) converged by dynamic gmin stepping with EN high and with EN low (signoff sim, 2026-12-26). The clamps moved the source current by under 0.003 % at fast_hot, and the supply current with EN low and the source margins not at all to the printed digits (signoff sim of the source, iq, enable and loop benches at tt and fast_hot). ``make crossings`` before the clamps (started 2026-12-26 at 02:01 UTC) had found the EN-low operating point at ss_hot_low only by source stepping. After them (started at 02:39 UTC) the dcop bench converged by dynamic gmin stepping with EN high and with EN low at all seven crossings.
 
 Start-up overshoot
 ------------------
