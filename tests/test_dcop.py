@@ -9,6 +9,8 @@ import sys
 
 import pytest
 
+import printed
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "post" / "dcop.py"
@@ -71,12 +73,7 @@ def post(folder):
 
 
 def figures(result):
-    values = {}
-    for line in result.stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        assert equals, f"stray line on stdout: {line!r}"
-        values.setdefault(name, []).append(float(number))
-    return values
+    return printed.figures(result.stdout)
 
 
 def passes(folder):

@@ -9,6 +9,8 @@ import sys
 
 import pytest
 
+import printed
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "model.py"
@@ -65,13 +67,7 @@ def environment(folder):
                 SIGNOFF_NETLIST=str(folder / "model_macro.spice"), SIGNOFF_VDD="1.2", OMP_NUM_THREADS="1")
 
 
-def parse(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        assert equals, f"stray line on stdout: {line!r}"
-        values.setdefault(name, []).append(float(number))
-    return values
+parse = printed.figures
 
 
 def run_bench(folder):

@@ -19,6 +19,7 @@ POST = ROOT / "benches" / "post"
 sys.path.insert(0, str(POST))
 
 import measure  # noqa: E402
+import printed  # noqa: E402
 
 
 def simulate(deck, folder, replace=None):
@@ -51,12 +52,7 @@ def post(script, folder, *arguments):
 def figures(script, folder, *arguments):
     result = post(script, folder, *arguments)
     assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        assert equals, f"stray line on stdout: {line!r}"
-        values.setdefault(name, []).append(float(number))
-    return values
+    return printed.figures(result.stdout)
 
 
 def approx(values):
