@@ -62,7 +62,7 @@ alter @VDD[pwl] = [ 0 0 1u $&top ]
 alter @VENABLE[pwl] = [ 0 0 1u $&top ]
 alter @VLANE[pwl] = [ 0 0 1u 0.6 ]
 alter @VHEAD[pwl] = [ 0 0 1u 0.6 ]
-* reltol from 1e-4 to 1e-6 moves the figure by under 1e-5 %
+* From reltol 1e-4 to 1e-6 the figure moved by under 1e-4 % at tt and fast_hot in a tolerance run
 option method=gear reltol=1e-5
 save i(VO1) i(VO2) i(VO3) i(VO4) i(VS1) i(VS2) i(VS3) i(VS4)
 tran 10n 6u

@@ -484,6 +484,9 @@ VGP's start-up with 48 pF
 Source current moving with the supply at fast_hot
   The first sign-off run with the bank (``signoff run signoff/jolmir.toml``, 2026-12-25 at 17:38 UTC) gave a source supply change of 2.55 % at fast_hot against 2 %. Scratch DC sweeps of the macro at fast_hot found two causes. The IP branch's plain cascode let DP move by 6.5 mV over the supply, and with the NMOS output conductance of about 2 /V when fast and hot IP moved by 1.45 %. The boost's single NB unit, whose current rises steeply with its drain voltage at fast_hot, matched MPS with BS near 0.6 V, so MPB stayed half on and drew 0.34 uA from VGP at 1.32 V, which the master's diode had to supply beside IP. MNAP now regulates the IP cascode at MN1's current density, which holds DP within 5 mV of NB at every corner (MNAP at w=6u put it 20 mV high and at w=10u up to 14 mV low, because IP follows DP by several percent per 10 mV). MNS is a stack of four NB units, so BS sits within 40 mV of VDD and the boost now turns off near 40 % of the final current. The source supply change is 0.29 % at fast_hot, and the sources reach 90 % within 4.0 us at slow_cold (sign-off run finished at 18:47 UTC).
 
+Slips while adding the operating-point bench
+  The first dcop deck gave one source both a DC value and a PWL for its ramp. With that, the transient fallback inside the EN-high operating point took the PWL's value at time zero and returned the macro unpowered, 3 nA a lane (signoff sim of the dcop bench at slow_cold on 2026-12-26, before the reference was mended). The deck now adds the PWLs with alter just before the transient. Its first ramp still held the lanes at 0.6 V and the sources at 0.6 V below a supply that started at 0 V, and at slow_cold that time-zero operating point came only from the transient op. The output sources now ramp with the supply, so every source starts at 0 V. The first clean-clone CI run with the dcop rows (2026-12-26, started 02:10 UTC) stopped the source noise row with an error, because its out_of_reach list held the attempts' text while signoff reads each entry as the path of a record. The three records are now files in doc/attempts. The deck's comment on its tolerances first claimed that reltol from 1e-4 to 1e-6 moves the agreement figure by under 1e-5 %, while the tolerance runs had moved it by 5e-5 % at tt (0.01451 % against 0.01456 %), so the comment now says under 1e-4 %.
+
 Sources still settling 6 us after the ramp
   The dcop bench compares every output's current 6 us after a 1 us supply ramp with the operating point's. Once the operating point converged without help, the lanes agreed within 0.02 % at every corner, but the sources read 0.310 % short at slow_cold, 0.017 % at tt and 0.0003 % at fast_hot, against the bench's 0.1 % row. The sources approached their current with a time constant of about 0.58 us at slow_cold, set by VGP's 48 pF behind RF and the master's diode after the boost had turned off near 40 % of the current. Each attempt changed the PMOS master in a scratch copy of the project and ran signoff sim of the dcop and startup benches at slow_cold and fast_hot on 2026-12-26:
 

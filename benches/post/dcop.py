@@ -95,7 +95,7 @@ def main():
     high = method("enable high", log["dcop: enable high"])
     low = method("enable low", log["dcop: enable low"])
 
-    # Allow the fallback in the ramp, whose operating point is the unpowered macro
+    # Report a fallback in the ramp, whose operating point at time zero has every source at 0 V
     ramp_notes = [line for line in log["dcop: supply ramp"] if "transient op" in line.lower()]
     if ramp_notes:
         print(f"supply ramp: operating point at 0 V by the transient fallback ({'; '.join(ramp_notes)})",
