@@ -16,8 +16,8 @@ XMPC1 NB PC P1 VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; wide and short for a low VSG
 XMP2 PB PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 ; diode of two PB units, 12.5 uA
 
 * core NMOS pair
-XMN1 NB NB VSS VSS sg13_lv_nmos w=120u l=2u ng=8 ; 0.2 uA per square, inversion coefficient near 0.3
-XMN2 N2 NB NR VSS sg13_lv_nmos w=480u l=2u ng=32 ; K = 4, four times MN1 with the same fingers
+XMN1 NB NB VSS VSS sg13_lv_nmos w=120u l=2u ng=10 ; 0.2 uA per square, inversion coefficient near 0.3, in the 12 um fingers of the drawn common centroid
+XMN2 N2 NB NR VSS sg13_lv_nmos w=480u l=2u ng=40 ; K = 4, four times MN1 with the same fingers
 XMNC2 PB NG N2 VSS sg13_lv_nmos w=20u l=1u ng=2 ; small gate load keeps the regulation loop fast
 XR1 NR NS VSS rppd w=1u l=13.35u b=0 ; about 3.6 kOhm, sets IM to 25 uA at tt
 XMNSW NS ENR VSS VSS sg13_lv_nmos w=160u l=0.13u ng=8 ; on-resistance under 0.5 % of R1, blocks K-side leakage when off
@@ -33,14 +33,14 @@ XCNG NG VSS cap_cmim w=12u l=12u ; 0.2 pF, keeps the loop's unity gain near 20 M
 XMPT PT PC VDD VDD sg13_lv_pmos w=3u l=2u ; triode, its drop sets the PB units drain at about 1.5 Vov
 XMPB PC PC PT VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; copy of MPC1, cancels the cascode VSG
 XMNBC PC NG NBD VSS sg13_lv_nmos w=3u l=2u ; narrow, keeps MNB drain low and supply-free at 1.08 V
-XMNB NBD NB VSS VSS sg13_lv_nmos w=96u l=2u ng=8 ; 0.8 of MN1, about 9 uA bias
+XMNB NBD NB VSS VSS sg13_lv_nmos w=96u l=2u ng=8 ; eight of MN1's ten fingers, about 9 uA bias
 
 * output branch
 XMPO O1 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=4 ; four PB units, 25 uA
 XMPCO IM PC O1 VDD sg13_lv_pmos w=40u l=0.5u ng=4 ; twice MPC1 for the same density
 
 * IP branch for the PMOS bank
-XMNP DP NB VSS VSS sg13_lv_nmos w=120u l=2u ng=8 ; copy of MN1, 12.5 uA
+XMNP DP NB VSS VSS sg13_lv_nmos w=120u l=2u ng=10 ; copy of MN1, 12.5 uA
 XMNPC IPS VC DP VSS sg13_lv_nmos w=20u l=1u ng=2 ; cascode, its gate driven by MNAP
 XMNPS IP ENR IPS VSS sg13_lv_nmos w=2u l=0.13u ; drain switch, shortest channel, cuts the leakage of the long devices while disabled without moving IP
 
