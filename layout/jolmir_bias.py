@@ -1,0 +1,474 @@
+# Jolmir bias layout
+
+import klayout.db as db
+
+from pcells import Canvas, load_kit, strip, write
+
+# Core NMOS common centroid (um)
+# Row B holds the upper row's order reversed, so every device is point-symmetric about the block's centre.
+SLOT = 3.6
+FINGER_W = 12.0
+FINGER_L = 2.0
+CORE_ORDER = "212P2B2212P22B221P22B2212P22B212P2"
+TIE_SLOTS = (10, 19, 28)
+SLOTS = len(CORE_ORDER) + 2 + len(TIE_SLOTS)
+CORE_WIDTH = (SLOTS - 1) * SLOT + 2.68
+DEVICE_OF = {"1": "MN1", "2": "MN2", "B": "MNB", "P": "MNP"}
+CORE_NETS = {"1": ("VSS_A", "NB"), "2": ("NR", "N2"), "B": ("VSS_B", "NBD"), "P": ("VSS_A", "DP")}
+
+ROW_B = 9.6
+NB_STRAP = 23.2
+ROW_A = 24.8
+LOWER_TRACKS = [("VSS_A", 2.2, 1.0), ("NR", 3.4, 0.5), ("VSS_B", 4.6, 1.0), ("N2", 5.8, 0.5), ("NBD", 6.8, 0.5),
+                ("DP", 7.8, 0.5), ("NB", 8.8, 0.5)]
+UPPER_TRACKS = [("NB", 37.6, 0.5), ("DP", 38.6, 0.5), ("NBD", 39.6, 0.5), ("N2", 40.6, 0.5), ("VSS_B", 41.8, 1.0),
+                ("NR", 43.0, 0.5), ("VSS_A", 44.2, 1.0)]
+
+# NMOS row of the cascodes, amplifiers, clamps, start-up and enable logic
+NMOS_GATES = ["NG", "N2", "DP", "VC", "ENR", "NB", "ENB", "S", "SB", "SN", "EN"]
+NMOS_GATE_Y = 45.6
+NMOS_Y = 57.0
+NMOS_DRAINS = ["N2", "PB", "NG", "NBD", "PC", "DP", "VC", "IPS", "IP", "NB", "VDD", "SB", "S", "ENB", "ENR"]
+NMOS_DRAIN_Y = 67.8
+
+# Start-up sink MNSK and the substrate strip under it
+SINK_X = -0.5
+SINK_TIE_Y = 84.8
+SINK_Y = 86.6
+SINK_GATE_X = 99.5
+
+# PMOS row
+PMOS_GATES = ["VDD", "PB", "PC", "ENR", "ENB", "EN", "SN"]
+PMOS_GATE_Y = 88.8
+PMOS_Y = 96.4
+PMOS_DRAINS = ["IM", "O1", "P1", "PB", "NB", "PT", "PC", "NG", "VC", "SN", "S", "SB", "ENB", "ENR", "VDD"]
+PMOS_DRAIN_Y = 107.2
+PB_ORDER = "DO12ONO21OD"
+PB_NETS = {"1": "P1", "2": "PB", "O": "O1", "D": "VDD"}
+
+# R1 segments and MNSW beside the core
+R1_SEGMENTS = 2
+R1_BODY = 6.54
+R1_X = 149.6
+R1_Y = 16.0
+R1_PITCH = 2.0
+SWITCH_X = 142.8
+SWITCH_Y = 5.6
+NS_Y = 26.4
+
+# Common VSS point of MN1, MNP and MNSW on the VSS_A spine
+STAR_X = 141.0
+STAR_Y = 27.6
+SPINE_W = 1.5
+VSS_B_STRAP_W = 1.5
+
+# Columns on Metal3 west of the core (x, width), and east of it
+WEST_COLUMNS = {"NB": -3.0, "N2": -4.0, "DP": -5.0, "NBD": -6.0, "NG": -7.0, "VC": -8.0, "PC": -9.0, "SB": -10.0,
+                "S": -11.0, "SN": -12.0, "PB": -13.0, "ENB": -14.0, "ENR": -15.0, "EN": -16.0, "VDD": -17.2,
+                "VSS_B": -18.7}
+WIDE_COLUMNS = {"VDD": 1.0, "VSS_B": 1.0}
+ENR_EAST_X = SWITCH_X + 2.2
+NR_EAST_X = 158.0
+
+# Ring and cell edges
+RING_LEFT = -20.6
+RING_RIGHT = 160.6
+RING_W = 1.0
+
+# MIM on NG
+CAP_X = 8.0
+CAP_Y = 16.0
+CAP_SIDE = 12.0
+NG_CAP_Y = 21.0
+
+
+class Channel:
+    # Horizontal Metal2 tracks, one per net, drawn from their leftmost to their rightmost use
+    def __init__(self, canvas, tracks):
+        self.canvas = canvas
+        self.tracks = {net: (y, width) for net, y, width in tracks}
+        self.spans = {}
+
+    def y(self, net):
+        return self.tracks[net][0]
+
+    def reach(self, net, x):
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def land(self, net, x, y_from):
+        # Run a Metal1 stub from y_from to the track and drop a via on it
+        y = self.y(net)
+        self.canvas.vline("Metal1", x, min(y, y_from), max(y, y_from), 0.16)
+        self.canvas.via(x, y, "Metal1", "Metal2", pad=0.4)
+        self.reach(net, x)
+
+    def draw(self):
+        for net, (low, high) in self.spans.items():
+            y, width = self.tracks[net]
+            self.canvas.hline("Metal2", low - 0.25, high + 0.25, y, width)
+
+
+class Columns:
+    # Vertical Metal3 lines, one per net, joined to the tracks that they cross
+    def __init__(self, canvas, places):
+        self.canvas = canvas
+        self.places = places
+        self.spans = {}
+
+    def tap(self, net, channel):
+        x = self.places[net]
+        y = channel.y(net)
+        self.canvas.via(x, y, "Metal2", "Metal3")
+        channel.reach(net, x)
+        self.stretch(net, y)
+
+    def stretch(self, net, y):
+        low, high = self.spans.get(net, (y, y))
+        self.spans[net] = (min(low, y), max(high, y))
+
+    def draw(self):
+        for net, (low, high) in self.spans.items():
+            width = WIDE_COLUMNS.get(net, 0.5)
+            self.canvas.vline("Metal3", self.places[net], low - 0.25, high + 0.25, width)
+
+
+def mos(canvas, kind, w, l, fingers, x, y, mirror=False):
+    # Place one MOS PCell and return where its strips and gates are
+    canvas.device(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": fingers}, x, y)
+    if w / fingers < 0.3:
+        return {"strips": [x + 0.15, x + l + 0.59], "gates": [(x + 0.37, x + 0.37 + l)],
+                "top": y + 0.28, "bottom": y + 0.02, "width": l + 0.74}
+    pitch = l + 0.38
+    return {"strips": [x + strip(l, k) for k in range(fingers + 1)],
+            "gates": [(x + 0.34 + k * pitch, x + 0.34 + k * pitch + l) for k in range(fingers)],
+            "top": y + w / fingers, "bottom": y, "width": fingers * pitch + 0.3}
+
+
+def gate_bar(canvas, gates, y_edge, y_bar):
+    # Extend the gates to a contacted poly bar and return the bar's centre
+    for left, right in gates:
+        canvas.box("GatPoly", left, y_edge, right, y_bar)
+    x1 = gates[0][0]
+    x2 = gates[-1][1]
+    if x2 - x1 < 0.36:
+        middle = (x1 + x2) / 2
+        x1, x2 = middle - 0.18, middle + 0.18
+    canvas.poly_contacts(x1, x2, y_bar)
+    return (x1 + x2) / 2
+
+
+def place_row(canvas, entries, x, y, gates, drains, gap=1.0):
+    # Place a row of devices left to right, gates down to one channel, sources and drains up to the other
+    locals_ = {}
+    spots = {}
+    for entry in entries:
+        name, kind = entry[0], entry[1]
+        if kind in ("ptap1", "ntap1"):
+            height = entry[2]
+            canvas.device(kind, {"w": "1u", "l": f"{height:g}u"}, x, y)
+            drains.land(entry[3], x + 0.5, y + height - 0.3)
+            x += 1.0 + gap
+            continue
+        w, l, fingers, gate, even, odd = entry[2:8]
+        device = mos(canvas, kind, w, l, fingers, x, y)
+        spots[name] = device
+        middle = gate_bar(canvas, device["gates"], device["bottom"] + 0.1, y - 0.6)
+        gates.land(gate, middle, y - 0.6)
+        for k, cx in enumerate(device["strips"]):
+            net = even if k % 2 == 0 else odd
+            if net in drains.tracks:
+                drains.land(net, cx, device["top"] - 0.2)
+            else:
+                locals_.setdefault(net, []).append((cx, device["top"]))
+        x += device["width"] + gap
+
+    # Join the strips of a local node just above the devices
+    for points in locals_.values():
+        y_jumper = max(top for _, top in points) + 0.6
+        for cx, top in points:
+            canvas.vline("Metal1", cx, top - 0.2, y_jumper + 0.15, 0.16)
+        canvas.hline("Metal1", points[0][0] - 0.08, points[-1][0] + 0.08, y_jumper, 0.3)
+    return spots, x
+
+
+def draw_core(canvas, lower, upper):
+    # Slots of one row, left to right, with dummies at the ends and substrate ties between
+    order = list(CORE_ORDER)
+    for slot in TIE_SLOTS:
+        order.insert(slot - 1, "T")
+    order = ["D"] + order + ["D"]
+    assert len(order) == SLOTS
+
+    for row, y, slots in (("A", ROW_A, order), ("B", ROW_B, order[::-1])):
+        outer = upper if row == "A" else lower
+        edge = y + FINGER_W if row == "A" else y
+        for column, name in enumerate(slots):
+            x = column * SLOT
+            if name == "T":
+                canvas.device("ptap1", {"w": "1u", "l": f"{FINGER_W:g}u"}, x + 0.84, y)
+                outer.land("VSS_B", x + 1.34, edge + (-0.5 if row == "A" else 0.5))
+                continue
+            canvas.device("nmos", {"w": f"{FINGER_W:g}u", "l": f"{FINGER_L:g}u", "ng": 1}, x, y)
+
+            # Contact the gate towards the NB strap between the rows
+            inner = y if row == "A" else y + FINGER_W
+            side = -1 if row == "A" else 1
+            y_contact = inner + side * 0.38
+            canvas.box("GatPoly", x + 0.34, inner, x + 2.34, y_contact - side * 0.225)
+            canvas.poly_contacts(x + 0.34, x + 2.34, y_contact, inset=0.2)
+            source, drain = ("VSS_B", "VSS_B") if name == "D" else CORE_NETS[name]
+            outer.land(source, x + 0.15, edge)
+            if name == "D":
+                continue
+            outer.land(drain, x + 2.53, edge)
+            canvas.vline("Metal1", x + 1.34, ROW_B + FINGER_W + 0.18, ROW_A - 0.18, 1.68)
+            if row == "A":
+                for dx in (-0.4, 0.4):
+                    canvas.box("Via1", x + 1.34 + dx - 0.095, NB_STRAP - 0.095, x + 1.34 + dx + 0.095,
+                               NB_STRAP + 0.095)
+
+    # Short gate, source and drain of each dummy between the rows
+    for column in (0, SLOTS - 1):
+        x = column * SLOT
+        canvas.box("Metal1", x + 0.07, ROW_B + FINGER_W, x + 2.61, ROW_A)
+
+    canvas.hline("Metal2", WEST_COLUMNS["NB"] - 0.25, RING_RIGHT, NB_STRAP, 0.6)
+
+    # Substrate ties at both ends of the core, down to the ring
+    for x in (-1.8, CORE_WIDTH + 0.5):
+        canvas.device("ptap1", {"w": "1u", "l": f"{ROW_A + FINGER_W - 1.3:g}u"}, x, 1.3)
+        canvas.box("Metal1", x + 0.08, 0.5, x + 0.92, 1.5)
+        canvas.box("pSD", x - 0.03, 0.5, x + 1.03, 1.5)
+
+
+def draw_switch(canvas, lower, upper):
+    # MNSW, gate ENR below, sources up to the VSS_A bar and drains up to NS
+    device = mos(canvas, "nmos", 160.0, 0.13, 8, SWITCH_X, SWITCH_Y)
+    y_bar = SWITCH_Y - 0.6
+    for left, right in device["gates"]:
+        canvas.box("GatPoly", left, SWITCH_Y - 0.1, right, y_bar)
+    canvas.poly_contacts(device["gates"][0][0], device["gates"][-1][1], y_bar)
+    canvas.via(ENR_EAST_X, y_bar, "Metal1", "Metal3")
+    for k, cx in enumerate(device["strips"]):
+        target = STAR_Y if k % 2 == 0 else NS_Y
+        canvas.vline("Metal1", cx, device["top"] - 0.2, target, 0.16)
+        canvas.via(cx, target, "Metal1", "Metal2", pad=0.4)
+    canvas.hline("Metal2", STAR_X - 0.6, device["strips"][-1] + 0.2, STAR_Y, 1.0)
+
+    # R1 segments in series between two dummies
+    tops = []
+    for index in range(R1_SEGMENTS + 2):
+        x = R1_X + index * R1_PITCH
+        canvas.device("rppd", {"w": "1u", "l": f"{R1_BODY:g}u", "b": 0}, x, R1_Y)
+        tops.append(x + 0.5)
+        if index in (0, R1_SEGMENTS + 1):
+            # Tie both ends of a dummy to the ring
+            outer = x - 0.6 if index == 0 else x + 1.6
+            for y in (R1_Y - 0.28, R1_Y + R1_BODY + 0.28):
+                canvas.hline("Metal1", min(outer, x + 0.5), max(outer, x + 0.5), y, 0.3)
+            canvas.vline("Metal1", outer, 0.5, R1_Y + R1_BODY + 0.43, 0.3)
+
+    # Join the segments alternately at the bottom and the top
+    for index in range(1, R1_SEGMENTS):
+        y = R1_Y - 0.28 if index % 2 == 1 else R1_Y + R1_BODY + 0.28
+        canvas.hline("Metal1", tops[index], tops[index + 1], y, 0.3)
+    first, last = tops[1], tops[R1_SEGMENTS]
+    nr_y = R1_Y + R1_BODY + 1.6
+    canvas.vline("Metal1", first, R1_Y + R1_BODY + 0.3, nr_y, 0.3)
+    canvas.via(first, nr_y, "Metal1", "Metal2")
+    canvas.hline("Metal2", first, NR_EAST_X, nr_y, 0.5)
+    canvas.via(NR_EAST_X, nr_y, "Metal2", "Metal3")
+    canvas.vline("Metal1", last, R1_Y + R1_BODY + 0.3, NS_Y, 0.3)
+    canvas.via(last, NS_Y, "Metal1", "Metal2", pad=0.4)
+    canvas.hline("Metal2", device["strips"][1] - 0.2, last + 0.2, NS_Y, 0.5)
+
+    # NR from both core channels to the first segment
+    for channel in (lower, upper):
+        y = channel.y("NR")
+        channel.reach("NR", NR_EAST_X)
+        canvas.via(NR_EAST_X, y, "Metal2", "Metal3")
+    canvas.vline("Metal3", NR_EAST_X, lower.y("NR") - 0.25, upper.y("NR") + 0.25, 0.5)
+
+
+def draw_star(canvas, lower, upper):
+    # VSS_A spine from both core channels through the common point
+    for channel in (lower, upper):
+        y = channel.y("VSS_A")
+        channel.reach("VSS_A", STAR_X + 0.6)
+        for dx in (-0.35, 0.35):
+            canvas.box("Via2", STAR_X + dx - 0.095, y - 0.095, STAR_X + dx + 0.095, y + 0.095)
+    canvas.vline("Metal3", STAR_X, lower.y("VSS_A") - 0.5, upper.y("VSS_A") + 0.5, SPINE_W)
+    for dx in (-0.35, 0.35):
+        canvas.box("Via2", STAR_X + dx - 0.095, STAR_Y - 0.095, STAR_X + dx + 0.095, STAR_Y + 0.095)
+        canvas.box("Via3", STAR_X + dx - 0.095, STAR_Y - 0.095, STAR_X + dx + 0.095, STAR_Y + 0.095)
+
+    # VSS_B strap on Metal4 from its column to the common point, and the VSS pin beyond it at the east edge
+    canvas.hline("Metal4", WEST_COLUMNS["VSS_B"] - 0.5, RING_RIGHT, STAR_Y, VSS_B_STRAP_W)
+    canvas.via(WEST_COLUMNS["VSS_B"], STAR_Y, "Metal3", "Metal4")
+    canvas.label("Metal4", "VSS", RING_RIGHT - 0.3, STAR_Y)
+
+
+def draw_ring(canvas, bottom, top):
+    # Substrate ring
+    left, right = RING_LEFT, RING_RIGHT
+    canvas.device("ptap1", {"w": f"{right - left:.2f}u", "l": "1u"}, left, bottom)
+    canvas.device("ptap1", {"w": f"{right - left:.2f}u", "l": "1u"}, left, top - RING_W)
+    side = top - bottom - 2 * RING_W - 0.6
+    for x in (left, right - RING_W):
+        canvas.device("ptap1", {"w": "1u", "l": f"{side:.2f}u"}, x, bottom + RING_W + 0.3)
+        canvas.box("Metal1", x + 0.08, bottom + 0.5, x + 0.92, top - 0.5)
+        canvas.box("pSD", x - 0.03, bottom, x + 1.03, top)
+    canvas.box("Metal1", left + 0.08, bottom + 0.1, right - 0.08, bottom + 0.9)
+    canvas.box("Metal1", left + 0.08, top - 0.9, right - 0.08, top - 0.1)
+
+    # Tie the ring to the VSS_B column
+    canvas.via(WEST_COLUMNS["VSS_B"], bottom + 0.5, "Metal1", "Metal3")
+
+
+def main():
+    load_kit("jolmir_bias")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("jolmir_bias")
+    canvas = Canvas(layout, top)
+
+    lower = Channel(canvas, LOWER_TRACKS)
+    upper = Channel(canvas, UPPER_TRACKS)
+    nmos_gates = Channel(canvas, [(net, NMOS_GATE_Y + k * 1.0, 0.5) for k, net in enumerate(NMOS_GATES)])
+    nmos_drains = Channel(canvas, [(net, NMOS_DRAIN_Y + k * 1.0, 0.5) for k, net in enumerate(NMOS_DRAINS)]
+                          + [("SN", NMOS_DRAIN_Y + len(NMOS_DRAINS) * 1.0, 0.5),
+                             ("VSS_B", NMOS_DRAIN_Y + len(NMOS_DRAINS) * 1.0 + 1.2, 1.0)])
+    pmos_gates = Channel(canvas, [("VDD", PMOS_GATE_Y, 1.0)]
+                         + [(net, PMOS_GATE_Y + 0.2 + k * 1.0, 0.5) for k, net in enumerate(PMOS_GATES) if k > 0])
+    pmos_drains = Channel(canvas, [(net, PMOS_DRAIN_Y + k * 1.0, 0.5) for k, net in enumerate(PMOS_DRAINS[:-1])]
+                          + [("VDD", PMOS_DRAIN_Y + len(PMOS_DRAINS) * 1.0, 1.5)])
+    columns = Columns(canvas, WEST_COLUMNS)
+
+    draw_core(canvas, lower, upper)
+    draw_switch(canvas, lower, upper)
+    draw_star(canvas, lower, upper)
+
+    # NMOS row, core side first
+    nmos = [
+        ("T1", "ptap1", 4.0, "VSS_B"),
+        ("MNC2", "nmos", 20.0, 1.0, 2, "NG", "N2", "PB"),
+        ("MNA", "nmos", 4.0, 2.0, 4, "N2", "VSS_B", "NG"),
+        ("MNBC", "nmos", 3.0, 2.0, 1, "NG", "NBD", "PC"),
+        ("MNCG", "nmos", 0.5, 0.5, 1, "ENB", "VSS_B", "NG"),
+        ("MNCL", "nmos", 0.5, 0.5, 1, "ENB", "VSS_B", "NB"),
+        ("T2", "ptap1", 4.0, "VSS_B"),
+        ("MNAP", "nmos", 8.0, 2.0, 1, "DP", "VSS_B", "VC"),
+        ("MNPC", "nmos", 20.0, 1.0, 2, "VC", "IPS", "DP"),
+        ("MNPS", "nmos", 2.0, 0.13, 1, "ENR", "IPS", "IP"),
+        ("T3", "ptap1", 4.0, "VSS_B"),
+        ("MNS", "nmos", 15.0, 2.0, 1, "NB", "VSS_B", "SB"),
+        ("MND", "nmos", 0.5, 0.5, 1, "ENB", "VSS_B", "SB"),
+        ("MNI1", "nmos", 0.5, 1.0, 1, "S", "VSS_B", "PB"),
+        ("MNI3", "nmos", 0.5, 1.0, 1, "SB", "VSS_B", "PB"),
+        ("MNI2", "nmos", 0.5, 1.0, 1, "S", "NB", "VDD"),
+        ("MNI4", "nmos", 0.5, 1.0, 1, "SB", "NB", "VDD"),
+        ("T4", "ptap1", 4.0, "VSS_B"),
+        ("MNN1", "nmos", 0.5, 0.13, 1, "SN", "VSS_B", "S"),
+        ("MNN2", "nmos", 0.5, 0.13, 1, "ENB", "VSS_B", "S"),
+        ("MNE2", "nmos", 0.15, 0.13, 1, "EN", "VSS_B", "ENS"),
+        ("MNE1", "nmos", 0.15, 0.13, 1, "EN", "ENS", "ENB"),
+        ("MNR", "nmos", 0.5, 0.13, 1, "ENB", "VSS_B", "ENR"),
+        ("T5", "ptap1", 4.0, "VSS_B"),
+    ]
+    place_row(canvas, nmos, 1.0, NMOS_Y, nmos_gates, nmos_drains)
+
+    # MNSK with its substrate strip, both ends down to the NMOS drain channel
+    sink = mos(canvas, "nmos", 0.15, 120.0, 1, SINK_X, SINK_Y)
+    canvas.device("ptap1", {"w": "119u", "l": "1u"}, SINK_X + 1.0, SINK_TIE_Y)
+    nmos_drains.land("VSS_B", SINK_X + 80.0, SINK_TIE_Y + 0.5)
+    nmos_drains.land("SN", sink["strips"][0], sink["top"] - 0.1)
+    nmos_drains.land("VSS_B", sink["strips"][1], sink["top"] - 0.1)
+    canvas.box("GatPoly", SINK_GATE_X - 0.3, SINK_Y + 0.3, SINK_GATE_X + 0.3, SINK_Y + 1.2)
+    canvas.poly_contacts(SINK_GATE_X - 0.3, SINK_GATE_X + 0.3, SINK_Y + 1.0)
+    pmos_gates.land("VDD", SINK_GATE_X, SINK_Y + 1.0)
+
+    # PMOS row: the PB units with dummies, then the cascodes and the rest
+    pmos = [("TAP1", "ntap1", 4.0, "VDD")]
+    for index, name in enumerate(PB_ORDER):
+        if name == "N":
+            pmos.append((f"TAP{index}", "ntap1", 4.0, "VDD"))
+            continue
+        gate = "VDD" if name == "D" else "PB"
+        pmos.append((f"PB{index}", "pmos", 10.0, 2.0, 1, gate, "VDD", PB_NETS[name]))
+    pmos += [
+        ("MPC1", "pmos", 20.0, 0.5, 2, "PC", "P1", "NB"),
+        ("MPB", "pmos", 20.0, 0.5, 2, "PC", "PT", "PC"),
+        ("MPCO", "pmos", 40.0, 0.5, 4, "PC", "O1", "IM"),
+        ("MPT", "pmos", 3.0, 2.0, 1, "PC", "VDD", "PT"),
+        ("TAP2", "ntap1", 4.0, "VDD"),
+        ("MPA", "pmos", 4.0, 2.0, 4, "PB", "VDD", "NG"),
+        ("MPAP", "pmos", 1.0, 2.0, 1, "PB", "VDD", "VC"),
+        ("MPSN", "pmos", 10.0, 2.0, 1, "PB", "VDD", "SN"),
+        ("MPCL", "pmos", 1.0, 0.5, 1, "ENR", "VDD", "PB"),
+        ("TAP3", "ntap1", 4.0, "VDD"),
+        ("MPE", "pmos", 0.15, 1.0, 1, "EN", "VDD", "ENB"),
+        ("MPR", "pmos", 1.0, 0.13, 1, "ENB", "VDD", "ENR"),
+        ("MPN1", "pmos", 0.5, 0.13, 1, "ENB", "VDD", "SX"),
+        ("MPN2", "pmos", 0.5, 0.13, 1, "SN", "SX", "S"),
+        ("MPS", "pmos", 0.15, 60.0, 1, "ENB", "VDD", "SB"),
+        ("TAP4", "ntap1", 4.0, "VDD"),
+    ]
+    spots, pmos_end = place_row(canvas, pmos, 1.0, PMOS_Y, pmos_gates, pmos_drains, gap=0.92)
+
+    # N-well tie along MPS, between its two ends
+    start = spots["MPS"]["strips"][0] + 0.85
+    length = spots["MPS"]["strips"][1] - 0.85 - start
+    canvas.device("ntap1", {"w": f"{length:.2f}u", "l": "1u"}, start, PMOS_Y + 1.6)
+    pmos_drains.land("VDD", start + length / 2, PMOS_Y + 2.1)
+    canvas.box("NWell", 0.0, PMOS_Y - 0.5, pmos_end, PMOS_Y + 10.5)
+
+    # MIM on NG, bottom plate on the VSS_B strap
+    canvas.device("cmim", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"}, CAP_X, CAP_Y)
+    for dx in (2.0, 6.0, 10.0):
+        canvas.via(CAP_X + dx, STAR_Y, "Metal4", "Metal5")
+    canvas.box("TopMetal1", CAP_X - 5.0, NG_CAP_Y - 0.9, CAP_X + 1.0, NG_CAP_Y + 0.9)
+    canvas.top_via(CAP_X - 4.5, NG_CAP_Y)
+    canvas.via(CAP_X - 4.5, NG_CAP_Y, "Metal4", "Metal5")
+    canvas.hline("Metal4", WEST_COLUMNS["NG"] - 0.25, CAP_X - 4.5, NG_CAP_Y, 0.5)
+    canvas.via(WEST_COLUMNS["NG"], NG_CAP_Y, "Metal3", "Metal4")
+    columns.stretch("NG", NG_CAP_Y)
+
+    # Columns through every channel that a net uses
+    for channel in (lower, upper, nmos_gates, nmos_drains, pmos_gates, pmos_drains):
+        for net in list(channel.spans):
+            if net in WEST_COLUMNS:
+                columns.tap(net, channel)
+    y = NB_STRAP
+    canvas.via(WEST_COLUMNS["NB"], y, "Metal2", "Metal3")
+    columns.stretch("NB", y)
+    columns.stretch("VSS_B", 0.5)
+    columns.stretch("VSS_B", STAR_Y)
+
+    # ENR down the east side to the MNSW gate
+    enr_y = nmos_drains.y("ENR")
+    nmos_drains.reach("ENR", ENR_EAST_X)
+    canvas.via(ENR_EAST_X, enr_y, "Metal2", "Metal3")
+    canvas.vline("Metal3", ENR_EAST_X, SWITCH_Y - 0.85, enr_y + 0.25, 0.5)
+
+    # Pins at the west edge
+    for net, channel in (("PB", pmos_drains), ("IM", pmos_drains), ("VDD", pmos_drains), ("ENB", nmos_drains),
+                         ("EN", nmos_gates)):
+        channel.reach(net, RING_LEFT + 0.25)
+        canvas.label("Metal2", net, RING_LEFT + 0.3, channel.y(net))
+
+    # Pins at the east edge
+    for net, channel in (("IP", nmos_drains), ("ENR", nmos_drains)):
+        channel.reach(net, RING_RIGHT - 0.25)
+        canvas.label("Metal2", net, RING_RIGHT - 0.3, channel.y(net))
+    canvas.label("Metal2", "NB", RING_RIGHT - 0.3, NB_STRAP)
+
+    for channel in (lower, upper, nmos_gates, nmos_drains, pmos_gates, pmos_drains):
+        channel.draw()
+    columns.draw()
+    draw_ring(canvas, 0.0, pmos_drains.y("VDD") + 2.0)
+    write(layout, top, "jolmir_bias")
+
+
+if __name__ == "__main__":
+    main()
