@@ -446,6 +446,35 @@ def test_ramp_end_outside_data(runs):
     assert result.returncode != 0 and "outside" in result.stderr
 
 
+BIAS_ARGUMENTS = ["--ramp", "0:20e-6", "--settled", "19e-6:20e-6", "--floor", "5e-6"]
+
+
+def test_bias(runs):
+    values = figures("bias.py", runs("bias.sp"), *BIAS_ARGUMENTS)
+    assert values == {"ramp_t90_us": approx([4.96]), "im_ua": approx([21]), "ip_ua": approx([12.5]),
+                      "r1_mv": approx([45])}
+
+
+def test_bias_windows_swapped(runs):
+    arguments = ["--ramp", "19e-6:20e-6", "--settled", "0:20e-6", "--floor", "5e-6"]
+    values = figures("bias.py", runs("bias.sp"), *arguments)
+    assert values["ramp_t90_us"] == [0.0] and values["im_ua"] != approx([21])
+
+
+def test_bias_reference_below_floor(runs):
+    arguments = ["--ramp", "0:20e-6", "--settled", "19e-6:20e-6", "--floor", "30e-6"]
+    values = figures("bias.py", runs("bias.sp"), *arguments)
+    assert values["ramp_t90_us"] == [1000.0] and values["im_ua"] == approx([21])
+
+
+@pytest.mark.parametrize("column", ["iref", "ip", "r1"])
+def test_bias_swapped_sign_fails(runs, tmp_path, column):
+    folder = copy_of(runs("bias.sp"), tmp_path)
+    negate_columns(folder / "bias_tran.txt", [column])
+    result = post("bias.py", folder, *BIAS_ARGUMENTS)
+    assert result.returncode != 0 and "not a positive" in result.stderr and result.stdout == ""
+
+
 SUPPLY = [100 * 0.24 / 101.08, 100 * 2.4 / 86.8, 100 * 2.4 / 60.8, 0]
 
 
@@ -1071,6 +1100,8 @@ SCRIPTS = {
     "startup.py": (["--ramp", "0:1e-9", "--enable", "1e-9:2e-9", "--floor", "5e-6"],
                    {"startup_tran.txt": ["time", "iref", "i1", "i2", "i3", "i4"]}),
     "ramp.py": (["--ramp-end", "1e-9", "--floor", "5e-6"], {"ramp_tran.txt": ["time", "iref"]}),
+    "bias.py": (["--ramp", "0:1e-9", "--settled", "1e-9:2e-9", "--floor", "5e-6"],
+                {"bias_tran.txt": ["time", "iref", "ip", "r1"]}),
     "enable.py": (["--full", "0:1e-9", "--high", "1e-9:2e-9", "--low", "1e-9:2e-9", "--floor", "5e-6"],
                   {"enable_tran.txt": ["time", "i1", "i2", "i3", "i4", "ivdd"]}),
     "source.py": ([], {"source_ac.txt": ["frequency", "i1", "i2", "i3", "i4"],
