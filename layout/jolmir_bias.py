@@ -13,56 +13,60 @@ CORE_ORDER = "212P2B2212P22B221P22B2212P22B212P2"
 TIE_SLOTS = (10, 19, 28)
 SLOTS = len(CORE_ORDER) + 2 + len(TIE_SLOTS)
 CORE_WIDTH = (SLOTS - 1) * SLOT + 2.68
-DEVICE_OF = {"1": "MN1", "2": "MN2", "B": "MNB", "P": "MNP"}
 CORE_NETS = {"1": ("VSS_A", "NB"), "2": ("NR", "N2"), "B": ("VSS_B", "NBD"), "P": ("VSS_A", "DP")}
 
-ROW_B = 9.6
-NB_STRAP = 23.2
-ROW_A = 24.8
-LOWER_TRACKS = [("VSS_A", 2.2, 1.0), ("NR", 3.4, 0.5), ("VSS_B", 4.6, 1.0), ("N2", 5.8, 0.5), ("NBD", 6.8, 0.5),
-                ("DP", 7.8, 0.5), ("NB", 8.8, 0.5)]
-UPPER_TRACKS = [("NB", 37.6, 0.5), ("DP", 38.6, 0.5), ("NBD", 39.6, 0.5), ("N2", 40.6, 0.5), ("VSS_B", 41.8, 1.0),
-                ("NR", 43.0, 0.5), ("VSS_A", 44.2, 1.0)]
+ROW_B = 11.0
+NB_STRAP = 24.6
+ROW_A = 26.2
+LOWER_TRACKS = [("VSS_A", 2.5, 2.0), ("NR", 4.5, 1.5), ("VSS_B", 6.1, 1.0), ("N2", 7.2, 0.5), ("NBD", 8.2, 0.5),
+                ("DP", 9.2, 0.5), ("NB", 10.2, 0.5)]
+UPPER_TRACKS = [("NB", 39.0, 0.5), ("DP", 40.0, 0.5), ("NBD", 41.0, 0.5), ("N2", 42.0, 0.5), ("VSS_B", 43.1, 1.0),
+                ("NR", 44.6, 1.5), ("VSS_A", 46.6, 2.0)]
 
 # NMOS row of the cascodes, amplifiers, clamps, start-up and enable logic
 NMOS_GATES = ["NG", "N2", "DP", "VC", "ENR", "NB", "ENB", "S", "SB", "SN", "EN"]
-NMOS_GATE_Y = 45.6
-NMOS_Y = 57.0
+NMOS_GATE_Y = 48.5
+NMOS_Y = 59.9
 NMOS_DRAINS = ["N2", "PB", "NG", "NBD", "PC", "DP", "VC", "IPS", "IP", "NB", "VDD", "SB", "S", "ENB", "ENR"]
-NMOS_DRAIN_Y = 67.8
+NMOS_DRAIN_Y = 70.7
 
 # Start-up sink MNSK and the substrate strip under it
 SINK_X = -0.5
-SINK_TIE_Y = 84.8
-SINK_Y = 86.6
+SINK_TIE_Y = 87.7
+SINK_Y = 89.5
 SINK_GATE_X = 99.5
 
 # PMOS row
 PMOS_GATES = ["VDD", "PB", "PC", "ENR", "ENB", "EN", "SN"]
-PMOS_GATE_Y = 88.8
-PMOS_Y = 96.4
+PMOS_GATE_Y = 91.7
+PMOS_Y = 99.3
 PMOS_DRAINS = ["IM", "O1", "P1", "PB", "NB", "PT", "PC", "NG", "VC", "SN", "S", "SB", "ENB", "ENR", "VDD"]
-PMOS_DRAIN_Y = 107.2
+PMOS_DRAIN_Y = 110.1
 PB_ORDER = "DO12ONO21OD"
 PB_NETS = {"1": "P1", "2": "PB", "O": "O1", "D": "VDD"}
 
 # R1 segments and MNSW beside the core
+# Each segment adds two contact heads of about 35 Ohm, so the bodies are shortened until the two segments
+# sum to the single 13.35 um device of the schematic, within 0.2 % from -40 to 105 C.
 R1_SEGMENTS = 2
 R1_BODY = 6.54
 R1_X = 149.6
-R1_Y = 16.0
+R1_Y = 17.6
 R1_PITCH = 2.0
 SWITCH_X = 142.8
-SWITCH_Y = 5.6
-NS_Y = 26.4
+SWITCH_Y = 7.0
+NS_Y = 27.8
 
 # Common VSS point of MN1, MNP and MNSW on the VSS_A spine
+# Every other NMOS returns on VSS_B, which meets VSS_A only there, because 0.1 mV between the sources of
+# MNSW and MN1 moves every output by 0.2 to 0.35 %.
 STAR_X = 141.0
-STAR_Y = 27.6
-SPINE_W = 1.5
-VSS_B_STRAP_W = 1.5
+STAR_Y = 29.2
+SPINE_W = 2.0
+STAR_XS = (STAR_X - 0.675, STAR_X - 0.225, STAR_X + 0.225, STAR_X + 0.675)
+VSS_B_STRAP_W = 2.0
 
-# Columns on Metal3 west of the core (x, width), and east of it
+# Columns on Metal3 west of the core, and east of it
 WEST_COLUMNS = {"NB": -3.0, "N2": -4.0, "DP": -5.0, "NBD": -6.0, "NG": -7.0, "VC": -8.0, "PC": -9.0, "SB": -10.0,
                 "S": -11.0, "SN": -12.0, "PB": -13.0, "ENB": -14.0, "ENR": -15.0, "EN": -16.0, "VDD": -17.2,
                 "VSS_B": -18.7}
@@ -77,9 +81,9 @@ RING_W = 1.0
 
 # MIM on NG
 CAP_X = 8.0
-CAP_Y = 16.0
+CAP_Y = 18.0
 CAP_SIDE = 12.0
-NG_CAP_Y = 21.0
+NG_CAP_Y = 23.0
 
 
 class Channel:
@@ -133,7 +137,14 @@ class Columns:
             self.canvas.vline("Metal3", self.places[net], low - 0.25, high + 0.25, width)
 
 
-def mos(canvas, kind, w, l, fingers, x, y, mirror=False):
+def via_array(canvas, layer, xs, ys):
+    # Cut a grid of vias, whose metals are drawn apart
+    for x in xs:
+        for y in ys:
+            canvas.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def mos(canvas, kind, w, l, fingers, x, y):
     # Place one MOS PCell and return where its strips and gates are
     canvas.device(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": fingers}, x, y)
     if w / fingers < 0.3:
@@ -160,7 +171,7 @@ def gate_bar(canvas, gates, y_edge, y_bar):
 
 def place_row(canvas, entries, x, y, gates, drains, gap=1.0):
     # Place a row of devices left to right, gates down to one channel, sources and drains up to the other
-    locals_ = {}
+    jumpers = {}
     spots = {}
     for entry in entries:
         name, kind = entry[0], entry[1]
@@ -180,11 +191,11 @@ def place_row(canvas, entries, x, y, gates, drains, gap=1.0):
             if net in drains.tracks:
                 drains.land(net, cx, device["top"] - 0.2)
             else:
-                locals_.setdefault(net, []).append((cx, device["top"]))
+                jumpers.setdefault(net, []).append((cx, device["top"]))
         x += device["width"] + gap
 
     # Join the strips of a local node just above the devices
-    for points in locals_.values():
+    for points in jumpers.values():
         y_jumper = max(top for _, top in points) + 0.6
         for cx, top in points:
             canvas.vline("Metal1", cx, top - 0.2, y_jumper + 0.15, 0.16)
@@ -253,8 +264,9 @@ def draw_switch(canvas, lower, upper):
     for k, cx in enumerate(device["strips"]):
         target = STAR_Y if k % 2 == 0 else NS_Y
         canvas.vline("Metal1", cx, device["top"] - 0.2, target, 0.16)
-        canvas.via(cx, target, "Metal1", "Metal2", pad=0.4)
-    canvas.hline("Metal2", STAR_X - 0.6, device["strips"][-1] + 0.2, STAR_Y, 1.0)
+        canvas.box("Metal1", cx - 0.2, target - 0.425, cx + 0.2, target + 0.425)
+        via_array(canvas, "Via1", (cx,), (target - 0.225, target + 0.225))
+    canvas.hline("Metal2", STAR_X - 1.0, device["strips"][-1] + 0.3, STAR_Y, 1.0)
 
     # R1 segments in series between two dummies
     tops = []
@@ -273,35 +285,34 @@ def draw_switch(canvas, lower, upper):
     for index in range(1, R1_SEGMENTS):
         y = R1_Y - 0.28 if index % 2 == 1 else R1_Y + R1_BODY + 0.28
         canvas.hline("Metal1", tops[index], tops[index + 1], y, 0.3)
+
+    # Take NR and NS off the free ends through the full head width, four vias each
     first, last = tops[1], tops[R1_SEGMENTS]
     nr_y = R1_Y + R1_BODY + 1.6
-    canvas.vline("Metal1", first, R1_Y + R1_BODY + 0.3, nr_y, 0.3)
-    canvas.via(first, nr_y, "Metal1", "Metal2")
-    canvas.hline("Metal2", first, NR_EAST_X, nr_y, 0.5)
-    canvas.via(NR_EAST_X, nr_y, "Metal2", "Metal3")
-    canvas.vline("Metal1", last, R1_Y + R1_BODY + 0.3, NS_Y, 0.3)
-    canvas.via(last, NS_Y, "Metal1", "Metal2", pad=0.4)
-    canvas.hline("Metal2", device["strips"][1] - 0.2, last + 0.2, NS_Y, 0.5)
+    for x, y in ((first, nr_y), (last, NS_Y)):
+        canvas.box("Metal1", x - 0.48, R1_Y + R1_BODY + 0.13, x + 0.48, y + 0.45)
+        via_array(canvas, "Via1", (x - 0.225, x + 0.225), (y - 0.225, y + 0.225))
+    canvas.hline("Metal2", first - 0.5, NR_EAST_X + 0.6, nr_y, 1.0)
+    via_array(canvas, "Via2", (NR_EAST_X - 0.45, NR_EAST_X, NR_EAST_X + 0.45), (nr_y - 0.225, nr_y + 0.225))
+    canvas.hline("Metal2", device["strips"][1] - 0.3, last + 0.5, NS_Y, 1.0)
 
     # NR from both core channels to the first segment
     for channel in (lower, upper):
         y = channel.y("NR")
-        channel.reach("NR", NR_EAST_X)
-        canvas.via(NR_EAST_X, y, "Metal2", "Metal3")
-    canvas.vline("Metal3", NR_EAST_X, lower.y("NR") - 0.25, upper.y("NR") + 0.25, 0.5)
+        channel.reach("NR", NR_EAST_X + 0.5)
+        via_array(canvas, "Via2", (NR_EAST_X - 0.45, NR_EAST_X, NR_EAST_X + 0.45), (y - 0.45, y, y + 0.45))
+    canvas.vline("Metal3", NR_EAST_X, lower.y("NR") - 0.75, upper.y("NR") + 0.75, 1.5)
 
 
 def draw_star(canvas, lower, upper):
     # VSS_A spine from both core channels through the common point
     for channel in (lower, upper):
         y = channel.y("VSS_A")
-        channel.reach("VSS_A", STAR_X + 0.6)
-        for dx in (-0.35, 0.35):
-            canvas.box("Via2", STAR_X + dx - 0.095, y - 0.095, STAR_X + dx + 0.095, y + 0.095)
-    canvas.vline("Metal3", STAR_X, lower.y("VSS_A") - 0.5, upper.y("VSS_A") + 0.5, SPINE_W)
-    for dx in (-0.35, 0.35):
-        canvas.box("Via2", STAR_X + dx - 0.095, STAR_Y - 0.095, STAR_X + dx + 0.095, STAR_Y + 0.095)
-        canvas.box("Via3", STAR_X + dx - 0.095, STAR_Y - 0.095, STAR_X + dx + 0.095, STAR_Y + 0.095)
+        channel.reach("VSS_A", STAR_X + 0.75)
+        via_array(canvas, "Via2", STAR_XS, (y - 0.45, y, y + 0.45))
+    canvas.vline("Metal3", STAR_X, lower.y("VSS_A") - 1.0, upper.y("VSS_A") + 1.0, SPINE_W)
+    via_array(canvas, "Via2", STAR_XS, (STAR_Y - 0.225, STAR_Y + 0.225))
+    via_array(canvas, "Via3", STAR_XS, (STAR_Y - 0.225, STAR_Y + 0.225))
 
     # VSS_B strap on Metal4 from its column to the common point, and the VSS pin beyond it at the east edge
     canvas.hline("Metal4", WEST_COLUMNS["VSS_B"] - 0.5, RING_RIGHT, STAR_Y, VSS_B_STRAP_W)
@@ -439,9 +450,8 @@ def main():
         for net in list(channel.spans):
             if net in WEST_COLUMNS:
                 columns.tap(net, channel)
-    y = NB_STRAP
-    canvas.via(WEST_COLUMNS["NB"], y, "Metal2", "Metal3")
-    columns.stretch("NB", y)
+    canvas.via(WEST_COLUMNS["NB"], NB_STRAP, "Metal2", "Metal3")
+    columns.stretch("NB", NB_STRAP)
     columns.stretch("VSS_B", 0.5)
     columns.stretch("VSS_B", STAR_Y)
 
@@ -463,6 +473,7 @@ def main():
         canvas.label("Metal2", net, RING_RIGHT - 0.3, channel.y(net))
     canvas.label("Metal2", "NB", RING_RIGHT - 0.3, NB_STRAP)
 
+    # Draw the tracks and columns at their final lengths, then the ring
     for channel in (lower, upper, nmos_gates, nmos_drains, pmos_gates, pmos_drains):
         channel.draw()
     columns.draw()
