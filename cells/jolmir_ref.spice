@@ -19,7 +19,8 @@ XMP2 PB PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 ; diode of two PB units, 12.5 uA
 XMN1 NB NB VSS VSS sg13_lv_nmos w=120u l=2u ng=10 ; 0.2 uA per square, inversion coefficient near 0.3, in the 12 um fingers of the drawn common centroid
 XMN2 N2 NB NR VSS sg13_lv_nmos w=480u l=2u ng=40 ; K = 4, four times MN1 with the same fingers
 XMNC2 PB NG N2 VSS sg13_lv_nmos w=20u l=1u ng=2 ; small gate load keeps the regulation loop fast
-XR1 NR NS VSS rppd w=1u l=13.35u b=0 ; about 3.6 kOhm, sets IM to 25 uA at tt
+XR1A NR NR1 VSS rppd w=1u l=6.54u b=0 ; half of R1, about 3.5 kOhm in all, sets IM to 25 uA at tt
+XR1B NR1 NS VSS rppd w=1u l=6.54u b=0 ; each half is shorter than 6.675 um by the contact heads that the split adds
 XMNSW NS ENR VSS VSS sg13_lv_nmos w=160u l=0.13u ng=8 ; on-resistance under 0.5 % of R1, blocks K-side leakage when off
 
 * cascode regulation
