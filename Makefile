@@ -73,21 +73,32 @@ build/model/jolmir_model_tb: $(MODEL_SOURCES)
 model-check: model
 	build/model/jolmir_model_tb
 
-# Draw the master and sink array
-layout:
-	$(PYTHON_EXE) layout/jolmir_array.py
+# Draw the array, the bias and the bank
+LAYOUT_CELLS := jolmir_array jolmir_bias jolmir_bank
 
-# Measure the latch-up distance and the spaces beside wide lines on the array
-# Run the pipe under pipefail, so that a violated rule fails the target and not only tee.
+layout:
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "$(PYTHON_EXE) layout/$$cell.py"; \
+	  $(PYTHON_EXE) layout/$$cell.py || exit 1; \
+	done
+
+# Measure the latch-up distance and the spaces beside wide lines on every drawn cell
+# Run each pipe under pipefail, so that a violated rule fails the target and not only tee.
 kit-rules: layout
-	bash -o pipefail -c '$(PYTHON_EXE) layout/kit_rules.py build/layout/jolmir_array.gds jolmir_array | tee build/kit_rules.txt'
+	@status=0; \
+	for cell in $(LAYOUT_CELLS); do \
+	  echo "== kit rules on $$cell"; \
+	  bash -o pipefail -c "$(PYTHON_EXE) layout/kit_rules.py build/layout/$$cell.gds $$cell | tee build/kit_rules_$$cell.txt" || status=1; \
+	done; \
+	exit $$status
 
 # Draw the datasheet's plots from a finished sign-off run of jolmir (make signoff first)
 PLOT_RUN ?= build/signoff/jolmir
 
 plots: layout $(VENV_READY)
-	$(PYTHON_EXE) layout/jolmir_array_png.py
-	$(PYTHON) doc/plots.py $(PLOT_RUN) --layout build/layout/jolmir_array.png --output doc/plots
+	@for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/picture.py $$cell || exit 1; done
+	$(PYTHON) doc/plots.py $(PLOT_RUN) --layout build/layout/jolmir_array.png --layout-bias build/layout/jolmir_bias.png \
+	  --layout-bank build/layout/jolmir_bank.png --output doc/plots
 
 signoff: layout $(VENV_READY)
 	@status=0; \

@@ -20,7 +20,14 @@ import matplotlib.image  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 import PIL.Image  # noqa: E402
 
-PLOTS = ["iv", "rout", "startup", "spread", "layout", "noise", "coupling", "cout"]
+PLOTS = ["iv", "rout", "startup", "spread", "layout", "layout_bias", "layout_bank", "noise", "coupling", "cout"]
+
+# Pictures of the drawn cells, each with its plot and the words of its footer
+PICTURES = {
+    "layout": ("array", "jolmir_array, master and four sinks"),
+    "layout_bias": ("bias", "jolmir_bias, reference and start-up"),
+    "layout_bank": ("bank", "jolmir_bank, PMOS master and four sources"),
+}
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 COLOURS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 LANES = ["lane1", "lane2", "lane3", "lane4"]
@@ -190,10 +197,10 @@ def load_spread(run, samples):
     }
 
 
-def load_layout(path):
+def load_layout(path, cell):
     print(f"reading {relative(path)}")
     if not os.path.isfile(path):
-        raise PlotError(f"{path}: array picture is missing, run make layout and layout/jolmir_array_png.py first")
+        raise PlotError(f"{path}: {cell} picture is missing, run make layout and layout/picture.py first")
     try:
         picture = matplotlib.image.imread(path)
     except (OSError, ValueError, SyntaxError) as error:
@@ -356,13 +363,13 @@ def draw_spread(spread, footer, output):
     save(fig, footer, output, "spread")
 
 
-def draw_layout(picture, footer, output):
+def draw_layout(picture, footer, output, name="layout"):
     # Size the figure to the picture, with room for the footer
     height = SIZE[0] * picture.shape[0] / picture.shape[1]
     fig, (axis,) = figure(size=(SIZE[0], height + 0.6))
     axis.imshow(picture, interpolation="antialiased")
     axis.set_axis_off()
-    save(fig, footer, output, "layout", colours=64, margin=0.6 / (height + 0.6))
+    save(fig, footer, output, name, colours=64, margin=0.6 / (height + 0.6))
 
 
 # Axis label, log scale and title of each frequency plot
@@ -411,7 +418,8 @@ def footers(run, model, time, samples):
         "rout": f"{made}\nFrom the {EXTRACTED},\n1 Hz AC runs of {model_source}.",
         "startup": f"{made}\nFrom the {EXTRACTED}.",
         "spread": f"{made}\nFrom the {EXTRACTED}, {samples} fixed-seed mismatch samples.",
-        "layout": "Made by doc/plots.py from the picture of layout/jolmir_array_png.py\nDrawn jolmir_array, master and four sinks.",
+        **{plot: f"Made by doc/plots.py from the picture of layout/picture.py\nDrawn {words}."
+           for plot, (_, words) in PICTURES.items()},
         "noise": f"{made}\nLane 1 and source 1 (dashed) of the {EXTRACTED_BANK}.\n"
                  "Curves from the noise bench of the same run.",
         "coupling": f"{made}\nLane 1 and source 1 (dashed) of the {EXTRACTED_BANK}.\n"
@@ -425,7 +433,9 @@ def main():
     parser = argparse.ArgumentParser(description="Write the datasheet's plots from a sign-off out folder")
     parser.add_argument("run", nargs="?", default="build/signoff/jolmir", help="sign-off out folder")
     parser.add_argument("--model", help="folder of the model bench, one folder per corner (default RUN/spec/model)")
-    parser.add_argument("--layout", default="build/layout/jolmir_array.png", help="picture of the array")
+    for plot, (cell, _) in PICTURES.items():
+        option = "--layout" if plot == "layout" else f"--layout-{cell}"
+        parser.add_argument(option, dest=plot, default=f"build/layout/jolmir_{cell}.png", help=f"picture of the {cell}")
     parser.add_argument("--output", default="doc/plots", help="folder for the PNGs")
     parser.add_argument("--only", help="comma-separated plots to make, from " + ", ".join(PLOTS))
     parser.add_argument("--samples", type=int, default=40, help="mismatch samples of the sink bench at slow_cold")
@@ -437,7 +447,7 @@ def main():
         raise PlotError(f"unknown plot {', '.join(unknown) or '(none)'}, choose from {', '.join(PLOTS)}")
     if options.samples < 2:
         raise PlotError(f"--samples {options.samples} gives no spread")
-    if not os.path.isdir(options.run) and wanted != ["layout"]:
+    if not os.path.isdir(options.run) and not set(wanted) <= set(PICTURES):
         raise PlotError(f"{options.run}: out folder is missing")
 
     # Read every data file before drawing, so a bad file leaves no plot half made
@@ -446,7 +456,7 @@ def main():
         "rout": lambda: load_rout(model),
         "startup": lambda: load_startup(options.run),
         "spread": lambda: load_spread(options.run, options.samples),
-        "layout": lambda: load_layout(options.layout),
+        **{plot: lambda plot=plot: load_layout(getattr(options, plot), PICTURES[plot][0]) for plot in PICTURES},
         "noise": lambda: load_noise(options.run),
         "coupling": lambda: load_coupling(options.run),
         "cout": lambda: load_cout(options.run),
@@ -472,7 +482,8 @@ def main():
 
     # Draw
     os.makedirs(options.output, exist_ok=True)
-    drawers = {"iv": draw_iv, "rout": draw_rout, "startup": draw_startup, "spread": draw_spread, "layout": draw_layout,
+    drawers = {"iv": draw_iv, "rout": draw_rout, "startup": draw_startup, "spread": draw_spread,
+               **{plot: lambda data, note, folder, plot=plot: draw_layout(data, note, folder, plot) for plot in PICTURES},
                **{plot: lambda data, note, folder, plot=plot: draw_frequency(data, plot, note, folder)
                   for plot in FREQUENCY_AXES}}
     for name in wanted:

@@ -16,7 +16,7 @@ SCRIPT = ROOT / "doc" / "plots.py"
 ROUT_MOHM = {"tt": [10, 20, 40, 5], "slow_cold": [20, 40, 80, 10], "fast_hot": [5, 10, 20, 2.5]}
 LANE_SIGMA_PCT = [1, 3, 2, 0]
 SIGMA_PCT = math.sqrt(28 / 11)
-PLOTS = ["iv", "rout", "startup", "spread", "layout", "noise", "coupling", "cout"]
+PLOTS = ["iv", "rout", "startup", "spread", "layout", "layout_bias", "layout_bank", "noise", "coupling", "cout"]
 
 # Lane 1 and source 1 at each corner, as make_run.py writes them
 FREQUENCY_FIGURES = {
@@ -55,7 +55,9 @@ def run(source, tmp_path):
 
 def plot(run, output, *arguments):
     environment = dict(os.environ, OMP_NUM_THREADS="1", MPLBACKEND="Agg", MPLCONFIGDIR=str(output / "mpl"))
-    return subprocess.run([sys.executable, str(SCRIPT), str(run), "--layout", str(run / "array.png"),
+    pictures = ["--layout", str(run / "array.png"), "--layout-bias", str(run / "bias.png"),
+                "--layout-bank", str(run / "bank.png")]
+    return subprocess.run([sys.executable, str(SCRIPT), str(run), *pictures,
                            "--output", str(output), "--samples", "3", *arguments],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
 
@@ -263,9 +265,10 @@ def test_reversed_admittance_fails(run, tmp_path):
     assert "fast_hot/cout_lane.txt: capacitance is -90 fF" in failure(run, tmp_path)
 
 
-def test_missing_layout_picture_fails(run, tmp_path):
-    (run / "array.png").unlink()
-    assert "array picture is missing" in failure(run, tmp_path)
+@pytest.mark.parametrize("cell", ["array", "bias", "bank"])
+def test_missing_layout_picture_fails(run, tmp_path, cell):
+    (run / f"{cell}.png").unlink()
+    assert f"{cell}.png: {cell} picture is missing" in failure(run, tmp_path)
 
 
 def test_garbled_layout_picture_fails(run, tmp_path):

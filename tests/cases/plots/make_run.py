@@ -102,10 +102,11 @@ def main(folder):
         write(os.path.join(folder, "spec", "sink", f"slow_cold_sample_{number}", "sink_dc.txt"),
               ["v-sweep", "i1", "i2", "i3", "i4"], [sweep, *lanes])
 
-    # A small picture in place of the drawn array
-    picture = np.zeros((20, 30, 3))
-    picture[5:15, 5:25] = [0.2, 0.4, 0.8]
-    plt.imsave(os.path.join(folder, "array.png"), picture)
+    # Small pictures in place of the drawn cells
+    for number, cell in enumerate(("array", "bias", "bank")):
+        picture = np.zeros((20, 30 + 10 * number, 3))
+        picture[5:15, 5:25] = [0.2, 0.4, 0.8]
+        plt.imsave(os.path.join(folder, f"{cell}.png"), picture)
     print(f"wrote a run of known figures in {folder}")
 
 
