@@ -18,6 +18,7 @@ TRACK_PITCH = 1.1
 RING_W = 1.0
 STRAP_W = 4.0
 SIDE_W = 1.5
+FEEDER_W = 8.0
 
 # Slices, one for each source and one for the master
 SLICE_PITCH = 40.0
@@ -95,6 +96,20 @@ def via_grid(canvas, x1, x2, y1, y2, lower, upper, pitch=0.8):
             cx, cy = x0 + column * pitch, y0 + row * pitch
             for level in range(first, last):
                 canvas.box(cuts[level], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+
+
+def top_via_grid(canvas, x1, x2, y1, y2, pitch=1.0):
+    # Join Metal5 and TopMetal1 over a rectangle
+    columns = int((x2 - x1 - 1.3) / pitch) + 1
+    rows = int((y2 - y1 - 1.3) / pitch) + 1
+    x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+    y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+    canvas.box("Metal5", x1, y1, x2, y2)
+    canvas.box("TopMetal1", x1, y1, x2, y2)
+    for column in range(columns):
+        for row in range(rows):
+            cx, cy = x0 + column * pitch, y0 + row * pitch
+            canvas.box("TopVia1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
 
 
 def draw_core(canvas):
@@ -335,8 +350,7 @@ def draw_cascode(canvas, x, y, master):
     canvas.via(x + 1.5, x_bus, "Metal1", "Metal2")
     canvas.hline("Metal2", x + 1.25, x + COL_X + 0.25, x_bus, 0.5)
     canvas.via(x + COL_X, x_bus, "Metal2", "Metal3")
-    out_end = x + (RF_RIGHT - 2.08 if master else COL_OUT + 0.25)
-    canvas.hline("Metal2", device_x + strip(1.0, 1) - 0.2, out_end, out_bus, 0.5)
+    canvas.hline("Metal2", device_x + strip(1.0, 1) - 0.2, x + COL_OUT + 0.25, out_bus, 0.5)
     canvas.via(x + COL_OUT, out_bus, "Metal2", "Metal3")
     return x_bus, out_bus
 
@@ -478,16 +492,19 @@ def main():
         canvas.via(x + COL_OUT, ip, "Metal2", "Metal3")
         canvas.via(x + COL_OUT, IP_WIRE_Y, "Metal3", "Metal5")
         canvas.hline("Metal5", pin_x, x + COL_OUT + 0.5, IP_WIRE_Y, 1.0)
-        canvas.label("Metal5", "IP", pin_x + 0.5, IP_WIRE_Y)
+        canvas.label("Metal3", "IP", x + COL_OUT, out_bus)
         ip_left = 24 * FINGER_PITCH + FINGER_PITCH - 0.2
         canvas.hline("Metal2", ip_left, x + COL_OUT + 0.3, ip, TRACK_W)
 
-        # Filter RF from MPM2's drain to a VGP column
-        canvas.device("rppd", {"w": "0.5u", "l": f"{RF_LENGTH:g}u"}, x + RF_RIGHT, out_bus - 0.25, rotate=True)
-        canvas.via(x + RF_RIGHT - RF_LENGTH - 0.28, out_bus, "Metal1", "Metal2", pad=0.4)
+        # Filter RF from the IP column, above the point where IP's current turns down, to a VGP column
+        rf_y = out_bus + 1.2
+        rf_left = x + RF_RIGHT - RF_LENGTH - 0.28
+        canvas.device("rppd", {"w": "0.5u", "l": f"{RF_LENGTH:g}u"}, x + RF_RIGHT, rf_y - 0.25, rotate=True)
+        canvas.via(rf_left, rf_y, "Metal1", "Metal3")
+        canvas.hline("Metal3", x + COL_OUT, rf_left + 0.25, rf_y, 0.5)
         rf_column = x + RF_RIGHT + 0.28
-        canvas.via(rf_column, out_bus, "Metal1", "Metal3")
-        canvas.vline("Metal3", rf_column, out_bus, vgp, 0.5)
+        canvas.via(rf_column, rf_y, "Metal1", "Metal3")
+        canvas.vline("Metal3", rf_column, rf_y, vgp, 0.5)
         canvas.via(rf_column, vgp, "Metal2", "Metal3")
         vgp_right = rf_column + 0.3
 
@@ -500,20 +517,27 @@ def main():
     canvas.via(vgp_column, boost_y + 22.8, "Metal2", "Metal3")
 
     # VDD spine at the west edge, feeding both core straps at the master only
+    # The feeders run on Metal5 and TopMetal1 in parallel and touch down only at the centre, so the
+    # master and every source see the same drop from the pin.
     decap_left = center - 2 * DECAP_PITCH + 1.5
-    canvas.box("Metal5", spine[0], core["strap_low"] - 2.0, spine[1], decap_y + 24.0)
+    canvas.box("Metal5", spine[0], core["strap_low"] - FEEDER_W / 2, spine[1], decap_y + 24.0)
+    canvas.box("TopMetal1", spine[0], core["strap_low"] - FEEDER_W / 2, spine[1], core["strap_high"] + FEEDER_W / 2)
     for y in (core["strap_low"], core["strap_high"]):
-        canvas.hline("Metal5", spine[0], center + 2.8, y, STRAP_W)
+        canvas.hline("Metal5", spine[0], center + 2.8, y, FEEDER_W)
+        canvas.hline("TopMetal1", spine[0], center + 2.8, y, FEEDER_W)
+        top_via_grid(canvas, spine[0], spine[1], y - FEEDER_W / 2, y + FEEDER_W / 2)
+        top_via_grid(canvas, center - 2.8, center + 2.8, y - FEEDER_W / 2, y + FEEDER_W / 2)
         via_grid(canvas, center - 2.8, center + 2.8, y - 1.6, y + 1.6, "Metal2", "Metal5")
+    canvas.label("Metal5", "VDD", (spine[0] + spine[1]) / 2, (core["strap_low"] + core["strap_high"]) / 2)
 
     # Stage straps out to the pins
     for y, width, name in ((STAGE_VSS, 1.2, "VSS"), (STAGE_NB, 0.6, "NB"), (STAGE_ENR, 0.6, "ENR"),
-                           (STAGE_VDD_LOW, 0.8, None), (STAGE_VDD, 1.0, "VDD")):
+                           (STAGE_VDD_LOW, 0.8, None), (STAGE_VDD, 1.0, None)):
         canvas.hline("Metal2", pin_x, slice_left, stage_y + y, width)
         if name:
             canvas.label("Metal2", name, pin_x + 0.3, stage_y + y)
-        if name is None or name == "VDD":
-            canvas.via((spine[0] + spine[1]) / 2, stage_y + y, "Metal2", "Metal5")
+        else:
+            via_grid(canvas, spine[0], spine[1], stage_y + y - 0.4, stage_y + y + 0.4, "Metal2", "Metal5")
 
     # Gate-line decoupling, top plates VGP, bottom plates VDD
     for row in range(4):
