@@ -247,7 +247,7 @@ def draw_stage(layout):
     canvas.vline("Metal1", 22.5, msw_gate_y - 0.2, STAGE_ENR + 0.25, 0.4)
     canvas.via(22.5, STAGE_ENR, "Metal1", "Metal2")
 
-    # Pair: MLSN beside the sixteen MAN in series
+    # Place MLSN beside the sixteen MAN in series
     row2 = 23.6
     mls_x, man_x = 2.0, 5.6
     gate_y = 23.0
@@ -257,14 +257,14 @@ def draw_stage(layout):
     mls_gate = gate_bar(canvas, mls_x, row2, 2.0, 1, -1, gate_y)
     gate_bar(canvas, man_x, row2, 0.13, 16, -1, gate_y)
 
-    # Pair gates: MAN to ENR, MLSN to XP
+    # Tie the MAN gates to ENR and the MLSN gate to XP
     canvas.box("Metal1", 9.6, STAGE_ENR - 0.25, 10.0, gate_y)
     canvas.via(9.8, STAGE_ENR, "Metal1", "Metal2", pad=0.4)
     canvas.via(mls_gate, gate_y, "Metal1", "Metal2", pad=0.4)
     canvas.hline("Metal2", mls_gate - 0.2, COL_X + 0.25, gate_y, 0.5)
     canvas.via(COL_X, gate_y, "Metal2", "Metal3")
 
-    # Pair outputs: common source YP, MAN drain DA
+    # Join the pair's sources on YP and take MAN's drain DA up
     yp_high = 34.4
     tap(canvas, mls_x + strip(2.0, 0), row2 + 10.0, STAGE_VDD_LOW)
     tap(canvas, mls_x + strip(2.0, 1), row2 + 10.0, yp_high)
@@ -382,7 +382,7 @@ def draw_boost(canvas, x, y, vgp_column):
     canvas.hline("Metal2", mns1_x + strip(2.0, 1) - 0.2, col_bs + 0.25, bs_low, 0.5)
     canvas.hline("Metal2", x + 0.55, col_vss + 0.25, vss_low, 0.5)
 
-    # NMOS gates: the stack on NB, the switch on ENR
+    # Gate the stack from NB and the switch from ENR
     gate_bar(canvas, mns1_x, row + 15.0, 2.0, 2, 1, row + 15.6)
     gate_bar(canvas, mns2_x, row + 15.0, 2.0, 2, 1, row + 15.6)
     canvas.box("Metal1", mns1_x + 0.3, row + 15.4, mns2_x + 4.5, row + 15.8)
@@ -392,7 +392,7 @@ def draw_boost(canvas, x, y, vgp_column):
     canvas.vline("Metal1", mswb_gate, row + 10.4, enr_lane + 0.25, 0.36)
     canvas.via(mswb_gate, enr_lane, "Metal1", "Metal2", pad=0.4)
 
-    # PMOS: MPS, MPB, MCB, MCV in one n-well
+    # Place MPS, MPB, MCB and MCV in one n-well
     prow = y + 26.0
     mps_x, mpb_x, mcb_x, mcv_x = x + 2.0, x + 6.0, x + 9.0, x + 11.0
     canvas.device("pmos", {"w": "10u", "l": "2u", "ng": 1}, mps_x, prow)
@@ -431,7 +431,7 @@ def draw_boost(canvas, x, y, vgp_column):
     canvas.hline("Metal2", mpb_x + strip(1.0, 1) - 0.2, col_vss + 0.25, vss_high, 0.5)
     canvas.hline("Metal2", mps_x - 0.05, col_vdd + 0.25, vdd_high, 0.6)
 
-    # Columns: local BS and VGP, the rest down to the stage's straps
+    # Run BS and VGP on local columns and the rest down to the stage's straps
     canvas.vline("Metal3", col_bs, bs_low, bs_high, 0.5)
     for level in (bs_low, bs_lane, bs_high):
         canvas.via(col_bs, level, "Metal2", "Metal3")
@@ -487,7 +487,9 @@ def main():
             canvas.label("Metal3", f"SRC{name}", x + COL_OUT, EDGE_Y + 0.3)
             continue
 
-        # IP enters at MPM2's drain; the MPM1 gate strap and RF branch off there
+        # Put the IP pin where MPM2's drain current turns down the column to the west wire
+        # The MPM1 gate strap and RF then branch off a point that no DC current passes. With RF tapped
+        # on the drain bus instead, the extraction with wire resistance put every source 0.18 % low.
         canvas.vline("Metal3", x + COL_OUT, IP_WIRE_Y, ip, 0.5)
         canvas.via(x + COL_OUT, ip, "Metal2", "Metal3")
         canvas.via(x + COL_OUT, IP_WIRE_Y, "Metal3", "Metal5")
