@@ -55,7 +55,10 @@ R1_Y = 17.6
 R1_PITCH = 2.0
 SWITCH_X = 142.8
 SWITCH_Y = 7.0
-NS_Y = 27.8
+NS_Y = 27.7
+NS_W = 1.4
+NR_Y = 25.9
+NR_W = 1.4
 
 # Common VSS point of MN1, MNP and MNSW on the VSS_A spine
 # Every other NMOS returns on VSS_B, which meets VSS_A only there, because 0.1 mV between the sources of
@@ -73,6 +76,12 @@ WEST_COLUMNS = {"NB": -3.0, "N2": -4.0, "DP": -5.0, "NBD": -6.0, "NG": -7.0, "VC
 WIDE_COLUMNS = {"VDD": 1.0, "VSS_B": 1.0}
 ENR_EAST_X = SWITCH_X + 2.2
 NR_EAST_X = 158.0
+NR_COLUMN_W = 2.0
+NR_X_WEST = 150.8
+
+# NR straps on Metal3 and Metal4 over both NR tracks of the core
+NR_STRAP_W = 3.0
+NR_STRAP_M3_END = 139.3
 
 # Ring and cell edges
 RING_LEFT = -20.6
@@ -142,6 +151,15 @@ def via_array(canvas, layer, xs, ys):
     for x in xs:
         for y in ys:
             canvas.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via_grid(canvas, layer, x1, x2, y1, y2, pitch=0.48):
+    # Fill a rectangle with cuts at a pitch that meets the array spacing
+    columns = max(1, int((x2 - x1 - 0.19) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - 0.19) / pitch + 1e-6) + 1)
+    x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+    y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+    via_array(canvas, layer, [x0 + k * pitch for k in range(columns)], [y0 + k * pitch for k in range(rows)])
 
 
 def mos(canvas, kind, w, l, fingers, x, y):
@@ -261,12 +279,21 @@ def draw_switch(canvas, lower, upper):
         canvas.box("GatPoly", left, SWITCH_Y - 0.1, right, y_bar)
     canvas.poly_contacts(device["gates"][0][0], device["gates"][-1][1], y_bar)
     canvas.via(ENR_EAST_X, y_bar, "Metal1", "Metal3")
+    star_low, star_high = STAR_Y - 0.5, STAR_Y + 1.8
+    ns_low, ns_high = NS_Y - NS_W / 2, NS_Y + NS_W / 2
+    plate_low = NR_Y - NR_W / 2
     for k, cx in enumerate(device["strips"]):
-        target = STAR_Y if k % 2 == 0 else NS_Y
-        canvas.vline("Metal1", cx, device["top"] - 0.2, target, 0.16)
-        canvas.box("Metal1", cx - 0.2, target - 0.425, cx + 0.2, target + 0.425)
-        via_array(canvas, "Via1", (cx,), (target - 0.225, target + 0.225))
-    canvas.hline("Metal2", STAR_X - 1.0, device["strips"][-1] + 0.3, STAR_Y, 1.0)
+        if k % 2 == 0:
+            canvas.vline("Metal1", cx, device["top"] - 0.2, star_high, 0.16)
+            canvas.box("Metal1", cx - 0.2, star_low, cx + 0.2, star_high)
+            via_grid(canvas, "Via1", cx - 0.2, cx + 0.2, star_low, star_high)
+        else:
+            canvas.box("Metal1", cx - 0.2, plate_low, cx + 0.2, ns_high)
+            via_grid(canvas, "Via1", cx - 0.2, cx + 0.2, plate_low, ns_high)
+    canvas.box("Metal2", STAR_X - 1.0, star_low, device["strips"][-1] + 0.3, star_high)
+
+    # NS plate over the drains, down to the NB strap
+    canvas.box("Metal2", device["strips"][0] - 0.3, plate_low, NR_X_WEST - 0.6, ns_high)
 
     # R1 segments in series between two dummies
     tops = []
@@ -281,27 +308,48 @@ def draw_switch(canvas, lower, upper):
                 canvas.hline("Metal1", min(outer, x + 0.5), max(outer, x + 0.5), y, 0.3)
             canvas.vline("Metal1", outer, 0.5, R1_Y + R1_BODY + 0.43, 0.3)
 
-    # Join the segments alternately at the bottom and the top
+    # Join the segments alternately at the bottom and the top, across the full head width
     for index in range(1, R1_SEGMENTS):
-        y = R1_Y - 0.28 if index % 2 == 1 else R1_Y + R1_BODY + 0.28
-        canvas.hline("Metal1", tops[index], tops[index + 1], y, 0.3)
+        if index % 2 == 1:
+            canvas.box("Metal1", tops[index] - 0.48, R1_Y - 1.0, tops[index + 1] + 0.48, R1_Y - 0.13)
+        else:
+            canvas.box("Metal1", tops[index] - 0.48, R1_Y + R1_BODY + 0.13, tops[index + 1] + 0.48,
+                       R1_Y + R1_BODY + 1.0)
 
-    # Take NR and NS off the free ends through the full head width, four vias each
+    # Take NR and NS off the free ends through wide Metal1 and full via grids
     first, last = tops[1], tops[R1_SEGMENTS]
-    nr_y = R1_Y + R1_BODY + 1.6
-    for x, y in ((first, nr_y), (last, NS_Y)):
-        canvas.box("Metal1", x - 0.48, R1_Y + R1_BODY + 0.13, x + 0.48, y + 0.45)
-        via_array(canvas, "Via1", (x - 0.225, x + 0.225), (y - 0.225, y + 0.225))
-    canvas.hline("Metal2", first - 0.5, NR_EAST_X + 0.6, nr_y, 1.0)
-    via_array(canvas, "Via2", (NR_EAST_X - 0.45, NR_EAST_X, NR_EAST_X + 0.45), (nr_y - 0.225, nr_y + 0.225))
-    canvas.hline("Metal2", device["strips"][1] - 0.3, last + 0.5, NS_Y, 1.0)
+    head = R1_Y + R1_BODY + 0.13
+    nr_low, nr_high = NR_Y - NR_W / 2, NR_Y + NR_W / 2
+    canvas.box("Metal1", first - 0.9, head, first + 0.9, nr_high)
+    via_grid(canvas, "Via1", first - 0.9, first + 0.9, nr_low, nr_high, pitch=0.45)
+    canvas.box("Metal1", last - 0.7, head, last + 0.7, ns_high)
+    via_grid(canvas, "Via1", last - 0.7, last + 0.7, ns_low, ns_high, pitch=0.45)
+    canvas.box("Metal2", first - 0.9, nr_low, NR_EAST_X + NR_COLUMN_W / 2, nr_high)
+    via_grid(canvas, "Via2", first - 0.9, NR_EAST_X + NR_COLUMN_W / 2, nr_low, nr_high)
+    canvas.box("Metal2", NR_X_WEST - 1.0, ns_low, last + 0.7, ns_high)
 
     # NR from both core channels to the first segment
     for channel in (lower, upper):
         y = channel.y("NR")
-        channel.reach("NR", NR_EAST_X + 0.5)
-        via_array(canvas, "Via2", (NR_EAST_X - 0.45, NR_EAST_X, NR_EAST_X + 0.45), (y - 0.45, y, y + 0.45))
-    canvas.vline("Metal3", NR_EAST_X, lower.y("NR") - 0.75, upper.y("NR") + 0.75, 1.5)
+        channel.reach("NR", NR_EAST_X + NR_COLUMN_W / 2 - 0.25)
+        via_grid(canvas, "Via2", NR_X_WEST + 0.2, NR_EAST_X + NR_COLUMN_W / 2, y - 0.75, y + 0.75)
+        via_grid(canvas, "Via3", NR_X_WEST + 0.2, NR_EAST_X + NR_COLUMN_W / 2, y - 0.75, y + 0.75)
+    canvas.box("Metal3", NR_X_WEST, lower.y("NR") - 0.75, NR_EAST_X + NR_COLUMN_W / 2, upper.y("NR") + 0.75)
+
+
+def draw_nr_straps(canvas, lower, upper):
+    # Metal3 and Metal4 straps over the NR tracks, tied down between the slots
+    # The Metal3 strap stops short of the VSS_A spine, which the Metal4 strap crosses.
+    for channel in (lower, upper):
+        y = channel.y("NR")
+        channel.reach("NR", 0.3)
+        canvas.hline("Metal3", -0.5, NR_STRAP_M3_END, y, NR_STRAP_W)
+        canvas.hline("Metal4", -0.5, NR_EAST_X + NR_COLUMN_W / 2, y, NR_STRAP_W)
+        for column in range(SLOTS):
+            x = column * SLOT
+            via_grid(canvas, "Via2", x + 0.6, x + 1.6, y - 0.75, y + 0.75)
+            if x + 3.0 < NR_STRAP_M3_END - 0.2:
+                via_grid(canvas, "Via3", x + 2.0, x + 3.0, y - 0.75, y + 0.75)
 
 
 def draw_star(canvas, lower, upper):
@@ -311,8 +359,8 @@ def draw_star(canvas, lower, upper):
         channel.reach("VSS_A", STAR_X + 0.75)
         via_array(canvas, "Via2", STAR_XS, (y - 0.45, y, y + 0.45))
     canvas.vline("Metal3", STAR_X, lower.y("VSS_A") - 1.0, upper.y("VSS_A") + 1.0, SPINE_W)
-    via_array(canvas, "Via2", STAR_XS, (STAR_Y - 0.225, STAR_Y + 0.225))
-    via_array(canvas, "Via3", STAR_XS, (STAR_Y - 0.225, STAR_Y + 0.225))
+    via_array(canvas, "Via2", STAR_XS, (STAR_Y - 0.25, STAR_Y + 0.2, STAR_Y + 0.65))
+    via_array(canvas, "Via3", STAR_XS, (STAR_Y - 0.25, STAR_Y + 0.2, STAR_Y + 0.65))
 
     # VSS_B strap on Metal4 from its column to the common point, and the VSS pin beyond it at the east edge
     canvas.hline("Metal4", WEST_COLUMNS["VSS_B"] - 0.5, RING_RIGHT, STAR_Y, VSS_B_STRAP_W)
@@ -358,6 +406,7 @@ def main():
 
     draw_core(canvas, lower, upper)
     draw_switch(canvas, lower, upper)
+    draw_nr_straps(canvas, lower, upper)
     draw_star(canvas, lower, upper)
 
     # NMOS row, core side first
