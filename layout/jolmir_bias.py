@@ -284,13 +284,16 @@ def draw_switch(canvas, lower, upper):
     plate_low = NR_Y - NR_W / 2
     for k, cx in enumerate(device["strips"]):
         if k % 2 == 0:
-            canvas.vline("Metal1", cx, device["top"] - 0.2, star_high, 0.16)
-            canvas.box("Metal1", cx - 0.2, star_low, cx + 0.2, star_high)
-            via_grid(canvas, "Via1", cx - 0.2, cx + 0.2, star_low, star_high)
+            canvas.box("Metal1", cx - 0.15, device["top"] - 0.2, cx + 0.15, star_high)
+            via_grid(canvas, "Via1", cx - 0.15, cx + 0.15, star_low, star_high)
         else:
-            canvas.box("Metal1", cx - 0.2, plate_low, cx + 0.2, ns_high)
-            via_grid(canvas, "Via1", cx - 0.2, cx + 0.2, plate_low, ns_high)
+            canvas.box("Metal1", cx - 0.15, plate_low, cx + 0.15, ns_high)
+            via_grid(canvas, "Via1", cx - 0.15, cx + 0.15, plate_low, ns_high)
     canvas.box("Metal2", STAR_X - 1.0, star_low, device["strips"][-1] + 0.3, star_high)
+
+    # Widen the star on Metal3 over the source bar, short of the ENR column
+    canvas.box("Metal3", STAR_X, star_low, ENR_EAST_X - 0.6, star_high)
+    via_grid(canvas, "Via2", STAR_X - 1.0, ENR_EAST_X - 0.6, star_low, star_high)
 
     # NS plate over the drains, down to the NB strap
     canvas.box("Metal2", device["strips"][0] - 0.3, plate_low, NR_X_WEST - 0.6, ns_high)
@@ -320,13 +323,13 @@ def draw_switch(canvas, lower, upper):
     first, last = tops[1], tops[R1_SEGMENTS]
     head = R1_Y + R1_BODY + 0.13
     nr_low, nr_high = NR_Y - NR_W / 2, NR_Y + NR_W / 2
-    canvas.box("Metal1", first - 0.9, head, first + 0.9, nr_high)
-    via_grid(canvas, "Via1", first - 0.9, first + 0.9, nr_low, nr_high, pitch=0.45)
-    canvas.box("Metal1", last - 0.7, head, last + 0.7, ns_high)
-    via_grid(canvas, "Via1", last - 0.7, last + 0.7, ns_low, ns_high, pitch=0.45)
+    canvas.box("Metal1", first - 0.9, head, first + 0.8, nr_high)
+    via_grid(canvas, "Via1", first - 0.9, first + 0.8, nr_low, nr_high, pitch=0.45)
+    canvas.box("Metal1", last - 0.8, head, last + 0.9, ns_high)
+    via_grid(canvas, "Via1", last - 0.8, last + 0.9, ns_low, ns_high, pitch=0.45)
     canvas.box("Metal2", first - 0.9, nr_low, NR_EAST_X + NR_COLUMN_W / 2, nr_high)
     via_grid(canvas, "Via2", first - 0.9, NR_EAST_X + NR_COLUMN_W / 2, nr_low, nr_high)
-    canvas.box("Metal2", NR_X_WEST - 1.0, ns_low, last + 0.7, ns_high)
+    canvas.box("Metal2", NR_X_WEST - 1.0, ns_low, last + 1.0, ns_high)
 
     # NR from both core channels to the first segment
     for channel in (lower, upper):
@@ -359,7 +362,6 @@ def draw_star(canvas, lower, upper):
         channel.reach("VSS_A", STAR_X + 0.75)
         via_array(canvas, "Via2", STAR_XS, (y - 0.45, y, y + 0.45))
     canvas.vline("Metal3", STAR_X, lower.y("VSS_A") - 1.0, upper.y("VSS_A") + 1.0, SPINE_W)
-    via_array(canvas, "Via2", STAR_XS, (STAR_Y - 0.25, STAR_Y + 0.2, STAR_Y + 0.65))
     via_array(canvas, "Via3", STAR_XS, (STAR_Y - 0.25, STAR_Y + 0.2, STAR_Y + 0.65))
 
     # VSS_B strap on Metal4 from its column to the common point, and the VSS pin beyond it at the east edge
