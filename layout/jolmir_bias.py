@@ -17,6 +17,8 @@ CORE_NETS = {"1": ("VSS_A", "NB"), "2": ("NR", "N2"), "B": ("VSS_B", "NBD"), "P"
 
 ROW_B = 11.0
 NB_STRAP = 24.6
+NB_JOG_X = 148.3
+NB_PIN_Y = 12.0
 ROW_A = 26.2
 LOWER_TRACKS = [("VSS_A", 2.5, 2.0), ("NR", 4.5, 1.5), ("VSS_B", 6.1, 1.0), ("N2", 7.2, 0.5), ("NBD", 8.2, 0.5),
                 ("DP", 9.2, 0.5), ("NB", 10.2, 0.5)]
@@ -262,7 +264,13 @@ def draw_core(canvas, lower, upper):
         x = column * SLOT
         canvas.box("Metal1", x + 0.07, ROW_B + FINGER_W, x + 2.61, ROW_A)
 
-    canvas.hline("Metal2", WEST_COLUMNS["NB"] - 0.25, RING_RIGHT, NB_STRAP, 0.6)
+    canvas.hline("Metal2", WEST_COLUMNS["NB"] - 0.25, NB_JOG_X + 0.25, NB_STRAP, 0.6)
+
+    # Drop NB below R1 on its way east, which leaves Metal2 over the R1 heads to NR and NS
+    canvas.via(NB_JOG_X, NB_STRAP, "Metal2", "Metal3")
+    canvas.vline("Metal3", NB_JOG_X, NB_PIN_Y - 0.25, NB_STRAP + 0.25, 0.5)
+    canvas.via(NB_JOG_X, NB_PIN_Y, "Metal2", "Metal3")
+    canvas.hline("Metal2", NB_JOG_X - 0.25, RING_RIGHT, NB_PIN_Y, 0.6)
 
     # Substrate ties at both ends of the core, down to the ring
     for x in (-1.8, CORE_WIDTH + 0.5):
@@ -324,12 +332,13 @@ def draw_switch(canvas, lower, upper):
     head = R1_Y + R1_BODY + 0.13
     nr_low, nr_high = NR_Y - NR_W / 2, NR_Y + NR_W / 2
     canvas.box("Metal1", first - 0.9, head, first + 0.8, nr_high)
-    via_grid(canvas, "Via1", first - 0.9, first + 0.8, nr_low, nr_high, pitch=0.45)
+    via_grid(canvas, "Via1", first - 0.9, first + 0.8, head, nr_high)
+    canvas.box("Metal2", first - 0.9, head, first + 0.8, nr_high)
+    via_grid(canvas, "Via2", first - 0.9, first + 0.8, head, nr_high)
     canvas.box("Metal1", last - 0.8, head, last + 0.9, ns_high)
-    via_grid(canvas, "Via1", last - 0.8, last + 0.9, ns_low, ns_high, pitch=0.45)
-    canvas.box("Metal2", first - 0.9, nr_low, NR_EAST_X + NR_COLUMN_W / 2, nr_high)
-    via_grid(canvas, "Via2", first - 0.9, NR_EAST_X + NR_COLUMN_W / 2, nr_low, nr_high)
-    canvas.box("Metal2", NR_X_WEST - 1.0, ns_low, last + 1.0, ns_high)
+    via_grid(canvas, "Via1", last - 0.8, last + 0.9, head, ns_high)
+    canvas.box("Metal2", last - 0.8, head, last + 0.9, ns_high)
+    canvas.box("Metal2", NR_X_WEST - 1.0, ns_low, last + 0.9, ns_high)
 
     # NR from both core channels to the first segment
     for channel in (lower, upper):
@@ -522,7 +531,7 @@ def main():
     for net, channel in (("IP", nmos_drains), ("ENR", nmos_drains)):
         channel.reach(net, RING_RIGHT - 0.25)
         canvas.label("Metal2", net, RING_RIGHT - 0.3, channel.y(net))
-    canvas.label("Metal2", "NB", RING_RIGHT - 0.3, NB_STRAP)
+    canvas.label("Metal2", "NB", RING_RIGHT - 0.3, NB_PIN_Y)
 
     # Draw the tracks and columns at their final lengths, then the ring
     for channel in (lower, upper, nmos_gates, nmos_drains, pmos_gates, pmos_drains):
