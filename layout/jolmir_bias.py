@@ -59,6 +59,7 @@ SWITCH_X = 142.8
 SWITCH_Y = 7.0
 NS_Y = 27.7
 NS_W = 1.4
+NS_RISE = 2.0
 NR_Y = 25.9
 NR_W = 1.4
 
@@ -79,7 +80,7 @@ WIDE_COLUMNS = {"VDD": 1.0, "VSS_B": 1.0}
 ENR_EAST_X = SWITCH_X + 2.2
 NR_EAST_X = 158.0
 NR_COLUMN_W = 2.0
-NR_X_WEST = 150.8
+NR_X_WEST = 149.2
 
 # NR straps on Metal3 and Metal4 over both NR tracks of the core
 NR_STRAP_W = 3.0
@@ -250,6 +251,12 @@ def draw_core(canvas, lower, upper):
             canvas.poly_contacts(x + 0.34, x + 2.34, y_contact, inset=0.2)
             source, drain = ("VSS_B", "VSS_B") if name == "D" else CORE_NETS[name]
             outer.land(source, x + 0.15, edge)
+            if source == "NR":
+                # Give the MN2 sources a wider stub and three vias, as their sum sits in series with R1
+                track = outer.y("NR")
+                canvas.vline("Metal1", x + 0.15, min(track, edge), max(track, edge), 0.3)
+                canvas.vline("Metal1", x + 0.15, track - 0.6, track + 0.6, 0.4)
+                via_array(canvas, "Via1", (x + 0.15,), (track - 0.41, track + 0.41))
             if name == "D":
                 continue
             outer.land(drain, x + 2.53, edge)
@@ -304,7 +311,7 @@ def draw_switch(canvas, lower, upper):
     via_grid(canvas, "Via2", STAR_X - 1.0, ENR_EAST_X - 0.6, star_low, star_high)
 
     # NS plate over the drains, down to the NB strap
-    canvas.box("Metal2", device["strips"][0] - 0.3, plate_low, NR_X_WEST - 0.6, ns_high)
+    canvas.box("Metal2", device["strips"][0] - 0.3, plate_low, NB_JOG_X + 0.3, ns_high)
 
     # R1 segments in series between two dummies
     tops = []
@@ -333,12 +340,13 @@ def draw_switch(canvas, lower, upper):
     nr_low, nr_high = NR_Y - NR_W / 2, NR_Y + NR_W / 2
     canvas.box("Metal1", first - 0.9, head, first + 0.8, nr_high)
     via_grid(canvas, "Via1", first - 0.9, first + 0.8, head, nr_high)
-    canvas.box("Metal2", first - 0.9, head, first + 0.8, nr_high)
-    via_grid(canvas, "Via2", first - 0.9, first + 0.8, head, nr_high)
-    canvas.box("Metal1", last - 0.8, head, last + 0.9, ns_high)
-    via_grid(canvas, "Via1", last - 0.8, last + 0.9, head, ns_high)
-    canvas.box("Metal2", last - 0.8, head, last + 0.9, ns_high)
-    canvas.box("Metal2", NR_X_WEST - 1.0, ns_low, last + 0.9, ns_high)
+    canvas.box("Metal2", NR_X_WEST, head, first + 0.8, nr_high)
+    via_grid(canvas, "Via2", NR_X_WEST, first + 0.8, head, nr_high)
+    ns_top = ns_high + NS_RISE
+    canvas.box("Metal1", last - 0.8, head, last + 0.9, ns_top)
+    via_grid(canvas, "Via1", last - 0.8, last + 0.9, head, ns_top)
+    canvas.box("Metal2", last - 0.8, head, last + 0.9, ns_top)
+    canvas.box("Metal2", device["strips"][-1] + 0.6, ns_low, last + 0.9, ns_top)
 
     # NR from both core channels to the first segment
     for channel in (lower, upper):
