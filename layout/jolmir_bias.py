@@ -91,6 +91,9 @@ RING_LEFT = -20.6
 RING_RIGHT = 160.6
 RING_W = 1.0
 
+# VDD straps over the PMOS drain channel
+VDD_STRAP_RISE = 1.5
+
 # MIM on NG
 CAP_X = 8.0
 CAP_Y = 18.0
@@ -501,6 +504,21 @@ def main():
     canvas.device("ntap1", {"w": f"{length:.2f}u", "l": "1u"}, start, PMOS_Y + 1.6)
     pmos_drains.land("VDD", start + length / 2, PMOS_Y + 2.1)
     canvas.box("NWell", 0.0, PMOS_Y - 0.5, pmos_end, PMOS_Y + 10.5)
+
+    # Strap the VDD track on Metal3 and Metal4 from the west edge over the whole PMOS row
+    # The PB units mirror through their sources, so the VDD gradient along them must stay in the microvolts.
+    vdd_y = pmos_drains.y("VDD")
+    pmos_drains.reach("VDD", RING_LEFT + 0.25)
+    vdd_end = pmos_drains.spans["VDD"][1]
+    low, high = vdd_y - 0.75, vdd_y + VDD_STRAP_RISE
+    for layer in ("Metal3", "Metal4"):
+        canvas.box(layer, RING_LEFT + 0.3, low, vdd_end + 0.25, high)
+    for y in (vdd_y - 0.5, vdd_y + 0.5):
+        x = RING_LEFT + 0.6
+        while x < vdd_end:
+            via_array(canvas, "Via2", (x,), (y,))
+            via_array(canvas, "Via3", (x,), (y,))
+            x += 0.48
 
     # MIM on NG, bottom plate on the VSS_B strap
     canvas.device("cmim", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"}, CAP_X, CAP_Y)
