@@ -70,7 +70,7 @@ STAR_X = 141.0
 STAR_Y = 29.2
 SPINE_W = 2.0
 STAR_XS = (STAR_X - 0.675, STAR_X - 0.225, STAR_X + 0.225, STAR_X + 0.675)
-VSS_B_STRAP_W = 2.0
+VSS_B_STRAP_W = 9.6
 
 # Columns on Metal3 west of the core, and east of it
 WEST_COLUMNS = {"NB": -3.0, "N2": -4.0, "DP": -5.0, "NBD": -6.0, "NG": -7.0, "VC": -8.0, "PC": -9.0, "SB": -10.0,
@@ -386,7 +386,8 @@ def draw_star(canvas, lower, upper):
 
     # VSS_B strap on Metal4 from its column to the common point, and the VSS pin beyond it at the east edge
     canvas.hline("Metal4", WEST_COLUMNS["VSS_B"] - 0.5, RING_RIGHT, STAR_Y, VSS_B_STRAP_W)
-    canvas.via(WEST_COLUMNS["VSS_B"], STAR_Y, "Metal3", "Metal4")
+    column = WEST_COLUMNS["VSS_B"]
+    via_grid(canvas, "Via3", column - 0.4, column + 0.4, STAR_Y - VSS_B_STRAP_W / 2, STAR_Y + VSS_B_STRAP_W / 2)
     canvas.label("Metal4", "VSS", RING_RIGHT - 0.3, STAR_Y)
 
 
