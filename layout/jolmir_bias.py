@@ -17,6 +17,8 @@ CORE_NETS = {"1": ("VSS_A", "NB"), "2": ("NR", "N2"), "B": ("VSS_B", "NBD"), "P"
 
 ROW_B = 11.0
 NB_STRAP = 24.6
+NB_JOG_X = 148.3
+NB_PIN_Y = 12.0
 ROW_A = 26.2
 LOWER_TRACKS = [("VSS_A", 2.5, 2.0), ("NR", 4.5, 1.5), ("VSS_B", 6.1, 1.0), ("N2", 7.2, 0.5), ("NBD", 8.2, 0.5),
                 ("DP", 9.2, 0.5), ("NB", 10.2, 0.5)]
@@ -55,7 +57,11 @@ R1_Y = 17.6
 R1_PITCH = 2.0
 SWITCH_X = 142.8
 SWITCH_Y = 7.0
-NS_Y = 27.8
+NS_Y = 27.7
+NS_W = 1.4
+NS_RISE = 2.0
+NR_Y = 25.9
+NR_W = 1.4
 
 # Common VSS point of MN1, MNP and MNSW on the VSS_A spine
 # Every other NMOS returns on VSS_B, which meets VSS_A only there, because 0.1 mV between the sources of
@@ -64,7 +70,7 @@ STAR_X = 141.0
 STAR_Y = 29.2
 SPINE_W = 2.0
 STAR_XS = (STAR_X - 0.675, STAR_X - 0.225, STAR_X + 0.225, STAR_X + 0.675)
-VSS_B_STRAP_W = 2.0
+VSS_B_STRAP_W = 9.6
 
 # Columns on Metal3 west of the core, and east of it
 WEST_COLUMNS = {"NB": -3.0, "N2": -4.0, "DP": -5.0, "NBD": -6.0, "NG": -7.0, "VC": -8.0, "PC": -9.0, "SB": -10.0,
@@ -73,11 +79,20 @@ WEST_COLUMNS = {"NB": -3.0, "N2": -4.0, "DP": -5.0, "NBD": -6.0, "NG": -7.0, "VC
 WIDE_COLUMNS = {"VDD": 1.0, "VSS_B": 1.0}
 ENR_EAST_X = SWITCH_X + 2.2
 NR_EAST_X = 158.0
+NR_COLUMN_W = 2.0
+NR_X_WEST = 149.2
+
+# NR straps on Metal3 and Metal4 over both NR tracks of the core
+NR_STRAP_W = 3.0
+NR_STRAP_M3_END = 139.3
 
 # Ring and cell edges
 RING_LEFT = -20.6
 RING_RIGHT = 160.6
 RING_W = 1.0
+
+# VDD straps over the PMOS drain channel
+VDD_STRAP_RISE = 1.5
 
 # MIM on NG
 CAP_X = 8.0
@@ -142,6 +157,15 @@ def via_array(canvas, layer, xs, ys):
     for x in xs:
         for y in ys:
             canvas.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via_grid(canvas, layer, x1, x2, y1, y2, pitch=0.48):
+    # Fill a rectangle with cuts at a pitch that meets the array spacing
+    columns = max(1, int((x2 - x1 - 0.19) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - 0.19) / pitch + 1e-6) + 1)
+    x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+    y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+    via_array(canvas, layer, [x0 + k * pitch for k in range(columns)], [y0 + k * pitch for k in range(rows)])
 
 
 def mos(canvas, kind, w, l, fingers, x, y):
@@ -230,6 +254,12 @@ def draw_core(canvas, lower, upper):
             canvas.poly_contacts(x + 0.34, x + 2.34, y_contact, inset=0.2)
             source, drain = ("VSS_B", "VSS_B") if name == "D" else CORE_NETS[name]
             outer.land(source, x + 0.15, edge)
+            if source == "NR":
+                # Give the MN2 sources a wider stub and three vias, as their sum sits in series with R1
+                track = outer.y("NR")
+                canvas.vline("Metal1", x + 0.15, min(track, edge), max(track, edge), 0.3)
+                canvas.vline("Metal1", x + 0.15, track - 0.6, track + 0.6, 0.4)
+                via_array(canvas, "Via1", (x + 0.15,), (track - 0.41, track + 0.41))
             if name == "D":
                 continue
             outer.land(drain, x + 2.53, edge)
@@ -244,7 +274,13 @@ def draw_core(canvas, lower, upper):
         x = column * SLOT
         canvas.box("Metal1", x + 0.07, ROW_B + FINGER_W, x + 2.61, ROW_A)
 
-    canvas.hline("Metal2", WEST_COLUMNS["NB"] - 0.25, RING_RIGHT, NB_STRAP, 0.6)
+    canvas.hline("Metal2", WEST_COLUMNS["NB"] - 0.25, NB_JOG_X + 0.25, NB_STRAP, 0.6)
+
+    # Drop NB below R1 on its way east, which leaves Metal2 over the R1 heads to NR and NS
+    canvas.via(NB_JOG_X, NB_STRAP, "Metal2", "Metal3")
+    canvas.vline("Metal3", NB_JOG_X, NB_PIN_Y - 0.25, NB_STRAP + 0.25, 0.5)
+    canvas.via(NB_JOG_X, NB_PIN_Y, "Metal2", "Metal3")
+    canvas.hline("Metal2", NB_JOG_X - 0.25, RING_RIGHT, NB_PIN_Y, 0.6)
 
     # Substrate ties at both ends of the core, down to the ring
     for x in (-1.8, CORE_WIDTH + 0.5):
@@ -261,12 +297,24 @@ def draw_switch(canvas, lower, upper):
         canvas.box("GatPoly", left, SWITCH_Y - 0.1, right, y_bar)
     canvas.poly_contacts(device["gates"][0][0], device["gates"][-1][1], y_bar)
     canvas.via(ENR_EAST_X, y_bar, "Metal1", "Metal3")
+    star_low, star_high = STAR_Y - 0.5, STAR_Y + 1.8
+    ns_low, ns_high = NS_Y - NS_W / 2, NS_Y + NS_W / 2
+    plate_low = NR_Y - NR_W / 2
     for k, cx in enumerate(device["strips"]):
-        target = STAR_Y if k % 2 == 0 else NS_Y
-        canvas.vline("Metal1", cx, device["top"] - 0.2, target, 0.16)
-        canvas.box("Metal1", cx - 0.2, target - 0.425, cx + 0.2, target + 0.425)
-        via_array(canvas, "Via1", (cx,), (target - 0.225, target + 0.225))
-    canvas.hline("Metal2", STAR_X - 1.0, device["strips"][-1] + 0.3, STAR_Y, 1.0)
+        if k % 2 == 0:
+            canvas.box("Metal1", cx - 0.15, device["top"] - 0.2, cx + 0.15, star_high)
+            via_grid(canvas, "Via1", cx - 0.15, cx + 0.15, star_low, star_high)
+        else:
+            canvas.box("Metal1", cx - 0.15, plate_low, cx + 0.15, ns_high)
+            via_grid(canvas, "Via1", cx - 0.15, cx + 0.15, plate_low, ns_high)
+    canvas.box("Metal2", STAR_X - 1.0, star_low, device["strips"][-1] + 0.3, star_high)
+
+    # Widen the star on Metal3 over the source bar, short of the ENR column
+    canvas.box("Metal3", STAR_X, star_low, ENR_EAST_X - 0.6, star_high)
+    via_grid(canvas, "Via2", STAR_X - 1.0, ENR_EAST_X - 0.6, star_low, star_high)
+
+    # NS plate over the drains, down to the NB strap
+    canvas.box("Metal2", device["strips"][0] - 0.3, plate_low, NB_JOG_X + 0.3, ns_high)
 
     # R1 segments in series between two dummies
     tops = []
@@ -281,27 +329,50 @@ def draw_switch(canvas, lower, upper):
                 canvas.hline("Metal1", min(outer, x + 0.5), max(outer, x + 0.5), y, 0.3)
             canvas.vline("Metal1", outer, 0.5, R1_Y + R1_BODY + 0.43, 0.3)
 
-    # Join the segments alternately at the bottom and the top
+    # Join the segments alternately at the bottom and the top, across the full head width
     for index in range(1, R1_SEGMENTS):
-        y = R1_Y - 0.28 if index % 2 == 1 else R1_Y + R1_BODY + 0.28
-        canvas.hline("Metal1", tops[index], tops[index + 1], y, 0.3)
+        if index % 2 == 1:
+            canvas.box("Metal1", tops[index] - 0.48, R1_Y - 1.0, tops[index + 1] + 0.48, R1_Y - 0.13)
+        else:
+            canvas.box("Metal1", tops[index] - 0.48, R1_Y + R1_BODY + 0.13, tops[index + 1] + 0.48,
+                       R1_Y + R1_BODY + 1.0)
 
-    # Take NR and NS off the free ends through the full head width, four vias each
+    # Take NR and NS off the free ends through wide Metal1 and full via grids
     first, last = tops[1], tops[R1_SEGMENTS]
-    nr_y = R1_Y + R1_BODY + 1.6
-    for x, y in ((first, nr_y), (last, NS_Y)):
-        canvas.box("Metal1", x - 0.48, R1_Y + R1_BODY + 0.13, x + 0.48, y + 0.45)
-        via_array(canvas, "Via1", (x - 0.225, x + 0.225), (y - 0.225, y + 0.225))
-    canvas.hline("Metal2", first - 0.5, NR_EAST_X + 0.6, nr_y, 1.0)
-    via_array(canvas, "Via2", (NR_EAST_X - 0.45, NR_EAST_X, NR_EAST_X + 0.45), (nr_y - 0.225, nr_y + 0.225))
-    canvas.hline("Metal2", device["strips"][1] - 0.3, last + 0.5, NS_Y, 1.0)
+    head = R1_Y + R1_BODY + 0.13
+    nr_low, nr_high = NR_Y - NR_W / 2, NR_Y + NR_W / 2
+    canvas.box("Metal1", first - 0.9, head, first + 0.8, nr_high)
+    via_grid(canvas, "Via1", first - 0.9, first + 0.8, head, nr_high)
+    canvas.box("Metal2", NR_X_WEST, head, first + 0.8, nr_high)
+    via_grid(canvas, "Via2", NR_X_WEST, first + 0.8, head, nr_high)
+    ns_top = ns_high + NS_RISE
+    canvas.box("Metal1", last - 0.8, head, last + 0.9, ns_top)
+    via_grid(canvas, "Via1", last - 0.8, last + 0.9, head, ns_top)
+    canvas.box("Metal2", last - 0.8, head, last + 0.9, ns_top)
+    canvas.box("Metal2", device["strips"][-1] + 0.6, ns_low, last + 0.9, ns_top)
 
     # NR from both core channels to the first segment
     for channel in (lower, upper):
         y = channel.y("NR")
-        channel.reach("NR", NR_EAST_X + 0.5)
-        via_array(canvas, "Via2", (NR_EAST_X - 0.45, NR_EAST_X, NR_EAST_X + 0.45), (y - 0.45, y, y + 0.45))
-    canvas.vline("Metal3", NR_EAST_X, lower.y("NR") - 0.75, upper.y("NR") + 0.75, 1.5)
+        channel.reach("NR", NR_EAST_X + NR_COLUMN_W / 2 - 0.25)
+        via_grid(canvas, "Via2", NR_X_WEST + 0.2, NR_EAST_X + NR_COLUMN_W / 2, y - 0.75, y + 0.75)
+        via_grid(canvas, "Via3", NR_X_WEST + 0.2, NR_EAST_X + NR_COLUMN_W / 2, y - 0.75, y + 0.75)
+    canvas.box("Metal3", NR_X_WEST, lower.y("NR") - 0.75, NR_EAST_X + NR_COLUMN_W / 2, upper.y("NR") + 0.75)
+
+
+def draw_nr_straps(canvas, lower, upper):
+    # Metal3 and Metal4 straps over the NR tracks, tied down between the slots
+    # The Metal3 strap stops short of the VSS_A spine, which the Metal4 strap crosses.
+    for channel in (lower, upper):
+        y = channel.y("NR")
+        channel.reach("NR", 0.3)
+        canvas.hline("Metal3", -0.5, NR_STRAP_M3_END, y, NR_STRAP_W)
+        canvas.hline("Metal4", -0.5, NR_EAST_X + NR_COLUMN_W / 2, y, NR_STRAP_W)
+        for column in range(SLOTS):
+            x = column * SLOT
+            via_grid(canvas, "Via2", x + 0.6, x + 1.6, y - 0.75, y + 0.75)
+            if x + 3.0 < NR_STRAP_M3_END - 0.2:
+                via_grid(canvas, "Via3", x + 2.0, x + 3.0, y - 0.75, y + 0.75)
 
 
 def draw_star(canvas, lower, upper):
@@ -311,12 +382,12 @@ def draw_star(canvas, lower, upper):
         channel.reach("VSS_A", STAR_X + 0.75)
         via_array(canvas, "Via2", STAR_XS, (y - 0.45, y, y + 0.45))
     canvas.vline("Metal3", STAR_X, lower.y("VSS_A") - 1.0, upper.y("VSS_A") + 1.0, SPINE_W)
-    via_array(canvas, "Via2", STAR_XS, (STAR_Y - 0.225, STAR_Y + 0.225))
-    via_array(canvas, "Via3", STAR_XS, (STAR_Y - 0.225, STAR_Y + 0.225))
+    via_array(canvas, "Via3", STAR_XS, (STAR_Y - 0.25, STAR_Y + 0.2, STAR_Y + 0.65))
 
     # VSS_B strap on Metal4 from its column to the common point, and the VSS pin beyond it at the east edge
     canvas.hline("Metal4", WEST_COLUMNS["VSS_B"] - 0.5, RING_RIGHT, STAR_Y, VSS_B_STRAP_W)
-    canvas.via(WEST_COLUMNS["VSS_B"], STAR_Y, "Metal3", "Metal4")
+    column = WEST_COLUMNS["VSS_B"]
+    via_grid(canvas, "Via3", column - 0.4, column + 0.4, STAR_Y - VSS_B_STRAP_W / 2, STAR_Y + VSS_B_STRAP_W / 2)
     canvas.label("Metal4", "VSS", RING_RIGHT - 0.3, STAR_Y)
 
 
@@ -358,6 +429,7 @@ def main():
 
     draw_core(canvas, lower, upper)
     draw_switch(canvas, lower, upper)
+    draw_nr_straps(canvas, lower, upper)
     draw_star(canvas, lower, upper)
 
     # NMOS row, core side first
@@ -434,6 +506,21 @@ def main():
     pmos_drains.land("VDD", start + length / 2, PMOS_Y + 2.1)
     canvas.box("NWell", 0.0, PMOS_Y - 0.5, pmos_end, PMOS_Y + 10.5)
 
+    # Strap the VDD track on Metal3 and Metal4 from the west edge over the whole PMOS row
+    # The PB units mirror through their sources, so the VDD gradient along them must stay in the microvolts.
+    vdd_y = pmos_drains.y("VDD")
+    pmos_drains.reach("VDD", RING_LEFT + 0.25)
+    vdd_end = pmos_drains.spans["VDD"][1]
+    low, high = vdd_y - 0.75, vdd_y + VDD_STRAP_RISE
+    for layer in ("Metal3", "Metal4"):
+        canvas.box(layer, RING_LEFT + 0.3, low, vdd_end + 0.25, high)
+    for y in (vdd_y - 0.5, vdd_y + 0.5):
+        x = RING_LEFT + 0.6
+        while x < vdd_end:
+            via_array(canvas, "Via2", (x,), (y,))
+            via_array(canvas, "Via3", (x,), (y,))
+            x += 0.48
+
     # MIM on NG, bottom plate on the VSS_B strap
     canvas.device("cmim", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"}, CAP_X, CAP_Y)
     for dx in (2.0, 6.0, 10.0):
@@ -471,7 +558,7 @@ def main():
     for net, channel in (("IP", nmos_drains), ("ENR", nmos_drains)):
         channel.reach(net, RING_RIGHT - 0.25)
         canvas.label("Metal2", net, RING_RIGHT - 0.3, channel.y(net))
-    canvas.label("Metal2", "NB", RING_RIGHT - 0.3, NB_STRAP)
+    canvas.label("Metal2", "NB", RING_RIGHT - 0.3, NB_PIN_Y)
 
     # Draw the tracks and columns at their final lengths, then the ring
     for channel in (lower, upper, nmos_gates, nmos_drains, pmos_gates, pmos_drains):
