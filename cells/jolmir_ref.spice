@@ -24,10 +24,11 @@ XR1B NR1 NS VSS rppd w=1u l=6.54u b=0 ; each half is shorter than 6.675 um by th
 XMNSW NS ENR VSS VSS sg13_lv_nmos w=160u l=0.13u ng=8 ; on-resistance under 0.5 % of R1, blocks K-side leakage when off
 
 * cascode regulation
-* The amplifier takes its bias from PB, so it has none while the core is off. At 0.6 uA, NG stayed
-* low under gmin stepping and held MNC2 off, and the operating point failed at slow_cold.
-XMPA NG PB VDD VDD sg13_lv_pmos w=4u l=2u ng=4 ; four tenths of a PB unit, 2.4 uA, lifts NG before the core conducts
-XMNA NG N2 VSS VSS sg13_lv_nmos w=4u l=2u ng=4 ; four of the 1 um fingers that hold MN2 drain at 0.2 to 0.45 V
+* The amplifier takes its bias from PB, so it has none while the core is off. At 0.6 uA, and again
+* at 2.4 uA with the bias and the bank drawn, NG stayed low under gmin stepping and held MNC2 off,
+* and the operating point failed at slow_cold.
+XMPA NG PB VDD VDD sg13_lv_pmos w=8u l=2u ng=8 ; eight tenths of a PB unit, 4.8 uA, lifts NG before the core conducts
+XMNA NG N2 VSS VSS sg13_lv_nmos w=8u l=2u ng=8 ; eight of the 1 um fingers that hold MN2 drain at 0.2 to 0.45 V
 XCNG NG VSS cap_cmim w=12u l=12u ; 0.2 pF, keeps the loop's unity gain near 20 MHz with the larger amplifier
 
 * cascode bias

@@ -88,7 +88,7 @@ NR_STRAP_M3_END = 139.3
 
 # Ring and cell edges
 RING_LEFT = -20.6
-RING_RIGHT = 160.6
+RING_RIGHT = 164.6
 RING_W = 1.0
 
 # VDD straps over the PMOS drain channel
@@ -436,7 +436,7 @@ def main():
     nmos = [
         ("T1", "ptap1", 4.0, "VSS_B"),
         ("MNC2", "nmos", 20.0, 1.0, 2, "NG", "N2", "PB"),
-        ("MNA", "nmos", 4.0, 2.0, 4, "N2", "VSS_B", "NG"),
+        ("MNA", "nmos", 8.0, 2.0, 8, "N2", "VSS_B", "NG"),
         ("MNBC", "nmos", 3.0, 2.0, 1, "NG", "NBD", "PC"),
         ("MNCG", "nmos", 0.5, 0.5, 1, "ENB", "VSS_B", "NG"),
         ("MNCL", "nmos", 0.5, 0.5, 1, "ENB", "VSS_B", "NB"),
@@ -485,7 +485,7 @@ def main():
         ("MPCO", "pmos", 40.0, 0.5, 4, "PC", "O1", "IM"),
         ("MPT", "pmos", 3.0, 2.0, 1, "PC", "VDD", "PT"),
         ("TAP2", "ntap1", 4.0, "VDD"),
-        ("MPA", "pmos", 4.0, 2.0, 4, "PB", "VDD", "NG"),
+        ("MPA", "pmos", 8.0, 2.0, 8, "PB", "VDD", "NG"),
         ("MPAP", "pmos", 1.0, 2.0, 1, "PB", "VDD", "VC"),
         ("MPSN", "pmos", 10.0, 2.0, 1, "PB", "VDD", "SN"),
         ("MPCL", "pmos", 1.0, 0.5, 1, "ENR", "VDD", "PB"),
