@@ -2,20 +2,28 @@ Jolmir drawn bank output bench
 .include ../cells/jolmir_ref.spice
 .include ../cells/jolmir_startup.spice
 .include ../cells/jolmir_bias.spice
+.include ../cells/jolmir_master.spice
+.include ../cells/jolmir_sink.spice
+.include ../cells/jolmir_array.spice
 .include ../cells/jolmir_pmaster.spice
 .include ../cells/jolmir_source.spice
 .include ../cells/jolmir_bank.spice
+
+* reference, start-up, array and bank at this level, so that the bank's inner nets keep their names
+* The bias with a bare diode on IM in place of the array found no operating point at slow_cold (see the
+* design notes, Operating point of the drawn cells), so the bank runs in the whole macro.
+.include macro.inc
 
 * supply and enable
 VDD VDD 0 {vdd}
 REN VDD EN 1k
 
-* reference and start-up, with one MM1 unit for the master's input
-XBIAS VDD 0 EN ENB ENR PB NB IM IP jolmir_bias
-XLOAD IM IM 0 0 sg13_lv_nmos w=10u l=2u ng=2
-
-* bank at this level, so that its inner nets keep their names
-XBANK VDD 0 ENR NB IP SRC1 SRC2 SRC3 SRC4 jolmir_bank
+* sinks held at 0.6 V
+VSINK SINK 0 0.6
+VO1 SINK OUT1 0
+VO2 SINK OUT2 0
+VO3 SINK OUT3 0
+VO4 SINK OUT4 0
 
 * sources on their own ammeters, headroom swept from VDD
 VHEAD VDD HEAD 0.6
