@@ -48,9 +48,9 @@ XMNPS IP ENR IPS VSS sg13_lv_nmos w=2u l=0.13u ; drain switch, shortest channel,
 
 * IP cascode regulation
 * The NMOS output conductance is poor, so DP must sit at MN1's drain voltage for IP to copy MN1.
-* MNAP runs at MN1's current density, so the loop holds DP at VGS(MN1), which is NB.
+* MNAP runs near MN1's current density, so the loop holds DP near VGS(MN1), which is NB.
 XMPAP VC PB VDD VDD sg13_lv_pmos w=1u l=2u ; tenth of a PB unit, 0.6 uA, as MPA
-XMNAP VC DP VSS VSS sg13_lv_nmos w=8u l=2u ; MN1's density at 0.6 uA with MPAP's own, which holds DP within 5 mV of NB, small gate load keeps the loop fast
+XMNAP VC DP VSS VSS sg13_lv_nmos w=6u l=2u ; holds DP near NB, sized for the least supply change of IP at fast_hot with MN1's 12 um fingers, small gate load keeps the loop fast
 
 * enable clamps
 XMPCL PB ENR VDD VDD sg13_lv_pmos w=1u l=0.5u ; small, only holds PB at VDD, gated at full rail so that it is off with EN below VDD

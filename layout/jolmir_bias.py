@@ -441,7 +441,7 @@ def main():
         ("MNCG", "nmos", 0.5, 0.5, 1, "ENB", "VSS_B", "NG"),
         ("MNCL", "nmos", 0.5, 0.5, 1, "ENB", "VSS_B", "NB"),
         ("T2", "ptap1", 4.0, "VSS_B"),
-        ("MNAP", "nmos", 8.0, 2.0, 1, "DP", "VSS_B", "VC"),
+        ("MNAP", "nmos", 6.0, 2.0, 1, "DP", "VSS_B", "VC"),
         ("MNPC", "nmos", 20.0, 1.0, 2, "VC", "IPS", "DP"),
         ("MNPS", "nmos", 2.0, 0.13, 1, "ENR", "IPS", "IP"),
         ("T3", "ptap1", 4.0, "VSS_B"),
