@@ -37,6 +37,14 @@ XMPB PC PC PT VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; copy of MPC1, cancels the cas
 XMNBC PC NG NBD VSS sg13_lv_nmos w=3u l=2u ; narrow, keeps MNB drain low and supply-free at 1.08 V
 XMNB NBD NB VSS VSS sg13_lv_nmos w=96u l=2u ng=8 ; eight of MN1's ten fingers, about 9 uA bias
 
+* PB decoupling to VDD
+* The drawn bias and bank put enough capacitance on NB and PB that every lane moved by 11.4 uA and
+* every source by 11.0 uA per volt of VDD at 1 MHz at fast_hot. 9 pF from PB to VDD holds PB to the
+* supply there.
+XCPB1 PB VDD cap_cmim w=45u l=45u ; 3 pF unit
+XCPB2 PB VDD cap_cmim w=45u l=45u ; 3 pF unit
+XCPB3 PB VDD cap_cmim w=45u l=45u ; 3 pF unit
+
 * output branch
 XMPO O1 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=4 ; four PB units, 25 uA
 XMPCO IM PC O1 VDD sg13_lv_pmos w=40u l=0.5u ng=4 ; twice MPC1 for the same density
