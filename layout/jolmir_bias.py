@@ -94,6 +94,14 @@ RING_W = 1.0
 # VDD straps over the PMOS drain channel
 VDD_STRAP_RISE = 1.5
 
+# PB decoupling MIMs over the PMOS row, and the PB pad west of them
+DECAP_X = 3.0
+DECAP_PITCH = 48.0
+DECAP_SIDE = 45.0
+DECAP_UNITS = 3
+PB_PAD_X = -2.2
+PB_PAD_H = 6.0
+
 # MIM on NG
 CAP_X = 8.0
 CAP_Y = 18.0
@@ -152,20 +160,20 @@ class Columns:
             self.canvas.vline("Metal3", self.places[net], low - 0.25, high + 0.25, width)
 
 
-def via_array(canvas, layer, xs, ys):
+def via_array(canvas, layer, xs, ys, size=0.19):
     # Cut a grid of vias, whose metals are drawn apart
     for x in xs:
         for y in ys:
-            canvas.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            canvas.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def via_grid(canvas, layer, x1, x2, y1, y2, pitch=0.48):
+def via_grid(canvas, layer, x1, x2, y1, y2, pitch=0.48, size=0.19):
     # Fill a rectangle with cuts at a pitch that meets the array spacing
-    columns = max(1, int((x2 - x1 - 0.19) / pitch + 1e-6) + 1)
-    rows = max(1, int((y2 - y1 - 0.19) / pitch + 1e-6) + 1)
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
     x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
     y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
-    via_array(canvas, layer, [x0 + k * pitch for k in range(columns)], [y0 + k * pitch for k in range(rows)])
+    via_array(canvas, layer, [x0 + k * pitch for k in range(columns)], [y0 + k * pitch for k in range(rows)], size)
 
 
 def mos(canvas, kind, w, l, fingers, x, y):
@@ -520,6 +528,31 @@ def main():
             via_array(canvas, "Via2", (x,), (y,))
             via_array(canvas, "Via3", (x,), (y,))
             x += 0.48
+
+    # Hang the PB MIMs from the VDD strap, bottom plates down to it through Via4
+    decap_y = high - 0.6 - DECAP_SIDE
+    middle = decap_y + DECAP_SIDE / 2
+    for index in range(DECAP_UNITS):
+        x = DECAP_X + index * DECAP_PITCH
+        canvas.device("cmim", {"w": f"{DECAP_SIDE:g}u", "l": f"{DECAP_SIDE:g}u"}, x, decap_y)
+        via_grid(canvas, "Via4", x, x + DECAP_SIDE, low, high)
+        if index < DECAP_UNITS - 1:
+            canvas.box("TopMetal1", x + DECAP_SIDE - 1.0, middle - 2.0, x + DECAP_PITCH + 1.0, middle + 2.0)
+            canvas.box("Metal5", x + DECAP_SIDE, middle - 10.5, x + DECAP_PITCH, middle - 6.5)
+
+    # Lift PB from its drain track to a Metal5 pad and over to the first top plate
+    pb_y = pmos_drains.y("PB")
+    pad_x1, pad_x2 = PB_PAD_X, DECAP_X - 1.2
+    pad_y1, pad_y2 = pb_y - PB_PAD_H / 2, pb_y + PB_PAD_H / 2
+    pmos_drains.reach("PB", pad_x2 - 0.25)
+    via_grid(canvas, "Via2", pad_x1, pad_x2, pb_y - 0.25, pb_y + 0.25)
+    for layer in ("Metal3", "Metal4"):
+        canvas.box(layer, pad_x1, pb_y - 1.0, pad_x2, pb_y + 1.0)
+    via_grid(canvas, "Via3", pad_x1, pad_x2, pb_y - 1.0, pb_y + 1.0)
+    via_grid(canvas, "Via4", pad_x1, pad_x2, pb_y - 1.0, pb_y + 1.0)
+    canvas.box("Metal5", pad_x1, pad_y1, pad_x2, pad_y2)
+    via_grid(canvas, "TopVia1", pad_x1 + 0.1, pad_x2 - 0.1, pad_y1 + 0.1, pad_y2 - 0.1, pitch=0.84, size=0.42)
+    canvas.box("TopMetal1", pad_x1 - 0.32, pad_y1 - 0.32, DECAP_X + 1.0, pad_y2 + 0.32)
 
     # MIM on NG, bottom plate on the VSS_B strap
     canvas.device("cmim", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"}, CAP_X, CAP_Y)
