@@ -50,4 +50,5 @@ XMCB BS ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds the boost off while disabl
 XMCG GPM ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds MPM2 off while disabled
 XMCV VGP ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds every MOP off while disabled
 XMCX XPM ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds XPM at VDD while disabled, where it would float between two off devices
+XMCD DAM ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds DAM at VDD while disabled, as in the sources
 .ends jolmir_pmaster

@@ -39,4 +39,5 @@ XCC GP VDD cap_cmim w=26u l=26u ; 1 pF dominant pole, referred to VDD so that a 
 * disable clamp
 XMCL GP ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds MCP off while disabled
 XMCX XP ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds XP at VDD while disabled, where it would float between two off devices
+XMCD DA ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds DA at VDD while disabled, where MPD's diode would settle on leakage alone
 .ends jolmir_source

@@ -49,6 +49,7 @@ STAGE_NB = 21.0
 STAGE_ENR = 21.9
 STAGE_VDD_LOW = 36.4
 STAGE_VDD = 50.5
+DA_CLAMP = 41.5
 
 
 def tap(canvas, x, edge, bus, pad=0.4):
@@ -277,14 +278,15 @@ def draw_stage(layout):
     da = man_x + strip(0.13, 0)
     canvas.vline("Metal1", da, row2 + 7.5, pgate_y, 0.16)
 
-    # Mirror MPD and MPO, clamps MCL on GP and MCX on XP
-    mpd_x, mpo_x, mcl_x, mcx_x = 2.0, 5.56, 12.5, 14.5
+    # Mirror MPD and MPO, clamps MCL on GP, MCX on XP and MCD on DA
+    mpd_x, mpo_x, mcl_x, mcx_x, mcd_x = 2.0, 5.56, 12.5, 14.5, 16.5
     canvas.device("pmos", {"w": "20u", "l": "1u", "ng": 2}, mpd_x, row3)
     canvas.device("pmos", {"w": "20u", "l": "1u", "ng": 2}, mpo_x, row3)
     canvas.device("pmos", {"w": "1u", "l": "0.13u", "ng": 1}, mcl_x, row3)
     canvas.device("pmos", {"w": "1u", "l": "0.13u", "ng": 1}, mcx_x, row3)
+    canvas.device("pmos", {"w": "1u", "l": "0.13u", "ng": 1}, mcd_x, row3)
     canvas.device("ntap1", {"w": "1u", "l": "10u"}, 10.0, row3)
-    canvas.box("NWell", 1.5, 37.3, 15.75, 49.1)
+    canvas.box("NWell", 1.5, 37.3, 17.75, 49.1)
     canvas.box("pSD", mpd_x - 0.18, row3 - 0.3, mpo_x + 3.24, row3 + 10.3)
     gate_bar(canvas, mpd_x, row3, 1.0, 2, -1, pgate_y)
     gate_bar(canvas, mpo_x, row3, 1.0, 2, -1, pgate_y)
@@ -292,9 +294,10 @@ def draw_stage(layout):
     canvas.box("Metal1", mpd_x + strip(1.0, 1) - 0.08, pgate_y, mpd_x + strip(1.0, 1) + 0.08, row3 + 0.5)
     mcl_gate = gate_bar(canvas, mcl_x, row3, 0.13, 1, -1, pgate_y)
     mcx_gate = gate_bar(canvas, mcx_x, row3, 0.13, 1, -1, pgate_y)
+    mcd_gate = gate_bar(canvas, mcd_x, row3, 0.13, 1, -1, pgate_y)
 
     # Clamp gates on ENR through their own column
-    for x in (mcl_gate, mcx_gate):
+    for x in (mcl_gate, mcx_gate, mcd_gate):
         canvas.box("Via1", x - 0.095, pgate_y - 0.095, x + 0.095, pgate_y + 0.095)
     canvas.hline("Metal2", mcl_gate - 0.2, COL_ENR + 0.25, pgate_y, 0.36)
     canvas.via(COL_ENR, pgate_y, "Metal2", "Metal3")
@@ -311,6 +314,10 @@ def draw_stage(layout):
     tap(canvas, mcl_x + strip(0.13, 1), row3 + 1.0, gp_high)
     tap(canvas, mcx_x + strip(0.13, 0), row3 + 1.0, STAGE_VDD)
     tap(canvas, mcx_x + strip(0.13, 1), row3 + 1.0, xp_clamp)
+    tap(canvas, mcd_x + strip(0.13, 0), row3 + 1.0, STAGE_VDD)
+    tap(canvas, mcd_x + strip(0.13, 1), row3 + 1.0, DA_CLAMP)
+    canvas.via(mpd_x + strip(1.0, 1), DA_CLAMP, "Metal1", "Metal2", pad=0.4)
+    canvas.hline("Metal2", mpd_x + strip(1.0, 1) - 0.2, mcd_x + strip(0.13, 1) + 0.2, DA_CLAMP, 0.5)
     canvas.vline("Metal1", 10.5, row3 + 9.5, STAGE_VDD + 0.2, 0.4)
     canvas.via(10.5, STAGE_VDD, "Metal1", "Metal2")
     canvas.hline("Metal2", mpo_x + strip(1.0, 1) - 0.2, COL_G + 0.25, gp_high, 0.5)
