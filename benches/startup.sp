@@ -11,10 +11,11 @@ VDD VDD 0 PWL(0 0 1u {vdd})
 VENABLE DRIVE 0 PWL(0 0 1u {vdd} 8u {vdd} 8.01u 0 10u 0 10.01u {vdd})
 RENABLE DRIVE EN 1k
 
-* lanes on their own supply, static inputs
-VLANE VLANE 0 {vdd}
-VINP INPS 0 {vdd}
-VINN INNS 0 {vdd-0.3}
+* lanes on their own supply, static inputs, ramped with the macro's supply
+* Every source then starts at 0 V, so the operating point at time zero is the unpowered one.
+VLANE VLANE 0 PWL(0 0 1u {vdd})
+VINP INPS 0 PWL(0 0 1u {vdd})
+VINN INNS 0 PWL(0 0 1u {vdd-0.3})
 XLANES VLANE 0 INPS INNS TAIL1 TAIL2 TAIL3 TAIL4 jolmir_lanes
 VS1 TAIL1 OUT1 0
 VS2 TAIL2 OUT2 0
@@ -22,8 +23,8 @@ VS3 TAIL3 OUT3 0
 VS4 TAIL4 OUT4 0
 
 * common-mode amplifier tails on the sources, inputs near 0.1 V
-VCMP CMPS 0 0.1
-VCMN CMNS 0 0.1
+VCMP CMPS 0 PWL(0 0 1u 0.1)
+VCMN CMNS 0 PWL(0 0 1u 0.1)
 XCMLOADS VDD 0 CMPS CMNS CTAIL1 CTAIL2 CTAIL3 CTAIL4 jolmir_cmloads
 VC1 SRC1 CTAIL1 0
 VC2 SRC2 CTAIL2 0
