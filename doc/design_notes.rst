@@ -532,3 +532,63 @@ Slips while adding the noise benches
   The first noise deck chose its plots by name after each analysis. A noise run over a band makes two plots, spectra and totals, but a run of one point makes only the spectra, so the deck asked for noise7, which did not exist, and stopped (signoff sim of the noise bench at tt, 2026-12-25 at 22:02 UTC). The deck now names only the two band runs' spectra (noise1 and noise3) and writes the one-point runs from the current plot. The first cout post script computed one output's figures before it had read the other file, so a missing cout_source.txt was reported as a sweep error in cout_lane.txt. Its damaged-input test caught this, and the script now reads both files first. ``make signoff`` of 2026-12-25, finished at 22:31 UTC, stopped the rppd row with an error, because its deck never uses {vdd} and the row gave no reason. The row now says that the resistor alone is the circuit, with no supply. The noise post script first found each device by comparing every name with every other, which took 10 s on the 7513 names of the macro's summary. It now collects the names' stems in a set and gives the same figures in 0.2 s.
 
 The supply coupling peaks near 1 MHz, at 8.4 uA/V for the lanes at tt and 8.9 uA/V at fast_hot, close to the pole of RF and the 24 pF on VGN. The source outputs in the coupling bench are held from ground, as a common-mode amplifier's tail is. The output capacitance at 1 GHz is 78 to 80 fF for OUT1 and 47 fF for SRC1.
+
+Drawing the bias and the bank
+-----------------------------
+
+layout/jolmir_bias.py draws the reference with its start-up and layout/jolmir_bank.py the PMOS bank, each from the kit's PCells in the style of the array. Both pass the kit's DRC and LVS, and their own configurations (signoff/jolmir_bias.toml and signoff/jolmir_bank.toml) run a bench on the extracted cell. Drawing them changed the circuit in six places, each found by a run named below.
+
+One finger width in the reference's common centroid
+  MNB was drawn in eight fingers of 12 um, while MN1, MN2 and MNP had 15 um fingers, and the common centroid needs one finger. MN1 and MNP now have ten and MN2 forty fingers of 12 um, with the same total widths. The lane current at tt rose from 100.03 to 100.41 uA (signoff sim of the dcop bench, schematic, 2026-12-26 at 03:19 UTC). The first sign-off run with the drawn cells (started 04:19 UTC) then gave a source supply change of 1.15 % at fast_hot, against 0.29 % before. The narrower fingers had moved DP, which MNAP holds near NB, and at fast_hot IP follows DP by several percent per 10 mV. MNAP's width was swept in scratch copies of the project (signoff sim of the supply bench at fast_hot, schematic): 8 um gave 1.15 %, 7 um 0.43 %, 6 um 0.255 %, 5.5 um 0.232 % and 5 um 0.219 %. MNAP is now 6 um. The source current at tt is then 50.85 uA instead of 50.11 uA (source bench, schematic), and the supply change 0.18 % at tt and 0.22 % at slow_cold.
+
+R1 in two segments
+  R1 (w=1u l=13.35u) is drawn as two rppd segments in series between two dummies, beside MNSW. Each segment adds two contact heads of 35 Ohm (rz = 35e-6/w in the kit's rppd model), so each body is 6.54 um instead of 6.675 um. Against the single 13.35 um device the pair reads 1.0017 at -40 C, 1.0002 at 27 C and 0.9984 at 105 C (scratch ngspice run at 10 uA, res_typ). The first drawing failed LVS, because signoff merges series resistors and compares their summed length within 1 %: 13.08 um against 13.35 um. Bodies of 6.61 um passed LVS but read 1.0105 of R1 and gave 24.81 uA of reference current at tt instead of 25.10 uA. The schematic therefore carries R1 as the two drawn segments (XR1A and XR1B). The bias bench reads 25.097 uA at tt on the schematic and on the extracted bias alike (signoff sim of the bias bench, 2026-12-26). The planted fault tests/faults/r1_segment_shorted.patch straps one segment's heads together, and LVS finds 6.54 um against 13.08 um.
+
+Wire resistance of the bias
+  The sign-off extracts capacitance only, so the bias bench was also run on an extraction with wire resistance, from a copy of signoff/jolmir_bias.toml with ``parasitics = "rc"`` under [library], against the same bench on the capacitance-only extraction. The first drawing read 0.43 % less reference current with resistance, about 12 Ohm in series with R1 on NR and NS, because Magic's rules charge about 9 Ohm for each via. Each attempt below changed layout/jolmir_bias.py and ran both extractions at tt (the capacitance-only figure was 25.097 uA in every attempt, and the shifts were read from operating points of the same netlists).
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 60 20 20
+
+     * - Change
+       - IM shift
+       - IP shift
+     * - First drawing
+       - -0.427 %
+       - -0.407 %
+     * - Via grids at R1's heads and MNSW's strips, Metal3 and Metal4 straps over both NR tracks
+       - -0.179 %
+       - -0.159 %
+     * - NS plate over MNSW's drains, an 8 um NR column with via grids
+       - -0.101 %
+       - -0.080 %
+     * - Full via columns on MNSW's sources and drains, a Metal3 star over their bar
+       - -0.069 %
+       - -0.049 %
+     * - NB moved below R1, Via1 and Via2 grids over R1's heads
+       - -0.044 %
+       - -0.023 %
+     * - Three vias on each MN2 source, NR carried over the west dummy
+       - -0.028 %
+       - -0.008 %
+     * - VDD strapped on Metal3 and Metal4 over the PMOS row
+       - -0.031 %
+       - -0.010 %
+     * - The separate VSS strap 9.6 um wide on Metal4 with a via grid
+       - -0.020 %
+       - -0.019 %
+
+  The last layout moves IM by +0.015 % at slow_cold and -0.047 % at fast_hot, and IP by +0.017 % and -0.061 %. What remains lies mostly in R1's four contact heads, where Magic extracts about 5.1 Ohm a head while the model's head resistance falls from 4.5 Ohm at 27 C to 4.2 Ohm at 105 C. The last attempt cut MNB's current error from 0.59 % to 0.05 % by joining its strap through a via grid, and was kept although the attempt before it gave smaller output shifts at fast_hot.
+
+Wire resistance of the bank
+  The bank bench on the first drawing with wire resistance read every source 0.18 % low, with 7.2 mV of VDD drop from one via stack at the VDD pin, and RF tapped on MPM2's drain bus put 0.11 mV between VGP and the MPM1 gates. The core's VDD now comes in on Metal5 and TopMetal1 at the master only, and RF branches off above the point where IP turns down to MPM2. The sources then move by -0.006 % at tt and -0.019 % at fast_hot (signoff sim of the bank bench with both extractions). The drop from the pin to the output devices' sources is 0.21 mV, and the master and the sources differ by under 3 uV in VSG.
+
+Operating point with the bias and the bank drawn
+  With both cells drawn the dcop bench lost the EN-high operating point at slow_cold again: gmin stepping, source stepping and the transient op all failed (signoff sim, 2026-12-26 at 03:56 UTC). With either cell drawn and the other a schematic it converged by dynamic gmin stepping. A scratch sweep of a conductance from every node to ground (10^-2 to 10^-14 S in steps of 0.01 decade), as in "Operating point without help", showed the reference turning on smoothly until 10^-5.97 S, where NG jumped from 0.32 to 0.71 V, N2 from 0.06 to 0.35 V and the start-up's decision node flipped, and the IP branch turning on by a second jump near 10^-6.09 S. The same sweep with the reference as a schematic showed the same jumps, so the drawn cells had only moved a fold that gmin stepping had crossed by chance. MPA and MNA are now eight copies of their fingers (4.8 uA), twice as many as before. The dcop bench then converged by dynamic gmin stepping at the three corners and in 40 slow_cold samples with EN high and with EN low (signoff sim, 04:10 and 04:13 UTC). The reference's loop keeps 64.8 to 67.4 deg with the same 0.2 pF on NG (loop bench at the three corners), against 75.9 deg at tt on the extracted bias before the change. The bank's bench with only the bias and a bare NMOS diode on IM still found no operating point at slow_cold, so that bench runs the bank in the whole macro, as the source bench does.
+
+Supply coupling of the drawn cells
+  The first sign-off run with the drawn cells gave 11.4 uA/V for every lane and 16.6 uA/V for source 1 at 1 MHz at fast_hot, against 10 uA/V. The source figure came mostly from MNAP's width (above). The lane figure came from capacitance. At 1 MHz the reference current moved by 6.12 uA per volt of VDD on the extracted cells and by 4.24 uA/V on the schematics. Removing the wiring capacitors of the bias from the extracted netlist gave 5.10 uA/V, and those of the bank 5.61 uA/V (scratch AC runs of the coupling bench's deck at fast_hot), because NB and PB lose the supply at lower frequencies with more capacitance on them. A capacitor from PB to VDD holds PB to the supply. In the same scratch deck 1 pF gave 11.1 uA/V for the lanes, 3 pF 10.5, 6 pF 9.4, 8 pF 8.8 and 10 pF 8.1. The reference now carries 9 pF from PB to VDD (three 3 pF units over its PMOS row). Every lane then moves by 9.16 uA/V and source 1 by 9.30 uA/V at fast_hot, and by 7.79 and 7.51 uA/V at tt (signoff sim of the coupling bench, 04:47 UTC). The capacitor lengthened the reference's start-up after the ramp from 1.44 to 1.99 us at fast_hot (bias bench).
+
+Disabled and unpowered operating points at the benches' tolerance
+  The same first run noted that the enable and startup benches at slow_cold began from the transient op. Their first operating point is the disabled macro (enable) and the unpowered macro with the lanes powered (startup). With ngspice's default tolerances both converge by dynamic gmin stepping, but the benches set reltol=1e-4 for their transients, and at that tolerance gmin and source stepping failed (scratch operating points of the two decks). The drawn bank was the cause: with the bias drawn and the bank a schematic the disabled operating point converged, and with the bias a schematic and the bank drawn it did not. Two operating points with 10 pS and with 0.1 pS from every node to ground showed the least defined nodes. Next to the reference's P1 and O1, which sit between two off PMOS, they were each stage's DA, where MPD's diode settles on leakage alone. A PMOS of the clamps' size now holds DA at VDD while disabled in every source and in the PMOS master. With it the enable bench converged by dynamic gmin stepping at every corner (signoff sim at 04:47 UTC), while clamps on P1 and O1 alone had not helped. The unpowered macro of the startup bench still needed the transient op, because no clamp works without a supply, and its least defined nodes were the sinks' amplifier stacks. The bench now ramps its lanes' and common-mode loads' supplies with the macro's, as the slow-ramp bench does, so every source starts at 0 V and the operating point at time zero is found by Newton's method. Its figures moved by under 0.001 us (signoff sim of the startup bench at the three corners).
