@@ -584,6 +584,49 @@ Wire resistance of the bias
 Wire resistance of the bank
   The bank bench on the first drawing with wire resistance read every source 0.18 % low, with 7.2 mV of VDD drop from one via stack at the VDD pin, and RF tapped on MPM2's drain bus put 0.11 mV between VGP and the MPM1 gates. The core's VDD now comes in on Metal5 and TopMetal1 at the master only, and RF branches off above the point where IP turns down to MPM2. The sources then move by -0.006 % at tt and -0.019 % at fast_hot (signoff sim of the bank bench with both extractions). The drop from the pin to the output devices' sources is 0.21 mV, and the master and the sources differ by under 3 uV in VSG.
 
+Wire resistance of the bias and the bank in the macro
+  Each cell was then run once in the whole macro with wire resistance, from copies of signoff/jolmir.toml in which only that cell's [[cell]] entry has ``parasitics = "rc"``, kept under build/rc/::
+
+     signoff sim build/rc/jolmir_rc_bias.toml dcop sink source --corner tt,slow_cold,fast_hot -j 3
+     signoff sim build/rc/jolmir_rc_bank.toml dcop sink source --corner tt,slow_cold,fast_hot -j 3
+
+  The capacitance-only figures come from signoff sim of the dcop bench on signoff/jolmir.toml at 04:47 UTC, the runs with resistance from 05:13 to 05:22 UTC on 2026-12-26, all on the final design. No lane or source moved by more than 0.04 %.
+
+  .. list-table:: Currents at the operating point (dcop bench), capacitance only and with wire resistance in one cell
+     :header-rows: 1
+     :widths: 12 14 16 16 14 16 16
+
+     * - Corner
+       - Lane, C only (uA)
+       - Lane, bias RC
+       - Lane, bank RC
+       - Source, C only (uA)
+       - Source, bias RC
+       - Source, bank RC
+     * - tt
+       - 100.39
+       - 100.37 (-0.02 %)
+       - 100.39 (0 %)
+       - 50.855
+       - 50.847 (-0.016 %)
+       - 50.851 (-0.008 %)
+     * - slow_cold
+       - 68.088
+       - 68.099 (+0.016 %)
+       - 68.088 (0 %)
+       - 34.484
+       - 34.490 (+0.017 %)
+       - 34.482 (-0.006 %)
+     * - fast_hot
+       - 150.50
+       - 150.44 (-0.04 %)
+       - 150.50 (0 %)
+       - 77.847
+       - 77.832 (-0.019 %)
+       - 77.840 (-0.009 %)
+
+  The sink and source benches agree with these where they finished. Two of their runs with resistance, the sink bench with the bias resistive and the source bench with the bank resistive, both at slow_cold, did not finish within the bench's three minutes while another sign-off run shared the machine, and were not repeated. The capacitance-only sink and source benches were rerun at 05:23 UTC for the comparison. The sinks' output resistance moved by under 0.1 % with resistance in either cell. The sources' moved by under 0.1 % with the bias resistive, and with the bank resistive by -1.0 % at tt (188.8 against 190.7 MOhm) and -2.9 % at fast_hot (96.3 against 99.2 MOhm), far above the 5 MOhm row. The worst VDD - XP margin fell from 58.8 to 58.2 mV at fast_hot, against 50 mV.
+
 Operating point with the bias and the bank drawn
   With both cells drawn the dcop bench lost the EN-high operating point at slow_cold again: gmin stepping, source stepping and the transient op all failed (signoff sim, 2026-12-26 at 03:56 UTC). With either cell drawn and the other a schematic it converged by dynamic gmin stepping. A scratch sweep of a conductance from every node to ground (10^-2 to 10^-14 S in steps of 0.01 decade), as in "Operating point without help", showed the reference turning on smoothly until 10^-5.97 S, where NG jumped from 0.32 to 0.71 V, N2 from 0.06 to 0.35 V and the start-up's decision node flipped, and the IP branch turning on by a second jump near 10^-6.09 S. The same sweep with the reference as a schematic showed the same jumps, so the drawn cells had only moved a fold that gmin stepping had crossed by chance. MPA and MNA are now eight copies of their fingers (4.8 uA), twice as many as before. The dcop bench then converged by dynamic gmin stepping at the three corners and in 40 slow_cold samples with EN high and with EN low (signoff sim, 04:10 and 04:13 UTC). The reference's loop keeps 64.8 to 67.4 deg with the same 0.2 pF on NG (loop bench at the three corners), against 75.9 deg at tt on the extracted bias before the change. The bank's bench with only the bias and a bare NMOS diode on IM still found no operating point at slow_cold, so that bench runs the bank in the whole macro, as the source bench does.
 

@@ -210,18 +210,18 @@ The architecture (Jolmir architecture) was reviewed before design work by review
    * - 40
      - 0.1 mV between the sources of MNSW and MN1 moves IM by 0.26 % at tt, 0.34 % at slow_cold and 0.18 % at fast_hot, because I·R1 is only 34 to 61 mV, and 20 um of 1 um Metal1 carrying the IP branch and MNB gives 0.15 %, common to every output. The bias configuration's one bench prints no output current.
      - major
-     - To be done when the bias is drawn. MN1, MNSW and MNP share one VSS point, the other devices of the bias return on a strap of their own, and each drawn cell is checked with wire resistance in a copy of the models configuration. The bias is still a schematic.
-     - open: the pending row jolmir_bias_layout; then dcop at three corners with and without resistance on the bias
+     - layout/jolmir_bias.py joins the sources of MN1, MNSW and MNP at one VSS point, and every other device of the bias returns on a VSS strap of its own that meets the first only at that point. The bias bench prints IM, IP and R1's drop. Each drawn cell was run once with wire resistance, in a copy of the models configuration in which only that cell has ``parasitics = "rc"``.
+     - bias.im_ua (row bias_current); the dcop, sink and source benches at the three corners with and without resistance on the bias and on the bank, every lane and source within 0.04 % (design notes, Wire resistance of the bias, and the datasheet)
    * - 41
      - The startup and ramp benches read the reference current at ``xdut.xref.xmpco``, and the loop bench looks for the subcircuits jolmir_ref, jolmir_pmaster and jolmir_source. Once the bias and the bank are extracted these names are gone, and the start-up rows and the reference, IP, source and PMOS master margins lose their figures.
      - major
      - jolmir_bias holds the reference and the start-up. benches/macro.inc reads the reference current from a 0 V source (VIM) in series with IM, and the startup and ramp benches open the macro through it. The loop bench finds its probes by net both in the schematics and in flat extractions of the bias and the bank.
-     - startup_ramp, startup_enable, slow_ramp; tests/test_loop_probe.py on renumbered flat netlists of the array, the bias and the bank
+     - startup_ramp, startup_enable, slow_ramp and the loop margins, run on the extracted bias and bank (signoff sim of the startup, ramp and loop benches, 2026-12-26, and every sign-off run since); tests/test_loop_probe.py on renumbered flat netlists of the array, the bias and the bank
    * - 42
      - R1 split into rppd segments gains two contact heads a segment, about 70 Ohm, so four quarters read 3710 Ohm against 3570 Ohm and IM falls 6.4 %, while LVS matches the segments whatever their sum.
      - major
-     - To be done when the bias is drawn. Each segment's body is shortened so that the sum stays within 1 % of R1, and the bias bench prints R1 and IM against the schematic's values.
-     - open: the pending row jolmir_bias_layout
+     - R1 is drawn as two segments between dummies, each 6.54 um long instead of 6.675 um, which sum to within 0.2 % of the single device from -40 to 105 C. LVS does compare the summed length of series resistors, so the schematic carries the two drawn segments. The bias bench prints IM and R1's drop, and a planted fault shorts one segment.
+     - bias.im_ua within 1 % of 25.0 uA at tt (row bias_current); lvs of signoff/jolmir_bias.toml with the fault tests/faults/r1_segment_shorted.patch
    * - 43
      - The reference and start-up alone, or with either master, converge at slow_cold by source stepping, with the four sinks only by the transient op, and the whole macro not at all even with ideal resistors. The mend could therefore touch the already drawn sinks or master.
      - major
