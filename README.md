@@ -57,21 +57,21 @@ These two commands do all the set-up that they need:
 
 ```
 make top     # four lanes with PRBS7 data at the typical corner, prints the lane currents (lane_ua)
-make test    # the measurement tests, the model's testbench, the kit rules on the drawn array, then signoff run on every configuration in signoff/
+make test    # the measurement tests, the model's testbench, the kit rules on the drawn cells, then signoff run on every configuration in signoff/
 ```
 
 .ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone of commit a7b67f3 on eight cores it printed `ci: finished in 508 s` for `make test` and exited 0 (the clean-clone CI run of 2026-12-26, whose jolmir sign-off run finished at 02:32 UTC). pytest reported 655 passed and 1 xfailed, the listed miss test_loop_probed_backwards_differs.
 
 `make setup`, which both call, creates a virtual environment in build/venv with the first python3 on `PATH` and installs the Python packages of requirements.txt (NumPy, pytest, klayout, Matplotlib and Pillow) into it from PyPI. A distribution's own Python, which refuses pip as externally managed, is fine for this, and on Debian it needs the python3-venv package. The Makefile puts build/venv/bin first on `PATH` for every target, so the benches' post scripts that signoff starts run in the environment too, while the layout scripts run under `$PYTHON_EXE`. `make setup` then prints where it found ngspice, Verilator, signoff and python3, and stops unless ngspice is version 45, Verilator is version 5, `$PYTHON_EXE` imports klayout and the kit is under `PDK_ROOT`.
 
-`make layout` draws the master and sink array alone. It runs layout/jolmir_array.py under `$PYTHON_EXE`, which must have the klayout module, places the kit's PCells from `$PDK_ROOT` and writes build/layout/jolmir_array.gds. The GDS is built, never committed.
+`make layout` draws the three drawn cells, the master and sink array, the bias (the reference with its start-up) and the PMOS bank. It runs layout/jolmir_array.py, layout/jolmir_bias.py and layout/jolmir_bank.py under `$PYTHON_EXE`, which must have the klayout module, places the kit's PCells from `$PDK_ROOT` and writes build/layout/CELL.gds. The GDS files are built, never committed.
 
 | Target | What it does |
 |---|---|
 | `make model` | builds the real-number model and its testbench with Verilator into build/model |
 | `make model-check` | runs the model's self-checking testbench |
-| `make kit-rules` | measures LU.b and the spaces beside wide lines on the array's GDS (layout/kit_rules.py) and writes build/kit_rules.txt |
-| `make plots` | draws the datasheet's plots in doc/plots from a finished sign-off run (`PLOT_RUN`, by default build/signoff/jolmir), the noise density, supply coupling and output capacitance among them |
+| `make kit-rules` | measures LU.b and the spaces beside wide lines on the GDS of every drawn cell (layout/kit_rules.py) and writes build/kit_rules_CELL.txt |
+| `make plots` | draws the datasheet's plots in doc/plots from a finished sign-off run (`PLOT_RUN`, by default build/signoff/jolmir), the noise density, supply coupling and output capacitance among them, and a picture of each drawn cell (layout/picture.py) |
 | `make crossings` | runs the shortest benches at the crossings of the specified ranges, see below |
 | `make mismatch` | runs the sink and source benches with 200 fixed-seed mismatch samples at slow_cold and reports each sigma with its 95 % confidence bounds, see below |
 
@@ -203,10 +203,10 @@ The datasheet, doc/datasheet.rst, gives the electrical characteristics, the desi
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a file: jolmir_ref, jolmir_startup, jolmir_master, jolmir_sink, jolmir_pmaster, jolmir_source, and the levels jolmir_bias (jolmir_ref with jolmir_startup), jolmir_array, jolmir_bank and jolmir |
-| benches/ | one ngspice deck per bench (the operating-point bench dcop.sp among them), the lane load, the common-mode amplifier tail on the sources (cmload.inc), the macro opened at a deck's top level (macro.inc), the loop bench by Tian's method, the model bench (model.py), the PRBS7 source and its generator |
+| benches/ | one ngspice deck per bench (the operating-point bench dcop.sp among them, and bias.sp and bank.sp, the benches of the drawn bias's and bank's own configurations), the source bench's measurements that bank.sp shares (source_control.inc), the lane load, the common-mode amplifier tail on the sources (cmload.inc), the macro opened at a deck's top level (macro.inc), the loop bench by Tian's method, the model bench (model.py), the PRBS7 source and its generator |
 | benches/post/ | the scripts that turn each bench's raw data into figures |
-| signoff/ | jolmir.toml and jolmir_array.toml with their locked limits, the locked limits jolmir_bias.limits.toml and jolmir_bank.limits.toml that the bias's and the bank's drawn configurations will include, and the pending list |
-| layout/ | the KLayout Python script that draws jolmir_array from the kit's PCells, one that renders it to a PNG, and kit_rules.py, which measures two of the kit's rules on the GDS |
+| signoff/ | jolmir.toml, the models configuration, and jolmir_array.toml, jolmir_bias.toml and jolmir_bank.toml, one for each drawn cell, each with its locked limits, and the pending list |
+| layout/ | one KLayout Python script for each drawn cell (jolmir_array.py, jolmir_bias.py, jolmir_bank.py) with their shared PCell and drawing primitives (pcells.py), picture.py, which renders a drawn cell to a PNG, and kit_rules.py, which measures two of the kit's rules on a GDS |
 | model/ | the real-number SystemVerilog model (jolmir_model.sv), its self-checking testbench and the sweep harness of the model bench |
 | signoff/crossings/ | jolmir_crossings.toml, the sign-off configuration with the crossings added as corners, read only by `make crossings` |
 | tests/ | tests of the measurement scripts on circuits with known answers, of the loop bench's probe placement on renumbered flat netlists of the array, the bias and the bank, of the dcop post script on logs with and without ngspice's transient fallback, of the crossings report on typed runs, of the model fit on a known macro, of the kit-rule script on small typed GDS cases, of the plot script on a typed run and of the mismatch report on typed runs of known sigma (cases/), and the planted faults (faults/) |
