@@ -1,7 +1,9 @@
 # Kit PCells and drawing primitives
 
+import fcntl
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -15,10 +17,19 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
+KIT_LOCK = None
+
 BUILD = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout")
 
 
 def load_kit(script, pcells=("nmos", "pmos", "cmim", "rppd", "ptap1", "ntap1")):
+    # Hold a lock on the kit for the rest of the script
+    # The kit's PCell library writes and removes a file of its own in the temporary folder while it
+    # loads, so two scripts that draw at once, as parallel fault builds do, break each other.
+    global KIT_LOCK
+    KIT_LOCK = open(os.path.join(tempfile.gettempdir(), "sg13g2_pycell_lib.lock"), "w")
+    fcntl.flock(KIT_LOCK, fcntl.LOCK_EX)
+
     pdk_root = os.environ.get("PDK_ROOT", "")
     python_dir = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "python")
     if not os.path.isdir(python_dir):
