@@ -3,7 +3,7 @@ Jolmir bias-distribution macro
 
 Jolmir turns an on-chip constant-gm current reference into four 100 uA tail-current sinks for the CML stages of four SerDes lanes and four 50 uA sources for the tails of the lanes' common-mode amplifiers. It is built in IHP SG13G2 with sg13_lv devices only and runs from 1.08 to 1.32 V and -40 to 105 C. It holds each lane's current while the lane's tail node swings with data between 0.35 and 1.0 V, and each source's current from 0.35 to 1.0 V of headroom below VDD. Its figures are untrimmed, and it has no control logic. EN is its only control pin.
 
-A beta-multiplier reference (jolmir_ref) with an rppd resistor sets one current, and its start-up (jolmir_startup) removes the zero-current state. The reference hands 25 uA (IM) to a cascode master mirror (jolmir_master), which turns it into the gate line VGN. Four regulated-cascode sinks (jolmir_sink) share VGN, each with four times the master's unit device, so that each draws four times IM. The master and the four sinks are drawn as one array (jolmir_array). The reference also hands 12.5 uA (IP) to the PMOS sourcing bank (jolmir_bank). Its PMOS master (jolmir_pmaster) turns IP into the gate line VGP, and four regulated-cascode sources (jolmir_source) share VGP, each with four times the master's unit device. The bank is not drawn yet.
+A beta-multiplier reference (jolmir_ref) with an rppd resistor sets one current, and its start-up (jolmir_startup) removes the zero-current state. The reference hands 25 uA (IM) to a cascode master mirror (jolmir_master), which turns it into the gate line VGN. Four regulated-cascode sinks (jolmir_sink) share VGN, each with four times the master's unit device, so that each draws four times IM. The master and the four sinks are drawn as one array (jolmir_array). The reference also hands 12.5 uA (IP) to the PMOS sourcing bank (jolmir_bank). Its PMOS master (jolmir_pmaster) turns IP into the gate line VGP, and four regulated-cascode sources (jolmir_source) share VGP, each with four times the master's unit device. The reference with its start-up is drawn as one cell (jolmir_bias), and so is the bank.
 
 ::
 
@@ -653,65 +653,121 @@ The lanes couple to VDD least at low frequency. The coupling peaks near 1 MHz at
 
 OUT1 adds 78 to 80 fF to a tail node at 1 GHz and 103 to 124 fF at 100 MHz. Below 10 MHz its apparent capacitance rises to between 206 fF (slow_cold) and 281 fF (fast_hot) at 1 MHz, read from the cout bench's admittance at 1 MHz in the same run, so a tail node that settles over microseconds sees more than the 1 GHz figure. SRC1 adds 46 to 52 fF at 100 MHz and 47 fF at 1 GHz.
 
-The drawn array
+The drawn cells
 ---------------
+
+The master and sink array, the bias and the PMOS bank are each drawn from the kit's PCells by a KLayout Python script that places one PCell at a time on named dimensions and draws straight straps. Each has its own sign-off configuration, which checks DRC on the kit's deck, LVS and extraction, and runs one bench on the extracted cell alone. The jolmir level that joins them is not drawn yet, and the macro's simulations carry estimated wire loads of 50 fF on PB, IM, IP and NB and 30 fF on ENB and ENR between the cells.
+
+The master and sink array
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: plots/layout.png
 
 layout/jolmir_array.py draws the master and the four sinks as one array of 190.2 by 215.6 um from the kit's PCells. The core holds every MO and the master's MM1 as two rows of nineteen 5/2 um fingers, in the column order D 1 2 3 4 1 2 3 4 M 4 3 2 1 4 3 2 1 D (D for a dummy, M for the master), so that each sink's centroid lies on the master's and both rows see the same track distances. Above the core, five slices hold the regulating stages, the cascodes and the 1 pF capacitors in the order 1 2 M 3 4, and eight 45 um MIM units above them carry the gate line's 24 pF. A substrate ring surrounds the core.
 
-``signoff run signoff/jolmir_array.toml`` in the ``make test`` of the clean-clone CI run of 2026-12-26, finished at 02:32 UTC with the verdict SIGNOFF PASS, finds no violation in the kit's DRC deck, an LVS match of 125 devices and 9 ports, and 801.9 fF of extracted wiring capacitance. The extracted array gives 27.96 MOhm at fast_hot, 46.20 MOhm at tt and 73.79 MOhm at slow_cold in that run, each at the corner's own sink current from the schematics of the reference and the start-up.
+``signoff run signoff/jolmir_array.toml`` in the ``make test`` of the clean-clone CI run named in Electrical characteristics gives the verdict SIGNOFF PASS. It finds no violation in the kit's DRC deck, an LVS match of 125 devices and 9 ports, and 801.9 fF of extracted wiring capacitance. The extracted array gives 28.22 MOhm at fast_hot, 46.01 MOhm at tt and 73.15 MOhm at slow_cold in that run, each at the corner's own sink current from the schematics of the reference and the start-up.
 
 The stages' VSS strap is 3 um wide instead of the first cut's 1 um, and the IM pin sits on the IM strap over the master's drain column, because the sinks' return current and IM itself, flowing along straps that the master and the stages tap, moved the lanes by up to 0.135 % when wire resistance is extracted. With both changes no lane moves by more than 0.04 % (array bench runs of 2026-12-25, which the CI run does not repeat, Design notes, section Wire resistance of the array). The level above must feed IM at its pin. The first cut gave 799 fF of wiring capacitance and output resistances of 27.97, 46.20 and 73.78 MOhm, within 0.04 % of these (``make signoff`` run of 2026-12-25 that finished at 14:42 UTC, before the bank).
 
-The project also measures two of the kit's rules with its own script, layout/kit_rules.py (``make kit-rules``), because the kit's deck leaves two wide lines facing each other unmeasured (Design notes, section The kit's rules measured by the project). These figures come from the GDS that ``make layout`` wrote in the clean-clone CI run of 2026-12-26, whose ``make kit-rules`` printed them, and they are the same as for the GDS of the runs of 2026-12-25.
+The bias
+~~~~~~~~
+
+.. image:: plots/layout_bias.png
+
+layout/jolmir_bias.py draws the reference with its start-up as one cell of 185.3 by 127.2 um. MN1, MN2, MNB and the IP branch's MNP sit in one common centroid of two rows of 12/2 um fingers, 5, 20, 4 and 5 fingers in each row, with a dummy at each end and three substrate ties in each row. The lower row holds the upper row's order reversed, so every device is point-symmetric about the block's centre. MP1, MP2 and MPO share one row of 10/2 um fingers in the order D O 1 2 O N O 2 1 O D (D for a dummy, O for MPO, N for an n-well tie), and three 3 pF MIM units from PB to VDD lie over that row. R1 is two rppd segments of w=1u and l=6.54u in series between two dummies, beside MNSW. The sources of MN1, MNSW and MNP meet at one VSS point, and MNB, the start-up, the enable logic, MNA, MNAP and the clamps return on a 9.6 um Metal4 strap of their own that joins it only there. The enable logic, the start-up and the clamps sit in a row between the core and the PMOS row, and a substrate ring surrounds the cell. PB, IM, ENB, VDD and EN leave the cell at its west edge, which faces the array, and NB, IP, ENR and VSS at its east edge, which faces the bank.
+
+``signoff run signoff/jolmir_bias.toml`` in the same CI run gives SIGNOFF PASS. It finds no DRC violation, an LVS match of 47 devices and 9 ports, and 1597 fF of extracted wiring capacitance. Its bias bench ramps the supply in 1 us, feeds IM into one MM1 unit and IP into one MPM1 unit, and gives these figures on the extracted cell.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 18 14 14 14
+   :widths: 44 14 14 14 14
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Reference current at 90 % of its final value, from the start of the ramp (us)
+     - 1.52
+     - 1.30
+     - 1.99
+     - at most 5
+   * - Reference current IM, settled (uA)
+     - 25.10
+     - 17.02
+     - 37.63
+     - 24.75 to 25.25 at tt
+   * - IP, settled (uA)
+     - 12.72
+     - 8.62
+     - 19.47
+     -
+   * - Drop across R1 (mV)
+     - 44.82
+     - 33.69
+     - 60.87
+     -
+
+IM reads 25.097 uA at tt on the schematic too, so the two segments sum to R1. With wire resistance extracted in the bias, the reference current moves by -0.020 % at tt, +0.015 % at slow_cold and -0.047 % at fast_hot (bias bench runs of 2026-12-26, which the CI run does not repeat, Design notes, section Wire resistance of the bias).
+
+The bank
+~~~~~~~~
+
+.. image:: plots/layout_bank.png
+
+layout/jolmir_bank.py draws the PMOS master and the four sources as one cell of 214.0 by 353.2 um. The core holds every MOP and the master's MPM1 as two rows of fifty-three 10/2 um fingers in one n-well, in the orders D (1 2 3 4)x6 M M M (4 3 2 1)x6 D and D (4 3 2 1)x6 M M M (1 2 3 4)x6 D, so that each source's centroid lies on the master's and each source has the same mean distance from the centre in both rows. The core's VDD runs on two 4 um ntap rails with 3.8 um Metal2 straps, fed on Metal5 and TopMetal1 at the master's columns only, so the supply drop is symmetric about the master. Each MCP and MPM2 sits below the core in an n-well of its own tied to its XP. Above the core five alike stages face one way in the order 1 2 M 3 4, each with MLSN beside its MAN stack and its 1 pF MIM to VDD over the stage, and the master's slice also holds RF and the start-up boost. The sixteen 3 pF units on VGP, bottom plates on VDD, lie on top in a block of four by four. A substrate ring surrounds the cell. VSS, NB, ENR and VDD leave the cell at its west edge, which faces the bias, with IP on a wire from the IP pin on MPM2's drain column, and SRC1 to SRC4 at its south edge.
+
+``signoff run signoff/jolmir_bank.toml`` in the same CI run gives SIGNOFF PASS. It finds no DRC violation, an LVS match of 164 devices and 9 ports, and 2041 fF of extracted wiring capacitance. Its bank bench runs the extracted bank in the macro with the bias and the array as schematics and gives an output resistance at 0.6 V of headroom of 190.7 MOhm at tt, 264.9 MOhm at slow_cold and 99.2 MOhm at fast_hot, against 5 MOhm. With wire resistance extracted in the bank, the sources move by -0.008 % at tt, -0.006 % at slow_cold and -0.009 % at fast_hot in the macro (Design notes, section Wire resistance of the bias and the bank in the macro).
+
+Rules measured by the project
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The project also measures two of the kit's rules with its own script, layout/kit_rules.py (``make kit-rules``), because the kit's deck leaves two wide lines facing each other unmeasured (Design notes, section The kit's rules measured by the project). These figures come from the GDS files that ``make layout`` wrote in the same CI run, whose ``make kit-rules`` printed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
 
    * - Rule
-     - Lines or areas
-     - Figure (um)
-     - Rule (um)
-     - Margin (um)
-   * - LU.b, N+ outside an n-well to its nearest substrate tie
-     - 58 N+ areas, 14 ties
-     - 14.302
+     - jolmir_array
+     - jolmir_bias
+     - jolmir_bank
+     - Limit (um)
+   * - LU.b, N+ outside an n-well to its nearest substrate tie (um)
+     - 14.302 (58 N+ areas, 14 ties)
+     - 18.822 (93, 18)
+     - 16.761 (28, 10)
      - at most 20
-     - 5.698
-   * - M1.e, space beside Metal1 wider than 0.3 um, run above 1 um
-     - 227
-     - 0.48
+   * - M1.e, space beside Metal1 wider than 0.3 um, run above 1 um (um)
+     - 0.48 (227 lines)
+     - 0.40 (392)
+     - 0.85 (397)
      - 0.22
-     - 0.26
    * - M1.f, space beside Metal1 where width and run pass 10 um
-     - 0
-     -
+     - no line
+     - no line
+     - no line
      - 0.6
-     -
-   * - Mn.e, space beside Metal2 to Metal5 wider than 0.39 um, run above 1 um
-     - 133
-     - 0.40 (Metal2)
+   * - Mn.e, space beside Metal2 to Metal5 wider than 0.39 um, run above 1 um (um)
+     - 0.40 (133 lines)
+     - 0.25 (104)
+     - 0.30 (174)
      - 0.24
-     - 0.16
-   * - Mn.f, space beside Metal2 to Metal5 where width and run pass 10 um
-     - 13
-     - 1.2 (Metal5)
-     - 0.6
+   * - Mn.f, space beside Metal2 to Metal5 where width and run pass 10 um (um)
+     - 1.2 (13 lines)
+     - 1.8 (4)
+     - 1.8 (21)
      - 0.6
    * - TM2.bR, space beside TopMetal2 wider than 5 um, run above 50 um
-     - 0
-     -
+     - no line
+     - no line
+     - no line
      - 5
-     -
-
-The bank, the reference and the start-up are not drawn. The top-level macro simulates them as schematics with estimated wire loads of 50 fF on PB, IM, IP and NB and 30 fF on ENB and ENR.
 
 Crossings
 ---------
 
-The sink, source, loop, startup, ref_supply and dcop benches were also run once, without mismatch, at seven crossings of the specified ranges, all at 1.08 V (``make crossings``, run started on 2026-12-26 at 02:39 UTC on the extracted array with the reference, the start-up and the bank as schematics, on the same design as the CI run, which does not run the crossings). No binding row missed. The sinks' stretch row of 20 MOhm missed at three hot crossings, with 14.09 MOhm at worst (fs, 105 C), and the smallest flatness margin came at sf, 105 C, with 1.11 % against 2 %. VDD - XP read 249 to 292 mV, and its margin over MOP's knee was at least 55.1 mV (ff, -40 C). The reference's own regulated cascode kept at least 79.3 deg and the IP branch's 59.8 deg (ff, -40 C). The dcop bench found every operating point by dynamic gmin stepping, with EN high and with EN low, and none from the transient fallback. The report Crossings of the specified ranges has every figure.
+The sink, source, loop, startup, ref_supply and dcop benches were also run once, without mismatch, at seven crossings of the specified ranges, all at 1.08 V (``make crossings``, run started on 2026-12-26 at 05:22 UTC on the extracted array, bias and bank of the design of the CI run, which does not run the crossings). No binding row missed. The sinks' stretch row of 20 MOhm missed at three hot crossings, with 14.13 MOhm at worst (fs, 105 C), and the smallest flatness margin came at sf, 105 C, with 1.10 % against 2 %. VDD - XP read 253 to 293 mV, and its margin over MOP's knee was at least 56.0 mV (ff, -40 C). The reference's own regulated cascode kept at least 62.5 deg and the IP branch's 72.6 deg (ff, -40 C), and the reference reached 90 % of its current within 2.27 us of the supply ramp (ff, 105 C). The dcop bench found every operating point by dynamic gmin stepping, with EN high and with EN low, and none from the transient fallback. The report Crossings of the specified ranges has every figure.
 
 The real-number model
 ---------------------

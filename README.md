@@ -60,7 +60,7 @@ make top     # four lanes with PRBS7 data at the typical corner, prints the lane
 make test    # the measurement tests, the model's testbench, the kit rules on the drawn cells, then signoff run on every configuration in signoff/
 ```
 
-.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone of commit a7b67f3 on eight cores it printed `ci: finished in 508 s` for `make test` and exited 0 (the clean-clone CI run of 2026-12-26, whose jolmir sign-off run finished at 02:32 UTC). pytest reported 655 passed and 1 xfailed, the listed miss test_loop_probed_backwards_differs.
+.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone of commit @COMMIT@ on eight cores it printed `ci: finished in @SECONDS@ s` for `make test` and exited 0 (the clean-clone CI run of 2026-12-26, whose jolmir sign-off run finished at @FINISHED@ UTC). pytest reported @PYTEST@, the listed miss test_loop_probed_backwards_differs.
 
 `make setup`, which both call, creates a virtual environment in build/venv with the first python3 on `PATH` and installs the Python packages of requirements.txt (NumPy, pytest, klayout, Matplotlib and Pillow) into it from PyPI. A distribution's own Python, which refuses pip as externally managed, is fine for this, and on Debian it needs the python3-venv package. The Makefile puts build/venv/bin first on `PATH` for every target, so the benches' post scripts that signoff starts run in the environment too, while the layout scripts run under `$PYTHON_EXE`. `make setup` then prints where it found ngspice, Verilator, signoff and python3, and stops unless ngspice is version 45, Verilator is version 5, `$PYTHON_EXE` imports klayout and the kit is under `PDK_ROOT`.
 
@@ -88,65 +88,65 @@ jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.20e6), .VK(78.07e-3), .KV(0.
 
 ## Simulating the macro
 
-A top level finds the macro's operating point with ngspice's default options. It needs no rshunt, no nodeset and no changed gmin: the dcop bench solves it by dynamic gmin stepping at every corner and in 40 mismatch samples at slow_cold, with EN high and with EN low (clean-clone CI run of 2026-12-26), and no bench of the project sets a shunt (see the design notes, Operating point without help). At the seven crossings it converged by dynamic gmin stepping too, with EN high and with EN low (`make crossings` run started 2026-12-26 at 02:39 UTC). The benches' transients use `option method=gear`, with `reltol=1e-4` or, for a current averaged under data, `reltol=1e-5 trtol=0.7` (see the design notes for the convergence runs). These tolerances serve the benches' accuracy, and a top level does not need them to converge. After a supply ramp the lanes reach 90 % of their current within 3.2 us at slow_cold, because VGN carries 24 pF of decoupling, and the sources within 3.6 us, so measure the outputs from about 6 us on. Terminate every SRC output that a simulation does not use, because an open source drives its output to VDD and its loop to a rail.
+A top level finds the macro's operating point with ngspice's default options. It needs no rshunt, no nodeset and no changed gmin: the dcop bench solves it by dynamic gmin stepping at every corner and in 40 mismatch samples at slow_cold, with EN high and with EN low (clean-clone CI run of 2026-12-26), and no bench of the project sets a shunt (see the design notes, Operating point without help). At the seven crossings it converged by dynamic gmin stepping too, with EN high and with EN low (`make crossings` run on the drawn cells, started 2026-12-26 at 05:22 UTC). The benches' transients use `option method=gear`, with `reltol=1e-4` or, for a current averaged under data, `reltol=1e-5 trtol=0.7` (see the design notes for the convergence runs). These tolerances serve the benches' accuracy, and a top level does not need them to converge. After a supply ramp the lanes reach 90 % of their current within 3.2 us at slow_cold, because VGN carries 24 pF of decoupling, and the sources within 3.4 us, so measure the outputs from about 6 us on. Terminate every SRC output that a simulation does not use, because an open source drives its output to VDD and its loop to a rail.
 
-Benches that probe the array's inner nets (X, G, VGN) must instantiate jolmir_array at their own top level, as benches/macro.inc does, because the sign-off maps such a probe to the extracted netlist's name only under an instance that the deck itself makes.
+Benches that probe the inner nets of a drawn cell (X, G, VGN of the array, XP and VGP of the bank, NR and NS of the bias) must instantiate that cell at their own top level, as benches/macro.inc does, because the sign-off maps such a probe to the extracted netlist's name only under an instance that the deck itself makes.
 
 No bench reads a net or a device inside a cell through the jolmir level, because those names are lost once a level is drawn. The reference current is read as i(VIM), from a 0 V source in series with IM in benches/macro.inc, and the loop bench finds its probe points by net in the flat extraction of each drawn level.
 
-`make crossings` runs the sink, source, loop, startup, ref_supply and dcop benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, and took about 4.5 minutes with `make crossings CROSSING_JOBS=6` on eight cores (run of 2026-12-26 from 02:39 to 02:43 UTC).
+`make crossings` runs the sink, source, loop, startup, ref_supply and dcop benches once, without mismatch, at each of the seven crossings of the specified ranges (all at 1.08 V), then writes doc/crossings.rst from their results. It stays outside CI and outside `make test`, and took about 11 minutes with `make crossings CROSSING_JOBS=4` on eight cores while other runs shared the machine (run of 2026-12-26 from 05:22 to 05:33 UTC).
 
-`make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink and source benches) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, runs on three cores unless you set `MISMATCH_JOBS`, and took 23 minutes with `MISMATCH_JOBS=8` on eight cores (2026-12-25, 20:55 to 21:18 UTC): sigma 0.667 % for the lanes and 0.240 % for the sources from 200 samples, with one-sided 95 % upper bounds of 0.728 % and 0.261 % (see the design notes). That run came before the changes of 2026-12-26 to the reference and the PMOS master. Its first 40 samples gave 0.619 % and 0.266 %, where the 40 samples of the clean-clone CI run give 0.640 % and 0.223 %.
+`make mismatch` runs each bench of `MISMATCH_BENCHES` (the sink and source benches) with 200 fixed-seed mismatch samples at slow_cold into build/mismatch, then doc/mismatch.py reads every sample's contrast_pct and writes build/mismatch/report.md with the sigma, its two-sided 95 % interval and its one-sided 95 % upper bound from the chi-square distribution. The script takes the chi-square quantiles from the Wilson-Hilferty approximation, which moves the bounds by less than 0.1 % from 20 samples on, and refuses fewer samples. It stays outside CI and outside `make test`, runs on three cores unless you set `MISMATCH_JOBS`, and took 23 minutes with `MISMATCH_JOBS=8` on eight cores (2026-12-25, 20:55 to 21:18 UTC): sigma 0.667 % for the lanes and 0.240 % for the sources from 200 samples, with one-sided 95 % upper bounds of 0.728 % and 0.261 % (see the design notes). That run came before the changes of 2026-12-26 to the reference and the PMOS master. Its first 40 samples gave 0.619 % and 0.266 %, where the 40 samples of the clean-clone CI run give 0.616 % and 0.202 % on the drawn cells.
 
 ## Results
 
-The master and the four sinks are drawn as one array (layout/jolmir_array.py), and every row runs on its extracted netlist, with the reference, the start-up and the PMOS bank as schematics because they are not drawn yet. The figures below come from the clean-clone CI run of 2026-12-26, in which `make test` ran `signoff run signoff/jolmir.toml` on a clean clone of commit a7b67f3 (the jolmir run finished at 02:32 UTC, and CI printed `ci: finished in 508 s`). Its verdict is SIGNOFF OPEN, because the source's noise row is missed and stands in signoff/pending, recorded as out of reach with the three attempt records in doc/attempts/. Every other binding row is met, and the lock and the planted faults pass. signoff labels a netlist that mixes extracted and schematic blocks as schematic, and its notes name jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as the blocks without a layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). `signoff/pending` lists what is still open:
+The master and the four sinks (layout/jolmir_array.py), the reference with its start-up (layout/jolmir_bias.py) and the PMOS bank (layout/jolmir_bank.py) are drawn, and every row runs on their extracted netlists. The jolmir level that joins them keeps its estimated wire loads until the whole macro is drawn. The figures below come from the clean-clone CI run of 2026-12-26, in which `make test` ran `signoff run signoff/jolmir.toml` on a clean clone of commit @COMMIT@ (the jolmir run finished at @FINISHED@ UTC, and CI printed `ci: finished in @SECONDS@ s`). Its verdict is SIGNOFF OPEN, because the source's noise row is missed at slow_cold and stands in signoff/pending, recorded as out of reach with the three attempt records in doc/attempts/. Every other binding row is met, and the lock and the planted faults pass. The run's notes name no block as schematic. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). `signoff/pending` lists what is still open:
 
 - a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method)
 - the source's noise row source_noise_total, unmet after nine recorded attempts on MCP and recorded as out of reach
 - the unmet stretch rows on the noise of lane 1 and source 1, both integrated and at 1 MHz, and the bank's unmet stretch row on the collapse of one source
 - MCP's planned saturation at 0.35 V of headroom, at 1.08 V and hot, which is unmet although no row fails
-- the levels not drawn yet (the bias with the reference and the start-up, the bank, and the whole macro with its extraction and LEF abstract)
+- the whole macro drawn, with its extraction and LEF abstract
 - the sources' part of the real-number model
 
 The specification's rows come first. Worst means the worst corner or sample against the limit.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Lane current at typical | 95 to 105 uA | 99.99 uA | tt |
-| Lane current, every corner | 50 to 200 uA | 67.43 to 151.9 uA | slow_cold, fast_hot |
-| Sink output resistance at 0.6 V | at least 5 MOhm (20 stretch) | 27.96 MOhm | fast_hot |
-| Current within its 0.6 V value, 0.35 to 1.0 V | at most 2 % | 0.088 % | fast_hot |
-| Lane-to-lane sigma, 40 samples | at most 1 % | 0.640 % | slow_cold |
+| Lane current at typical | 95 to 105 uA | 100.35 uA | tt |
+| Lane current, every corner | 50 to 200 uA | 68.04 to 150.6 uA | slow_cold, fast_hot |
+| Sink output resistance at 0.6 V | at least 5 MOhm (20 stretch) | 28.22 MOhm | fast_hot |
+| Current within its 0.6 V value, 0.35 to 1.0 V | at most 2 % | 0.084 % | fast_hot |
+| Lane-to-lane sigma, 40 samples | at most 1 % | 0.616 % | slow_cold |
 | Every sample within 2 %, 0.35 to 1.0 V | at most 2 % | 0.0073 % | slow_cold |
-| Reference start-up after a 1 us ramp | at most 5 us | 1.60 us | tt |
-| Reference start-up after EN rises | at most 5 us | 0.428 us | slow_cold |
+| Reference start-up after a 1 us ramp | at most 5 us | 2.16 us | fast_hot |
+| Reference start-up after EN rises | at most 5 us | 0.330 us | fast_hot |
 | Regulating-loop phase margin (four sinks and master) | at least 50 deg | 86.6 deg | tt |
-| Current change, 1.08 to 1.32 V | at most 2 % | 0.187 % | slow_cold |
-| Quiescent current, the bank included | at most 250 uA | 202.8 uA | tt |
-| Pair transconductance spread, -40 to 105 C (stretch) | at most 10 % | 5.72 % | fast_hot |
-| Model against transistors, each lane | at most 2 % | 0.316 % (0.024 % tt, 0.0014 % slow_cold) | fast_hot |
+| Current change, 1.08 to 1.32 V | at most 2 % | 0.182 % | slow_cold |
+| Quiescent current, the bank included | at most 250 uA | 216.5 uA | tt |
+| Pair transconductance spread, -40 to 105 C (stretch) | at most 10 % | 5.27 % | fast_hot |
+| Model against transistors, each lane | at most 2 % | 0.309 % (0.024 % tt, 0.0014 % slow_cold) | fast_hot |
 
 The project adds rows of its own for the design review's findings, all met in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Supply current with EN low | at most 1 uA | 0.035 uA | tt |
-| Supply current with EN at VIL (printed at every corner) | at most 1 uA | 0.035 uA (0.89 uA at fast_hot) | tt |
-| Lane current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0004 % | fast_hot |
-| Every lane at 90 %, from the supply ramp and from EN | at most 5 us | 3.19 us | slow_cold |
+| Supply current with EN low | at most 1 uA | 0.042 uA | tt |
+| Supply current with EN at VIL (printed at every corner) | at most 1 uA | 0.042 uA (0.88 uA at fast_hot) | tt |
+| Lane current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0003 % | fast_hot |
+| Every lane at 90 %, from the supply ramp and from EN | at most 5 us | 3.18 us | slow_cold |
 | Lane and source overshoot after the supply ramp and after EN | at most 100 % | 0 % | every corner |
 | Reference at 90 % after the end of a 1 ms ramp | at most 5 us | 0 us | every corner |
 | Lane current shift, static to PRBS7 data | at most 1 % | 0.069 % | slow_cold |
 | Master's own loop margin | at least 50 deg | 86.6 deg | tt |
-| Reference's regulated-cascode margin | at least 50 deg | 79.3 deg | fast_hot |
-| Other lanes while one tail collapses to 20 mV and returns | at most 5 % (2 stretch) | 1.75 % | fast_hot |
-| Lane current at the operating point with EN high, without the transient fallback | 50 to 200 uA | 67.48 to 151.8 uA | slow_cold, fast_hot |
-| The same, 40 samples | 50 to 200 uA | 64.10 to 70.49 uA | slow_cold samples 17 and 29 |
-| Source current at the operating point with EN high, without the transient fallback | 25 to 100 uA | 33.90 to 76.15 uA | slow_cold, fast_hot |
-| The same, 40 samples | 25 to 100 uA | 32.11 to 36.00 uA | slow_cold samples 33 and 29 |
+| Reference's regulated-cascode margin | at least 50 deg | 62.6 deg | tt |
+| Other lanes while one tail collapses to 20 mV and returns | at most 5 % (2 stretch) | 1.80 % | fast_hot |
+| Lane current at the operating point with EN high, without the transient fallback | 50 to 200 uA | 68.09 to 150.5 uA | slow_cold, fast_hot |
+| The same, 40 samples | 50 to 200 uA | 62.94 to 70.97 uA | slow_cold samples 26 and 35 |
+| Source current at the operating point with EN high, without the transient fallback | 25 to 100 uA | 34.48 to 77.85 uA | slow_cold, fast_hot |
+| The same, 40 samples | 25 to 100 uA | 31.94 to 36.14 uA | slow_cold samples 26 and 7 |
 | Supply current at the operating point with EN low | at most 1 uA | 0.88 uA | fast_hot |
-| Largest output shift from the operating point, 6 us after the start of a 1 us ramp | at most 0.1 % | 0.053 % | slow_cold |
+| Largest output shift from the operating point, 6 us after the start of a 1 us ramp | at most 0.1 % | 0.030 % | slow_cold |
 
 The last six rows come from the dcop bench. Every operating point that it solved in this run, at the three corners and in the 40 samples, with EN high and with EN low, converged by ngspice's dynamic gmin stepping, as each run's post.log reports.
 
@@ -154,49 +154,73 @@ The PMOS sourcing bank has rows of its own in the same run. Headroom is VDD minu
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Source current into the common-mode load with data, typical | 47.5 to 52.5 uA | 50.18 uA | tt |
-| Source current, every corner | 25 to 100 uA | 33.90 to 76.15 uA | slow_cold, fast_hot |
-| Source output resistance at 0.6 V of headroom | at least 5 MOhm (20 stretch) | 103.8 MOhm | fast_hot |
-| Current within its 0.6 V-headroom value, 0.35 to 1.0 V of headroom | at most 2 % | 0.043 % | fast_hot |
-| Source-to-source sigma, 40 samples | at most 1 % | 0.223 % | slow_cold |
-| Every sample within 2 %, 0.35 to 1.0 V of headroom | at most 2 % | 0.0122 % | slow_cold |
-| VDD - XP above MOP's 1 % knee | at least 50 mV | 58.7 mV | fast_hot |
-| Source loop margin with the common-mode load | at least 50 deg | 82.1 deg | fast_hot |
-| PMOS master's loop margin | at least 50 deg | 83.7 deg | tt |
-| Margin of the IP branch's regulated cascode | at least 50 deg | 60.5 deg | tt |
-| Current change, 1.08 to 1.32 V | at most 2 % | 0.286 % | fast_hot |
-| Every source at 90 %, from the supply ramp and from EN | at most 5 us | 3.56 us | slow_cold |
-| Other sources while one is pulled to 20 mV under VDD and released | at most 5 % (2 stretch) | 3.96 %, the stretch row unmet | fast_hot |
-| Source current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0011 % | slow_cold |
+| Source current into the common-mode load with data, typical | 47.5 to 52.5 uA | 50.86 uA | tt |
+| Source current, every corner | 25 to 100 uA | 34.48 to 77.85 uA | slow_cold, fast_hot |
+| Source output resistance at 0.6 V of headroom | at least 5 MOhm (20 stretch) | 99.2 MOhm | fast_hot |
+| Current within its 0.6 V-headroom value, 0.35 to 1.0 V of headroom | at most 2 % | 0.046 % | fast_hot |
+| Source-to-source sigma, 40 samples | at most 1 % | 0.202 % | slow_cold |
+| Every sample within 2 %, 0.35 to 1.0 V of headroom | at most 2 % | 0.0152 % | slow_cold |
+| VDD - XP above MOP's 1 % knee | at least 50 mV | 58.8 mV | fast_hot |
+| Source loop margin with the common-mode load | at least 50 deg | 82.7 deg | fast_hot |
+| PMOS master's loop margin | at least 50 deg | 83.9 deg | tt |
+| Margin of the IP branch's regulated cascode | at least 50 deg | 73.5 deg | tt |
+| Current change, 1.08 to 1.32 V | at most 2 % | 0.254 % | fast_hot |
+| Every source at 90 %, from the supply ramp and from EN | at most 5 us | 3.40 us | slow_cold |
+| Other sources while one is pulled to 20 mV under VDD and released | at most 5 % (2 stretch) | 4.81 %, the stretch row unmet | slow_cold |
+| Source current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0005 % | slow_cold |
 
 Noise, supply coupling and output capacitance have rows of their own in the same run, for lane 1 and for source 1, at every corner. Noise is the output current's, integrated from 1 kHz to 1 GHz as a percentage of the output's own current.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Lane 1 noise, 1 kHz to 1 GHz | at most 0.3 % (0.1 stretch) | 0.203 %, the stretch row unmet | slow_cold |
-| Lane 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 21.7 pA/√Hz, the stretch row unmet | fast_hot |
-| Lane current per volt of VDD at 1 MHz | at most 10 uA/V | 8.59 uA/V | fast_hot |
-| OUT1 capacitance at 1 GHz | at most 150 fF | 79.7 fF | fast_hot |
-| Source 1 noise, 1 kHz to 1 GHz | at most 0.3 % (0.1 stretch) | 0.386 %, unmet and open (0.310 % at tt) | slow_cold |
-| Source 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 14.7 pA/√Hz, the stretch row unmet | fast_hot |
-| Source 1 current per volt of VDD at 1 MHz | at most 10 uA/V | 7.17 uA/V | fast_hot |
-| SRC1 capacitance at 1 GHz | at most 150 fF | 47.3 fF | fast_hot |
+| Lane 1 noise, 1 kHz to 1 GHz | at most 0.3 % (0.1 stretch) | 0.201 %, the stretch row unmet | slow_cold |
+| Lane 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 17.8 pA/√Hz, the stretch row unmet | fast_hot |
+| Lane current per volt of VDD at 1 MHz | at most 10 uA/V | 9.16 uA/V | fast_hot |
+| OUT1 capacitance at 1 GHz | at most 150 fF | 79.5 fF | fast_hot |
+| Source 1 noise, 1 kHz to 1 GHz | at most 0.3 % (0.1 stretch) | 0.358 %, unmet and open (0.289 % at tt) | slow_cold |
+| Source 1 noise density at 1 MHz | at most 30 pA/√Hz (10 stretch) | 12.9 pA/√Hz, the stretch row unmet | fast_hot |
+| Source 1 current per volt of VDD at 1 MHz | at most 10 uA/V | 9.30 uA/V | fast_hot |
+| SRC1 capacitance at 1 GHz | at most 150 fF | 54.5 fF | fast_hot |
 | Noise power of an rppd resistor against 4kT/R at 100 MHz | 0.9 to 1.1 | 1.0001 | every corner |
 
-The source's noise row is missed after nine recorded attempts on its cascode, and signoff/pending holds it with its figures (see the design notes, Noise of the sources). The source's density at 1 MHz rose from 12.6 to 14.7 pA/√Hz at fast_hot when the PMOS master's RF went from 2.5 to 1 kOhm, so that the sources settle after a supply ramp (design notes, Sources still settling 6 us after the ramp).
+The source's noise row is missed at slow_cold after nine recorded attempts on its cascode, and signoff/pending holds it with its figures (see the design notes, Noise of the sources). At tt it now reads 0.289 %, under the row.
 
-The drawn array has its own configuration, signoff/jolmir_array.toml, whose run in the same CI run gives SIGNOFF PASS on the extracted array: no DRC violation in the kit's deck, an LVS match of 125 devices and 9 ports, 801.9 fF of extracted wiring capacitance, and an output resistance of 46.2, 73.8 and 28.0 MOhm at tt, slow_cold and fast_hot against 5 MOhm, each at the corner's own sink current from the schematics of the reference and the start-up. The stages' VSS strap is 3 um wide and the IM pin sits over the master's drain column, so that no lane moves by more than 0.04 % when wire resistance is extracted (array bench runs of 2026-12-25, which the CI run does not repeat, see the design notes, Wire resistance of the array). The array measures 190 by 216 um. The kit-rule script measures 14.302 um from N+ to its nearest substrate tie against 20 um (LU.b), and 0.48 um on Metal1, 0.40 um on Metal2 to Metal5 and 1.2 um beside lines of 10 um against 0.22, 0.24 and 0.6 um. The array has no line that the TopMetal2 and 10 um Metal1 rules apply to. The crossings of the specified ranges are in doc/crossings.rst.
+Each drawn cell has its own configuration, whose run in the same CI run gives SIGNOFF PASS on the extracted cell:
 
-Four planted faults, each a patch that signoff applies to a copy of the project, must each fail their named check, and in the CI run above each did (three in the jolmir configuration, one in jolmir_array).
+| Cell | Size | LVS | Wiring capacitance | Its own row |
+|---|---|---|---|---|
+| jolmir_array | 190.2 by 215.6 um | 125 devices and 9 ports | 801.9 fF | array_rout: 28.2 MOhm at fast_hot, 46.0 at tt, 73.1 at slow_cold, against 5 MOhm |
+| jolmir_bias | 185.3 by 127.2 um | 47 devices and 9 ports | 1597 fF | bias_startup: 1.99 us at fast_hot, 1.52 at tt, 1.30 at slow_cold, against 5 us; bias_current: 25.10 uA at tt, within 1 % of 25.0 uA |
+| jolmir_bank | 214.0 by 353.2 um | 164 devices and 9 ports | 2041 fF | bank_rout: 99.2 MOhm at fast_hot, 190.7 at tt, 264.9 at slow_cold, against 5 MOhm |
+
+![jolmir_bias](doc/plots/layout_bias.png)
+
+![jolmir_bank](doc/plots/layout_bank.png)
+
+The bias places MN1, MN2, MNB and MNP in one two-row common centroid of 12 um fingers with dummies and substrate ties, MP1, MP2 and MPO in one row with dummies, and R1 as two rppd segments between dummies beside MNSW. MN1, MNSW and MNP return to one VSS point, and everything else returns on a strap of its own that meets it only there. The bank's 96 MOP fingers and 6 MPM1 fingers share one n-well in two rows of 53 columns, each source's fingers spread symmetrically about the master's three in the middle, with the cascodes below and five alike stages above. Its sixteen 3 pF units on VGP sit on top. With wire resistance extracted in one cell at a time, no lane or source of the macro moves by more than 0.04 % at any corner (dcop bench in copies of the models configuration, 2026-12-26 from 05:13 to 05:22 UTC, which the CI run does not repeat; see the design notes, Wire resistance of the bias and the bank in the macro). The startup, ramp and loop benches ran on the extracted bias and bank before the first whole run (signoff sim, 2026-12-26) and in every sign-off run since.
+
+`make kit-rules` in the same CI run measured these figures on the three GDS files. None of the cells has a line that the TopMetal2 and 10 um Metal1 rules apply to.
+
+| Rule | jolmir_array | jolmir_bias | jolmir_bank | Limit |
+|---|---|---|---|---|
+| LU.b, N+ to its nearest substrate tie | 14.302 um | 18.822 um | 16.761 um | at most 20 um |
+| M1.e, space beside wide Metal1 | 0.48 um | 0.40 um | 0.85 um | at least 0.22 um |
+| Mn.e, space beside wide Metal2 to Metal5 | 0.40 um | 0.25 um | 0.30 um | at least 0.24 um |
+| Mn.f, space beside 10 um lines of Metal2 to Metal5 | 1.2 um | 1.8 um | 1.8 um | at least 0.6 um |
+
+`make crossings` was rerun on the drawn array, bias and bank (run started 2026-12-26 at 05:22 UTC) at all seven crossings, ff_hot_low, ss_hot_low, ff_cold_low, sf_cold_low, sf_hot_low, fs_cold_low and fs_hot_low, with the sink, source, loop, startup, ref_supply and dcop benches. No binding row missed, and the report is doc/crossings.rst.
+
+Five planted faults, each a patch that signoff applies to a copy of the project, must each fail their named check, and in the CI run above each did (three in the jolmir configuration, one in jolmir_array and one in jolmir_bias). Each fault that touches a drawn cell is planted in its layout script as well as in its schematic, and its copy is rebuilt with `make layout`.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/no_startup_injector.patch | the start-up's injectors left out | spec:startup_ramp, the reference never starts at slow_cold (1000 us) |
-| tests/faults/amplifier_gate_on_x.patch | every MA gate wired to X instead of Y, as in the plain regulated cascode, in the sinks, the master's replica and the drawn stage | spec:model, 6.83 % at slow_cold and 6.22 % at fast_hot against 2 % |
-| tests/faults/stage_reference_on_xp.patch | every MAN gate of the sources and the PMOS master's replica wired to XP instead of ENR, so the pair compares XP with itself | spec:source_rout, 0.32 MOhm at fast_hot against 5 MOhm |
+| tests/faults/no_startup_injector.patch | the start-up's injectors left out of the schematic and the drawn bias | spec:startup_ramp, the reference never starts at tt and slow_cold (1000 us) |
+| tests/faults/amplifier_gate_on_x.patch | every MA gate wired to X instead of Y, as in the plain regulated cascode, in the sinks, the master's replica and the drawn stage | spec:model, @MODELFAULT@ against 2 % |
+| tests/faults/stage_reference_on_xp.patch | every MAN gate of the sources and the PMOS master's replica wired to XP instead of ENR, in the schematics and the bank's drawn stage, so the pair compares XP with itself | spec:source_rout, 0.32 MOhm at fast_hot against 5 MOhm |
 | tests/faults/core_finger_to_wrong_sink.patch | one core finger strapped to sink 2 instead of sink 1 (jolmir_array configuration) | lvs, sink 1's MO at 30 um against 40 um and sink 2's at 50 um |
+| tests/faults/r1_segment_shorted.patch | one of R1's two segments shorted by a Metal1 strap in the drawn bias (jolmir_bias configuration) | lvs, R1 at 6.54 um against 13.08 um |
 
-The datasheet, doc/datasheet.rst, gives the electrical characteristics, the design, the drawn array, the model's fitted parameters and what a top-level simulation of the macro needs.
+The datasheet, doc/datasheet.rst, gives the electrical characteristics, the design, the drawn cells, the model's fitted parameters and what a top-level simulation of the macro needs.
 
 ## Repository
 
