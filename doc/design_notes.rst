@@ -635,3 +635,6 @@ Supply coupling of the drawn cells
 
 Disabled and unpowered operating points at the benches' tolerance
   The same first run noted that the enable and startup benches at slow_cold began from the transient op. Their first operating point is the disabled macro (enable) and the unpowered macro with the lanes powered (startup). With ngspice's default tolerances both converge by dynamic gmin stepping, but the benches set reltol=1e-4 for their transients, and at that tolerance gmin and source stepping failed (scratch operating points of the two decks). The drawn bank was the cause: with the bias drawn and the bank a schematic the disabled operating point converged, and with the bias a schematic and the bank drawn it did not. Two operating points with 10 pS and with 0.1 pS from every node to ground showed the least defined nodes. Next to the reference's P1 and O1, which sit between two off PMOS, they were each stage's DA, where MPD's diode settles on leakage alone. A PMOS of the clamps' size now holds DA at VDD while disabled in every source and in the PMOS master. With it the enable bench converged by dynamic gmin stepping at every corner (signoff sim at 04:47 UTC), while clamps on P1 and O1 alone had not helped. The unpowered macro of the startup bench still needed the transient op, because no clamp works without a supply, and its least defined nodes were the sinks' amplifier stacks. The bench now ramps its lanes' and common-mode loads' supplies with the macro's, as the slow-ramp bench does, so every source starts at 0 V and the operating point at time zero is found by Newton's method. Its figures moved by under 0.001 us (signoff sim of the startup bench at the three corners).
+
+Slips while drawing the bias and the bank
+  The first sign-off run with the three drawn cells (started 04:19 UTC) caught only one of the three planted faults of the models configuration. The start-up and stage faults patched only cells/jolmir_startup.spice and cells/jolmir_source.spice, while the run simulated the extracted bias and bank, so the faulty schematics changed nothing that a row measured. Both patches now change the layout script as well, and their copies are rebuilt with ``make layout``. In their scratch copies the startup bench then gave 1000 us at tt and slow_cold, and the source bench 0.32 to 0.88 MOhm. The first clean-clone CI run afterwards (commit 63b9339, 2026-12-26 from 05:37 UTC) failed the faults check with an error, because two fault copies ran ``make layout`` at once and the kit's PCell library, which writes and removes one file of its own in /tmp while it loads, broke in one of them. layout/pcells.py now holds a lock in the temporary folder while a layout script runs, and six layout builds started at once in scratch copies all finished.

@@ -80,11 +80,11 @@ make test    # the measurement tests, the model's testbench, the kit rules on th
 model/jolmir_model.sv models the four sinks for system simulation. Each output draws I0 (1 + KV (vdd - VDD0)) + (v - 0.6) / ROUT, times tanh(v / VK) / tanh(0.6 / VK), with `en` high, and nothing with `en` low. Instantiate it with the parameter set of the corner that you simulate:
 
 ```systemverilog
-jolmir_model #(.I0(100.03e-6), .VDD0(1.2), .ROUT(46.20e6), .VK(78.07e-3), .KV(0.582e-2))
+jolmir_model #(.I0(100.39e-6), .VDD0(1.2), .ROUT(46.01e6), .VK(78.08e-3), .KV(0.572e-2))
     bias (.vdd(vdd), .en(bias_en), .vout(tail_v), .iout(tail_i));
 ```
 
-`vdd` and `vout[4]` are real inputs in volts and `iout[4]` real outputs in amperes. The model bench (benches/model.py) fits a set to each corner from short block runs of the extracted array and writes it to model_params.txt in its run folder. The datasheet gives the sets of the last run for tt, slow_cold and fast_hot. The model is static, and it does not model the start-up, the leakage with EN low or mismatch.
+`vdd` and `vout[4]` are real inputs in volts and `iout[4]` real outputs in amperes. The model bench (benches/model.py) fits a set to each corner from short block runs of the extracted cells and writes it to model_params.txt in its run folder. The datasheet gives the sets of the last run for tt, slow_cold and fast_hot. The model is static, and it does not model the start-up, the leakage with EN low or mismatch.
 
 ## Simulating the macro
 
