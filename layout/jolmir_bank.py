@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from pcells import Canvas, load_kit, strip, write
+from pcells import Canvas, core_column, load_kit, strip, substrate_ring, write
 
 # Grid of the core (um)
 FINGER_PITCH = 3.6
@@ -134,16 +134,7 @@ def draw_core(canvas):
         source = x + 0.15
         drain = x + 2.53
         gate = x + 1.34
-        finger = {"w": f"{FINGER_W:g}u", "l": f"{FINGER_L:g}u", "ng": 1}
-        canvas.device("pmos", finger, x, row_a)
-        canvas.device("pmos", finger, x, row_b)
-
-        # Contact both gates of the column in the middle and join them
-        for edge, side in ((row_a, -1), (row_b + FINGER_W, 1)):
-            y_contact = edge + side * 0.38
-            canvas.box("GatPoly", x + 0.34, edge, x + 2.34, y_contact + side * 0.225)
-            canvas.poly_contacts(x + 0.34, x + 2.34, y_contact, inset=0.2)
-        canvas.vline("Metal1", gate, row_b + FINGER_W + 0.18, row_a - 0.18, 1.68)
+        core_column(canvas, "pmos", x, row_a, row_b, FINGER_W, FINGER_L)
 
         # Tie the sources to the VDD straps
         canvas.vline("Metal1", source, row_a + 1.0, strap_high + 0.5, 0.16)
@@ -183,15 +174,7 @@ def draw_core(canvas):
     # Substrate ring
     left = well_left - 1.0 - RING_W
     right = well_right + 1.0 + RING_W
-    canvas.device("ptap1", {"w": f"{right - left:.2f}u", "l": "1u"}, left, ring_bottom)
-    canvas.device("ptap1", {"w": f"{right - left:.2f}u", "l": "1u"}, left, ring_top - RING_W)
-    side_length = ring_top - ring_bottom - 2 * RING_W - 0.6
-    for x in (left, right - RING_W):
-        canvas.device("ptap1", {"w": "1u", "l": f"{side_length:.2f}u"}, x, ring_bottom + RING_W + 0.3)
-        canvas.box("Metal1", x + 0.08, ring_bottom + 0.5, x + 0.92, ring_top - 0.5)
-        canvas.box("pSD", x - 0.03, ring_bottom, x + 1.03, ring_top)
-    canvas.box("Metal1", left + 0.08, ring_bottom + 0.1, right - 0.08, ring_bottom + 0.9)
-    canvas.box("Metal1", left + 0.08, ring_top - 0.9, right - 0.08, ring_top - 0.1)
+    substrate_ring(canvas, left, right, ring_bottom, ring_top, RING_W)
 
     return {"width": width, "ring_top": ring_top, "ring_bottom": ring_bottom, "left": left, "right": right,
             "vgp": vgp, "ip": ip, "x_tracks": tracks, "strap_low": strap_low + STRAP_W / 2,

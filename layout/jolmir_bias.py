@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from pcells import Canvas, load_kit, strip, write
+from pcells import Canvas, load_kit, strip, substrate_ring, write
 
 # Core NMOS common centroid (um)
 # Row B holds the upper row's order reversed, so every device is point-symmetric about the block's centre.
@@ -401,16 +401,7 @@ def draw_star(canvas, lower, upper):
 
 def draw_ring(canvas, bottom, top):
     # Substrate ring
-    left, right = RING_LEFT, RING_RIGHT
-    canvas.device("ptap1", {"w": f"{right - left:.2f}u", "l": "1u"}, left, bottom)
-    canvas.device("ptap1", {"w": f"{right - left:.2f}u", "l": "1u"}, left, top - RING_W)
-    side = top - bottom - 2 * RING_W - 0.6
-    for x in (left, right - RING_W):
-        canvas.device("ptap1", {"w": "1u", "l": f"{side:.2f}u"}, x, bottom + RING_W + 0.3)
-        canvas.box("Metal1", x + 0.08, bottom + 0.5, x + 0.92, top - 0.5)
-        canvas.box("pSD", x - 0.03, bottom, x + 1.03, top)
-    canvas.box("Metal1", left + 0.08, bottom + 0.1, right - 0.08, bottom + 0.9)
-    canvas.box("Metal1", left + 0.08, top - 0.9, right - 0.08, top - 0.1)
+    substrate_ring(canvas, RING_LEFT, RING_RIGHT, bottom, top, RING_W)
 
     # Tie the ring to the VSS_B column
     canvas.via(WEST_COLUMNS["VSS_B"], bottom + 0.5, "Metal1", "Metal3")

@@ -113,6 +113,31 @@ def gate_strap(canvas, x, y, l, fingers, side, y_strap):
     canvas.poly_contacts(x + 0.34, x + 0.34 + (fingers - 1) * (l + 0.38) + l, y_strap)
 
 
+def core_column(canvas, kind, x, row_a, row_b, width, length):
+    # One column of a two-row core, a finger in each row, both gates contacted in the middle and joined
+    finger = {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}
+    canvas.device(kind, finger, x, row_a)
+    canvas.device(kind, finger, x, row_b)
+    for edge, side in ((row_a, -1), (row_b + width, 1)):
+        y_contact = edge + side * 0.38
+        canvas.box("GatPoly", x + 0.34, edge, x + 0.34 + length, y_contact + side * 0.225)
+        canvas.poly_contacts(x + 0.34, x + 0.34 + length, y_contact, inset=0.2)
+    canvas.vline("Metal1", x + 0.34 + length / 2, row_b + width + 0.18, row_a - 0.18, 1.68)
+
+
+def substrate_ring(canvas, left, right, bottom, top, width=1.0):
+    # Ring of ptap strips, its sides with pSD over their full height so that the corners merge
+    canvas.device("ptap1", {"w": f"{right - left:.2f}u", "l": f"{width:g}u"}, left, bottom)
+    canvas.device("ptap1", {"w": f"{right - left:.2f}u", "l": f"{width:g}u"}, left, top - width)
+    side = top - bottom - 2 * width - 0.6
+    for x in (left, right - width):
+        canvas.device("ptap1", {"w": f"{width:g}u", "l": f"{side:.2f}u"}, x, bottom + width + 0.3)
+        canvas.box("Metal1", x + 0.08, bottom + 0.5, x + width - 0.08, top - 0.5)
+        canvas.box("pSD", x - 0.03, bottom, x + width + 0.03, top)
+    canvas.box("Metal1", left + 0.08, bottom + 0.1, right - 0.08, bottom + width - 0.1)
+    canvas.box("Metal1", left + 0.08, top - width + 0.1, right - 0.08, top - 0.1)
+
+
 def write(layout, top, script):
     # Write the GDS under build/layout and report the cell's size
     os.makedirs(BUILD, exist_ok=True)
