@@ -60,7 +60,7 @@ make top     # four lanes with PRBS7 data at the typical corner, prints the lane
 make test    # the measurement tests, the model's testbench, the kit rules on the drawn cells, then signoff run on every configuration in signoff/
 ```
 
-.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone of commit @COMMIT@ on eight cores it printed `ci: finished in @SECONDS@ s` for `make test` and exited 0 (the clean-clone CI run of 2026-12-26, whose jolmir sign-off run finished at @FINISHED@ UTC). pytest reported @PYTEST@, the listed miss test_loop_probed_backwards_differs.
+.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone of commit 46d7ea2 on eight cores it printed `ci: finished in 854 s` for `make test` and exited 0 (the clean-clone CI run of 2026-12-26, whose jolmir sign-off run finished at 06:07 UTC). pytest reported 670 passed and 1 xfailed, the listed miss test_loop_probed_backwards_differs.
 
 `make setup`, which both call, creates a virtual environment in build/venv with the first python3 on `PATH` and installs the Python packages of requirements.txt (NumPy, pytest, klayout, Matplotlib and Pillow) into it from PyPI. A distribution's own Python, which refuses pip as externally managed, is fine for this, and on Debian it needs the python3-venv package. The Makefile puts build/venv/bin first on `PATH` for every target, so the benches' post scripts that signoff starts run in the environment too, while the layout scripts run under `$PYTHON_EXE`. `make setup` then prints where it found ngspice, Verilator, signoff and python3, and stops unless ngspice is version 45, Verilator is version 5, `$PYTHON_EXE` imports klayout and the kit is under `PDK_ROOT`.
 
@@ -100,7 +100,7 @@ No bench reads a net or a device inside a cell through the jolmir level, because
 
 ## Results
 
-The master and the four sinks (layout/jolmir_array.py), the reference with its start-up (layout/jolmir_bias.py) and the PMOS bank (layout/jolmir_bank.py) are drawn, and every row runs on their extracted netlists. The jolmir level that joins them keeps its estimated wire loads until the whole macro is drawn. The figures below come from the clean-clone CI run of 2026-12-26, in which `make test` ran `signoff run signoff/jolmir.toml` on a clean clone of commit @COMMIT@ (the jolmir run finished at @FINISHED@ UTC, and CI printed `ci: finished in @SECONDS@ s`). Its verdict is SIGNOFF OPEN, because the source's noise row is missed at slow_cold and stands in signoff/pending, recorded as out of reach with the three attempt records in doc/attempts/. Every other binding row is met, and the lock and the planted faults pass. The run's notes name no block as schematic. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). `signoff/pending` lists what is still open:
+The master and the four sinks (layout/jolmir_array.py), the reference with its start-up (layout/jolmir_bias.py) and the PMOS bank (layout/jolmir_bank.py) are drawn, and every row runs on their extracted netlists. The jolmir level that joins them keeps its estimated wire loads until the whole macro is drawn. The figures below come from the clean-clone CI run of 2026-12-26, in which `make test` ran `signoff run signoff/jolmir.toml` on a clean clone of commit 46d7ea2 (the jolmir run finished at 06:07 UTC, and CI printed `ci: finished in 854 s`). Its verdict is SIGNOFF OPEN, because the source's noise row is missed at slow_cold and stands in signoff/pending, recorded as out of reach with the three attempt records in doc/attempts/. Every other binding row is met, and the lock and the planted faults pass. The run's notes name no block as schematic. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 105 C, bcs). `signoff/pending` lists what is still open:
 
 - a listed miss of the measurement tests (test_loop_probed_backwards_differs, kept as an expected failure, whose expectation that a probe facing backwards changes the loop margin contradicts Tian's method)
 - the source's noise row source_noise_total, unmet after nine recorded attempts on MCP and recorded as out of reach
@@ -215,7 +215,7 @@ Five planted faults, each a patch that signoff applies to a copy of the project,
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/no_startup_injector.patch | the start-up's injectors left out of the schematic and the drawn bias | spec:startup_ramp, the reference never starts at tt and slow_cold (1000 us) |
-| tests/faults/amplifier_gate_on_x.patch | every MA gate wired to X instead of Y, as in the plain regulated cascode, in the sinks, the master's replica and the drawn stage | spec:model, @MODELFAULT@ against 2 % |
+| tests/faults/amplifier_gate_on_x.patch | every MA gate wired to X instead of Y, as in the plain regulated cascode, in the sinks, the master's replica and the drawn stage | spec:model, 6.82 % at tt and at least 6.21 % at every corner against 2 % |
 | tests/faults/stage_reference_on_xp.patch | every MAN gate of the sources and the PMOS master's replica wired to XP instead of ENR, in the schematics and the bank's drawn stage, so the pair compares XP with itself | spec:source_rout, 0.32 MOhm at fast_hot against 5 MOhm |
 | tests/faults/core_finger_to_wrong_sink.patch | one core finger strapped to sink 2 instead of sink 1 (jolmir_array configuration) | lvs, sink 1's MO at 30 um against 40 um and sink 2's at 50 um |
 | tests/faults/r1_segment_shorted.patch | one of R1's two segments shorted by a Metal1 strap in the drawn bias (jolmir_bias configuration) | lvs, R1 at 6.54 um against 13.08 um |
