@@ -104,7 +104,7 @@ The macro is signed off at three corners. tt is typical process at 1.2 V and 27 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of 2026-12-26, in which ``make test`` ran ``signoff run signoff/jolmir.toml`` in ``.ci/run`` on a clean clone of commit a7b67f3 (the jolmir run finished at 02:32 UTC, and CI printed ``ci: finished in 508 s``). Its verdict is SIGNOFF OPEN, because source 1's integrated noise misses its row (see Noise, supply coupling and output capacitance). It simulates the extracted netlist of the drawn array with jolmir_ref, jolmir_startup, jolmir_pmaster and jolmir_source as schematics, because they are not drawn. signoff labels such a mixed netlist as schematic. The knee and the model row come from the model bench of the same run, on the same netlist. Typ is the tt corner, and Min and Max are the least and the greatest over tt, slow_cold and fast_hot, with the corner in parentheses. Where a bench prints one value for each lane or loop, each corner contributes its worst value. The outputs sit at 0.6 V unless a condition says otherwise. The bank's own figures are in The PMOS sourcing bank.
+Every figure below comes from the clean-clone CI run of 2026-12-26, in which ``make test`` ran ``signoff run signoff/jolmir.toml`` in ``.ci/run`` on a clean clone of commit 46d7ea2 (the jolmir run finished at 06:07 UTC, and CI printed ``ci: finished in 854 s``). Its verdict is SIGNOFF OPEN, because source 1's integrated noise misses its row at slow_cold (see Noise, supply coupling and output capacitance). It simulates the extracted netlists of the three drawn cells, the array, the bias and the bank, so no block is simulated as a schematic. Only the jolmir level that joins them keeps its estimated wire loads. signoff labels these netlists as configured. The knee and the model row come from the model bench of the same run, on the same netlist. Typ is the tt corner, and Min and Max are the least and the greatest over tt, slow_cold and fast_hot, with the corner in parentheses. Where a bench prints one value for each lane or loop, each corner contributes its worst value. The outputs sit at 0.6 V unless a condition says otherwise. The bank's own figures are in The PMOS sourcing bank.
 
 .. list-table::
    :header-rows: 1
@@ -117,93 +117,93 @@ Every figure below comes from the clean-clone CI run of 2026-12-26, in which ``m
      - Unit
      - Bench
    * - Lane current, output on a source
-     - 67.48 (slow_cold)
-     - 100.03
-     - 151.83 (fast_hot)
+     - 68.09 (slow_cold)
+     - 100.39
+     - 150.50 (fast_hot)
      - uA
      - sink
    * - Lane current into a CML pair with PRBS7 data
-     - 67.43 (slow_cold)
-     - 99.99
-     - 151.91 (fast_hot)
+     - 68.04 (slow_cold)
+     - 100.35
+     - 150.58 (fast_hot)
      - uA
      - top
    * - Output resistance at 1 Hz
-     - 27.96 (fast_hot)
-     - 46.20
-     - 73.79 (slow_cold)
+     - 28.22 (fast_hot)
+     - 46.01
+     - 73.15 (slow_cold)
      - MOhm
      - sink
    * - Current change from its 0.6 V value, 0.35 to 1.0 V
      - 0.0066 (slow_cold)
      - 0.0071
-     - 0.088 (fast_hot)
+     - 0.084 (fast_hot)
      - %
      - sink
    * - Current change, VDD 1.08 to 1.32 V
-     - 0.140 (tt)
-     - 0.140
-     - 0.187 (slow_cold)
+     - 0.138 (tt)
+     - 0.138
+     - 0.182 (slow_cold)
      - %
      - supply
    * - Output knee, 1 % below the 0.6 V current
      - 161 (slow_cold)
      - 207
-     - 299 (fast_hot)
+     - 297 (fast_hot)
      - mV
      - model
    * - Regulated node X of each sink
-     - 171.5 (slow_cold)
+     - 171.7 (slow_cold)
      - 216.4
-     - 306.2 (fast_hot)
+     - 304.9 (fast_hot)
      - mV
      - sink
    * - Gate line VGN
-     - 381.1 (fast_hot)
-     - 388.6
-     - 416.8 (slow_cold)
+     - 379.9 (fast_hot)
+     - 388.9
+     - 417.4 (slow_cold)
      - mV
      - sink
    * - Supply current, sinks' and sources' outputs excluded
      -
-     - 202.79
+     - 216.48
      -
      - uA
      - iq (tt only)
    * - Supply current, EN at VSS
      -
-     - 0.035
+     - 0.042
      -
      - uA
      - iq (tt only)
    * - Supply current, EN at VIL
-     - 0.010 (slow_cold)
-     - 0.035
-     - 0.89 (fast_hot)
+     - 0.0085 (slow_cold)
+     - 0.042
+     - 0.88 (fast_hot)
      - uA
      - enable
    * - Lane shift, EN at VIH against EN at VDD
-     - 0.000012 (tt)
-     - 0.000012
-     - 0.00036 (fast_hot)
+     - 0.0000071 (tt)
+     - 0.0000071
+     - 0.00032 (fast_hot)
      - %
      - enable
    * - Reference at 90 %, from the start of a 1 us supply ramp
-     - 0.85 (fast_hot)
-     - 1.60
-     - 1.60 (tt)
+     - 1.32 (slow_cold)
+     - 1.62
+     - 2.16 (fast_hot)
      - us
      - startup
    * - Reference at 90 %, from EN rising
-     - 0.0566 (fast_hot)
-     - 0.0729
-     - 0.428 (slow_cold)
+     - 0.123 (tt)
+     - 0.123
+     - 0.330 (fast_hot)
      - us
      - startup
    * - Every lane at 90 %, from the supply ramp or EN
-     - 1.76 (fast_hot)
-     - 2.79
-     - 3.19 (slow_cold)
+     - 2.75 (tt)
+     - 2.75
+     - 3.18 (slow_cold)
      - us
      - startup
    * - Lane overshoot after the supply ramp or EN
@@ -215,51 +215,53 @@ Every figure below comes from the clean-clone CI run of 2026-12-26, in which ``m
    * - Phase margin of the sinks' and the master's loops
      - 86.6 (tt)
      - 86.6
-     - 87.8 (fast_hot)
+     - 87.7 (fast_hot)
      - deg
      - loop
    * - Phase margin of the reference's regulated cascode
-     - 79.3 (fast_hot)
-     - 79.3
-     - 80.7 (slow_cold)
+     - 62.6 (tt)
+     - 62.6
+     - 65.2 (slow_cold)
      - deg
      - loop
    * - Other lanes' peak shift while one tail collapses to 20 mV and returns
-     - 1.52 (slow_cold)
-     - 1.58
-     - 1.75 (fast_hot)
+     - 1.59 (slow_cold)
+     - 1.65
+     - 1.80 (fast_hot)
      - %
      - collapse
    * - Lane mean shift, static to PRBS7 data
-     - 0.040 (tt)
-     - 0.040
+     - 0.039 (tt)
+     - 0.039
      - 0.069 (slow_cold)
      - %
      - top
    * - Transconductance of a CML pair, spread over -40 to 105 C
-     - 4.67 (slow_cold)
-     - 5.26
-     - 5.72 (fast_hot)
+     - 4.48 (slow_cold)
+     - 5.11
+     - 5.27 (fast_hot)
      - %
      - gm
    * - Lane-to-lane current sigma, 40 samples at slow_cold
      -
-     - 0.640
+     - 0.616
      -
      - %
      - sink
    * - Real-number model against the transistors
      - 0.0014 (slow_cold)
      - 0.024
-     - 0.32 (fast_hot)
+     - 0.31 (fast_hot)
      - %
      - model
 
-The limits on these figures are the rows of signoff/jolmir.toml. Every binding row is met in this run except source 1's integrated noise. The stretch rows on the other sources' shift (see The PMOS sourcing bank) and on the noise of lane 1 and source 1 are missed. Since the sign-off runs of 2026-12-25, no bench sets rshunt, the reference's cascode amplifier (MPA, MNA) carries 2.4 uA instead of 0.6 uA with 0.2 pF on NG, and the top, collapse and enable benches start from the supply instead of a ramp. The sinks' currents and output resistances moved by at most 0.12 % against those runs, the reference's margin rose from 69.6 to 79.3 deg at tt, and its start-up after the ramp at tt grew from 1.42 to 1.60 us (Design notes, section Operating point without help).
+The limits on these figures are the rows of signoff/jolmir.toml. Every binding row is met in this run except source 1's integrated noise at slow_cold. The stretch rows on the other sources' shift (see The PMOS sourcing bank) and on the noise of lane 1 and source 1 are missed. No bench sets rshunt, and the top, collapse and enable benches start from the supply instead of a ramp.
 
-The iq bench reads each SRC on its own ammeter and subtracts the four source currents from the VDD pin's current, so 202.79 uA is what the reference, the start-up, the two masters and the regulating stages draw. That is 3.3 uA more than on 2026-12-25, mostly from the reference's larger cascode amplifier (1.8 uA) and the PMOS master's shorter boost stack, which carries about 1 uA more (Design notes, sections Operating point without help and Sources still settling 6 us after the ramp). The disabled currents are those of the VDD pin with every output in place. The row on EN at VIL applies at tt, and the enable bench also prints 0.89 uA at fast_hot.
+In the previous clean-clone CI run (commit a7b67f3), only the array was drawn. Drawing the bias and the bank changed the circuit in several places (Design notes, section Drawing the bias and the bank), and three of the changes moved figures of this table markedly. MN1, MN2 and MNP now have 12 um fingers, which raised the lane current at tt from 100.03 to 100.39 uA. The reference's cascode amplifier (MPA, MNA) has eight fingers and carries 4.8 uA, so that gmin stepping finds the operating point with both cells drawn, and the reference's margin fell from 79.3 to 62.6 deg at tt. PB carries 9 pF to VDD to hold the supply coupling at 1 MHz under its row, which lengthened the reference's start-up after the ramp at fast_hot from 0.85 to 2.16 us. The lanes, which follow the reference, now take 2.89 us there instead of 1.76 us.
 
-The three plots below, and the start-up, mismatch, noise, coupling and capacitance plots further down, come from the clean-clone CI run of 2026-12-26 (jolmir run finished at 02:32 UTC), drawn with ``make plots``, and each names that run in its footer.
+The iq bench reads each SRC on its own ammeter and subtracts the four source currents from the VDD pin's current, so 216.48 uA is what the reference, the start-up, the two masters and the regulating stages draw. It was 202.79 uA in the run of commit a7b67f3. The reference's cascode amplifier, which now carries 4.8 uA instead of 2.4 uA, accounts for part of the rise, and the rest was not broken down by device. The disabled currents are those of the VDD pin with every output in place. The row on EN at VIL applies at tt, and the enable bench also prints 0.88 uA at fast_hot.
+
+The three plots below, and the start-up, mismatch, noise, coupling and capacitance plots further down, come from the clean-clone CI run of commit 46d7ea2 on 2026-12-26 (jolmir run finished at 06:07 UTC), drawn with ``make plots``, and each names that run in its footer.
 
 .. image:: plots/iv.png
 
@@ -267,12 +269,12 @@ The lanes enter their flat region at about 0.16 V when slow and cold and 0.30 V 
 
 .. image:: plots/rout.png
 
-The output resistance falls steeply below 0.5 V at fast_hot, where X sits at 0.31 V and leaves MC less than 50 mV of drain-source voltage at 0.35 V. It reads 0.24 MOhm at 0.35 V there in the run of 14:42 UTC, and the current still stays within 0.088 % of its 0.6 V value over the specified range in both runs.
+The output resistance falls steeply below 0.5 V at fast_hot, where X sits at 0.30 V and leaves MC less than 50 mV of drain-source voltage at 0.35 V. It reads 0.25 MOhm at 0.35 V there, and the current still stays within 0.084 % of its 0.6 V value over the specified range.
 
 The regulated-cascode sink
 --------------------------
 
-Each sink is an output device MO, a cascode MC and an amplifier that holds the drain of MO (node X) by driving the gate of MC (node G). The plain cascode's output resistance is multiplied by the amplifier's gain, which gives 28 to 74 MOhm over the corners.
+Each sink is an output device MO, a cascode MC and an amplifier that holds the drain of MO (node X) by driving the gate of MC (node G). The plain cascode's output resistance is multiplied by the amplifier's gain, which gives 28 to 73 MOhm over the corners.
 
 This is the regulated cascode of Säckinger and Guggenbühl ("A High-Swing, High-Impedance MOS Cascode Circuit", IEEE Journal of Solid-State Circuits, 1990), as the textbook presents it for a current mirror ("Analog Circuit Design for Integrated Circuits, Volume 1", section 6.5.4). In both, the amplifier is a common-source NMOS device with its gate on X, so X sits at that device's gate-source voltage. In a process with one 1.2 V threshold that is near 0.6 V when slow and cold, which would put the compliance of the sink above the 0.35 V that the lanes need. The same book's low-voltage cascode mirrors (section 6.5.2) keep the cascode in saturation with a second, lower threshold for the cascode devices or by running them in weak inversion. sg13_lv offers one threshold, and a weak-inversion cascode of 100 uA would be too large and too slow for a SerDes tail. Jolmir therefore changes the amplifier and keeps the rest.
 
@@ -288,7 +290,7 @@ This is the regulated cascode of Säckinger and Guggenbühl ("A High-Swing, High
      - one threshold, sg13_lv at 1.08 to 1.32 V
    * - Regulated node X
      - at VGS of the amplifier, near 0.6 V
-     - at VGS(MA) - VSG(MLS), 0.17 to 0.31 V
+     - at VGS(MA) - VSG(MLS), 0.17 to 0.30 V
    * - Amplifier
      - one common-source NMOS
      - PMOS follower MLS ahead of a common-source NMOS stack MA
@@ -298,9 +300,9 @@ This is the regulated cascode of Säckinger and Guggenbühl ("A High-Swing, High
 
 The level shift works as follows. MLS is a PMOS source follower with its gate on X and its source Y in its own n-well, biased by one 6.25 uA unit (MPY). It lifts X by its source-gate voltage to Y, which drives MA. MA's load is a second 6.25 uA unit (MPG), and MA's drain is G. The loop settles where VGS(MA) equals X plus VSG(MLS), so X is the difference of the two. MLS runs in weak inversion and MA well above it, so the difference stays positive at every corner.
 
-MA is a stack of sixteen w=3u l=0.3u gates in series. The stack keeps the high threshold of a 0.3 um channel, so VGS(MA) falls with temperature much as VSG(MLS) does and X tracks MO's knee rather than drifting past it. It also has 14 um2 of gate, which holds its offset near 1 mV, and the output resistance of a long device, which sets the loop gain. X follows the corners because both VGS(MA) and MO's saturation voltage grow from slow and cold to fast and hot. In the clean-clone CI run of 2026-12-26, X reads 171.5 mV at slow_cold, 216.4 mV at tt and 306.2 mV at fast_hot, while VGN stays 75 to 245 mV above it.
+MA is a stack of sixteen w=3u l=0.3u gates in series. The stack keeps the high threshold of a 0.3 um channel, so VGS(MA) falls with temperature much as VSG(MLS) does and X tracks MO's knee rather than drifting past it. It also has 14 um2 of gate, which holds its offset near 1 mV, and the output resistance of a long device, which sets the loop gain. X follows the corners because both VGS(MA) and MO's saturation voltage grow from slow and cold to fast and hot. In the clean-clone CI run of commit 46d7ea2, X reads 171.7 mV at slow_cold, 216.4 mV at tt and 304.9 mV at fast_hot, while VGN stays 75 to 246 mV above it.
 
-The master mirror cannot simply be a diode-connected cascode, because then its MO would sit at a different drain voltage from the sinks' MO and the lanes would carry that error. Its MM2 cascode is driven instead by an exact copy of the sinks' stage (MLS, the MA stack, both 6.25 uA units and the 1 pF capacitor), so the master's X lies 0.10 mV from the sinks' X at tt, 0.07 mV at slow_cold and 1.05 mV at fast_hot (sink bench, same run). A 10 kOhm rppd resistor (RF) joins IM to VGN and filters the master's noise with the gate line's 24 pF.
+The master mirror cannot simply be a diode-connected cascode, because then its MO would sit at a different drain voltage from the sinks' MO and the lanes would carry that error. Its MM2 cascode is driven instead by an exact copy of the sinks' stage (MLS, the MA stack, both 6.25 uA units and the 1 pF capacitor), so the master's X lies 0.10 mV from the sinks' X at tt, 0.07 mV at slow_cold and 1.04 mV at fast_hot (sink bench, same run). A 10 kOhm rppd resistor (RF) joins IM to VGN and filters the master's noise with the gate line's 24 pF.
 
 A 1 pF MIM capacitor on G sets each loop's dominant pole, with unity gain at 4.4 to 5.6 MHz at tt. The loop bench measures each sink's and the master's loop by Tian's method with the CML tail load in place, and gives at least 86.6 deg of phase margin at every corner.
 
@@ -335,20 +337,20 @@ XP must sit about 0.27 V below VDD because of MOP's knee. The sg13_lv_pmos curre
 
 The planned stage sets VDD - XP as VSG(MAP) - VGS(MLSN), a PMOS threshold minus an NMOS one, and the two do not track at the skewed corners. Scratch runs of that stage alone gave 126 mV at sf, -40 C and 280 mV at fs, 105 C, both at 1.08 V, far wider than the window between MOP's knee and the room that MCP needs at 0.35 V of headroom. The follower also carries the body effect of its own source, which moved VDD - XP by 30 to 60 mV from cold to hot (Design review, case 33).
 
-Each source therefore compares XP with VDD in an NMOS pair. MLSN (w=10u l=2u) has a long channel, a low threshold and its gate on XP. The MAN stack of sixteen w=8u l=0.13u gates in series has the high threshold of the shortest channel and its gates at ENR, which is VDD while the macro is enabled. Both share the tail node YP, fed by two NB units (MT, 6.25 uA). MAN's current is folded through the PMOS mirror MPD and MPO onto GP, where one NB unit (ML) is the load, so that GP can fall to 0.3 V at slow_cold (303 mV in the source bench). The loop settles where both sides of the pair carry the same current, which holds VDD - XP at the threshold step between the two channel lengths. Both sides are NMOS at one source voltage, so the body effect is common to the pair and drops out. The stack also gives 17 um2 of gate for about 1 mV of offset. A 1 pF MIM capacitor from GP to VDD sets each loop's dominant pole, with unity gain at 3.5 to 6.6 MHz over the corners, and carries GP with VDD on a supply ramp.
+Each source therefore compares XP with VDD in an NMOS pair. MLSN (w=10u l=2u) has a long channel, a low threshold and its gate on XP. The MAN stack of sixteen w=8u l=0.13u gates in series has the high threshold of the shortest channel and its gates at ENR, which is VDD while the macro is enabled. Both share the tail node YP, fed by two NB units (MT, 6.25 uA). MAN's current is folded through the PMOS mirror MPD and MPO onto GP, where one NB unit (ML) is the load, so that GP can fall to 0.3 V at slow_cold (299 mV in the source bench). The loop settles where both sides of the pair carry the same current, which holds VDD - XP at the threshold step between the two channel lengths. Both sides are NMOS at one source voltage, so the body effect is common to the pair and drops out. The stack also gives 17 um2 of gate for about 1 mV of offset. A 1 pF MIM capacitor from GP to VDD sets each loop's dominant pole, with unity gain at 3.8 to 6.7 MHz over the corners, and carries GP with VDD on a supply ramp.
 
-The PMOS master drives its own cascode with an exact replica of this stage, for the same reason as the sinks' master. MPM1 is one unit of MOP (w=60u l=2u) with its gate on IP, MPM2 is a quarter of MCP in its own n-well, and IP flows into MPM2's drain. The master's VDD - XPM then lies within 0.3 mV of the sources' VDD - XP at tt and slow_cold and within 2.3 mV at fast_hot (source bench, clean-clone CI run of 2026-12-26). A 1 kOhm rppd resistor (RF) joins IP to VGP and keeps VGP's decoupling out of the master's loop.
+The PMOS master drives its own cascode with an exact replica of this stage, for the same reason as the sinks' master. MPM1 is one unit of MOP (w=60u l=2u) with its gate on IP, MPM2 is a quarter of MCP in its own n-well, and IP flows into MPM2's drain. The master's VDD - XPM then lies within 0.3 mV of the sources' VDD - XP at tt and slow_cold and within 2.3 mV at fast_hot (source bench, clean-clone CI run of commit 46d7ea2). A 1 kOhm rppd resistor (RF) joins IP to VGP and keeps VGP's decoupling out of the master's loop.
 
-VGP carries 48 pF of MIM (sixteen 3 pF units) to VDD. A source pulled to 20 mV under VDD lifts its XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. The capacitance sets how far the other sources move then. It goes to VDD rather than VSS, as every GP capacitor does, so that a supply ramp carries the gates with VDD and no MOP turns on while its gate lags. With IP alone slewing 48 pF from VDD, the sources reached 90 % only 6.0 us after the supply ramp at slow_cold (scratch copy of the project, startup bench), so the master has a start-up boost. MPB pulls VGP down while its gate BS is low. MPS, a 24th of MOP with its gate on VGP, lifts BS and turns MPB off once it outruns a stack of two NB units (about 1.6 uA), near three quarters of the final current at tt. A stack is used because a single long NMOS device doubles its current over the supply range at fast_hot and would leave BS near mid-rail. With the boost running that far and RF at 1 kOhm, the sources settle within 0.1 % of their operating point 6 us after the start of the ramp at every corner, with 0.053 % at slow_cold at worst (dcop bench, clean-clone CI run of 2026-12-26).
+VGP carries 48 pF of MIM (sixteen 3 pF units) to VDD. A source pulled to 20 mV under VDD lifts its XP by about 0.25 V, and MOP's gate charge lands on VGP, which every source shares. The capacitance sets how far the other sources move then. It goes to VDD rather than VSS, as every GP capacitor does, so that a supply ramp carries the gates with VDD and no MOP turns on while its gate lags. With IP alone slewing 48 pF from VDD, the sources reached 90 % only 6.0 us after the supply ramp at slow_cold (scratch copy of the project, startup bench), so the master has a start-up boost. MPB pulls VGP down while its gate BS is low. MPS, a 24th of MOP with its gate on VGP, lifts BS and turns MPB off once it outruns a stack of two NB units (about 1.6 uA), near three quarters of the final current at tt. A stack is used because a single long NMOS device doubles its current over the supply range at fast_hot and would leave BS near mid-rail. With the boost running that far and RF at 1 kOhm, the sources settle within 0.1 % of their operating point 6 us after the start of the ramp at every corner, with 0.030 % at slow_cold at worst (dcop bench, clean-clone CI run of commit 46d7ea2).
 
-IP comes from the reference's IP branch, a copy of MN1 (12.5 uA at tt) under a cascode MNPC. The NMOS gds/ID of 0.5 to 2 /V means that IP copies MN1 only if the branch's drain DP sits at MN1's drain voltage, which is NB. A small amplifier MNAP, run at MN1's current density from MPAP's 0.6 uA, drives MNPC's gate and holds DP within 5 mV of NB (Design review, case 32). This regulated cascode has the lowest phase margin in the macro, 60.5 deg at tt.
+IP comes from the reference's IP branch, a copy of MN1 (12.5 uA at tt) under a cascode MNPC. The NMOS gds/ID of 0.5 to 2 /V means that IP copies MN1 only if the branch's drain DP sits at MN1's drain voltage, which is NB. A small amplifier MNAP, run at MN1's current density from MPAP's 0.6 uA, drives MNPC's gate and holds DP within 5 mV of NB (Design review, case 32). MNAP is 6 um wide, because with the 12 um fingers of the drawn reference the former 8 um MNAP let the sources' current change by 1.15 % over the supply range at fast_hot (Design notes, section Drawing the bias and the bank). This regulated cascode has 73.5 deg of phase margin at tt, against 60.5 deg in the run of commit a7b67f3 with the 8 um MNAP.
 
-ENR disables the bank. It takes MAN's gates low, which cuts the path through MPD and the stack, and it opens a switch of the shortest channel under each stage's tail and load (MSW), under the boost's stack (MSWB) and in the IP branch's drain (MNPS). The long NB units conduct at VGS = 0 when fast and hot, and the shortest channel has the highest threshold. PMOS clamps then hold GP, GPM and BS at VDD, which turns off every MCP, MPM2 and the boost, and VGP at VDD, which turns off every MOP. PMOS clamps also hold XP and XPM at VDD, so that no node of the bank floats between two off devices and a simulator finds the disabled operating point. A clamp to VSS would not do, because MPM2's n-well is tied to XPM and its drain junction from IP, near VDD, would then conduct forward. With EN low the macro draws 0.035 uA at tt (iq bench, clean-clone CI run of 2026-12-26).
+ENR disables the bank. It takes MAN's gates low, which cuts the path through MPD and the stack, and it opens a switch of the shortest channel under each stage's tail and load (MSW), under the boost's stack (MSWB) and in the IP branch's drain (MNPS). The long NB units conduct at VGS = 0 when fast and hot, and the shortest channel has the highest threshold. PMOS clamps then hold GP, GPM and BS at VDD, which turns off every MCP, MPM2 and the boost, and VGP at VDD, which turns off every MOP. PMOS clamps also hold XP, XPM and each stage's DA at VDD, so that no node of the bank floats between two off devices and a simulator finds the disabled operating point. A clamp to VSS would not do, because MPM2's n-well is tied to XPM and its drain junction from IP, near VDD, would then conduct forward. With EN low the macro draws 0.042 uA at tt (iq bench, clean-clone CI run of commit 46d7ea2).
 
 Electrical characteristics of the bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure below comes from the clean-clone CI run of 2026-12-26 named in Electrical characteristics, with jolmir_pmaster and jolmir_source as schematics. Min, Typ and Max follow the same rules. Each SRC sits at 0.6 V of headroom below VDD unless a condition says otherwise, and the sinks' outputs sit at 0.6 V. The top, startup and enable benches load each SRC with the tail of a lane's common-mode amplifier (benches/cmload.inc). The knee is the source-drain voltage at which a copy of MOP, at the operating point's gate voltage, carries 1 % less than at VDD - XP. The two mismatch rows come from the 40 fixed-seed samples at slow_cold, and the flatness row gives the least and the greatest sample.
+Every figure below comes from the clean-clone CI run of commit 46d7ea2 named in Electrical characteristics, on the extracted bank, bias and array. Min, Typ and Max follow the same rules. Each SRC sits at 0.6 V of headroom below VDD unless a condition says otherwise, and the sinks' outputs sit at 0.6 V. The top, startup and enable benches load each SRC with the tail of a lane's common-mode amplifier (benches/cmload.inc). The knee is the source-drain voltage at which a copy of MOP, at the operating point's gate voltage, carries 1 % less than at VDD - XP. The two mismatch rows come from the 40 fixed-seed samples at slow_cold, and the flatness row gives the least and the greatest sample.
 
 .. list-table::
    :header-rows: 1
@@ -361,87 +363,87 @@ Every figure below comes from the clean-clone CI run of 2026-12-26 named in Elec
      - Unit
      - Bench
    * - Source current into a common-mode amplifier tail with PRBS7 data
-     - 33.90 (slow_cold)
-     - 50.18
-     - 76.15 (fast_hot)
+     - 34.48 (slow_cold)
+     - 50.85
+     - 77.85 (fast_hot)
      - uA
      - top
    * - Source current at 0.6 V of headroom
-     - 33.90 (slow_cold)
-     - 50.18
-     - 76.15 (fast_hot)
+     - 34.48 (slow_cold)
+     - 50.85
+     - 77.85 (fast_hot)
      - uA
      - source
    * - Output resistance at 1 Hz
-     - 103.8 (fast_hot)
-     - 200.3
-     - 285.0 (slow_cold)
+     - 99.2 (fast_hot)
+     - 190.7
+     - 264.9 (slow_cold)
      - MOhm
      - source
    * - Current change from its 0.6 V-headroom value, 0.35 to 1.0 V of headroom
-     - 0.0097 (slow_cold)
-     - 0.021
-     - 0.043 (fast_hot)
+     - 0.011 (slow_cold)
+     - 0.024
+     - 0.046 (fast_hot)
      - %
      - source
    * - VDD - XP of every source
-     - 270.7 (slow_cold)
-     - 275.8
-     - 275.8 (tt)
+     - 271.8 (fast_hot)
+     - 278.0
+     - 278.0 (tt)
      - mV
      - source
    * - MOP's 1 % knee, source-drain voltage
-     - 207.4 (tt)
-     - 207.4
-     - 212.0 (fast_hot)
+     - 209.0 (tt)
+     - 209.0
+     - 213.0 (fast_hot)
      - mV
      - source
    * - VDD - XP above MOP's knee
-     - 58.7 (fast_hot)
-     - 68.4
-     - 68.4 (tt)
+     - 58.8 (fast_hot)
+     - 69.0
+     - 69.0 (tt)
      - mV
      - source
    * - Source-to-source current sigma, 40 samples at slow_cold
      -
-     - 0.223
+     - 0.202
      -
      - %
      - source
    * - Every sample's current change from its own 0.6 V-headroom value, 0.35 to 1.0 V of headroom, 40 samples at slow_cold
-     - 0.0080
+     - 0.0092
      -
-     - 0.0122
+     - 0.0152
      - %
      - source
    * - Phase margin of each source's loop
-     - 82.1 (fast_hot)
-     - 83.4
-     - 84.8 (slow_cold)
+     - 82.7 (fast_hot)
+     - 84.0
+     - 85.6 (slow_cold)
      - deg
      - loop
    * - Phase margin of the PMOS master's loop
-     - 83.7 (tt)
-     - 83.7
-     - 92.3 (fast_hot)
+     - 83.9 (tt)
+     - 83.9
+     - 92.5 (fast_hot)
      - deg
      - loop
    * - Phase margin of the IP branch's regulated cascode
-     - 60.5 (tt)
-     - 60.5
-     - 64.9 (fast_hot)
+     - 73.5 (tt)
+     - 73.5
+     - 74.5 (fast_hot)
      - deg
      - loop
    * - Current change, VDD 1.08 to 1.32 V
-     - 0.175 (tt)
-     - 0.175
-     - 0.286 (fast_hot)
+     - 0.176 (tt)
+     - 0.176
+     - 0.254 (fast_hot)
      - %
      - supply
    * - Every source at 90 %, from the supply ramp or EN
-     - 1.11 (fast_hot)
-     - 2.26
-     - 3.56 (slow_cold)
+     - 2.11 (tt)
+     - 2.11
+     - 3.39 (slow_cold)
      - us
      - startup
    * - Source overshoot after the supply ramp or EN
@@ -451,27 +453,27 @@ Every figure below comes from the clean-clone CI run of 2026-12-26 named in Elec
      - %
      - startup
    * - Other sources' peak shift while one is pulled to 20 mV under VDD and released
-     - 3.32 (slow_cold)
-     - 3.63
-     - 3.96 (fast_hot)
+     - 3.73 (tt)
+     - 3.73
+     - 4.81 (slow_cold)
      - %
      - collapse
    * - Source shift, EN at VIH against EN at VDD
-     - 0.0000038 (tt)
-     - 0.0000038
-     - 0.0011 (slow_cold)
+     - 0.000061 (tt)
+     - 0.000061
+     - 0.00047 (slow_cold)
      - %
      - enable
    * - SRC headroom with the bench's common-mode load
      - 450 (slow_cold)
-     - 609
-     - 776 (fast_hot)
+     - 608
+     - 775 (fast_hot)
      - mV
      - top
 
-The other sources move by up to 3.96 % at fast_hot while one source is pulled to 20 mV under VDD and released. That meets the binding 5 % row, but the 2 % stretch row is unmet, and it stands as an open item of the sign-off. The shift comes from MOP's gate charge, which lands on VGP within the pulled source's 10 ns edge, so a smaller RF does not help. The pulled source is back within 1 % of its current 0.45 to 0.48 us after its release.
+The other sources move by up to 4.81 % at slow_cold while one source is pulled to 20 mV under VDD and released. That meets the binding 5 % row with little margin, but the 2 % stretch row is unmet, and it stands as an open item of the sign-off. The shift comes from MOP's gate charge, which lands on VGP within the pulled source's 10 ns edge, so a smaller RF does not help. On the bank's schematic, in the run of commit a7b67f3, the worst shift was 3.96 % at fast_hot and 3.32 % at slow_cold. On the extracted bank one of the three other sources reads 4.81 % at slow_cold and the other two 3.53 and 3.55 %. The pulled source is back within 1 % of its current 0.44 to 0.47 us after its release.
 
-The sources' start-up takes up to 3.56 us at slow_cold, against 5 us, because VGP's 48 pF must settle. It was 4.00 us in the runs of 2026-12-25, before RF became 1 kOhm and the boost's stack two NB units.
+The sources' start-up takes up to 3.39 us at slow_cold, against 5 us, because VGP's 48 pF must settle. It was 4.00 us in the runs of 2026-12-25, before RF became 1 kOhm and the boost's stack two NB units.
 
 Input range of the common-mode amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -497,32 +499,32 @@ A source feeds the tail of a common-mode amplifier with a PMOS input pair. SRC s
 
 These figures come from scratch runs of benches/cmload.inc on the models, with an ideal current source from VDD standing in for the bank. They are not sign-off figures. An amplifier whose inputs sit higher needs a pair with a lower VSG.
 
-The benches hold the amplifiers' inputs at 0.1 V. SRC then sits at 609 mV of headroom at tt, 450 mV at slow_cold and 776 mV at fast_hot (top.src_headroom_mv, clean-clone CI run of 2026-12-26), inside the 0.35 to 1.0 V over which the sources are specified.
+The benches hold the amplifiers' inputs at 0.1 V. SRC then sits at 608 mV of headroom at tt, 450 mV at slow_cold and 775 mV at fast_hot (top.src_headroom_mv, clean-clone CI run of commit 46d7ea2), inside the 0.35 to 1.0 V over which the sources are specified.
 
 Start-up and enable
 -------------------
 
 .. image:: plots/startup.png
 
-The start-up senses both PB and NB. While either shows the core at zero current, it injects current into PB and NB through parallel NMOS injectors, and it turns off once both are established. With EN low, ENB clamps NB, NG, G of every sink, GM and VGN to VSS, and EN's regenerated copy ENR holds PB at VDD, opens the switch under R1 and disables the bank as described in The PMOS sourcing bank. The macro then draws 0.035 uA at tt.
+The start-up senses both PB and NB. While either shows the core at zero current, it injects current into PB and NB through parallel NMOS injectors, and it turns off once both are established. With EN low, ENB clamps NB, NG, G of every sink, GM and VGN to VSS, and EN's regenerated copy ENR holds PB at VDD, opens the switch under R1 and disables the bank as described in The PMOS sourcing bank. The macro then draws 0.042 uA at tt.
 
-After a 1 us supply ramp the reference reaches 90 % of its current within 1.60 us of the ramp's start, at tt, where its start is now slowest, and within 0.428 us of EN rising (slow_cold). Every lane takes longer, up to 3.19 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 3.56 us, because VGP's 48 pF must settle. No lane or source overshoots its final current after the ramp or after EN. These figures come from the clean-clone CI run of 2026-12-26. The plot comes from the same run.
+After a 1 us supply ramp the reference reaches 90 % of its current within 2.16 us of the ramp's start at fast_hot, where its start is now slowest, and within 0.330 us of EN rising (fast_hot). In the run of commit a7b67f3 they were 0.85 us and 0.057 us at fast_hot. The 9 pF from PB to VDD, which holds the lanes' supply coupling under its row, lengthened the start after the ramp (Design notes, section Drawing the bias and the bank). Every lane takes longer, up to 3.18 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 3.39 us, because VGP's 48 pF must settle. No lane or source overshoots its final current after the ramp or after EN. These figures come from the clean-clone CI run of commit 46d7ea2. The plot comes from the same run.
 
 Mismatch
 --------
 
-The sink and source benches run 40 fixed-seed mismatch samples at slow_cold, where matching is worst. signoff takes each sigma from the contrast (I1 - I2 + I3 - I4) / (2 mean) of each sample, whose sigma equals that of one output for independent outputs. In the clean-clone CI run of 2026-12-26 the lane-to-lane sigma is 0.640 % and the source-to-source sigma 0.223 %, both against a 1 % limit. The worst sample stays within 0.0073 % of its own 0.6 V value from 0.35 to 1.0 V for the lanes, and within 0.0122 % of its own 0.6 V-headroom value from 0.35 to 1.0 V of headroom for the sources.
+The sink and source benches run 40 fixed-seed mismatch samples at slow_cold, where matching is worst. signoff takes each sigma from the contrast (I1 - I2 + I3 - I4) / (2 mean) of each sample, whose sigma equals that of one output for independent outputs. In the clean-clone CI run of commit 46d7ea2 the lane-to-lane sigma is 0.616 % and the source-to-source sigma 0.202 %, both against a 1 % limit. The worst sample stays within 0.0073 % of its own 0.6 V value from 0.35 to 1.0 V for the lanes, and within 0.0152 % of its own 0.6 V-headroom value from 0.35 to 1.0 V of headroom for the sources.
 
-The bank's devices change what each fixed seed draws, so the same 40 seeds gave a lane sigma of 0.753 % in the run of 14:42 UTC, before the bank was added. With the bank, ``make mismatch`` ran the sink and source benches with 200 samples each on 2026-12-25 from 20:55 to 21:18 UTC. The lanes gave a sigma of 0.667 %, with a two-sided 95 % interval of 0.608 to 0.740 % and a one-sided 95 % upper bound of 0.728 %, and the sources 0.240 %, with 0.218 to 0.266 % and 0.261 % (Design notes, section Confidence in the lane sigma). That run came before the changes of 2026-12-26 to the reference and the PMOS master, and the CI run does not repeat it. Its first 40 samples gave the sign-off sigmas of that day, 0.619 % and 0.266 %.
+The bank's devices change what each fixed seed draws, so the same 40 seeds gave a lane sigma of 0.753 % in the run of 14:42 UTC, before the bank was added. With the bank, ``make mismatch`` ran the sink and source benches with 200 samples each on 2026-12-25 from 20:55 to 21:18 UTC. The lanes gave a sigma of 0.667 %, with a two-sided 95 % interval of 0.608 to 0.740 % and a one-sided 95 % upper bound of 0.728 %, and the sources 0.240 %, with 0.218 to 0.266 % and 0.261 % (Design notes, section Confidence in the lane sigma). That run came before the changes of 2026-12-26 to the reference and the PMOS master, and the CI run does not repeat it. Its first 40 samples gave the sign-off sigmas of that day, 0.619 % and 0.266 %. The extracted bias and bank change the draws again, and the same 40 seeds gave 0.640 % and 0.223 % in the run of commit a7b67f3, with both cells as schematics.
 
 .. image:: plots/spread.png
 
-The plot comes from the same run. It shows each lane's deviation from its own sample's mean, whose sigma over all lanes is 0.593 %, near the square root of 3/4 of the lane sigma (0.554 % from 0.640 %), as expected for four independent lanes. The offset of each sink's MA moves its X, and MO turns an X error into a current error through its gds/ID. MO's 80 um2 of gate and MA's 14 um2 set the budget. The sources have MOP's 480 um2 of gate and the PMOS output conductance, which is far lower than the NMOS one, so an XP error from the pair's offset costs them less current.
+The plot comes from the same run. It shows each lane's deviation from its own sample's mean, whose sigma over all lanes is 0.527 %, near the square root of 3/4 of the lane sigma (0.533 % from 0.616 %), as expected for four independent lanes. The offset of each sink's MA moves its X, and MO turns an X error into a current error through its gds/ID. MO's 80 um2 of gate and MA's 14 um2 set the budget. The sources have MOP's 480 um2 of gate and the PMOS output conductance, which is far lower than the NMOS one, so an XP error from the pair's offset costs them less current.
 
 Noise, supply coupling and output capacitance
 ---------------------------------------------
 
-The noise, coupling and cout benches run the macro at each corner's own supply with every sink output at 0.6 V and every source output at 0.6 V of headroom, on the extracted array with the reference, the start-up and the bank as schematics. The noise bench runs ngspice's .noise on lane 1's and source 1's currents with the Sparse solver, because KLU gives wrong noise results. The coupling bench drives VDD with a 1 V AC signal and reads each output's current, with the source outputs held from ground as a common-mode amplifier's tail is. The cout bench drives OUT1, then SRC1, and reads the admittance into the pin. The figures below come from the clean-clone CI run of 2026-12-26 named in Electrical characteristics, whose verdict is SIGNOFF OPEN because the source's noise row is missed. The plots come from the same run as the table.
+The noise, coupling and cout benches run the macro at each corner's own supply with every sink output at 0.6 V and every source output at 0.6 V of headroom, on the extracted array, bias and bank. The noise bench runs ngspice's .noise on lane 1's and source 1's currents with the Sparse solver, because KLU gives wrong noise results. The coupling bench drives VDD with a 1 V AC signal and reads each output's current, with the source outputs held from ground as a common-mode amplifier's tail is. The cout bench drives OUT1, then SRC1, and reads the admittance into the pin. The figures below come from the clean-clone CI run of commit 46d7ea2 named in Electrical characteristics, whose verdict is SIGNOFF OPEN because the source's noise row is missed at slow_cold. The plots come from the same run as the table.
 
 .. list-table::
    :header-rows: 1
@@ -541,9 +543,9 @@ The noise, coupling and cout benches run the macro at each corner's own supply w
      - pA/√Hz
      -
    * - Lane 1 noise density at 1 MHz
-     - 16.6
-     - 12.2
-     - 21.7
+     - 12.9
+     - 9.29
+     - 17.8
      - pA/√Hz
      - 30 (10 stretch)
    * - Lane 1 noise density at 100 MHz
@@ -553,105 +555,105 @@ The noise, coupling and cout benches run the macro at each corner's own supply w
      - pA/√Hz
      -
    * - Lane 1 noise, 1 kHz to 1 GHz, of its current
-     - 0.163
-     - 0.203
-     - 0.126
+     - 0.161
+     - 0.201
+     - 0.127
      - % rms
      - 0.3 (0.1 stretch)
    * - Source 1 noise density at 1 MHz
-     - 10.8
-     - 8.02
-     - 14.7
+     - 9.11
+     - 6.67
+     - 12.9
      - pA/√Hz
      - 30 (10 stretch)
    * - Source 1 noise, 1 kHz to 1 GHz, of its current
-     - 0.310
-     - 0.386
-     - 0.244
+     - 0.289
+     - 0.358
+     - 0.227
      - % rms
-     - 0.3, missed
+     - 0.3, missed at slow_cold
    * - Lane current per volt of VDD at 1 kHz
-     - 0.56
-     - 0.93
-     - 0.71
+     - 0.54
+     - 1.15
+     - 0.70
      - uA/V
      -
    * - Lane current per volt of VDD at 1 MHz
-     - 8.28
-     - 7.55
-     - 8.59
+     - 7.79
+     - 6.60
+     - 9.16
      - uA/V
      - 10
    * - Lane current per volt of VDD at 100 MHz
-     - 1.94
-     - 1.93
-     - 2.01
+     - 2.51
+     - 2.58
+     - 2.49
      - uA/V
      -
    * - Lane current per volt of VDD at 1 GHz
-     - 14.7
-     - 15.0
+     - 15.1
+     - 15.8
      - 14.3
      - uA/V
      -
    * - Source 1 current per volt of VDD at 1 MHz
-     - 6.55
-     - 5.90
-     - 7.17
+     - 7.51
+     - 6.41
+     - 9.30
      - uA/V
      - 10
    * - Source 1 current per volt of VDD at 1 GHz
-     - 356
-     - 351
-     - 361
+     - 368
+     - 367
+     - 371
      - uA/V
      -
    * - OUT1 capacitance at 100 MHz
      - 110
      - 103
-     - 124
+     - 123
      - fF
      -
    * - OUT1 capacitance at 1 GHz
      - 78.0
      - 78.3
-     - 79.7
+     - 79.5
      - fF
      - 150
    * - OUT1 conductance at 1 GHz
-     - 61.6
-     - 49.1
-     - 83.9
+     - 61.7
+     - 49.4
+     - 83.1
      - uS
      -
    * - SRC1 capacitance at 1 GHz
-     - 46.9
-     - 47.1
-     - 47.3
+     - 54.1
+     - 54.4
+     - 54.5
      - fF
      - 150
    * - SRC1 conductance at 1 GHz
-     - 1.5
-     - -1.6
-     - 6.8
+     - 1.7
+     - -1.1
+     - 6.9
      - uS
      -
 
-Where a figure has a value for each lane, the table gives the worst lane. The source 1 noise row is missed at tt and slow_cold and stays open (Design notes, section Noise, supply coupling and output capacitance). Every stretch row on noise is missed, except source 1's density at 1 MHz at slow_cold.
+Where a figure has a value for each lane, the table gives the worst lane. The source 1 noise row is missed at slow_cold and stays open (Design notes, section Noise, supply coupling and output capacitance). It was also missed at tt in the run of commit a7b67f3, with 0.310 %, and now reads 0.289 % there. Every stretch row on noise is missed at one corner at least. Lane 1's density at 1 MHz meets its 10 pA/√Hz stretch row at slow_cold, and source 1's at tt and slow_cold.
 
 .. image:: plots/noise.png
 
-At 1 MHz the reference's MP2 makes a third of lane 1's noise power at every corner, its R1 a sixth and its MN1 7 to 8 %, with MP1 at 7 % at tt and slow_cold, and the master's RF makes 9 to 11 %. They reach VGN above the pole of RF and the 24 pF on VGN, near 0.66 MHz, and the density falls steeply above it. Below 100 kHz the density rises as 1/f, and its contributors there were not broken down. Above about 10 MHz the density settles on a floor of 3 to 6 pA/√Hz, which at 300 MHz is the channel noise of the sink's own MO and MC fingers (a one-point run at slow_cold, Design notes). That floor makes about 90 % of the integrated noise, because it spans the widest band. Source 1 follows the same pattern. At 1 MHz the reference's MN1, MP2 and MP1 make 15 to 19 % of its noise power each and the bank's MOP 12 to 20 %, and MCP and MOP make its floor.
+The noise bench prints the five devices of the extracted netlist that make the most noise at 1 MHz, and the extraction splits MP2, MP1 and R1 into two parts each and MN1 into ten fingers. At 1 MHz the two halves of the reference's MP2 make 23 to 31 % of lane 1's noise power over the corners, the master's RF 13 to 19 % and the two segments of R1 12 to 16 %. MN1 and MP1 are not among the five printed, so their shares are not given. In the run of commit a7b67f3, before PB carried 9 pF to VDD, MP2 made 35 % and the density was 16.6 pA/√Hz at tt, against 12.9 pA/√Hz now. The reference's devices and RF reach VGN above the pole of RF and the 24 pF on VGN, near 0.66 MHz, and the density falls steeply above it. Below 100 kHz the density rises as 1/f, and its contributors there were not broken down. Above about 10 MHz the density settles on a floor of 3 to 6 pA/√Hz, which at 300 MHz is the channel noise of the sink's own MO and MC fingers (a one-point run at slow_cold, Design notes). That floor makes about 90 % of the integrated noise, because it spans the widest band. Source 1 follows the same pattern. At 1 MHz the reference's MP1 makes 14 to 15 % of its noise power and MP2 10 to 14 %. MN1 and the bank's MOP, which the extraction splits into many fingers, are not among the five printed. MCP and MOP make its floor.
 
-For a CML tail, the noise of the tail current modulates the amplitude of the lane's differential swing rather than adding to the differential signal. Lane 1's 0.163 % rms at tt puts 0.65 mV rms of amplitude noise on a swing of 400 mV, for example, most of it above 100 MHz. It turns into timing jitter only through the pair's incomplete switching at the crossings and through mismatch between the pair's halves.
+For a CML tail, the noise of the tail current modulates the amplitude of the lane's differential swing rather than adding to the differential signal. Lane 1's 0.161 % rms at tt puts 0.64 mV rms of amplitude noise on a swing of 400 mV, for example, most of it above 100 MHz. It turns into timing jitter only through the pair's incomplete switching at the crossings and through mismatch between the pair's halves.
 
 .. image:: plots/coupling.png
 
-The lanes couple to VDD least at low frequency. The coupling peaks near 1 MHz at 7.5 to 8.6 uA/V, close to the pole of RF and the 24 pF on VGN, falls to about 2 uA/V near 100 MHz and rises again above 200 MHz. Source 1's coupling rises to 351 to 361 uA/V at 1 GHz, with its output held from ground while VDD moves. Keep VDD ripple above 100 MHz small where the common-mode loop is sensitive to its tail current.
+The lanes couple to VDD least at low frequency. The coupling peaks at 0.5 to 0.8 MHz with 8.0 to 9.6 uA/V, close to the pole of RF and the 24 pF on VGN, falls to about 1 uA/V near 20 MHz and rises again above it, with 2.2 to 2.6 uA/V at 100 MHz. At 1 MHz every lane moves by 9.16 uA/V and source 1 by 9.30 uA/V at fast_hot, against 8.59 and 7.17 uA/V in the run of commit a7b67f3. The wiring capacitance of the drawn bias and bank makes NB and PB lose the supply at lower frequencies, and the 9 pF from PB to VDD holds both figures under the 10 uA/V row (Design notes, section Drawing the bias and the bank). Source 1's coupling rises to 367 to 371 uA/V at 1 GHz, with its output held from ground while VDD moves. Keep VDD ripple above 100 MHz small where the common-mode loop is sensitive to its tail current.
 
 .. image:: plots/cout.png
 
-OUT1 adds 78 to 80 fF to a tail node at 1 GHz and 103 to 124 fF at 100 MHz. Below 10 MHz its apparent capacitance rises to between 206 fF (slow_cold) and 281 fF (fast_hot) at 1 MHz, read from the cout bench's admittance at 1 MHz in the same run, so a tail node that settles over microseconds sees more than the 1 GHz figure. SRC1 adds 46 to 52 fF at 100 MHz and 47 fF at 1 GHz.
+OUT1 adds 78 to 80 fF to a tail node at 1 GHz and 103 to 123 fF at 100 MHz. Below 10 MHz its apparent capacitance rises to between 207 fF (slow_cold) and 280 fF (fast_hot) at 1 MHz, read from the cout bench's admittance at 1 MHz in the same run, so a tail node that settles over microseconds sees more than the 1 GHz figure. SRC1 adds 53 to 60 fF at 100 MHz and 54 fF at 1 GHz, about 7 fF more than the bank's schematic in the run of commit a7b67f3, because the extracted bank carries its wiring capacitance.
 
 The drawn cells
 ---------------
@@ -778,7 +780,7 @@ model/jolmir_model.sv is a SystemVerilog model of the four sinks for system simu
 
    I = \max\left(0,\ I_0 \left(1 + K_V (V_{DD} - V_{DD0})\right) + \frac{V - 0.6}{R_{OUT}}\right) \cdot \frac{\tanh(V / V_K)}{\tanh(0.6 / V_K)}
 
-with EN high and V above VSS, and nothing otherwise. The model is static. It does not model the start-up time, the leakage with EN low (up to 0.33 uA at fast_hot in the model bench of the clean-clone CI run of 2026-12-26) or mismatch. It does not model the sources either, which are still to be added.
+with EN high and V above VSS, and nothing otherwise. The model is static. It does not model the start-up time, the leakage with EN low (up to 0.33 uA at fast_hot in the model bench of the clean-clone CI run of commit 46d7ea2) or mismatch. It does not model the sources either, which are still to be added.
 
 .. list-table::
    :header-rows: 1
@@ -809,7 +811,7 @@ with EN high and V above VSS, and nothing otherwise. The model is static. It doe
      - supply coefficient, share of I0 per volt
      - 0
 
-Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and ``output real iout[4]``. The model bench fits one parameter set to each corner from short block runs of the same netlist: I0 from the lanes' mean at 0.6 V, ROUT from their mean conductance at 1 Hz, VK from the knee where the lanes fall 1 % short, and KV from the two supply ends. These sets come from the model bench of the clean-clone CI run of 2026-12-26 (model_params.txt in each corner's folder).
+Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and ``output real iout[4]``. The model bench fits one parameter set to each corner from short block runs of the same netlist: I0 from the lanes' mean at 0.6 V, ROUT from their mean conductance at 1 Hz, VK from the knee where the lanes fall 1 % short, and KV from the two supply ends. These sets come from the model bench of the clean-clone CI run of commit 46d7ea2 (model_params.txt in each corner's folder).
 
 .. list-table::
    :header-rows: 1
@@ -822,50 +824,50 @@ Its ports are ``input real vdd``, ``input logic en``, ``input real vout[4]`` and
      - VK (mV)
      - KV (%/V)
    * - tt
-     - 100.03
+     - 100.39
      - 1.2
-     - 46.20
-     - 78.07
-     - 0.582
+     - 46.01
+     - 78.08
+     - 0.572
    * - slow_cold
-     - 67.48
+     - 68.09
      - 1.08
-     - 73.79
-     - 60.67
-     - 0.777
+     - 73.15
+     - 60.73
+     - 0.756
    * - fast_hot
-     - 151.83
+     - 150.50
      - 1.32
-     - 27.96
-     - 112.80
-     - 0.622
+     - 28.22
+     - 112.31
+     - 0.637
 
 To use the model, instantiate it with the set of the corner that you simulate, for example
 
 .. code-block:: systemverilog
 
-   jolmir_model #(.I0(67.48e-6), .VDD0(1.08), .ROUT(73.79e6), .VK(60.67e-3), .KV(0.777e-2))
+   jolmir_model #(.I0(68.09e-6), .VDD0(1.08), .ROUT(73.15e6), .VK(60.73e-3), .KV(0.756e-2))
        bias (.vdd(vdd), .en(bias_en), .vout(tail_v), .iout(tail_i));
 
 and drive ``vout`` from your lanes' tail voltages. ``make model`` builds the model and its testbench with Verilator, and ``make model-check`` runs the testbench.
 
-Against the extracted array, the model stays within 0.024 % of each lane's 0.6 V current from 0.35 to 1.0 V at tt, 0.0014 % at slow_cold and 0.32 % at fast_hot, against the specification's 2 % (clean-clone CI run of 2026-12-26). The four lanes' errors agree to three significant digits, because the corner runs have no mismatch. The largest error lies at 0.35 V at fast_hot, the upper edge of that corner's knee, where the shape of the tanh and that of the transistors differ most.
+Against the extracted cells, the model stays within 0.024 % of each lane's 0.6 V current from 0.35 to 1.0 V at tt, 0.0014 % at slow_cold and 0.31 % at fast_hot, against the specification's 2 % (clean-clone CI run of commit 46d7ea2). The four lanes' errors agree to three significant digits, because the corner runs have no mismatch. The largest error lies at 0.35 V at fast_hot, the upper edge of that corner's knee, where the shape of the tanh and that of the transistors differ most.
 
 Simulating the macro at top level
 ---------------------------------
 
-Include cells/jolmir.spice, which instantiates the bias level (the reference and the start-up), the array and the bank with the estimated wire loads, with the level files cells/jolmir_bias.spice, cells/jolmir_array.spice and cells/jolmir_bank.spice, and the kit's models for sg13_lv, rppd and cap_cmim. If you simulate the extracted array, take the netlist that signoff extracts for jolmir_array.
+Include cells/jolmir.spice, which instantiates the bias level (the reference and the start-up), the array and the bank with the estimated wire loads, with the level files cells/jolmir_bias.spice, cells/jolmir_array.spice and cells/jolmir_bank.spice, and the kit's models for sg13_lv, rppd and cap_cmim. If you simulate the drawn cells, take the netlists that signoff extracts for jolmir_array, jolmir_bias and jolmir_bank.
 
 Terminate SRC1 to SRC4 as well as OUT1 to OUT4, with your common-mode amplifiers' tails or with a voltage 0.35 to 1.0 V below VDD. A source left open drives its SRC to VDD and its regulating loop to a rail, and its current then also drops out of the supply current that you measure.
 
-ngspice's default options find the macro's operating point. You need no ``.option rshunt``, no nodeset and no changed gmin, and no bench of the project sets a shunt. The reference's cascode amplifier (MPA, MNA) carries 2.4 uA so that gmin stepping can follow the core as it turns on, and NG carries 0.2 pF to VSS for that loop's margin. With EN low, PMOS clamps hold XP and XPM at VDD, so that no node of the bank floats between two off devices (Design notes, section Operating point without help). If your simulator reports that it reached the operating point only by its transient fallback (ngspice's "Transient op"), treat that solution as suspect, because a self-biased reference can settle there in a false state. For the benches' accuracy, use ``option method=gear reltol=1e-4`` for transients, and for a current averaged under data, such as a lane's mean current with PRBS7 data, ``option method=gear reltol=1e-5 trtol=0.7``. At reltol = 1e-4 and ngspice's default trtol of 7, the integrator's charge error moved the lanes' mean current under data by about 0.55 % (Design notes, section Transient tolerances).
+ngspice's default options find the macro's operating point. You need no ``.option rshunt``, no nodeset and no changed gmin, and no bench of the project sets a shunt. The reference's cascode amplifier (MPA, MNA) has eight fingers and carries 4.8 uA so that gmin stepping can follow the core as it turns on, and NG carries 0.2 pF to VSS for that loop's margin. With EN low, PMOS clamps hold XP, XPM and each bank stage's DA at VDD, so that no node of the bank floats between two off devices (Design notes, sections Operating point without help and Drawing the bias and the bank). If your simulator reports that it reached the operating point only by its transient fallback (ngspice's "Transient op"), treat that solution as suspect, because a self-biased reference can settle there in a false state. For the benches' accuracy, use ``option method=gear reltol=1e-4`` for transients, and for a current averaged under data, such as a lane's mean current with PRBS7 data, ``option method=gear reltol=1e-5 trtol=0.7``. At reltol = 1e-4 and ngspice's default trtol of 7, the integrator's charge error moved the lanes' mean current under data by about 0.55 % (Design notes, section Transient tolerances).
 
-A transient can start with the supply on from time zero, at the operating point that ngspice solves first, as the top, collapse and enable benches do. To exercise the start-up, start it from a supply ramp instead, and ramp every source that holds an output with the supply, as the ramp and dcop benches do, so that the operating point at time zero is the trivial one. With the outputs held at their working voltages while the supply was still at 0 V, the ramp bench reached that operating point at slow_cold only by the transient fallback (Design notes, section Operating point without help). Measure the outputs from about 6 us after the start of the ramp. At slow_cold the lanes reach 90 % of their current within 3.2 us of the start of a 1 us ramp, and the sources within 3.6 us (startup bench, clean-clone CI run of 2026-12-26). Read the reference current from a 0 V source in series with IM, as benches/macro.inc does with VIM, because the names inside jolmir_bias are lost once it is drawn. A bench that probes X, G or VGN must instantiate jolmir_array at its own top level, as benches/macro.inc does, because the sign-off maps such probes to the extracted netlist only under an instance that the deck makes itself.
+A transient can start with the supply on from time zero, at the operating point that ngspice solves first, as the top, collapse and enable benches do. To exercise the start-up, start it from a supply ramp instead, and ramp every source that holds an output with the supply, as the ramp, dcop and startup benches do, so that the operating point at time zero is the trivial one. With the outputs held at their working voltages while the supply was still at 0 V, the ramp bench reached that operating point at slow_cold only by the transient fallback (Design notes, section Operating point without help). Measure the outputs from about 6 us after the start of the ramp. At slow_cold the lanes reach 90 % of their current within 3.2 us of the start of a 1 us ramp, and the sources within 3.4 us (startup bench, clean-clone CI run of commit 46d7ea2). Read the reference current from a 0 V source in series with IM, as benches/macro.inc does with VIM, because the names inside jolmir_bias are lost once it is drawn. A bench that probes X, G or VGN must instantiate jolmir_array at its own top level, as benches/macro.inc does, because the sign-off maps such probes to the extracted netlist only under an instance that the deck makes itself.
 
 Operating point
 ~~~~~~~~~~~~~~~
 
-The dcop bench solves the operating point with EN high and refuses a solution that came from ngspice's transient fallback. It then solves it with EN low for the supply current, and compares every lane and source current 6 us after the start of a 1 us supply ramp with its operating-point value. The figures below come from the clean-clone CI run of 2026-12-26, on the extracted array with the reference, the start-up and the bank as schematics. The rows on the supply current and on the shift judge the three corners, and the 40 samples print both figures as well.
+The dcop bench solves the operating point with EN high and refuses a solution that came from ngspice's transient fallback. It then solves it with EN low for the supply current, and compares every lane and source current 6 us after the start of a 1 us supply ramp with its operating-point value. The figures below come from the clean-clone CI run of commit 46d7ea2, on the extracted array, bias and bank. The rows on the supply current and on the shift judge the three corners, and the 40 samples print both figures as well.
 
 .. list-table::
    :header-rows: 1
@@ -878,16 +880,16 @@ The dcop bench solves the operating point with EN high and refuses a solution th
      - 40 samples at slow_cold
      - Limit
    * - Lane current, EN high (uA)
-     - 100.03
-     - 67.48
-     - 151.83
-     - 64.10 to 70.49
+     - 100.39
+     - 68.09
+     - 150.50
+     - 62.94 to 70.97
      - 50 to 200
    * - Source current, EN high (uA)
-     - 50.18
-     - 33.90
-     - 76.15
-     - 32.11 to 36.00
+     - 50.85
+     - 34.48
+     - 77.85
+     - 31.94 to 36.14
      - 25 to 100
    * - Supply current, EN low (uA)
      - 0.024
@@ -896,10 +898,10 @@ The dcop bench solves the operating point with EN high and refuses a solution th
      - 0.0015
      - at most 1
    * - Largest shift of a lane or source current from its operating point, 6 us after the start of a 1 us ramp (%)
-     - 0.0021
-     - 0.053
-     - 0.000026
-     - 0.042 to 0.070
+     - 0.0019
+     - 0.030
+     - 0.00072
+     - 0.025 to 0.042
      - at most 0.1
    * - Method by which the operating point converged, EN high and EN low
      - dynamic gmin stepping
@@ -908,6 +910,6 @@ The dcop bench solves the operating point with EN high and refuses a solution th
      - dynamic gmin stepping in every sample
      -
 
-Every one of the 86 operating points of the run (43 runs, each with EN high and EN low) converged by dynamic gmin stepping, as the post.log of each run reports. The largest shift after the ramp is a source's at slow_cold, where the lanes move by 0.018 %. The supply current with EN low comes closest to its limit at fast_hot, with 0.88 uA against 1 uA.
+Every one of the 86 operating points of the run (43 runs, each with EN high and EN low) converged by dynamic gmin stepping, as the post.log of each run reports. The largest shift after the ramp is a source's at slow_cold, where the lanes move by 0.014 %. The supply current with EN low comes closest to its limit at fast_hot, with 0.88 uA against 1 uA.
 
-At the seven crossings (``make crossings`` run started on 2026-12-26 at 02:39 UTC) the operating point converged by dynamic gmin stepping too, with EN high and with EN low, and none came from the transient fallback. The lanes read 67.55 to 151.6 uA, the sources 33.95 to 75.93 uA and the supply current with EN low at most 0.78 uA, and every output lay within 0.022 % of its operating point 6 us after the ramp (report Crossings of the specified ranges).
+At the seven crossings (``make crossings`` run started on 2026-12-26 at 05:22 UTC, on the drawn cells) the operating point converged by dynamic gmin stepping too, with EN high and with EN low, and none came from the transient fallback. The lanes read 68.12 to 150.3 uA, the sources 34.51 to 77.65 uA and the supply current with EN low at most 0.78 uA, and every output lay within 0.014 % of its operating point 6 us after the ramp (report Crossings of the specified ranges).
