@@ -628,7 +628,7 @@ Wire resistance of the bias and the bank in the macro
   The sink and source benches agree with these where they finished. Two of their runs with resistance, the sink bench with the bias resistive and the source bench with the bank resistive, both at slow_cold, did not finish within the bench's three minutes while another sign-off run shared the machine, and were not repeated. The capacitance-only sink and source benches were rerun at 05:23 UTC for the comparison. The sinks' output resistance moved by under 0.1 % with resistance in either cell. The sources' moved by under 0.1 % with the bias resistive, and with the bank resistive by -1.0 % at tt (188.8 against 190.7 MOhm) and -2.9 % at fast_hot (96.3 against 99.2 MOhm), far above the 5 MOhm row. The worst VDD - XP margin fell from 58.8 to 58.2 mV at fast_hot, against 50 mV.
 
 Operating point with the bias and the bank drawn
-  With both cells drawn the dcop bench lost the EN-high operating point at slow_cold again: gmin stepping, source stepping and the transient op all failed (signoff sim, 2026-12-26 at 03:56 UTC). With either cell drawn and the other a schematic it converged by dynamic gmin stepping. A scratch sweep of a conductance from every node to ground (10^-2 to 10^-14 S in steps of 0.01 decade), as in "Operating point without help", showed the reference turning on smoothly until 10^-5.97 S, where NG jumped from 0.32 to 0.71 V, N2 from 0.06 to 0.35 V and the start-up's decision node flipped, and the IP branch turning on by a second jump near 10^-6.09 S. The same sweep with the reference as a schematic showed the same jumps, so the drawn cells had only moved a fold that gmin stepping had crossed by chance. MPA and MNA are now eight copies of their fingers (4.8 uA), twice as many as before. The dcop bench then converged by dynamic gmin stepping at the three corners and in 40 slow_cold samples with EN high and with EN low (signoff sim, 04:10 and 04:13 UTC). The reference's loop keeps 64.8 to 67.4 deg with the same 0.2 pF on NG (loop bench at the three corners), against 75.9 deg at tt on the extracted bias before the change. The bank's bench with only the bias and a bare NMOS diode on IM still found no operating point at slow_cold, so that bench runs the bank in the whole macro, as the source bench does.
+  With both cells drawn the dcop bench lost the EN-high operating point at slow_cold again: gmin stepping, source stepping and the transient op all failed (signoff sim, 2026-12-26 at 03:56 UTC). With either cell drawn and the other a schematic it converged by dynamic gmin stepping. A scratch sweep of a conductance from every node to ground (10^-2 to 10^-14 S in steps of 0.01 decade), as in "Operating point without help", showed the reference turning on smoothly until 10^-5.97 S, where NG jumped from 0.32 to 0.71 V, N2 from 0.06 to 0.35 V and the start-up's decision node flipped, and the IP branch turning on by a second jump near 10^-6.09 S. The same sweep with the reference as a schematic showed the same jumps, so the drawn cells had only moved a fold that gmin stepping had crossed by chance. MPA and MNA are now eight copies of their fingers (4.8 uA), twice as many as before. The dcop bench then converged by dynamic gmin stepping at the three corners and in 40 slow_cold samples with EN high and with EN low (signoff sim, 04:10 and 04:13 UTC). The reference's loop kept 64.8 to 67.4 deg with the same 0.2 pF on NG (loop bench at the three corners, 04:10 UTC), against 75.9 deg at tt on the extracted bias before the change, and it keeps 62.6 to 65.2 deg in the final design with 9 pF on PB and MNAP at 6 um (clean-clone CI run of commit 46d7ea2). The bank's bench with only the bias and a bare NMOS diode on IM still found no operating point at slow_cold, so that bench runs the bank in the whole macro, as the source bench does.
 
 Supply coupling of the drawn cells
   The first sign-off run with the drawn cells gave 11.4 uA/V for every lane and 16.6 uA/V for source 1 at 1 MHz at fast_hot, against 10 uA/V. The source figure came mostly from MNAP's width (above). The lane figure came from capacitance. At 1 MHz the reference current moved by 6.12 uA per volt of VDD on the extracted cells and by 4.24 uA/V on the schematics. Removing the wiring capacitors of the bias from the extracted netlist gave 5.10 uA/V, and those of the bank 5.61 uA/V (scratch AC runs of the coupling bench's deck at fast_hot), because NB and PB lose the supply at lower frequencies with more capacitance on them. A capacitor from PB to VDD holds PB to the supply. In the same scratch deck 1 pF gave 11.1 uA/V for the lanes, 3 pF 10.5, 6 pF 9.4, 8 pF 8.8 and 10 pF 8.1. The reference now carries 9 pF from PB to VDD (three 3 pF units over its PMOS row). Every lane then moves by 9.16 uA/V and source 1 by 9.30 uA/V at fast_hot, and by 7.79 and 7.51 uA/V at tt (signoff sim of the coupling bench, 04:47 UTC). The capacitor lengthened the reference's start-up after the ramp from 1.44 to 1.99 us at fast_hot (bias bench).

@@ -55,8 +55,7 @@ OUTPUTS = {"lane": ("", "-", "lane 1"), "source": ("source_", "--", "source 1")}
 
 SIZE = (6.4, 4.0)
 DPI = 100
-EXTRACTED = "extracted jolmir_array, with jolmir_ref and jolmir_startup as schematics"
-EXTRACTED_BANK = "extracted jolmir_array, with jolmir_ref, jolmir_startup and jolmir_bank as schematics"
+EXTRACTED = "extracted jolmir_array, jolmir_bias and jolmir_bank"
 
 
 class PlotError(Exception):
@@ -420,11 +419,11 @@ def footers(run, model, time, samples):
         "spread": f"{made}\nFrom the {EXTRACTED}, {samples} fixed-seed mismatch samples.",
         **{plot: f"Made by doc/plots.py from the picture of layout/picture.py\nDrawn {words}."
            for plot, (_, words) in PICTURES.items()},
-        "noise": f"{made}\nLane 1 and source 1 (dashed) of the {EXTRACTED_BANK}.\n"
+        "noise": f"{made}\nLane 1 and source 1 (dashed) of the {EXTRACTED}.\n"
                  "Curves from the noise bench of the same run.",
-        "coupling": f"{made}\nLane 1 and source 1 (dashed) of the {EXTRACTED_BANK}.\n"
+        "coupling": f"{made}\nLane 1 and source 1 (dashed) of the {EXTRACTED}.\n"
                     "Curves from the coupling bench of the same run, VDD driven.",
-        "cout": f"{made}\nOUT1 and SRC1 (dashed) of the {EXTRACTED_BANK}.\n"
+        "cout": f"{made}\nOUT1 and SRC1 (dashed) of the {EXTRACTED}.\n"
                 "Curves from the cout bench of the same run, C = Im(Y) / (2 pi f).",
     }
 
