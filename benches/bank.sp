@@ -11,26 +11,6 @@ Jolmir drawn bank output bench
 
 * reference, start-up, array and bank at this level, so that the bank's inner nets keep their names
 * The bias with a bare diode on IM in place of the array found no operating point at slow_cold (see the
-* design notes, Operating point of the drawn cells), so the bank runs in the whole macro.
-.include macro.inc
-
-* supply and enable
-VDD VDD 0 {vdd}
-REN VDD EN 1k
-
-* sinks held at 0.6 V
-VSINK SINK 0 0.6
-VO1 SINK OUT1 0
-VO2 SINK OUT2 0
-VO3 SINK OUT3 0
-VO4 SINK OUT4 0
-
-* sources on their own ammeters, headroom swept from VDD
-VHEAD VDD HEAD 0.6
-VS1 SRC1 HEAD 0 ac 1
-VS2 SRC2 HEAD 0 ac 1
-VS3 SRC3 HEAD 0 ac 1
-VS4 SRC4 HEAD 0 ac 1
-
-.include source_control.inc
+* design notes, Operating point with the bias and the bank drawn), so the bank runs in the whole macro.
+.include source.inc
 .end

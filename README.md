@@ -227,7 +227,7 @@ The datasheet, doc/datasheet.rst, gives the electrical characteristics, the desi
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a file: jolmir_ref, jolmir_startup, jolmir_master, jolmir_sink, jolmir_pmaster, jolmir_source, and the levels jolmir_bias (jolmir_ref with jolmir_startup), jolmir_array, jolmir_bank and jolmir |
-| benches/ | one ngspice deck per bench (the operating-point bench dcop.sp among them, and bias.sp and bank.sp, the benches of the drawn bias's and bank's own configurations), the source bench's measurements that bank.sp shares (source_control.inc), the lane load, the common-mode amplifier tail on the sources (cmload.inc), the macro opened at a deck's top level (macro.inc), the loop bench by Tian's method, the model bench (model.py), the PRBS7 source and its generator |
+| benches/ | one ngspice deck per bench (the operating-point bench dcop.sp among them, and bias.sp and bank.sp, the benches of the drawn bias's and bank's own configurations), the source bench's circuit and measurements that source.sp and bank.sp share (source.inc), the lane load, the common-mode amplifier tail on the sources (cmload.inc), the macro opened at a deck's top level (macro.inc), the loop bench by Tian's method, the model bench (model.py), the PRBS7 source and its generator |
 | benches/post/ | the scripts that turn each bench's raw data into figures |
 | signoff/ | jolmir.toml, the models configuration, and jolmir_array.toml, jolmir_bias.toml and jolmir_bank.toml, one for each drawn cell, each with its locked limits, and the pending list |
 | layout/ | one KLayout Python script for each drawn cell (jolmir_array.py, jolmir_bias.py, jolmir_bank.py) with their shared PCell and drawing primitives (pcells.py), picture.py, which renders a drawn cell to a PNG, and kit_rules.py, which measures two of the kit's rules on a GDS |
