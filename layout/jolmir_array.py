@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from pcells import Canvas, core_column, gate_strap, load_kit, strip, substrate_ring, write
+from pcells import Canvas, core_column, gate_strap, new_cell, strip, substrate_ring, write, x_column
 
 # Grid of the array (um)
 FINGER_PITCH = 3.6
@@ -227,11 +227,7 @@ def draw_cascode(canvas, x, y, master):
 
 
 def main():
-    load_kit("jolmir_array")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("jolmir_array")
-    canvas = Canvas(layout, top)
+    layout, top, canvas = new_cell("jolmir_array")
 
     core = draw_core(canvas)
     center = core["width"] / 2
@@ -246,10 +242,7 @@ def main():
         x_stub, out_stub = draw_cascode(canvas, x, CASCODE_Y, name == "M")
 
         # X from the cascode through both of its core tracks to the level shifter
-        canvas.vline("Metal3", x + COL_X, x_stub, STAGE_Y, 0.5)
-        for track in core["x_tracks"][name]:
-            canvas.via(x + COL_X, track, "Metal2", "Metal3")
-            canvas.hline("Metal2", min(x + COL_X, 0.0), max(x + COL_X, core["width"]), track, TRACK_W)
+        x_column(canvas, x + COL_X, x_stub, STAGE_Y, core["x_tracks"][name], core["width"], TRACK_W)
 
         # G from the stage down to the cascode gates
         canvas.vline("Metal4", x + COL_G, CASCODE_Y + 0.85, STAGE_Y, 0.5)

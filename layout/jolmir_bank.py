@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from pcells import Canvas, core_column, load_kit, strip, substrate_ring, write
+from pcells import Canvas, core_column, new_cell, strip, substrate_ring, write, x_column
 
 # Grid of the core (um)
 FINGER_PITCH = 3.6
@@ -439,11 +439,7 @@ def draw_boost(canvas, x, y, vgp_column):
 
 
 def main():
-    load_kit("jolmir_bank")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("jolmir_bank")
-    canvas = Canvas(layout, top)
+    layout, top, canvas = new_cell("jolmir_bank")
 
     core = draw_core(canvas)
     center = core["width"] / 2
@@ -464,10 +460,7 @@ def main():
         x_bus, out_bus = draw_cascode(canvas, x, CASCODE_Y, name == "M")
 
         # X from the cascode through both of its core tracks to the stage
-        canvas.vline("Metal3", x + COL_X, x_bus, stage_y, 0.5)
-        for track in core["x_tracks"][name]:
-            canvas.via(x + COL_X, track, "Metal2", "Metal3")
-            canvas.hline("Metal2", min(x + COL_X, 0.0), max(x + COL_X, core["width"]), track, TRACK_W)
+        x_column(canvas, x + COL_X, x_bus, stage_y, core["x_tracks"][name], core["width"], TRACK_W)
 
         # GP from the stage down to the cascode gates
         canvas.vline("Metal4", x + COL_G, CASCODE_Y + 1.4, stage_y, 0.5)

@@ -1,8 +1,6 @@
 # Jolmir bias layout
 
-import klayout.db as db
-
-from pcells import Canvas, load_kit, strip, substrate_ring, write
+from pcells import new_cell, strip, substrate_ring, write
 
 # Core NMOS common centroid (um)
 # Row B holds the upper row's order reversed, so every device is point-symmetric about the block's centre.
@@ -408,11 +406,7 @@ def draw_ring(canvas, bottom, top):
 
 
 def main():
-    load_kit("jolmir_bias")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("jolmir_bias")
-    canvas = Canvas(layout, top)
+    layout, top, canvas = new_cell("jolmir_bias")
 
     lower = Channel(canvas, LOWER_TRACKS)
     upper = Channel(canvas, UPPER_TRACKS)

@@ -138,6 +138,23 @@ def substrate_ring(canvas, left, right, bottom, top, width=1.0):
     canvas.box("Metal1", left + 0.08, top - width + 0.1, right - 0.08, top - 0.1)
 
 
+def new_cell(script):
+    # Load the kit and open an empty layout whose top cell is named after the script
+    load_kit(script)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(script)
+    return layout, top, Canvas(layout, top)
+
+
+def x_column(canvas, x, bottom, top, tracks, core_width, track_width):
+    # A cascode's X up a Metal3 column to its stage, joined to each of its tracks across the core on Metal2
+    canvas.vline("Metal3", x, bottom, top, 0.5)
+    for track in tracks:
+        canvas.via(x, track, "Metal2", "Metal3")
+        canvas.hline("Metal2", min(x, 0.0), max(x, core_width), track, track_width)
+
+
 def write(layout, top, script):
     # Write the GDS under build/layout and report the cell's size
     os.makedirs(BUILD, exist_ok=True)
