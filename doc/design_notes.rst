@@ -638,3 +638,6 @@ Disabled and unpowered operating points at the benches' tolerance
 
 Slips while drawing the bias and the bank
   The first sign-off run with the three drawn cells (started 04:19 UTC) caught only one of the three planted faults of the models configuration. The start-up and stage faults patched only cells/jolmir_startup.spice and cells/jolmir_source.spice, while the run simulated the extracted bias and bank, so the faulty schematics changed nothing that a row measured. Both patches now change the layout script as well, and their copies are rebuilt with ``make layout``. In their scratch copies the startup bench then gave 1000 us at tt and slow_cold, and the source bench 0.32 to 0.88 MOhm. The first clean-clone CI run afterwards (commit 63b9339, 2026-12-26 from 05:37 UTC) failed the faults check with an error, because two fault copies ran ``make layout`` at once and the kit's PCell library, which writes and removes one file of its own in /tmp while it loads, broke in one of them. layout/pcells.py now holds a lock in the temporary folder while a layout script runs, and six layout builds started at once in scratch copies all finished.
+
+Bench time-outs on a slower host
+  The clean-clone CI run of commit 7800b1b (2026-12-26 from 07:27 UTC) failed: the top bench at slow_cold had not finished within its 10 minutes, so function, data_hold and source_function had no figure there. The host had eight Xeon cores at 2.0 GHz. On it the clean-clone CI run of commit 5ec6ab3, one commit earlier and with the same GDS files, printed ``ci: finished in 2171 s``, where the run of commit 46d7ea2 on the earlier host had printed 854 s. In that run the top bench took 586 s at slow_cold against 600 s, collapse 293 s against 300 s, model 308 s against 480 s and loop 209 s against 300 s (these two in the failed run). Those time-outs had been set on a host about 2.5 times faster. They are now about twice the longest run on this host: top 20 minutes, collapse and loop 10, model 12. The benches, their tolerances and their rows did not change. ``option klu`` in a scratch copy of the top bench did not help: 452 s against 464 s at tt, both run at once (signoff sim, 2026-12-26 from 08:07 to 08:14 UTC). On this host the CI run stays above its 30-minute aim.

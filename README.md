@@ -60,7 +60,7 @@ make top     # four lanes with PRBS7 data at the typical corner, prints the lane
 make test    # the measurement tests, the model's testbench, the kit rules on the drawn cells, then signoff run on every configuration in signoff/
 ```
 
-.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone of commit 46d7ea2 on eight cores it printed `ci: finished in 854 s` for `make test` and exited 0 (the clean-clone CI run of 2026-12-26, whose jolmir sign-off run finished at 06:07 UTC). pytest reported 670 passed and 1 xfailed, the listed miss test_loop_probed_backwards_differs.
+.ci/run installs the packages that these need from apt, runs `make setup` once on the system's own directories (`PATH=/usr/local/bin:/usr/bin:/bin`) and then `make test`, with an empty HOME. On a clean clone of commit 46d7ea2 on eight cores it printed `ci: finished in 854 s` for `make test` and exited 0 (the clean-clone CI run of 2026-12-26, whose jolmir sign-off run finished at 06:07 UTC). pytest reported 670 passed and 1 xfailed, the listed miss test_loop_probed_backwards_differs. On a host of eight 2.0 GHz cores, a clean clone of commit 5ec6ab3 with the same figures printed `ci: finished in 2171 s`, over the 30-minute aim, and the next run timed out in the top bench at slow_cold. The longest benches now have twice the time that they took there (design notes, Bench time-outs on a slower host).
 
 `make setup`, which both call, creates a virtual environment in build/venv with the first python3 on `PATH` and installs the Python packages of requirements.txt (NumPy, pytest, klayout, Matplotlib and Pillow) into it from PyPI. A distribution's own Python, which refuses pip as externally managed, is fine for this, and on Debian it needs the python3-venv package. The Makefile puts build/venv/bin first on `PATH` for every target, so the benches' post scripts that signoff starts run in the environment too, while the layout scripts run under `$PYTHON_EXE`. `make setup` then prints where it found ngspice, Verilator, signoff and python3, and stops unless ngspice is version 45, Verilator is version 5, `$PYTHON_EXE` imports klayout and the kit is under `PDK_ROOT`.
 
