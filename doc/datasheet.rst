@@ -224,7 +224,7 @@ Every figure below comes from the clean-clone CI run of 2026-12-26, in which ``m
      - 65.2 (slow_cold)
      - deg
      - loop
-   * - Other lanes' peak shift while one tail collapses to 20 mV and returns
+   * - Other lanes' peak shift while one tail collapses to 20 mV in 10 ns and returns
      - 1.59 (slow_cold)
      - 1.65
      - 1.80 (fast_hot)
@@ -452,7 +452,7 @@ Every figure below comes from the clean-clone CI run of commit 46d7ea2 named in 
      - 0
      - %
      - startup
-   * - Other sources' peak shift while one is pulled to 20 mV under VDD and released
+   * - Other sources' peak shift while one is pulled to 20 mV under VDD in 10 ns and released
      - 3.73 (tt)
      - 3.73
      - 4.81 (slow_cold)
@@ -472,6 +472,8 @@ Every figure below comes from the clean-clone CI run of commit 46d7ea2 named in 
      - top
 
 The other sources move by up to 4.81 % at slow_cold while one source is pulled to 20 mV under VDD and released. That meets the binding 5 % row with little margin, but the 2 % stretch row is unmet, and it stands as an open item of the sign-off. The shift comes from MOP's gate charge, which lands on VGP within the pulled source's 10 ns edge, so a smaller RF does not help. On the bank's schematic, in the run of commit a7b67f3, the worst shift was 3.96 % at fast_hot and 3.32 % at slow_cold. On the extracted bank one of the three other sources reads 4.81 % at slow_cold and the other two 3.53 and 3.55 %. The pulled source is back within 1 % of its current 0.44 to 0.47 us after its release.
+
+With 1 ns edges the other sources move by more than 5 % at every corner, and the other lanes by more than 5 % at tt and slow_cold, so both rows fail there.
 
 The sources' start-up takes up to 3.39 us at slow_cold, against 5 us, because VGP's 48 pF must settle. It was 4.00 us in the runs of 2026-12-25, before RF became 1 kOhm and the boost's stack two NB units.
 
@@ -508,7 +510,7 @@ Start-up and enable
 
 The start-up senses both PB and NB. While either shows the core at zero current, it injects current into PB and NB through parallel NMOS injectors, and it turns off once both are established. With EN low, ENB clamps NB, NG, G of every sink, GM and VGN to VSS, and EN's regenerated copy ENR holds PB at VDD, opens the switch under R1 and disables the bank as described in The PMOS sourcing bank. The macro then draws 0.042 uA at tt.
 
-After a 1 us supply ramp the reference reaches 90 % of its current within 2.16 us of the ramp's start at fast_hot, where its start is now slowest, and within 0.330 us of EN rising (fast_hot). In the run of commit a7b67f3 they were 0.85 us and 0.057 us at fast_hot. The 9 pF from PB to VDD, which holds the lanes' supply coupling under its row, lengthened the start after the ramp (Design notes, section Drawing the bias and the bank). Every lane takes longer, up to 3.18 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 3.39 us, because VGP's 48 pF must settle. No lane or source overshoots its final current after the ramp or after EN. These figures come from the clean-clone CI run of commit 46d7ea2. The plot comes from the same run.
+After a 1 us supply ramp the reference reaches 90 % of its current within 2.16 us of the ramp's start at fast_hot, where its start is now slowest, and within 0.330 us of EN rising (fast_hot). In the run of commit a7b67f3 they were 0.85 us and 0.057 us at fast_hot. The 9 pF from PB to VDD, which holds the lanes' supply coupling under its row, lengthened the start after the ramp (Design notes, section Drawing the bias and the bank). Every lane takes longer, up to 3.18 us at slow_cold, because IM must charge the 24 pF on VGN through RF, and every source up to 3.39 us, because VGP's 48 pF must settle. At the three sign-off corners no lane or source overshoots its final current after the ramp or after EN. At -40 C and 1.32 V the sources overshoot after EN rises, and the lanes do not. These figures come from the clean-clone CI run of commit 46d7ea2. The plot comes from the same run.
 
 Mismatch
 --------

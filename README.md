@@ -135,12 +135,12 @@ The project adds rows of its own for the design review's findings, all met in th
 | Supply current with EN at VIL (printed at every corner) | at most 1 uA | 0.042 uA (0.88 uA at fast_hot) | tt |
 | Lane current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0003 % | fast_hot |
 | Every lane at 90 %, from the supply ramp and from EN | at most 5 us | 3.18 us | slow_cold |
-| Lane and source overshoot after the supply ramp and after EN | at most 100 % | 0 % | every corner |
+| Lane and source overshoot after the supply ramp and after EN | at most 100 % | 0 % | tt, slow_cold, fast_hot |
 | Reference at 90 % after the end of a 1 ms ramp | at most 5 us | 0 us | every corner |
 | Lane current shift, static to PRBS7 data | at most 1 % | 0.069 % | slow_cold |
 | Master's own loop margin | at least 50 deg | 86.6 deg | tt |
 | Reference's regulated-cascode margin | at least 50 deg | 62.6 deg | tt |
-| Other lanes while one tail collapses to 20 mV and returns | at most 5 % (2 stretch) | 1.80 % | fast_hot |
+| Other lanes while one tail collapses to 20 mV in 10 ns and returns | at most 5 % (2 stretch) | 1.80 % | fast_hot |
 | Lane current at the operating point with EN high, without the transient fallback | 50 to 200 uA | 68.09 to 150.5 uA | slow_cold, fast_hot |
 | The same, 40 samples | 50 to 200 uA | 62.94 to 70.97 uA | slow_cold samples 26 and 35 |
 | Source current at the operating point with EN high, without the transient fallback | 25 to 100 uA | 34.48 to 77.85 uA | slow_cold, fast_hot |
@@ -166,7 +166,7 @@ The PMOS sourcing bank has rows of its own in the same run. Headroom is VDD minu
 | Margin of the IP branch's regulated cascode | at least 50 deg | 73.5 deg | tt |
 | Current change, 1.08 to 1.32 V | at most 2 % | 0.254 % | fast_hot |
 | Every source at 90 %, from the supply ramp and from EN | at most 5 us | 3.40 us | slow_cold |
-| Other sources while one is pulled to 20 mV under VDD and released | at most 5 % (2 stretch) | 4.81 %, the stretch row unmet | slow_cold |
+| Other sources while one is pulled to 20 mV under VDD in 10 ns and released | at most 5 % (2 stretch) | 4.81 %, the stretch row unmet | slow_cold |
 | Source current with EN at VIH, against EN at VDD | at most 0.1 % | 0.0005 % | slow_cold |
 
 Noise, supply coupling and output capacitance have rows of their own in the same run, for lane 1 and for source 1, at every corner. Noise is the output current's, integrated from 1 kHz to 1 GHz as a percentage of the output's own current.
